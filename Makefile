@@ -1,0 +1,34 @@
+# ---------------------------------------------------------------------------
+# Makefile: install, characterise and test
+# ---------------------------------------------------------------------------
+
+BASE_PYTHON ?= /usr/bin/python3
+VENV        := .venv
+PYTHON      := $(VENV)/bin/python
+ABRIX       := $(PYTHON) -m abrix
+SCOPE       ?= sample
+JOBS        ?= $(shell nproc)
+
+.PHONY: run test ibis netlist sweep report install clean
+
+run: install
+	$(ABRIX) --scope $(SCOPE) --jobs $(JOBS) run
+
+test: install
+	$(PYTHON) -m pytest -q
+
+ibis: install
+	$(ABRIX) netlist
+	$(ABRIX) --jobs $(JOBS) sweep
+	$(ABRIX) ibis
+
+install: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,123 @@
+# ---------------------------------------------------------------------------
+# cli.py: abrix command line
+# ---------------------------------------------------------------------------
+
+import argparse
+import subprocess
+import sys
+from pathlib import Path
+
+from . import cells, flow, kit, netlist
+
+CELL = "sky130_fd_io__top_gpiov2"
+
+
+def _corners(args):
+    temps = {}
+    for item in args.temp or []:
+        name, _, value = item.partition("=")
+        try:
+            temps[name] = float(value)
+        except ValueError:
+            raise SystemExit(f"abrix: --temp takes CORNER=DEGREES, not {item!r}")
+    unknown = set(temps) - set(args.corners)
+    if unknown:
+        raise SystemExit(f"abrix: --temp names corners that are not run: {', '.join(sorted(unknown))}")
+    return [kit.corner(name, temps.get(name)) for name in args.corners]
+
+
+def run_name(args):
+    try:
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                                cwd=Path(__file__).parent).stdout.strip()
+    except OSError:
+        commit = ""
+    return f"'abrix {args.command}' at commit {commit or 'unknown'}"
+
+
+def _configurations(args):
+    chosen = [configuration for configuration in cells.BUILT_CONFIGURATIONS if configuration.cell == args.cell]
+    if not chosen:
+        raise SystemExit(f"abrix: no configuration of {args.cell} is built yet")
+    return chosen
+
+
+def command_netlist(args):
+    path, applied = flow.prepare_netlist(args.build, args.cell, args.kit)
+    print(f"abrix: wrote {path} with {len(applied)} bin fix{'es' * (len(applied) != 1)}")
+
+
+def command_sweep(args):
+    failures = flow.sweep(args.build, _configurations(args), _corners(args), args.jobs)
+    report = Path(args.build) / "run_report.md"
+    lines = ["# Run report", "", f"Run: {run_name(args)}.", ""]
+    if failures:
+        lines += ["The following jobs failed and yield no value.", "", "| Job | Error |", "|---|---|"]
+        lines += [f"| {name} | {error.splitlines()[0] if error else ''} |" for name, error in failures]
+        lines += ["", "Each job's deck and log are in build/run/worker*/."]
+    else:
+        lines.append("Every job ran and was measured.")
+    report.write_text("\n".join(lines) + "\n")
+    for name, error in failures:
+        print(f"abrix: FAILED {name}: {error}", file=sys.stderr)
+    if failures:
+        raise SystemExit(f"abrix: {len(failures)} jobs failed; see {report}")
+
+
+def command_ibis(args):
+    path = flow.write_ibis(args.build, args.cell, _configurations(args), _corners(args), run_name(args))
+    print(f"abrix: wrote {path}")
+
+
+def command_report(args):
+    from . import report
+
+    path = report.write(args.build, args.cell, _configurations(args), _corners(args), run_name(args), Path(args.reports))
+    print(f"abrix: wrote {path}")
+
+
+def command_compare(args):
+    from . import compare
+
+    failures = compare.run(args.build, args.cell, _configurations(args), _corners(args), Path(args.reports))
+    if failures:
+        raise SystemExit("abrix: " + "; ".join(failures))
+
+
+def command_run(args):
+    for step in (command_netlist, command_sweep, command_ibis, command_compare, command_report):
+        step(args)
+
+
+def command_bench(args):
+    from . import bench
+
+    return bench.main(args)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="abrix", description="sky130_fd_io pad characteriser")
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--reports", default="reports")
+    parser.add_argument("--cell", default=CELL)
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS), choices=list(kit.CORNERS))
+    parser.add_argument("--temp", action="append", metavar="CORNER=DEGREES", help="run a corner at another temperature")
+    parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
+    parser.add_argument("--scope", choices=("sample", "full"), default="sample")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function in (("netlist", command_netlist), ("sweep", command_sweep), ("ibis", command_ibis),
+                           ("compare", command_compare), ("report", command_report), ("run", command_run)):
+        commands.add_parser(name).set_defaults(function=function)
+    bench_parser = commands.add_parser("bench", help="a specification bench that signoff runs")
+    bench_parser.add_argument("name", choices=("iv", "record-ref"))
+    bench_parser.set_defaults(function=command_bench)
+    args = parser.parse_args(argv)
+    try:
+        return args.function(args) or 0
+    except (flow.FlowError, kit.KitError, cells.CellError, netlist.NetlistError) as error:
+        raise SystemExit(f"abrix: {error}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,141 @@
+# ---------------------------------------------------------------------------
+# compare.py: written figures against hand and second runs
+# ---------------------------------------------------------------------------
+
+import dataclasses
+from pathlib import Path
+
+import numpy
+from scipy.optimize import brentq
+
+from . import flow, ibis, jobs, vt
+
+TOLERANCE_PCT = 2.0
+CHECK_CORNER = "tt"
+
+
+@dataclasses.dataclass
+class Check:
+    figure: str
+    written: float
+    reference: float
+    method: str
+    tolerance_pct: float = TOLERANCE_PCT
+
+    @property
+    def error_pct(self):
+        if self.reference == 0 or not numpy.isfinite(self.reference) or not numpy.isfinite(self.written):
+            return numpy.inf
+        return abs(self.written - self.reference) / abs(self.reference) * 100
+
+    @property
+    def passed(self):
+        return self.error_pct <= self.tolerance_pct
+
+
+def _interp(table, column, volts):
+    voltage, current = table
+    if volts < voltage[0] or volts > voltage[-1]:
+        raise ValueError(f"{volts:g} V lies outside the table ({voltage[0]:g} V to {voltage[-1]:g} V)")
+    return float(numpy.interp(volts, voltage, current[column]))
+
+
+def pad_current(model, column, vddio, volts, driving):
+    """Current into the pad of an IBIS model driving high or low, summed as a simulator sums the tables."""
+    table = model["pullup"] if driving == "high" else model["pulldown"]
+    driver = _interp(table, column, vddio - volts if driving == "high" else volts)
+    return driver + _interp(model["gnd_clamp"], column, volts) + _interp(model["power_clamp"], column, vddio - volts)
+
+
+def load_line_level(model, column, vddio, driving, terminal_volts, r_load=50.0):
+    """Pad level where the IBIS tables meet R_load to a terminal: I_into(V) + (V - V_term) / R = 0."""
+    def balance(volts):
+        return pad_current(model, column, vddio, volts, driving) + (volts - terminal_volts) / r_load
+
+    return brentq(balance, -0.5, vddio + 0.5, xtol=1e-9)
+
+
+def ramp_dv_by_hand(model, column, vddio):
+    """dV of [Ramp] from the I-V tables: 60 % of each edge's swing between its load-line levels."""
+    rise = 0.6 * (load_line_level(model, column, vddio, "high", 0.0) - load_line_level(model, column, vddio, "low", 0.0))
+    fall = 0.6 * (load_line_level(model, column, vddio, "high", vddio) - load_line_level(model, column, vddio, "low", vddio))
+    return rise, fall
+
+
+def c_comp_ramp_job(configuration, corner, netlist, slope=2e7, span=0.2):
+    """Second run for C_comp: the disabled pad ramped slowly through mid-rail."""
+    middle = corner.vddio / 2
+    low, high = middle - span / 2, middle + span / 2
+    duration = span / slope
+    pwl = f"0 {low:.6g} {duration:.6g} {low:.6g} {2 * duration:.6g} {high:.6g}"
+    values = {"oe_n": corner.vccd, "out": 0.0, "pwl": pwl, "step": duration / 200, "stop": 2 * duration,
+              "max_step": duration / 200}
+    return jobs.Job("iv", corner, configuration, netlist, values, ("time", "i(vpad)"),
+                    f"check_ccomp_ramp_{configuration.name}_{corner.name}"), slope, 1.5 * duration
+
+
+def c_comp_from_ramp(result, slope, at_time):
+    if not result.ok:
+        raise ValueError(f"C_comp ramp run failed: {result.error}")
+    return -float(numpy.interp(at_time, result.vectors["time"], result.vectors["i(vpad)"])) / slope
+
+
+def run(build, cell, configurations, corners, reports):
+    """Compare the written IBIS with hand calculations and second runs at the tt corner."""
+    chosen = {corner.name: corner for corner in corners}
+    if CHECK_CORNER not in chosen:
+        return [f"the checks run at corner {CHECK_CORNER}, which was not characterised"]
+    corner = chosen[CHECK_CORNER]
+    checks, failures = [], []
+    models = ibis.read(flow.ibis_path(build, cell))
+    for configuration in configurations:
+        model = models[configuration.name]
+        netlist = flow.netlist_path(build, cell)
+        column = corner.column
+
+        # [Ramp] dV against the load line of the written I-V tables
+        rise, fall = ramp_dv_by_hand(model, column, corner.vddio)
+        ramp = model["ramp"]
+        checks.append(Check("[Ramp] dV_r", ramp["dv_rise"][column], rise, "load line of the written I-V tables"))
+        checks.append(Check("[Ramp] dV_f", ramp["dv_fall"][column], fall, "load line of the written I-V tables"))
+
+        # [Ramp] dt against a second run at half the step
+        stem = flow.tables_folder(build, corner.name, cell) / configuration.name
+        edges = flow.read_edges(stem.with_suffix(".vt.csv"))
+        second = []
+        for fixture in (vt.Fixture("vssio", "rise"), vt.Fixture("vddio", "fall")):
+            edge = edges[fixture]
+            second.append((fixture, edge, vt.final_job(configuration, corner, netlist, fixture, edge,
+                                                       step_fraction=vt.STEP_FRACTION / 2)))
+        ccomp_job, slope, at_time = c_comp_ramp_job(configuration, corner, netlist)
+        results = jobs.run([job for *_, job in second] + [ccomp_job], build)
+        for (fixture, edge, _), result in zip(second, results):
+            label = "dt_r" if fixture.edge == "rise" else "dt_f"
+            if not result.ok:
+                failures.append(f"second run for [Ramp] {label} failed: {result.error}")
+                continue
+            again = vt.measure(result.vectors["time"], result.vectors["v(pad)"], fixture.edge, edge.start, edge.end)
+            checks.append(Check(f"[Ramp] {label}", ramp[f"dt_{fixture.edge}"][column], again.dt,
+                                "second run at half the maximum step"))
+        try:
+            checks.append(Check("C_comp", model["c_comp"][column], c_comp_from_ramp(results[-1], slope, at_time),
+                                "second run: I / (dV/dt) of a slow ramp at mid-rail", tolerance_pct=3.0))
+        except ValueError as error:
+            failures.append(str(error))
+    failures += [f"{check.figure} is {check.error_pct:.2f} % from the {check.method}, over {check.tolerance_pct:g} %"
+                 for check in checks if not check.passed]
+    write_report(Path(reports) / "gpiov2_checks.md", corner, checks, failures)
+    return failures
+
+
+def write_report(path, corner, checks, failures):
+    lines = ["# gpiov2 figures checked by hand and by second runs", "",
+             f"Generated by 'abrix compare' (abrix/compare.py) at corner {corner.name}, typ column of the written IBIS. "
+             "Each figure that signoff does not simulate again is compared here with a hand calculation or a second ngspice run.", "",
+             "| Figure | Written | Reference | Error (%) | Bound (%) | Reference from |", "|---|---|---|---|---|---|"]
+    for check in checks:
+        lines.append(f"| {check.figure} | {check.written:.5g} | {check.reference:.5g} | {check.error_pct:.3f} | "
+                     f"{check.tolerance_pct:g} | {check.method} |")
+    lines += ["", "Misses: " + ("; ".join(failures) if failures else "none.")]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

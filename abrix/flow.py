@@ -1,0 +1,255 @@
+# ---------------------------------------------------------------------------
+# flow.py: characterisation stages from netlist to IBIS
+# ---------------------------------------------------------------------------
+
+import csv
+import json
+from pathlib import Path
+
+import numpy
+
+from . import cells, ibis, iv, jobs, kit, netlist, vt, zfit
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def netlist_path(build, cell):
+    return Path(build).resolve() / "netlist" / f"{cell}.sp"
+
+
+def tables_folder(build, corner, cell):
+    return Path(build) / "tables" / corner / cell
+
+
+# ---------------------------------------------------------------------------
+# netlist
+# ---------------------------------------------------------------------------
+
+def prepare_netlist(build, cell, kit_name="sky130"):
+    cells.check_cell(cell)
+    path, applied = netlist.write(cell, Path(build) / "netlist", kit_name)
+    return path, applied
+
+
+# ---------------------------------------------------------------------------
+# sweep and measure
+# ---------------------------------------------------------------------------
+
+def sweep(build, configurations, corners, workers=None, progress=True):
+    """Simulate and reduce every measurement; failed jobs are returned, never given a value."""
+    voltages = iv.table_voltages()
+    plan, failures = [], []
+    for configuration in configurations:
+        path = netlist_path(build, configuration.cell)
+        if not path.exists():
+            raise FlowError(f"{path} is missing: run 'abrix netlist' first")
+        for corner in corners:
+            plan += [("iv", configuration, corner, job) for job in iv.jobs(configuration, corner, path, voltages)]
+            plan += [("pilot", configuration, corner, job) for job in vt.pilot_jobs(configuration, corner, path)]
+            plan.append(("ac", configuration, corner, zfit.c_comp_job(configuration, corner, path)))
+    results = jobs.run([job for *_, job in plan], build, workers, progress)
+
+    # pilots set each final run's window
+    finals, levels = [], {}
+    for configuration in configurations:
+        path = netlist_path(build, configuration.cell)
+        for corner in corners:
+            pilots = dict(zip(vt.FIXTURES, _select(plan, results, "pilot", configuration, corner)[1]))
+            bad = [(fixture, result) for fixture, result in pilots.items() if not result.ok]
+            if bad:
+                failures += [(f"vt pilot {configuration.name} {corner.name} {fixture.name}", result.error) for fixture, result in bad]
+                continue
+            found = vt.levels(pilots)
+            levels[(configuration, corner.name)] = found
+            for fixture in vt.FIXTURES:
+                try:
+                    edge = vt.measure(pilots[fixture].vectors["time"], pilots[fixture].vectors["v(pad)"], fixture.edge, *found[fixture])
+                except vt.NoEdge as error:
+                    failures.append((f"vt pilot {configuration.name} {corner.name} {fixture.name}", str(error)))
+                    continue
+                finals.append(((configuration, corner, fixture, edge), vt.final_job(configuration, corner, path, fixture, edge)))
+    final_results, waves = _with_retry(build, finals, workers, progress)
+
+    # reduce to tables
+    for configuration in configurations:
+        for corner in corners:
+            folder = tables_folder(build, corner.name, configuration.cell)
+            folder.mkdir(parents=True, exist_ok=True)
+            stem = folder / configuration.name
+            items, found = _select(plan, results, "iv", configuration, corner)
+            try:
+                tables = iv.tables(corner, voltages, found)
+                _write_iv(stem.with_suffix(".iv.csv"), voltages, tables)
+            except ValueError as error:
+                failures.append((f"iv {configuration.name} {corner.name}", str(error)))
+            items, found = _select(plan, results, "ac", configuration, corner)
+            try:
+                capacitance, resistance = zfit.c_comp(found[0])
+                _write_json(stem.with_suffix(".ccomp.json"), {"c_comp": capacitance, "r_comm": resistance,
+                                                             "frequency": configuration.frequency, "temp": corner.temp})
+            except ValueError as error:
+                failures.append((f"c_comp {configuration.name} {corner.name}", str(error)))
+            edges, plotted = {}, {}
+            for key, (result, error) in final_results.items():
+                cfg, crn, fixture, _ = key
+                if cfg == configuration and crn == corner:
+                    if error:
+                        failures.append((f"vt {configuration.name} {corner.name} {fixture.name}", error))
+                    else:
+                        edges[fixture] = result
+                        plotted[f"{fixture.name}:time"], plotted[f"{fixture.name}:v"] = waves[key]
+            _write_edges(stem.with_suffix(".vt.csv"), edges)
+            # waveforms stay in build/ for the report's plots, never in the repository
+            numpy.savez_compressed(stem.with_suffix(".waves.npz"), **plotted)
+    return failures
+
+
+def _select(plan, results, kind, configuration, corner):
+    chosen = [(item, result) for item, result in zip(plan, results)
+              if item[0] == kind and item[1] == configuration and item[2] == corner]
+    return [item for item, _ in chosen], [result for _, result in chosen]
+
+
+def _with_retry(build, finals, workers, progress):
+    """Final V-t runs; a run with no crossing is run once more at twice the stop time, then fails."""
+    outcome, waves = {}, {}
+    todo = [(key, job, 1) for key, job in finals]
+    while todo:
+        results = jobs.run([job for _, job, _ in todo], build, workers, progress)
+        again = []
+        for (key, job, stretch), result in zip(todo, results):
+            configuration, corner, fixture, pilot = key
+            if not result.ok:
+                outcome[key] = (None, result.error)
+                continue
+            try:
+                start, end = pilot.start, pilot.end
+                edge = vt.measure(result.vectors["time"], result.vectors["v(pad)"], fixture.edge, start, end)
+                outcome[key] = (edge, "")
+                waves[key] = (result.vectors["time"], result.vectors["v(pad)"])
+            except vt.NoEdge as error:
+                if stretch == 1:
+                    again.append((key, vt.final_job(configuration, corner, job.netlist, fixture, pilot, stretch=2), 2))
+                else:
+                    outcome[key] = (None, f"{error} after a retry at twice the stop time")
+        todo = again
+    return outcome, waves
+
+
+# ---------------------------------------------------------------------------
+# table files
+# ---------------------------------------------------------------------------
+
+IV_COLUMNS = ("pulldown", "pullup", "gnd_clamp", "power_clamp")
+EDGE_COLUMNS = ("start", "end", "t20", "t50", "t80")
+
+
+def _write_iv(path, voltages, tables):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["voltage", *IV_COLUMNS])
+        for row, volts in enumerate(voltages):
+            writer.writerow([f"{volts:.6g}", *(f"{tables[name][row]:.9e}" for name in IV_COLUMNS)])
+
+
+def read_iv(path):
+    if not Path(path).exists():
+        raise FlowError(f"I-V table {path} is missing (its sweep failed or was not run)")
+    with open(path) as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["voltage", *IV_COLUMNS]:
+        raise FlowError(f"{path} does not start with the I-V header")
+    try:
+        data = numpy.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError as error:
+        raise FlowError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != 5 or not len(data):
+        raise FlowError(f"{path} has no complete rows")
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(IV_COLUMNS)}
+
+
+def _write_edges(path, edges):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["fixture", *EDGE_COLUMNS])
+        for fixture, edge in edges.items():
+            writer.writerow([fixture.name, *(f"{getattr(edge, name):.9e}" for name in EDGE_COLUMNS)])
+
+
+def read_edges(path):
+    if not Path(path).exists():
+        raise FlowError(f"V-t table {path} is missing")
+    found = {}
+    with open(path) as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["fixture", *EDGE_COLUMNS]:
+        raise FlowError(f"{path} does not start with the V-t header")
+    by_name = {fixture.name: fixture for fixture in vt.FIXTURES}
+    for row in rows[1:]:
+        if row[0] not in by_name or len(row) != 6:
+            raise FlowError(f"{path}: unreadable row {row}")
+        found[by_name[row[0]]] = vt.Edge(*(float(value) for value in row[1:]))
+    return found
+
+
+def _write_json(path, data):
+    Path(path).write_text(json.dumps(data, indent=1) + "\n")
+
+
+def read_c_comp(path):
+    if not Path(path).exists():
+        raise FlowError(f"C_comp result {path} is missing")
+    return json.loads(Path(path).read_text())
+
+
+# ---------------------------------------------------------------------------
+# IBIS
+# ---------------------------------------------------------------------------
+
+def ibis_path(build, cell):
+    return Path(build) / "ibis" / f"{cells.short_name(cell)}.ibs"
+
+
+def write_ibis(build, cell, configurations, corners, run_name):
+    """One .ibs per cell; each corner fills its IBIS column (typ, min, max)."""
+    columns = {corner.column: corner for corner in corners}
+    if sorted(columns) != sorted(ibis.COLUMNS):
+        raise FlowError(f"IBIS needs the typ, min and max corners; given {', '.join(corner.name for corner in corners)}")
+    models = []
+    notes = [f"Every number was simulated by Abrix in ngspice: {run_name}.",
+             "Netlist: kit schematic SPICE of the cell with the bin fixes listed in its header."]
+    for corner in corners:
+        notes.append(f"{corner.column}: kit corner {corner.name}, VCCD {corner.vccd:g} V, VDDIO {corner.vddio:g} V, "
+                     f"{corner.temp:g} C" + (" (extrapolated: outside -40 C to 125 C)" if corner.extrapolated else ""))
+    for configuration in configurations:
+        voltages, tables, ramps, c_comp = None, {}, {}, {}
+        for column, corner in columns.items():
+            stem = tables_folder(build, corner.name, cell) / configuration.name
+            voltages, tables[column] = read_iv(stem.with_suffix(".iv.csv"))
+            edges = read_edges(stem.with_suffix(".vt.csv"))
+            missing = [fixture.name for fixture in (vt.Fixture("vssio", "rise"), vt.Fixture("vddio", "fall")) if fixture not in edges]
+            if missing:
+                raise FlowError(f"{configuration.name} at {corner.name} has no {', '.join(missing)} edge, so no [Ramp]")
+            ramps[column] = vt.ramp(edges)
+            c_comp[column] = read_c_comp(stem.with_suffix(".ccomp.json"))["c_comp"]
+
+        def table(name):
+            return ibis.IVTable(voltages, {column: tables[column][name] for column in columns})
+
+        ramp = ibis.Ramp(**{key: {column: ramps[column][key] for column in columns} for key in ramps["typ"]})
+        models.append(ibis.Model(
+            name=configuration.name, model_type=configuration.mode.model_type, c_comp=c_comp,
+            voltage_range={column: corner.vddio for column, corner in columns.items()},
+            temperature_range={column: corner.temp for column, corner in columns.items()},
+            pullup=table("pullup"), pulldown=table("pulldown"), power_clamp=table("power_clamp"),
+            gnd_clamp=table("gnd_clamp"), ramp=ramp,
+            notes=[f"DM[2:0] = {configuration.dm}, SLOW = {configuration.slow}"]))
+    component = ibis.Component(
+        file_name=ibis_path(build, cell).name, name=cell, manufacturer="SkyWater sky130 PDK (characterised by Abrix)",
+        source=f"Abrix transistor-level characterisation in ngspice ({run_name})", notes=notes,
+        pins=[("1", "PAD", models[0].name), ("2", "VDDIO", "POWER"), ("3", "VSSIO", "GND")], models=models)
+    path = ibis_path(build, cell)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    return ibis.write(component, path)

@@ -1,0 +1,222 @@
+# ---------------------------------------------------------------------------
+# jobs.py: deck filling, process pool and cache lookup
+# ---------------------------------------------------------------------------
+
+import concurrent.futures
+import dataclasses
+import multiprocessing
+import os
+import re
+import sys
+from pathlib import Path
+
+from . import cells, kit
+from .cache import Cache, job_key
+from .session import Result
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+POINT_LIMIT = 200_000
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+class JobError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass
+class Job:
+    template: str
+    corner: kit.Corner
+    configuration: cells.Configuration
+    netlist: Path
+    values: dict
+    vectors: tuple
+    label: str
+    point_limit: int = POINT_LIMIT
+    models: Path = None
+
+    def filled(self):
+        """(whole deck, circuit lines, control lines)."""
+        path = DECKS / f"{self.template}.sp"
+        if not path.exists():
+            raise JobError(f"deck template {path} is missing")
+        text = path.read_text()
+        if "\n.control\n" not in text:
+            raise JobError(f"deck template {path} has no .control section")
+        circuit, control = text.split("\n.control\n", 1)
+        config, corner = self.configuration, self.corner
+        ports = _ports(self.netlist, config.cell)
+        circuit_values = {
+            "cell": config.cell, "corner": corner.name, "models": self.models or kit.models(),
+            "section": corner.process, "netlist": self.netlist, "temp": f"{corner.temp:g}",
+            "vccd": f"{corner.vccd:g}", "vddio": f"{corner.vddio:g}",
+            "bias": cells.bias_lines(config.cell, config.dm, config.slow, corner),
+            "instance": cells.instance(config.cell, ports, config.dm),
+        }
+        try:
+            circuit = circuit.format(**circuit_values)
+            control = control.format(**{name: _number(value) for name, value in self.values.items()})
+        except KeyError as missing:
+            raise JobError(f"deck {self.template}.sp needs a value for {missing}") from None
+        control_lines = [line.strip() for line in control.split("\n") if line.strip() and not line.strip().startswith("*")]
+        if control_lines[-2:] != [".endc", ".end"]:
+            raise JobError(f"deck {self.template}.sp must end with .endc and .end")
+        circuit_lines = [line for line in circuit.split("\n")] + [".end"]
+        return circuit + "\n.control\n" + control, circuit_lines, control_lines[:-2]
+
+    def included(self):
+        return [self.netlist, self.models or kit.models()]
+
+
+def _number(value):
+    if isinstance(value, float):
+        return f"{value:.10g}"
+    return value
+
+
+_PORTS = {}
+
+
+def _ports(netlist, cell):
+    from .netlist import ports
+
+    key = (str(netlist), cell)
+    if key not in _PORTS:
+        _PORTS[key] = ports(netlist, cell)
+    return _PORTS[key]
+
+
+def edge_window(delay, transition, step_fraction, scale=1.0):
+    """Stop time and maximum step for an edge expected at delay with the given transition."""
+    if delay <= 0 or transition <= 0 or scale <= 0 or not 0 < step_fraction < 1:
+        raise JobError(f"no edge window from delay {delay}, transition {transition}, step fraction {step_fraction}")
+    transition *= scale
+    return delay * scale + 3.0 * transition, transition * step_fraction
+
+
+# worker side
+_SPICE = None
+
+
+def _worker_run(group, run_root):
+    """Run jobs that share one circuit in this worker's session."""
+    global _SPICE
+    from .ngspice import NgSpice, SpiceError
+    from .session import Session
+
+    folder = Path(run_root) / f"worker{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    if _SPICE is None:
+        _SPICE = NgSpice()
+    results = []
+    first = group[0]
+    deck, circuit, _ = first.filled()
+    try:
+        session = Session(_SPICE, circuit)
+    except SpiceError as error:
+        return [Result(error=f"circuit load: {error}", log="\n".join(_SPICE.lines[-40:]))] * len(group)
+    for job in group:
+        deck, _, control = job.filled()
+        name = re.sub(r"[^\w.-]", "_", job.label)
+        (folder / f"{name}.sp").write_text(deck)
+        result = session.run(control, job.vectors, job.point_limit)
+        (folder / f"{name}.log").write_text(result.log + (f"\nERROR: {result.error}\n" if result.error else ""))
+        results.append(result)
+    _SPICE.command("remcirc")
+    return results
+
+
+def version():
+    from .ngspice import NgSpice
+
+    global _SPICE
+    if _SPICE is None:
+        _SPICE = NgSpice()
+    return _SPICE.version
+
+
+def ngspice_version(build):
+    """The ngspice version string, asked of libngspice in a child process and kept in build/."""
+    stamp = Path(build) / "ngspice.version"
+    with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+        found = pool.submit(version).result()
+    stamp.parent.mkdir(parents=True, exist_ok=True)
+    stamp.write_text(found + "\n")
+    return found
+
+
+def run(jobs, build="build", workers=None, progress=True):
+    """Results in the order of jobs: from the cache where the key is there, else simulated."""
+    build = Path(build)
+    cache = Cache(build / "cache")
+    spice_version = ngspice_version(build)
+    keys = [job_key(job.filled()[0], spice_version, job.included()) for job in jobs]
+    results = [cache.get(key) for key in keys]
+    todo = [index for index, found in enumerate(results) if found is None]
+    groups = {}
+    for index in todo:
+        circuit = "\n".join(jobs[index].filled()[1])
+        groups.setdefault(circuit, []).append(index)
+    workers = workers or os.cpu_count()
+    bar = _bar(len(jobs), len(jobs) - len(todo), progress)
+    failed = 0
+    # a fresh process for each circuit, so one session never outlives its corner
+    context = multiprocessing.get_context("spawn")
+    with concurrent.futures.ProcessPoolExecutor(workers, mp_context=context, max_tasks_per_child=1) as pool:
+        futures = {pool.submit(_worker_run, [jobs[index] for index in chunk], str(build / "run")): chunk
+                   for chunk in _chunks(groups.values(), workers)}
+        for future in concurrent.futures.as_completed(futures):
+            chunk = futures[future]
+            try:
+                done = future.result()
+            except Exception as error:
+                done = [Result(error=f"worker crashed: {error}")] * len(chunk)
+            for index, result in zip(chunk, done):
+                results[index] = result
+                cache.put(keys[index], result)
+                failed += not result.ok
+            bar.update(len(chunk), failed)
+    bar.close()
+    return results
+
+
+def _chunks(groups, workers):
+    """Split each circuit's jobs so that every worker has work, keeping a circuit's jobs together."""
+    groups = list(groups)
+    total = sum(len(group) for group in groups)
+    size = max(1, -(-total // workers))
+    for group in groups:
+        for start in range(0, len(group), size):
+            yield group[start:start + size]
+
+
+class _bar:
+    def __init__(self, total, cached, show):
+        self.show = show and sys.stderr.isatty() or os.environ.get("ABRIX_PROGRESS") == "1"
+        self.total, self.cached, self.done, self.failed = total, cached, cached, 0
+        self.tqdm = None
+        if self.show:
+            from tqdm import tqdm
+
+            self.tqdm = tqdm(total=total, initial=cached, unit="job", file=sys.stderr)
+            self._postfix()
+        else:
+            print(f"abrix: {total} jobs, {cached} cached", file=sys.stderr, flush=True)
+
+    def _postfix(self):
+        self.tqdm.set_postfix(cached=self.cached, failed=self.failed)
+
+    def update(self, count, failed):
+        self.done += count
+        self.failed = failed
+        if self.tqdm:
+            self.tqdm.update(count)
+            self._postfix()
+        else:
+            print(f"abrix: {self.done}/{self.total} jobs done, {self.cached} cached, {self.failed} failed",
+                  file=sys.stderr, flush=True)
+
+    def close(self):
+        if self.tqdm:
+            self.tqdm.close()

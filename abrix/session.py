@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# session.py: one loaded circuit running many jobs
+# ---------------------------------------------------------------------------
+
+import dataclasses
+import re
+import resource
+
+import numpy
+
+from .ngspice import SpiceError, problems
+
+ANALYSIS = re.compile(r"(?i)^\s*(tran|ac|dc|op|noise)\b")
+MEASURE = re.compile(r"(?i)^\s*meas\w*\s+\w+\s+(\w+)")
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
+
+
+@dataclasses.dataclass
+class Result:
+    vectors: dict = dataclasses.field(default_factory=dict)
+    measures: dict = dataclasses.field(default_factory=dict)
+    log: str = ""
+    points: int = 0
+    error: str = ""
+    peak_kb: int = 0
+
+    @property
+    def ok(self):
+        return not self.error
+
+
+class Session:
+    """A circuit loaded once; each job alters its sources and runs its analyses."""
+
+    def __init__(self, spice, circuit_lines):
+        self.spice = spice
+        self.load_log = spice.load(circuit_lines)
+
+    def run(self, control_lines, vectors, point_limit):
+        log, result = [], Result()
+        try:
+            for line in control_lines:
+                if ANALYSIS.match(line):
+                    output, result.points = self.spice.analysis(line, point_limit)
+                else:
+                    output = self.spice.command(line)
+                    if MEASURE.match(line):
+                        self._measure(line, output, result)
+                log += [f"> {line}"] + output
+                if bad := problems(output):
+                    raise SpiceError(bad[0])
+            for name in vectors:
+                result.vectors[name] = numpy.array(self.spice.vector(name))
+        except SpiceError as error:
+            result.error = str(error)
+        finally:
+            # ngspice keeps every plot, about 30 kB a time point of the pad, until destroyed
+            self.spice.command("destroy all")
+        result.log = "\n".join(log)
+        result.peak_kb = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+        return result
+
+    @staticmethod
+    def _measure(line, output, result):
+        name = MEASURE.match(line)[1].lower()
+        for text in output:
+            found = VALUE.match(text)
+            if found and found[1].lower() == name:
+                result.measures[name] = float(found[2])
+                return
+        raise SpiceError(f"measure {name} printed no value")

@@ -1,0 +1,38 @@
+* abrix I-V sweep: {cell} at corner {corner}
+* PAD follows a slow piecewise-linear staircase through the table voltages, so each
+* breakpoint is a quasi-static operating point and C dV/dt stays below 1e-11 A per pF.
+.lib "{models}" {section}
+.include "{netlist}"
+.temp {temp}
+
+* supplies
+vvccd    vccd     0 {vccd}
+vvcchib  vcchib   0 {vccd}
+vvddio   vddio    0 {vddio}
+vvddio_q vddio_q  0 {vddio}
+vvdda    vdda     0 {vddio}
+vvswitch vswitch  0 {vddio}
+vvssio   vssio    0 0
+vvssio_q vssio_q  0 0
+vvssd    vssd     0 0
+vvssa    vssa     0 0
+
+* mode and control pins
+{bias}
+
+* driver inputs, set per job
+voe_n    oe_n     0 0
+vout     out      0 0
+
+* pad
+vpad     pad      0 pwl(0 0 1 0)
+{instance}
+
+.save i(vpad) v(pad)
+.control
+alter voe_n dc={oe_n}
+alter vout dc={out}
+alter @vpad[pwl] = [ {pwl} ]
+tran {step} {stop} 0 {max_step}
+.endc
+.end

@@ -1,0 +1,115 @@
+# ---------------------------------------------------------------------------
+# test_jobs.py: edge windows and deck filling
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from abrix import cells, kit, netlist
+from abrix.jobs import Job, JobError, edge_window
+
+NETLISTS = Path(__file__).resolve().parent.parent / "build" / "netlist"
+CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
+
+DELAY = 2.0e-9
+TRANSITION = 0.5e-9
+STEP_FRACTION = 0.01
+
+IV_VALUES = {
+    "oe_n":     0,
+    "out":      1.8,
+    "pwl":      "0 0 1e-6 3.3",
+    "step":     1.0e-9,
+    "stop":     1.0e-6,
+    "max_step": 1.0e-8,
+}
+
+
+@pytest.fixture(scope="module")
+def pad_netlist():
+    path = NETLISTS / f"{CONFIGURATION.cell}.sp"
+    if not path.exists():
+        netlist.write(CONFIGURATION.cell, NETLISTS)
+    return path
+
+
+def iv_job(pad_netlist, values, corner="tt"):
+    return Job(template="iv", corner=kit.corner(corner), configuration=CONFIGURATION,
+               netlist=pad_netlist, values=values, vectors=("i(vpad)", "v(pad)"),
+               label=f"iv_{corner}")
+
+
+# ---------------------------------------------------------------------------
+# Edge window
+# ---------------------------------------------------------------------------
+
+def test_edge_window():
+    stop, max_step = edge_window(DELAY, TRANSITION, STEP_FRACTION)
+
+    assert stop == pytest.approx(DELAY + 3.0 * TRANSITION)
+    assert max_step == pytest.approx(TRANSITION * STEP_FRACTION)
+
+
+def test_edge_window_scaled():
+    stop, max_step = edge_window(DELAY, TRANSITION, STEP_FRACTION)
+    scaled_stop, scaled_step = edge_window(DELAY, TRANSITION, STEP_FRACTION, scale=2.0)
+
+    assert scaled_stop == pytest.approx(2.0 * stop)
+    assert scaled_step == pytest.approx(2.0 * max_step)
+
+
+@pytest.mark.parametrize("delay, transition, step_fraction", [
+    (0.0,      TRANSITION, STEP_FRACTION),
+    (-1.0e-15, TRANSITION, STEP_FRACTION),
+    (DELAY,    0.0,        STEP_FRACTION),
+    (DELAY,    -1.0e-15,   STEP_FRACTION),
+    (DELAY,    TRANSITION, 0.0),
+    (DELAY,    TRANSITION, -1.0e-9),
+    (DELAY,    TRANSITION, 1.0),
+    (DELAY,    TRANSITION, 1.0 + 1.0e-9),
+])
+def test_edge_window_rejects(delay, transition, step_fraction):
+    with pytest.raises(JobError):
+        edge_window(delay, transition, step_fraction)
+
+
+@pytest.mark.parametrize("delay, transition, step_fraction", [
+    (1.0e-15, TRANSITION, STEP_FRACTION),
+    (DELAY,   1.0e-15,    STEP_FRACTION),
+    (DELAY,   TRANSITION, 1.0e-9),
+    (DELAY,   TRANSITION, 1.0 - 1.0e-9),
+])
+def test_edge_window_accepts_near_limits(delay, transition, step_fraction):
+    stop, max_step = edge_window(delay, transition, step_fraction)
+
+    assert stop > 0.0
+    assert max_step > 0.0
+
+
+# ---------------------------------------------------------------------------
+# Deck filling
+# ---------------------------------------------------------------------------
+
+def test_missing_control_value_named(pad_netlist):
+    values = dict(IV_VALUES)
+    del values["max_step"]
+
+    with pytest.raises(JobError, match="max_step"):
+        iv_job(pad_netlist, values).filled()
+
+
+def test_control_values_share_circuit(pad_netlist):
+    other = dict(IV_VALUES, oe_n=1.8, out=0, pwl="0 3.3 1e-6 0")
+    _, first_circuit, first_control = iv_job(pad_netlist, IV_VALUES).filled()
+    _, second_circuit, second_control = iv_job(pad_netlist, other).filled()
+
+    assert first_circuit == second_circuit
+    assert first_control != second_control
+
+
+def test_corners_differ_in_circuit(pad_netlist):
+    _, typical, _ = iv_job(pad_netlist, IV_VALUES, "tt").filled()
+    _, fast, _ = iv_job(pad_netlist, IV_VALUES, "ff").filled()
+
+    assert typical != fast

@@ -1,0 +1,31 @@
+# Abrix
+
+Abrix characterises the sky130_fd_io pad cells at transistor level and writes the models that signal-integrity and timing tools read. Every number in a written model comes from an ngspice run of the kit's own pad netlist with the kit's own device models. The first cell is sky130_fd_io__top_gpiov2, whose IBIS model (DM = 110, SLOW = 0, corners tt, ss and ff as the typ, min and max columns) is built today. What is not built yet is listed in signoff/pending.
+
+## 1. Commands
+
+Two commands are needed on a fresh machine.
+
+| Command | What it does |
+|---|---|
+| `make run` | Installs what is missing into .venv and characterises gpiov2 at the three corners (the main job). |
+| `make test` | Installs what is missing into .venv and runs the tests. |
+
+`make run` leaves the netlist, cached runs, tables and the IBIS file under build/, and writes the short reports under reports/. The stages can also be run one at a time with `.venv/bin/python -m abrix netlist|sweep|ibis|compare|report`, and `abrix run` runs all of them. `--jobs N` sets the number of worker processes (default: one a core), and `--temp CORNER=DEGREES` runs a corner at another temperature. A temperature outside -40 C to 125 C is run and marked as extrapolated in the IBIS file and the report.
+
+## 2. Tools the project needs
+
+The following tools must be on the machine. The Python packages (numpy, scipy, pandas, matplotlib, tqdm, pytest and eda-ibis-parser) are installed by the Makefile from PyPI.
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with libngspice | every simulation (libngspice through ctypes, ngspice -b for the benches) |
+| sky130A under $PDK_ROOT | the pad netlist, device models and the kit's Liberty |
+| python3 with venv | the package and its tests |
+| signoff | the project's sign-off |
+
+The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+
+## 3. Continuous integration
+
+.ci/run installs what is missing, runs `make test`, builds the CI sample afresh with `make run`, runs `signoff run signoff/gpiov2.toml` whole and prints signoff/pending. It fails when signoff fails, and when an accuracy row stands on the pending list without a reason that starts with 'tool:'.
