@@ -52,7 +52,7 @@ def sweep(build, configurations, corners, workers=None, progress=True):
     results = jobs.run([job for *_, job in plan], build, workers, progress)
 
     # pilots set each final run's window
-    finals, levels = [], {}
+    finals = []
     for configuration in configurations:
         path = netlist_path(build, configuration.cell)
         for corner in corners:
@@ -62,10 +62,9 @@ def sweep(build, configurations, corners, workers=None, progress=True):
                 failures += [(f"vt pilot {configuration.name} {corner.name} {fixture.name}", result.error) for fixture, result in bad]
                 continue
             found = vt.levels(pilots)
-            levels[(configuration, corner.name)] = found
             for fixture in vt.FIXTURES:
                 try:
-                    edge = vt.measure(pilots[fixture].vectors["time"], pilots[fixture].vectors["v(pad)"], fixture.edge, *found[fixture])
+                    edge = _pilot_edge(build, configuration, corner, path, fixture, pilots[fixture], found[fixture], workers)
                 except vt.NoEdge as error:
                     failures.append((f"vt pilot {configuration.name} {corner.name} {fixture.name}", str(error)))
                     continue
@@ -110,6 +109,20 @@ def _select(plan, results, kind, configuration, corner):
     chosen = [(item, result) for item, result in zip(plan, results)
               if item[0] == kind and item[1] == configuration and item[2] == corner]
     return [item for item, _ in chosen], [result for _, result in chosen]
+
+
+def _pilot_edge(build, configuration, corner, path, fixture, result, levels, workers):
+    """The pilot's edge; a pilot with no crossing is run once more at twice the stop time."""
+    try:
+        return vt.measure(result.vectors["time"], result.vectors["v(pad)"], fixture.edge, *levels)
+    except vt.NoEdge:
+        again = jobs.run([vt.pilot_job(configuration, corner, path, fixture, stretch=2)], build, workers, False)[0]
+        if not again.ok:
+            raise vt.NoEdge(f"pilot retry failed: {again.error}") from None
+        try:
+            return vt.measure(again.vectors["time"], again.vectors["v(pad)"], fixture.edge, *levels)
+        except vt.NoEdge as error:
+            raise vt.NoEdge(f"{error} after a retry at twice the stop time") from None
 
 
 def _with_retry(build, finals, workers, progress):

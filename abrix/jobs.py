@@ -67,6 +67,13 @@ class Job:
     def included(self):
         return [self.netlist, self.models or kit.models()]
 
+    def key_text(self):
+        """The deck with its included files named by role, so a copy of the project elsewhere keeps its cache."""
+        text = self.filled()[0]
+        for role, path in (("{netlist}", self.netlist), ("{models}", self.models or kit.models())):
+            text = text.replace(str(path), role)
+        return text
+
 
 def _number(value):
     if isinstance(value, float):
@@ -151,7 +158,7 @@ def run(jobs, build="build", workers=None, progress=True):
     build = Path(build)
     cache = Cache(build / "cache")
     spice_version = ngspice_version(build)
-    keys = [job_key(job.filled()[0], spice_version, job.included()) for job in jobs]
+    keys = [job_key(job.key_text(), spice_version, job.included()) for job in jobs]
     results = [cache.get(key) for key in keys]
     todo = [index for index, found in enumerate(results) if found is None]
     groups = {}

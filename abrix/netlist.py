@@ -141,8 +141,18 @@ def write(cell, out_folder, kit_name="sky130", source=None):
     return path, applied
 
 
-def ports(path, cell):
-    found = parse(Path(path).read_text(), path).get(cell.lower())
-    if not found:
-        raise NetlistError(f"{path} has no .subckt {cell}")
-    return found.ports
+def ports(path, cell, seen=()):
+    """Ports of a subcircuit in a file or in the files it includes."""
+    path = Path(path)
+    text = path.read_text()
+    found = parse(text, path).get(cell.lower())
+    if found:
+        return found.ports
+    for name in re.findall(r"""(?im)^\.include\s+['"]?([^'"\s]+)""", text):
+        child = (path.parent / name).resolve()
+        if child not in seen and child.exists():
+            try:
+                return ports(child, cell, (*seen, path.resolve()))
+            except NetlistError:
+                continue
+    raise NetlistError(f"{path} has no .subckt {cell}")

@@ -6,8 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-# Accuracy gates; none may stand on the list unless signoff itself is at fault
-ACCURACY = re.compile(r"^[\w*-]+:(arcs|reference)(:|$)|^[\w*-]+:spec:(iv_|disable|kitref|paths|playback)")
+# Accuracy gates of signoff's keys; none may stand on the list unless signoff itself is at fault.
+# Parts not built yet stand under the project's own key plan:, which signoff passes over.
+ACCURACY = re.compile(r"^(?!plan:)[\w*-]+:((arcs|reference)(:|$)|spec:(iv_|disable|kitref|paths|playback))")
 
 
 class PendingError(ValueError):

@@ -68,8 +68,13 @@ def job(configuration, corner, netlist, fixture, stop, max_step, label_tail=""):
                f"vt_{configuration.name}_{corner.name}_{fixture.name}{label_tail}")
 
 
+def pilot_job(configuration, corner, netlist, fixture, stretch=1):
+    return job(configuration, corner, netlist, fixture, PILOT_STOP * stretch, PILOT_STEP,
+               "_pilot" + (f"_x{stretch}" if stretch > 1 else ""))
+
+
 def pilot_jobs(configuration, corner, netlist):
-    return [job(configuration, corner, netlist, fixture, PILOT_STOP, PILOT_STEP, "_pilot") for fixture in FIXTURES]
+    return [pilot_job(configuration, corner, netlist, fixture) for fixture in FIXTURES]
 
 
 def final_job(configuration, corner, netlist, fixture, pilot_edge, step_fraction=STEP_FRACTION, stretch=1):

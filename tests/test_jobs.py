@@ -113,3 +113,13 @@ def test_corners_differ_in_circuit(pad_netlist):
     _, fast, _ = iv_job(pad_netlist, IV_VALUES, "ff").filled()
 
     assert typical != fast
+
+
+def test_key_text_is_the_same_for_a_copy_elsewhere(pad_netlist, tmp_path):
+    copy = tmp_path / "elsewhere" / pad_netlist.name
+    copy.parent.mkdir()
+    copy.write_bytes(pad_netlist.read_bytes())
+    here = iv_job(pad_netlist, IV_VALUES)
+    there = iv_job(copy, IV_VALUES)
+    assert here.key_text() == there.key_text()
+    assert str(pad_netlist) not in here.key_text()

@@ -5,6 +5,7 @@
 from pathlib import Path
 
 import numpy
+import pytest
 
 from abrix import cells, flow, jobs, kit, vt
 from abrix.session import Result
@@ -58,3 +59,22 @@ def test_failed_run_is_not_retried(monkeypatch):
     (edge, error), seen = run_with(monkeypatch, [Result(error="Error: timestep too small")])
     assert edge is None and "timestep" in error
     assert len(seen) == 1
+
+
+def test_pilot_without_crossing_runs_once_more(monkeypatch):
+    seen = []
+
+    def fake_run(batch, build, workers=None, progress=True):
+        seen.append(batch[0].values["stop"])
+        return [wave(True)]
+
+    monkeypatch.setattr(jobs, "run", fake_run)
+    edge = flow._pilot_edge("build", CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, wave(False), (0.0, 1.5), None)
+    assert edge.t50 > 0
+    assert seen == [2 * vt.PILOT_STOP]
+
+
+def test_pilot_without_crossing_twice_fails(monkeypatch):
+    monkeypatch.setattr(jobs, "run", lambda batch, *args, **kwargs: [wave(False)])
+    with pytest.raises(vt.NoEdge, match="retry"):
+        flow._pilot_edge("build", CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, wave(False), (0.0, 1.5), None)

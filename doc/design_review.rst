@@ -1,0 +1,163 @@
+=====================================
+Abrix design review: findings and cover
+=====================================
+
+1. Review
+=========
+
+The architecture was reviewed before any design work by reviewers who had no part in it. Each
+finding below was shown with a failing case, the plan was changed as the fix says, and every
+finding has a test or a run in the project. A finding whose part is not built yet names the step
+that builds it and stands in signoff/pending under a ``plan:`` key until then.
+
+The following table lists the findings R1 to R12.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - tt, DM = 110, SLOW = 0: a 10 % move of the disabled pad through 1 kohm adds 0.105 RC,
+       9.6 ns at 90 pF, against the kit's flat disable table of 2.30 ns.
+     - high
+     - Pull resistor and threshold read from the kit header (0.1 %), checked at one point
+       against the kit's disable table before any grid; disable judged apart from enable.
+     - Not built yet: the Liberty arcs (step 4). Listed as ``plan:disable_definition``.
+   * - R2
+     - ``set_load 0.5`` reads as 1.617 pF total in OpenSTA; tables indexed by external load
+       read 3.95 ns against 3.37 ns (+17 %).
+     - high
+     - Load index is the total PAD-net capacitance; the deck places the index less the PAD
+       capacitance; signoff's placement measured at one point.
+     - Not built yet: step 4. Listed as ``plan:load_index_placement``.
+   * - R3
+     - Kit OUT to PAD fall delay 1.736 ns at 0.01 ns slew and 2.248 ns at 1.5 ns (ff); an IBIS
+       model has no input-slew axis.
+     - high
+     - Playback edges aligned where the PAD leaves its rail, then time to 50 % and 20 % to
+       80 % compared.
+     - Not built yet: the playback step. Listed as ``plan:playback``.
+   * - R4
+     - A length fault planted in iv.sp also reaches the direct run filled from iv.sp; a C_comp
+       fault in the IBIS writer is invisible to a bench that reads the fit.
+     - high
+     - Length fault planted in netlist preparation and caught against a recorded I-V of the
+       unmodified netlist; benches read the written IBIS.
+     - The ``[[fault]]`` entries ``pulldown_length_doubled`` (caught by ``iv_pulldown_ref``
+       against tests/cases/gpiov2_pulldown_ref.csv) and ``pullup_pulldown_swapped`` (caught by
+       ``iv_pulldown``, whose bench reads build/ibis/gpiov2.ibs and simulates signoff's own
+       netlist with ngspice -b), run by signoff in CI; tests/test_faults.py checks that each
+       patch applies and changes what it claims. The C_comp fault needs the pair bench (step 3,
+       ``plan:fault_c_comp_units``).
+   * - R5
+     - Rx network at 5 GHz: ``i(V_AC) - i(V_DC)`` gives -46.3 ohm and -0.016 pF; two hi-Z pads
+       across 100 ohm give Im(I_Diff) = 0 exactly.
+     - medium
+     - Currents taken into the pads, I_Comm = -i(V_AC) - i(V_DC); a resistor alone below 1e-4
+       of Re(I_Diff).
+     - tests/test_zfit_pair.py (Rx common mode recovered, the wrong sign shown to fail, L and C
+       picked by sign, zero reactance, 0.99e-4 and 1.01e-4 of Re in both signs);
+       tests/test_zfit.py (single-pad current into the pad, used for C_comp). The zfit bench on
+       whole synthetic networks comes with step 3.
+   * - R6
+     - DM = 100 with OUT = 1 and a capacitor load never crosses 50 %; the kit writes
+       three_state_enable_fall and three_state_disable_rise for DM = 100.
+     - high
+     - Edges per mode from the Verilog strengths; single-edge timing types; ramps into a load
+       to the opposite rail.
+     - The edges per mode are tabled in abrix/cells.py (DRIVE_MODES). Runs of DM = 100 and 101
+       come with every drive mode (step 2, ``plan:gpiov2_dm100_slow0`` and the rows after it).
+   * - R7
+     - DM = 110, SLOW = 1 at tt: linear interpolation from 15.6 to 551 pF gives 21.1 ns at
+       90.3 pF against the kit's 40.8 ns (-48 %).
+     - high
+     - CI sample grid fixed in advance, three slews by six loads from 2 to 100 pF total.
+     - Not built yet: signoff's arcs check on the sample in step 4.
+   * - R8
+     - ss, DM = 110, SLOW = 1, 500 pF: PAD crosses 80 % at about 200 ns, past a 60 ns run.
+     - high
+     - Stop time and step from the expected edge, one retry at twice the stop time, then
+       failure; enable and disable runs counted apart.
+     - tests/test_jobs.py (stop time is the delay plus three transitions, step a share of the
+       transition, just past each limit rejected); tests/test_retry.py (no crossing is run once
+       more at twice the stop time, then fails); the measured CI time in the closing note.
+   * - R9
+     - DM = 010 rising into 500 pF at tt reaches 80 % at 3.86 us: 45,040 points, 578 s, 1.89 GB.
+     - high
+     - Maximum step a share of the expected transition; a bound of 200,000 time points.
+     - tests/test_ngspice.py (a run past its point bound is halted and fails, one exactly at
+       its bound passes). The weak-mode run at 500 pF comes with step 2.
+   * - R10
+     - A session kept every vector: 29.6 kB per stored time point, 1.89 GB for one weak run.
+     - medium
+     - ``.save`` of the measured vectors only, plots destroyed after caching, 3 GB a worker.
+     - tests/test_ngspice.py runs a 500-section RC ladder for over 10,000 time points with one
+       saved node, holds the worker under 3 GB and finds no plot left afterwards.
+   * - R11
+     - typ -3.3 to 6.6 V, min -3.0 to 6.0 V, max -5.5 to 11.0 V cannot share one IBIS
+       voltage column.
+     - medium
+     - One table-voltage list from -5.5 V to 11.0 V in at most 100 rows.
+     - tests/test_iv.py (85 rows, first row -5.5 V and last 11.0 V, 0.1 V rows near each
+       rail); tests/test_ibis.py (a NaN cell or a missing column is refused, 101 rows refused).
+   * - R12
+     - Eight V-t waveforms per configuration, session loads of the two-pad circuit, five
+       fault entries and eighteen bench processes were left out of the budget.
+     - low
+     - Budget recounted in runs and time points.
+     - The CI time measured on this machine is given in each step's closing note.
+
+2. Second review
+================
+
+A second set of cases was found by reading the plan and the specification. Each was checked with
+the shortest run that shows it, where a run serves. The runs are in reports/review_runs.md, made
+by ``python -m abrix.review``.
+
+The following table gives each case and its outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 35
+
+   * - Case
+     - Failing case
+     - Outcome
+     - Test or run
+   * - 1
+     - Open-drain (DM = 100) and open-source (DM = 101) IBIS models would have no turn-off
+       edge, because sections 2.2 and 4.2 never simulate the edge that the load makes.
+     - Not built yet. The rule for step 2: both OUT edges of DM = 100 (load to VDDIO) and
+       DM = 101 (load to VSSIO) are simulated and written for IBIS and playback; the
+       single-edge rule holds for Liberty only.
+     - The release edge exists: see the DM = 100 run in reports/review_runs.md. Listed with
+       ``plan:gpiov2_dm100_slow0`` to ``plan:gpiov2_dm101_slow1``.
+   * - 2
+     - A step of 1/500 of the transition makes every transient at least 1,500 points, so the
+       CI sample would need about 130 minutes on two cores.
+     - Fixed for the V-t runs: the maximum step is 1/100 of the transition, chosen by a step
+       study. The arcs line is measured when the arcs exist.
+     - The step study in reports/review_runs.md; the CI time in the closing note.
+       ``plan:ci_budget_arcs`` stands for the arcs.
+   * - 3
+     - One shared PAD sweep cannot fill the VDDIO-referenced tables: the [Pullup] row at 11 V
+       needs PAD = -7.7 V at tt, which the sweep never reaches.
+     - Fixed. The table voltages are shared, and [Pullup] and [POWER Clamp] rows are swept at
+       VDDIO of the corner less the table voltage.
+     - abrix/iv.py (sweeps); tests/test_iv.py checks that every [Pullup] row is simulated at
+       every corner; the iv bench compares the written [Pullup] with direct DC points.
+   * - 4
+     - Alignment at the 20 % or 80 % point hides a delay or pulse-width error in playback.
+     - Not built yet. The rule for the playback step: at the V-t input slew the unaligned OUT
+       to PAD delay at 50 % is also compared, for both edges and the unseen loads.
+     - Listed as ``plan:playback_unaligned_delay``.
+   * - 5
+     - Vinl and Vinh are never measured, so IBIS tools assume 0.8 V and 2.0 V, while the input
+       switches near mid-supply at ff.
+     - Still open, and listed. The IBIS file writes no Vinl or Vinh rather than a default.
+     - The input threshold run at ff in reports/review_runs.md. Listed as ``plan:vinl_vinh``.

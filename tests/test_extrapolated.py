@@ -1,0 +1,59 @@
+# ---------------------------------------------------------------------------
+# test_extrapolated.py: temperatures outside -40 C to 125 C
+# ---------------------------------------------------------------------------
+
+import numpy
+import pytest
+
+from abrix import cells, flow, ibis, jobs, kit, netlist, report, vt, zfit
+
+CELL = "sky130_fd_io__top_gpiov2"
+CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
+
+
+def synthetic_build(build, corners):
+    """Tables for each corner as the sweep writes them, with values that differ by corner."""
+    voltages = numpy.array([-1.0, 0.0, 1.0, 2.0, 3.3])
+    for scale, corner in enumerate(corners, 1):
+        stem = flow.tables_folder(build, corner.name, CELL) / CONFIGURATION.name
+        stem.parent.mkdir(parents=True, exist_ok=True)
+        tables = {"pulldown": scale * 1e-2 * voltages, "pullup": -scale * 1e-2 * voltages,
+                  "gnd_clamp": numpy.where(voltages < 0, voltages, 0.0), "power_clamp": numpy.where(voltages < 0, -voltages, 0.0)}
+        flow._write_iv(stem.with_suffix(".iv.csv"), voltages, tables)
+        edges = {fixture: vt.Edge(0.0, 1.0, 1e-9, 1.5e-9, 2e-9 * scale) if fixture.edge == "rise"
+                 else vt.Edge(1.0, 0.0, 1e-9, 1.5e-9, 3e-9 * scale) for fixture in vt.FIXTURES}
+        flow._write_edges(stem.with_suffix(".vt.csv"), edges)
+        flow._write_json(stem.with_suffix(".ccomp.json"), {"c_comp": scale * 1e-13, "r_comm": 1e5, "frequency": 5e7, "temp": corner.temp})
+        waves = {}
+        for fixture in vt.FIXTURES:
+            waves[f"{fixture.name}:time"] = numpy.linspace(0, 4e-9, 9)
+            waves[f"{fixture.name}:v"] = numpy.linspace(0, 1, 9)
+        numpy.savez(stem.with_suffix(".waves.npz"), **waves)
+
+
+@pytest.mark.parametrize("temp, marked", [(150, True), (-41, True), (125, False), (-40, False)])
+def test_ibis_and_report_mark_extrapolated(tmp_path, temp, marked):
+    corners = [kit.corner("tt", temp), kit.corner("ss"), kit.corner("ff")]
+    build = tmp_path / "build"
+    synthetic_build(build, corners)
+    path = flow.write_ibis(build, CELL, [CONFIGURATION], corners, "test run")
+    notes = [line for line in path.read_text().split("\n") if line.startswith("typ:")]
+    assert len(notes) == 1
+    assert ("extrapolated" in notes[0]) == marked
+    assert ibis.read(path)[CONFIGURATION.name]["temperature_range"]["typ"] == pytest.approx(temp)
+    text = report.write(build, CELL, [CONFIGURATION], corners, "test run", tmp_path / "reports").read_text()
+    row = next(line for line in text.split("\n") if line.startswith("| tt |"))
+    assert ("extrapolated" in row) == marked
+
+
+def test_outside_temperatures_are_run(tmp_path):
+    netlists = tmp_path / "netlist"
+    path, _ = netlist.write(CELL, netlists)
+    batch = [zfit.c_comp_job(CONFIGURATION, kit.corner("tt", 150), path.resolve()),
+             zfit.c_comp_job(CONFIGURATION, kit.corner("ss", -41), path.resolve())]
+    assert ".temp 150" in batch[0].filled()[0] and ".temp -41" in batch[1].filled()[0]
+    results = jobs.run(batch, tmp_path / "build", workers=2, progress=False)
+    for result in results:
+        assert result.ok, result.error
+        capacitance, _ = zfit.c_comp(result)
+        assert 0.3e-12 < capacitance < 1.2e-12
