@@ -7,7 +7,7 @@ VENV        := .venv
 PYTHON      := $(VENV)/bin/python
 ABRIX       := $(PYTHON) -m abrix
 SCOPE       ?= sample
-JOBS        ?= $(shell nproc)
+JOBS        ?= $(shell $(BASE_PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 .PHONY: run test ibis netlist sweep report install clean
 
@@ -19,8 +19,8 @@ test: install
 
 ibis: install
 	$(ABRIX) netlist
-	$(ABRIX) --jobs $(JOBS) sweep
-	$(ABRIX) ibis
+	$(ABRIX) --scope $(SCOPE) --jobs $(JOBS) sweep
+	$(ABRIX) --scope $(SCOPE) ibis
 
 install: $(VENV)/.installed
 

@@ -48,6 +48,8 @@ def command_netlist(args):
 
 
 def command_sweep(args):
+    # the model of an earlier run must not outlive a failed sweep
+    flow.ibis_path(args.build, args.cell).unlink(missing_ok=True)
     failures = flow.sweep(args.build, _configurations(args), _corners(args), args.jobs)
     report = Path(args.build) / "run_report.md"
     lines = ["# Run report", "", f"Run: {run_name(args)}.", ""]

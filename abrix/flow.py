@@ -56,7 +56,7 @@ def sweep(build, configurations, corners, workers=None, progress=True):
     for configuration in configurations:
         path = netlist_path(build, configuration.cell)
         for corner in corners:
-            pilots = dict(zip(vt.FIXTURES, _select(plan, results, "pilot", configuration, corner)[1]))
+            pilots = dict(zip(vt.FIXTURES, _select(plan, results, "pilot", configuration, corner)))
             bad = [(fixture, result) for fixture, result in pilots.items() if not result.ok]
             if bad:
                 failures += [(f"vt pilot {configuration.name} {corner.name} {fixture.name}", result.error) for fixture, result in bad]
@@ -77,15 +77,16 @@ def sweep(build, configurations, corners, workers=None, progress=True):
             folder = tables_folder(build, corner.name, configuration.cell)
             folder.mkdir(parents=True, exist_ok=True)
             stem = folder / configuration.name
-            items, found = _select(plan, results, "iv", configuration, corner)
+            # a stale table from an earlier run must never stand in for a failed one
+            for old in folder.glob(f"{configuration.name}.*"):
+                old.unlink()
             try:
-                tables = iv.tables(corner, voltages, found)
+                tables = iv.tables(corner, voltages, _select(plan, results, "iv", configuration, corner))
                 _write_iv(stem.with_suffix(".iv.csv"), voltages, tables)
             except ValueError as error:
                 failures.append((f"iv {configuration.name} {corner.name}", str(error)))
-            items, found = _select(plan, results, "ac", configuration, corner)
             try:
-                capacitance, resistance = zfit.c_comp(found[0])
+                capacitance, resistance = zfit.c_comp(_select(plan, results, "ac", configuration, corner)[0])
                 _write_json(stem.with_suffix(".ccomp.json"), {"c_comp": capacitance, "r_comm": resistance,
                                                              "frequency": configuration.frequency, "temp": corner.temp})
             except ValueError as error:
@@ -99,16 +100,16 @@ def sweep(build, configurations, corners, workers=None, progress=True):
                     else:
                         edges[fixture] = result
                         plotted[f"{fixture.name}:time"], plotted[f"{fixture.name}:v"] = waves[key]
-            _write_edges(stem.with_suffix(".vt.csv"), edges)
-            # waveforms stay in build/ for the report's plots, never in the repository
-            numpy.savez_compressed(stem.with_suffix(".waves.npz"), **plotted)
+            if edges:
+                _write_edges(stem.with_suffix(".vt.csv"), edges)
+                # waveforms stay in build/ for the report's plots, never in the repository
+                numpy.savez_compressed(stem.with_suffix(".waves.npz"), **plotted)
     return failures
 
 
 def _select(plan, results, kind, configuration, corner):
-    chosen = [(item, result) for item, result in zip(plan, results)
-              if item[0] == kind and item[1] == configuration and item[2] == corner]
-    return [item for item, _ in chosen], [result for _, result in chosen]
+    return [result for item, result in zip(plan, results)
+            if item[0] == kind and item[1] == configuration and item[2] == corner]
 
 
 def _pilot_edge(build, configuration, corner, path, fixture, result, levels, workers):

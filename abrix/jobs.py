@@ -165,7 +165,7 @@ def run(jobs, build="build", workers=None, progress=True):
     for index in todo:
         circuit = "\n".join(jobs[index].filled()[1])
         groups.setdefault(circuit, []).append(index)
-    workers = workers or os.cpu_count()
+    workers = workers or len(os.sched_getaffinity(0))
     bar = _bar(len(jobs), len(jobs) - len(todo), progress)
     failed = 0
     # a fresh process for each circuit, so one session never outlives its corner

@@ -71,6 +71,7 @@ class NgSpice:
         self.point_limit = None
         self.running = False
         self.exited = None
+        self.owner = None
         self._lock = threading.Lock()
         self._callbacks = (_SEND_CHAR(self._send_char), _SEND_STAT(lambda *_: 0), _EXIT(self._exit),
                            _SEND_DATA(self._send_data), _INIT_DATA(lambda *_: 0), _BG_RUNNING(self._bg_running))

@@ -13,6 +13,7 @@ from .ngspice import SpiceError, problems
 ANALYSIS = re.compile(r"(?i)^\s*(tran|ac|dc|op|noise)\b")
 MEASURE = re.compile(r"(?i)^\s*meas\w*\s+\w+\s+(\w+)")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
+MEMORY_LIMIT_KB = 3 * 1024 * 1024
 
 
 @dataclasses.dataclass
@@ -35,9 +36,13 @@ class Session:
     def __init__(self, spice, circuit_lines):
         self.spice = spice
         self.load_log = spice.load(circuit_lines)
+        spice.owner = self
 
     def run(self, control_lines, vectors, point_limit):
         log, result = [], Result()
+        if self.spice.owner is not self:
+            result.error = "another circuit was loaded since this session's, so its jobs would run on that one"
+            return result
         try:
             for line in control_lines:
                 if ANALYSIS.match(line):
@@ -58,6 +63,8 @@ class Session:
             self.spice.command("destroy all")
         result.log = "\n".join(log)
         result.peak_kb = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
+        if result.peak_kb > MEMORY_LIMIT_KB and not result.error:
+            result.error = f"worker peak memory {result.peak_kb / 2**20:.2f} GB passed the {MEMORY_LIMIT_KB / 2**20:g} GB bound"
         return result
 
     @staticmethod

@@ -11,9 +11,10 @@ from .jobs import Job, edge_window
 R_LOAD = 50.0
 EDGE_AT = 1e-9           # OUT edge, after the operating point settles
 OUT_SLEW = 10e-12        # OUT 0 to 100 %
-PILOT_STOP = 40e-9
-PILOT_STEP = 100e-12
-# 1/100 of the transition: the step study at tt moved no [Ramp] figure by more than 0.1 %
+PILOT_STOP = 80e-9
+PILOT_STEP = 200e-12
+# 1/100 of the transition: in the step study at tt (reports/review_runs.md) the rising dt
+# moved by 0.5 % from its value at 1/500, at a fifth of the time points
 STEP_FRACTION = 0.01
 
 

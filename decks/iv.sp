@@ -1,9 +1,12 @@
 * abrix I-V sweep: {cell} at corner {corner}
 * PAD follows a slow piecewise-linear staircase through the table voltages, so each
-* breakpoint is a quasi-static operating point and C dV/dt stays below 1e-11 A per pF.
+* breakpoint is a quasi-static operating point and C dV/dt stays below 5e-11 A per pF.
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temp}
+* 1 Tohm from every node to ground: at ff and -40 C the slow sweep otherwise takes about 12
+* Newton iterations a time point; it adds at most 11 pA at the pad.
+.option rshunt=1e12
 
 * supplies
 vvccd    vccd     0 {vccd}

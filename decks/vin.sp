@@ -3,6 +3,9 @@
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temp}
+* 1 Tohm from every node to ground: at ff and -40 C the slow sweep otherwise takes about 12
+* Newton iterations a time point; it adds at most 11 pA at the pad.
+.option rshunt=1e12
 
 * supplies
 vvccd    vccd     0 {vccd}

@@ -135,15 +135,19 @@ The following table gives each case and its outcome.
      - Not built yet. The rule for step 2: both OUT edges of DM = 100 (load to VDDIO) and
        DM = 101 (load to VSSIO) are simulated and written for IBIS and playback; the
        single-edge rule holds for Liberty only.
-     - The release edge exists: see the DM = 100 run in reports/review_runs.md. Listed with
-       ``plan:gpiov2_dm100_slow0`` to ``plan:gpiov2_dm101_slow1``.
+     - The release edge exists and is simulated without trouble: with DM = 100 at tt into
+       50 ohm to VDDIO, PAD rises from 0.727 V to 3.300 V in 241 ps (20 % to 80 %), in
+       reports/review_runs.md. Listed with ``plan:gpiov2_dm100_slow0`` to
+       ``plan:gpiov2_dm101_slow1``.
    * - 2
      - A step of 1/500 of the transition makes every transient at least 1,500 points, so the
        CI sample would need about 130 minutes on two cores.
      - Fixed for the V-t runs: the maximum step is 1/100 of the transition, chosen by a step
        study. The arcs line is measured when the arcs exist.
-     - The step study in reports/review_runs.md; the CI time in the closing note.
-       ``plan:ci_budget_arcs`` stands for the arcs.
+     - The step study in reports/review_runs.md: the rising [Ramp] edge at tt took 2,101
+       time points at 1/500 and 435 at 1/100, and its 20 % to 80 % time moved by 0.53 %
+       (1.46 % at 1/50). The CI time is in the closing note. ``plan:ci_budget_arcs`` stands
+       for the arcs.
    * - 3
      - One shared PAD sweep cannot fill the VDDIO-referenced tables: the [Pullup] row at 11 V
        needs PAD = -7.7 V at tt, which the sweep never reaches.
@@ -160,4 +164,6 @@ The following table gives each case and its outcome.
      - Vinl and Vinh are never measured, so IBIS tools assume 0.8 V and 2.0 V, while the input
        switches near mid-supply at ff.
      - Still open, and listed. The IBIS file writes no Vinl or Vinh rather than a default.
-     - The input threshold run at ff in reports/review_runs.md. Listed as ``plan:vinl_vinh``.
+     - The case holds. With the driver off at ff (VDDIO 5.5 V), IN rises when PAD passes
+       2.79 V and falls when it passes 1.87 V (reports/review_runs.md), so a tool that assumes
+       2.0 V would take a 2.5 V level as high. Listed as ``plan:vinl_vinh``.

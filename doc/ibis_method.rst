@@ -62,7 +62,10 @@ at PAD equal to VDDIO less the table voltage, so every row of every column is a 
 The sweep is a quasi-static staircase: the PAD source reaches each voltage at the end of a 10 ms
 linear segment, which is a breakpoint of the transient. The displacement current of the pad
 capacitance is below 1e-10 A, and the iv bench checks the written tables against separate DC
-operating points. Currents are positive into the pad.
+operating points. The sweep decks place 1 Tohm from every node to ground (``.option rshunt``),
+because at ff and -40 C the staircase otherwise needs about 12 Newton iterations a time point
+and runs four times as long. It adds at most 11 pA at the pad. Currents are positive into the
+pad.
 
 The tables are formed as follows, with I_low, I_high and I_off the enabled-low, enabled-high and
 disabled currents.
@@ -88,7 +91,7 @@ both clamps counts it once.
 ==================
 
 OUT switches with a 10 ps edge, OE_N low, and the PAD loaded by 50 ohm to VSSIO or to VDDIO.
-Each edge is first run coarsely (100 ps step, 40 ns) to find its delay and transition, then run
+Each edge is first run coarsely (200 ps maximum step, 80 ns) to find its delay and transition, then run
 again with a stop time of the 50 % point plus three transitions and a maximum step of 1/100 of
 the transition. A run whose edge shows no crossing is run once more at twice the stop time, and
 then fails. [Ramp] dV is 60 % of the swing between the settled levels before and after the edge,

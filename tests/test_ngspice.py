@@ -172,3 +172,21 @@ def test_problem_line_flagged(line):
 ])
 def test_harmless_line_passed(line):
     assert problems([line]) == []
+
+
+def test_worker_past_memory_bound_fails(spice, monkeypatch):
+    from abrix import session
+
+    rc_step = Session(spice, deck("rc_step.sp"))
+    result = rc_step.run(STEP_DELAYS, [], 100_000)
+    assert result.ok and result.peak_kb > 1
+    monkeypatch.setattr(session, "MEMORY_LIMIT_KB", result.peak_kb - 1)
+    assert "bound" in rc_step.run(STEP_DELAYS, [], 100_000).error
+    monkeypatch.setattr(session, "MEMORY_LIMIT_KB", result.peak_kb + 1024)
+    assert rc_step.run(STEP_DELAYS, [], 100_000).ok
+
+
+def test_session_refuses_after_another_load(spice):
+    first = Session(spice, deck("rc_step.sp"))
+    Session(spice, deck("rc_step.sp"))
+    assert "another circuit" in first.run(STEP_DELAYS, [], 100_000).error

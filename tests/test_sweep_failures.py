@@ -1,0 +1,27 @@
+# ---------------------------------------------------------------------------
+# test_sweep_failures.py: failed jobs yield no table
+# ---------------------------------------------------------------------------
+
+from abrix import cells, flow, jobs, kit
+from abrix.session import Result
+
+CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
+CORNER = kit.corner("tt")
+
+
+def test_failed_jobs_leave_no_table_and_are_listed(tmp_path, monkeypatch):
+    build = tmp_path / "build"
+    netlist = flow.netlist_path(build, CONFIGURATION.cell)
+    netlist.parent.mkdir(parents=True)
+    netlist.write_text("* placeholder\n")
+    stale = flow.tables_folder(build, CORNER.name, CONFIGURATION.cell) / f"{CONFIGURATION.name}.iv.csv"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("voltage,pulldown,pullup,gnd_clamp,power_clamp\n0,1,1,1,1\n")
+    monkeypatch.setattr(jobs, "run", lambda batch, *args, **kwargs: [Result(error="Error: no convergence")] * len(batch))
+
+    failures = flow.sweep(build, [CONFIGURATION], [CORNER], progress=False)
+
+    names = " ".join(name for name, _ in failures)
+    assert "iv " in names and "c_comp" in names and "vt pilot" in names
+    assert not stale.exists()
+    assert not list(stale.parent.glob(f"{CONFIGURATION.name}.*.csv"))
