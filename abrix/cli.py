@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -27,12 +26,7 @@ def _corners(args):
 
 
 def run_name(args):
-    try:
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
-                                cwd=Path(__file__).parent).stdout.strip()
-    except OSError:
-        commit = ""
-    return f"'abrix {args.command}' at commit {commit or 'unknown'}"
+    return f"'abrix {args.command}' at commit {flow.source_commit()}"
 
 
 def _configurations(args):

@@ -4,6 +4,7 @@
 
 import csv
 import json
+import subprocess
 from pathlib import Path
 
 import numpy
@@ -13,6 +14,16 @@ from . import cells, ibis, iv, jobs, kit, netlist, vt, zfit
 
 class FlowError(RuntimeError):
     pass
+
+
+def source_commit():
+    """git describe of the characteriser's own tree, naming the run in reports and headers."""
+    try:
+        found = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
+                               cwd=Path(__file__).parent).stdout.strip()
+    except OSError:
+        found = ""
+    return found or "unknown"
 
 
 def netlist_path(build, cell):

@@ -53,7 +53,7 @@ def jobs(configuration, corner, netlist, voltages):
         pwl, times = staircase(sweep.pad)
         values = {"oe_n": sweep.oe_n, "out": sweep.out, "pwl": pwl, "step": SEGMENT / 2,
                   "stop": times[-1], "max_step": SEGMENT / 2}
-        made.append(Job("iv", corner, configuration, netlist, values, ("time", "i(vpad)"),
+        made.append(Job("iv", corner, configuration, netlist, values, ("time", "i(vpad)", "v(pad)"),
                         f"iv_{configuration.name}_{corner.name}_{sweep.name}", point_limit=20 * len(sweep.pad) + 100))
     return made
 
@@ -64,6 +64,10 @@ def currents(result, pad):
     time, current = result.vectors["time"], result.vectors["i(vpad)"]
     if time[-1] < times[-1] * (1 - 1e-9):
         raise ValueError(f"sweep ended at {time[-1]:g} s before its last voltage at {times[-1]:g} s")
+    reached = numpy.interp(times, time, result.vectors["v(pad)"])
+    worst = numpy.argmax(abs(reached - pad))
+    if abs(reached[worst] - pad[worst]) > 1e-6:
+        raise ValueError(f"PAD reached {reached[worst]:.6g} V where the staircase holds {pad[worst]:.6g} V")
     return -numpy.interp(times, time, current)
 
 

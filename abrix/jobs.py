@@ -53,9 +53,10 @@ class Job:
             "bias": cells.bias_lines(config.cell, config.dm, config.slow, corner),
             "instance": cells.instance(config.cell, ports, config.dm),
         }
+        values = {name: _number(value) for name, value in self.values.items()}
         try:
-            circuit = circuit.format(**circuit_values)
-            control = control.format(**{name: _number(value) for name, value in self.values.items()})
+            circuit = circuit.format(**circuit_values, **values)
+            control = control.format(**values)
         except KeyError as missing:
             raise JobError(f"deck {self.template}.sp needs a value for {missing}") from None
         control_lines = [line.strip() for line in control.split("\n") if line.strip() and not line.strip().startswith("*")]

@@ -18,6 +18,7 @@ ERROR_LINE = re.compile(r"(?i)(^|\s)error\b|could not find|no such vector|simula
 FAILED_MEASURE = re.compile(r"(?i)^\s*(\S+)\s*=?\s*failed!?|meas\w*\s.*\bfailed\b|error: measure\s+(\S+)")
 HARMLESS = re.compile(r"(?i)unrecognized parameter \(tref\)|^\s*\.model .*\.\.\.$")
 
+COMMAND_LIMIT = 1024
 SETTINGS = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set noaskquit")
 
 
@@ -113,6 +114,10 @@ class NgSpice:
         return found[0] if found else text.strip()[:80]
 
     def command(self, text):
+        # libngspice copies a command into 1024 bytes with no terminator past that, so a longer
+        # one is cut short and read on into whatever follows
+        if len(text.encode()) >= COMMAND_LIMIT:
+            raise SpiceError(f"command of {len(text.encode())} bytes is past ngspice's {COMMAND_LIMIT - 1}: {text[:60]}...")
         start = len(self.lines)
         status = self.library.ngSpice_Command(text.encode())
         if status != 0:
@@ -132,6 +137,8 @@ class NgSpice:
 
     def analysis(self, text, point_limit):
         """Run one analysis in ngspice's background thread, halting it past point_limit time points."""
+        if len(f"bg_{text}".encode()) >= COMMAND_LIMIT:
+            raise SpiceError(f"analysis command past ngspice's {COMMAND_LIMIT - 1} bytes: {text[:60]}...")
         self.points, self.running = 0, True
         start = len(self.lines)
         self.library.ngSpice_Command(f"bg_{text}".encode())

@@ -14,7 +14,7 @@ OUT_SLEW = 10e-12        # OUT 0 to 100 %
 PILOT_STOP = 80e-9
 PILOT_STEP = 200e-12
 # 1/100 of the transition: in the step study at tt (reports/review_runs.md) the rising dt
-# moved by 0.5 % from its value at 1/500, at a fifth of the time points
+# moved by 0.4 % from its value at 1/500, at a fifth of the time points
 STEP_FRACTION = 0.01
 
 

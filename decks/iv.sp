@@ -28,14 +28,13 @@ voe_n    oe_n     0 0
 vout     out      0 0
 
 * pad
-vpad     pad      0 pwl(0 0 1 0)
+vpad     pad      0 pwl({pwl})
 {instance}
 
 .save i(vpad) v(pad)
 .control
 alter voe_n dc={oe_n}
 alter vout dc={out}
-alter @vpad[pwl] = [ {pwl} ]
 tran {step} {stop} 0 {max_step}
 .endc
 .end

@@ -136,7 +136,7 @@ The following table gives each case and its outcome.
        DM = 101 (load to VSSIO) are simulated and written for IBIS and playback; the
        single-edge rule holds for Liberty only.
      - The release edge exists and is simulated without trouble: with DM = 100 at tt into
-       50 ohm to VDDIO, PAD rises from 0.727 V to 3.300 V in 241 ps (20 % to 80 %), in
+       50 ohm to VDDIO, PAD rises from 0.727 V to 3.300 V in 237 ps (20 % to 80 %), in
        reports/review_runs.md. Listed with ``plan:gpiov2_dm100_slow0`` to
        ``plan:gpiov2_dm101_slow1``.
    * - 2
@@ -144,9 +144,9 @@ The following table gives each case and its outcome.
        CI sample would need about 130 minutes on two cores.
      - Fixed for the V-t runs: the maximum step is 1/100 of the transition, chosen by a step
        study. The arcs line is measured when the arcs exist.
-     - The step study in reports/review_runs.md: the rising [Ramp] edge at tt took 2,101
-       time points at 1/500 and 435 at 1/100, and its 20 % to 80 % time moved by 0.53 %
-       (1.46 % at 1/50). The CI time is in the closing note. ``plan:ci_budget_arcs`` stands
+     - The step study in reports/review_runs.md: the rising [Ramp] edge at tt took 2,098
+       time points at 1/500 and 434 at 1/100, and its 20 % to 80 % time moved by 0.43 %
+       (1.20 % at 1/50). The CI time is in the closing note. ``plan:ci_budget_arcs`` stands
        for the arcs.
    * - 3
      - One shared PAD sweep cannot fill the VDDIO-referenced tables: the [Pullup] row at 11 V
@@ -165,5 +165,5 @@ The following table gives each case and its outcome.
        switches near mid-supply at ff.
      - Still open, and listed. The IBIS file writes no Vinl or Vinh rather than a default.
      - The case holds. With the driver off at ff (VDDIO 5.5 V), IN rises when PAD passes
-       2.79 V and falls when it passes 1.87 V (reports/review_runs.md), so a tool that assumes
+       2.79 V and falls when it passes 1.86 V (reports/review_runs.md), so a tool that assumes
        2.0 V would take a 2.5 V level as high. Listed as ``plan:vinl_vinh``.

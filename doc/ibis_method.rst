@@ -60,7 +60,9 @@ Clamp] rows are simulated at PAD equal to the table voltage, and [Pullup] and [P
 at PAD equal to VDDIO less the table voltage, so every row of every column is a simulated point.
 
 The sweep is a quasi-static staircase: the PAD source reaches each voltage at the end of a 10 ms
-linear segment, which is a breakpoint of the transient. The displacement current of the pad
+linear segment, which is a breakpoint of the transient. The staircase is written into the circuit
+rather than set by ``alter``, because libngspice cuts a command at 1023 bytes, and the sweep
+checks that PAD reached every voltage of the staircase to within 1 uV. The displacement current of the pad
 capacitance is below 1e-10 A, and the iv bench checks the written tables against separate DC
 operating points. The sweep decks place 1 Tohm from every node to ground (``.option rshunt``),
 because at ff and -40 C the staircase otherwise needs about 12 Newton iterations a time point
@@ -91,12 +93,12 @@ both clamps counts it once.
 ==================
 
 OUT switches with a 10 ps edge, OE_N low, and the PAD loaded by 50 ohm to VSSIO or to VDDIO.
-Each edge is first run coarsely (200 ps maximum step, 80 ns) to find its delay and transition, then run
-again with a stop time of the 50 % point plus three transitions and a maximum step of 1/100 of
-the transition. A run whose edge shows no crossing is run once more at twice the stop time, and
-then fails. [Ramp] dV is 60 % of the swing between the settled levels before and after the edge,
-which are the operating points of the same fixture, and dt is the 20 % to 80 % time. The rising
-ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.
+Each edge is first run coarsely (200 ps maximum step, 80 ns) to find its delay and transition,
+then run again with a stop time of the 50 % point plus three transitions and a maximum step of
+1/100 of the transition. The transition is taken as the 20 % to 80 % time divided by 0.6. A run whose edge shows no crossing is run once more at twice the stop
+time, and then fails. [Ramp] dV is 60 % of the swing between the settled levels before and after
+the edge, which are the operating points of the same fixture, and dt is the 20 % to 80 % time.
+The rising ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.
 
 C_comp is the capacitance of the disabled pad's admittance at 50 MHz (SLOW = 0), with the PAD
 biased at VDDIO / 2 and the current taken into the pad.
@@ -125,4 +127,8 @@ calculation or a second run by ``abrix compare``, which writes reports/gpiov2_ch
    * - [Pulldown], [Pullup]
      - the iv bench of signoff: direct DC points at three voltages a table, and the recorded
        pulldown of the cleanly prepared netlist
+     - 2
+   * - [GND Clamp], [POWER Clamp]
+     - the iv bench of signoff: direct DC points of the disabled pad at table voltages of
+       -1, -2 and -5.5 V
      - 2

@@ -28,7 +28,8 @@ def staircase_result(pad, current_into_pad):
     _, times = iv.staircase(pad)
     time = numpy.concatenate([[0.0], times])
     into = current_into_pad(numpy.concatenate([[pad[0]], pad]))
-    return Result(vectors={"time": time, "i(vpad)": -into}, points=len(time))
+    return Result(vectors={"time": time, "i(vpad)": -into, "v(pad)": numpy.concatenate([[pad[0]], pad])},
+                  points=len(time))
 
 
 def synthetic_results(corner, voltages):
@@ -113,17 +114,40 @@ def test_disabled_sweep_covers_table(corner):
 def test_currents_interpolate_off_grid():
     pad = numpy.array([0.0, 1.0, 2.0])
     # samples fall between the staircase times 10, 20 and 30 ms, and 30 ms is in the last interval
+    # a synthetic pad trace, linear through the staircase breakpoints
     result = Result(vectors={"time":    numpy.array([0.0, 0.005, 0.015, 0.025, 0.035]),
-                             "i(vpad)": numpy.array([1e-3, 2e-3, 4e-3, 8e-3, 16e-3])})
+                             "i(vpad)": numpy.array([1e-3, 2e-3, 4e-3, 8e-3, 16e-3]),
+                             "v(pad)":  numpy.array([-1.0, -0.5, 0.5, 1.5, 2.5])})
 
     numpy.testing.assert_allclose(iv.currents(result, pad), [-3e-3, -6e-3, -12e-3], rtol=1e-12)
 
 
 def test_current_into_pad_is_negated():
     pad = numpy.array([0.5, 1.5])
-    result = Result(vectors={"time": numpy.array([0.0, 0.02]), "i(vpad)": numpy.array([2.5e-3, 2.5e-3])})
+    result = Result(vectors={"time": numpy.array([0.0, 0.01, 0.02]), "i(vpad)": numpy.array([2.5e-3, 2.5e-3, 2.5e-3]),
+                             "v(pad)": numpy.array([0.5, 0.5, 1.5])})
 
     numpy.testing.assert_allclose(iv.currents(result, pad), [-2.5e-3, -2.5e-3], rtol=1e-12)
+
+
+def test_pad_off_the_staircase_raises():
+    # a staircase cut short holds its last voltage, as a truncated PWL did
+    pad = numpy.array([0.0, 1.0, 2.0])
+    result = Result(vectors={"time": numpy.array([0.0, 0.01, 0.02, 0.03]), "i(vpad)": numpy.zeros(4),
+                             "v(pad)": numpy.array([0.0, 0.0, 1.0, 1.0])})
+
+    with pytest.raises(ValueError, match="staircase holds 2 V"):
+        iv.currents(result, pad)
+
+
+def test_pad_just_within_a_microvolt_passes():
+    pad = numpy.array([0.0, 1.0])
+    result = Result(vectors={"time": numpy.array([0.0, 0.01, 0.02]), "i(vpad)": numpy.zeros(3),
+                             "v(pad)": numpy.array([0.0, 0.0, 1.0 + 0.9e-6])})
+    iv.currents(result, pad)
+    result.vectors["v(pad)"][-1] = 1.0 + 1.1e-6
+    with pytest.raises(ValueError):
+        iv.currents(result, pad)
 
 
 def test_sweep_ending_early_raises():

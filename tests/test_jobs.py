@@ -100,12 +100,22 @@ def test_missing_control_value_named(pad_netlist):
 
 
 def test_control_values_share_circuit(pad_netlist):
-    other = dict(IV_VALUES, oe_n=1.8, out=0, pwl="0 3.3 1e-6 0")
+    other = dict(IV_VALUES, oe_n=1.8, out=0)
     _, first_circuit, first_control = iv_job(pad_netlist, IV_VALUES).filled()
     _, second_circuit, second_control = iv_job(pad_netlist, other).filled()
 
     assert first_circuit == second_circuit
     assert first_control != second_control
+
+
+def test_staircase_is_part_of_the_circuit(pad_netlist):
+    # ngspice cuts a command at 1023 bytes, so the long PWL lives in the circuit, not in an alter
+    other = dict(IV_VALUES, pwl="0 3.3 1e-6 0")
+    _, first_circuit, first_control = iv_job(pad_netlist, IV_VALUES).filled()
+    _, second_circuit, second_control = iv_job(pad_netlist, other).filled()
+
+    assert first_circuit != second_circuit
+    assert all(len(line.encode()) < 1024 for line in first_control)
 
 
 def test_corners_differ_in_circuit(pad_netlist):

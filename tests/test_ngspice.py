@@ -190,3 +190,9 @@ def test_session_refuses_after_another_load(spice):
     first = Session(spice, deck("rc_step.sp"))
     Session(spice, deck("rc_step.sp"))
     assert "another circuit" in first.run(STEP_DELAYS, [], 100_000).error
+
+
+def test_command_past_ngspice_buffer_refused(spice):
+    with pytest.raises(SpiceError, match="1023"):
+        spice.command("echo " + "x" * 1019)
+    spice.command("echo " + "x" * 1018)
