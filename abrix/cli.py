@@ -61,14 +61,15 @@ def command_sweep(args):
 
 
 def command_ibis(args):
-    path = flow.write_ibis(args.build, args.cell, _configurations(args), _corners(args), run_name(args))
+    path = flow.write_ibis(args.build, args.cell, _configurations(args), _corners(args), flow.sweep_run_name(args.build))
     print(f"abrix: wrote {path}")
 
 
 def command_report(args):
     from . import report
 
-    path = report.write(args.build, args.cell, _configurations(args), _corners(args), run_name(args), Path(args.reports))
+    path = report.write(args.build, args.cell, _configurations(args), _corners(args), flow.sweep_run_name(args.build),
+                        Path(args.reports))
     print(f"abrix: wrote {path}")
 
 

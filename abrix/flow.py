@@ -4,6 +4,7 @@
 
 import csv
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -24,6 +25,15 @@ def source_commit():
     except OSError:
         found = ""
     return found or "unknown"
+
+
+def sweep_run_name(build):
+    """The run named in the run report of the last sweep, which made every table."""
+    report = Path(build) / "run_report.md"
+    found = re.search(r"(?m)^Run: (.+)\.$", report.read_text()) if report.exists() else None
+    if not found:
+        raise FlowError(f"{report} names no sweep run: run 'abrix sweep' first")
+    return found[1]
 
 
 def netlist_path(build, cell):

@@ -25,3 +25,12 @@ def test_failed_jobs_leave_no_table_and_are_listed(tmp_path, monkeypatch):
     assert "iv " in names and "c_comp" in names and "vt pilot" in names
     assert not stale.exists()
     assert not list(stale.parent.glob(f"{CONFIGURATION.name}.*.csv"))
+
+
+def test_sweep_run_name_read_from_run_report(tmp_path):
+    import pytest
+
+    with pytest.raises(flow.FlowError, match="names no sweep run"):
+        flow.sweep_run_name(tmp_path)
+    (tmp_path / "run_report.md").write_text("# Run report\n\nRun: 'abrix run' at commit 1234567.\n")
+    assert flow.sweep_run_name(tmp_path) == "'abrix run' at commit 1234567"
