@@ -4,6 +4,7 @@
 
 import concurrent.futures
 import dataclasses
+import functools
 import multiprocessing
 import os
 import re
@@ -12,11 +13,13 @@ from pathlib import Path
 
 from . import cells, kit
 from .cache import Cache, job_key
+from .netlist import ports
+from .ngspice import SETTINGS
 from .session import Result
 
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 POINT_LIMIT = 200_000
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+SPICEINIT = "\n".join(SETTINGS) + "\n"
 
 
 class JobError(RuntimeError):
@@ -62,7 +65,7 @@ class Job:
         control_lines = [line.strip() for line in control.split("\n") if line.strip() and not line.strip().startswith("*")]
         if control_lines[-2:] != [".endc", ".end"]:
             raise JobError(f"deck {self.template}.sp must end with .endc and .end")
-        circuit_lines = [line for line in circuit.split("\n")] + [".end"]
+        circuit_lines = circuit.split("\n") + [".end"]
         return circuit + "\n.control\n" + control, circuit_lines, control_lines[:-2]
 
     def included(self):
@@ -82,16 +85,9 @@ def _number(value):
     return value
 
 
-_PORTS = {}
-
-
+@functools.lru_cache(maxsize=None)
 def _ports(netlist, cell):
-    from .netlist import ports
-
-    key = (str(netlist), cell)
-    if key not in _PORTS:
-        _PORTS[key] = ports(netlist, cell)
-    return _PORTS[key]
+    return ports(netlist, cell)
 
 
 def edge_window(delay, transition, step_fraction, scale=1.0):
@@ -119,7 +115,7 @@ def _worker_run(group, run_root):
         _SPICE = NgSpice()
     results = []
     first = group[0]
-    deck, circuit, _ = first.filled()
+    _, circuit, _ = first.filled()
     try:
         session = Session(_SPICE, circuit)
     except SpiceError as error:
