@@ -84,8 +84,9 @@ The following table lists the findings R1 to R12.
      - Stop time and step from the expected edge, one retry at twice the stop time, then
        failure; enable and disable runs counted apart.
      - tests/test_jobs.py (stop time is the delay plus three transitions, step a share of the
-       transition, just past each limit rejected); tests/test_retry.py (no crossing is run once
-       more at twice the stop time, then fails); the measured CI time in the closing note.
+       transition, just past each limit rejected); tests/test_retry.py (a final run or a pilot
+       with no crossing is run once more at twice the stop time, then fails); the CI time under
+       R12.
    * - R9
      - DM = 010 rising into 500 pF at tt reaches 80 % at 3.86 us: 45,040 points, 578 s, 1.89 GB.
      - high
@@ -110,7 +111,9 @@ The following table lists the findings R1 to R12.
        fault entries and eighteen bench processes were left out of the budget.
      - low
      - Budget recounted in runs and time points.
-     - The CI time measured on this machine is given in each step's closing note.
+     - Step 1: .ci/run on a clean clone, held to two cores (``taskset -c 0,1``) and with an
+       empty HOME, took 28 minutes, of which the two planted faults took 14 (their signoff
+       check reported 845 s).
 
 2. Second review
 ================
