@@ -113,13 +113,19 @@ class NgSpice:
         found = re.search(r"ngspice-\S+", text)
         return found[0] if found else text.strip()[:80]
 
-    def command(self, text):
+    @staticmethod
+    def _encoded(text):
         # libngspice copies a command into 1024 bytes with no terminator past that, so a longer
         # one is cut short and read on into whatever follows
-        if len(text.encode()) >= COMMAND_LIMIT:
-            raise SpiceError(f"command of {len(text.encode())} bytes is past ngspice's {COMMAND_LIMIT - 1}: {text[:60]}...")
+        encoded = text.encode()
+        if len(encoded) >= COMMAND_LIMIT:
+            raise SpiceError(f"command of {len(encoded)} bytes is past ngspice's {COMMAND_LIMIT - 1}: {text[:60]}...")
+        return encoded
+
+    def command(self, text):
+        encoded = self._encoded(text)
         start = len(self.lines)
-        status = self.library.ngSpice_Command(text.encode())
+        status = self.library.ngSpice_Command(encoded)
         if status != 0:
             raise SpiceError(f"ngspice refused the command {text!r}")
         return self.lines[start:]
@@ -137,11 +143,10 @@ class NgSpice:
 
     def analysis(self, text, point_limit):
         """Run one analysis in ngspice's background thread, halting it past point_limit time points."""
-        if len(f"bg_{text}".encode()) >= COMMAND_LIMIT:
-            raise SpiceError(f"analysis command past ngspice's {COMMAND_LIMIT - 1} bytes: {text[:60]}...")
+        encoded = self._encoded(f"bg_{text}")
         self.points, self.running = 0, True
         start = len(self.lines)
-        self.library.ngSpice_Command(f"bg_{text}".encode())
+        self.library.ngSpice_Command(encoded)
         time.sleep(0.02)
         while self.running or self.library.ngSpice_running():
             if self.points > point_limit:
