@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, flow, ibis, kit
+from . import cells, compare, flow, ibis, iv, kit
 from .jobs import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,17 @@ SHARES = (1 / 3, 2 / 3, 1.0)
 CLAMP_VOLTAGES = numpy.array([-5.5, -2.0, -1.0])
 PRINTED = re.compile(r"^\s*i\(vpad\)\s*=\s*(\S+)", re.M)
 
+# between rows
+BOUND_PCT = 2.0
+FLOOR = 1e-3             # amperes; error is taken over max(|I|, FLOOR)
+NEAR_RAIL = 1.5
+# a midpoint of two samples can itself be a sample, so each point is moved off the sample grid
+SHIFT = 0.003
+MIN_FAR_POINTS = 10
+STATES = ("enabled_low", "enabled_high", "disabled")
+DRIVING = {"enabled_low": "low", "enabled_high": "high", "disabled": "off"}
+STAIR = 1e-3             # seconds a direct point is approached over
+
 
 class BenchError(RuntimeError):
     pass
@@ -28,31 +39,37 @@ class BenchError(RuntimeError):
 
 def bench_voltages(corner, voltages):
     """Three table rows for each table: the ones nearest a third, two thirds and all of VDDIO."""
+    voltages = numpy.asarray(voltages, float)
     return numpy.array(sorted({float(voltages[numpy.argmin(abs(voltages - share * corner.vddio))]) for share in SHARES}))
 
 
-def direct_deck(header, netlist_path, configuration, corner, points):
-    """DC operating points of the pad, one `op` a point, in a deck that ngspice -b runs as it is."""
+def fixture(header, netlist_path, configuration, corner, title, pad_source="dc 0"):
+    """Supplies, bias and the pad, in lines that ngspice -b runs as they are."""
     ports = flow.netlist.ports(netlist_path, configuration.cell)
-    lines = [f"* abrix iv bench: direct DC points of {configuration.name} at {corner.name}",
-             header, f'.include "{netlist_path}"',
-             f"vvccd vccd 0 {corner.vccd}", f"vvcchib vcchib 0 {corner.vccd}",
-             *(f"v{name} {name} 0 {corner.vddio}" for name in ("vddio", "vddio_q", "vdda", "vswitch")),
-             *(f"v{name} {name} 0 0" for name in ("vssio", "vssio_q", "vssd", "vssa")),
-             cells.bias_lines(configuration.cell, configuration.dm, configuration.slow, corner),
-             "voe_n oe_n 0 0", "vout out 0 0", "vpad pad 0 0",
-             cells.instance(configuration.cell, ports, configuration.dm), ".control"]
+    return [f"* abrix iv bench: {title} of {configuration.name} at {corner.name}",
+            header, f'.include "{netlist_path}"',
+            f"vvccd vccd 0 {corner.vccd}", f"vvcchib vcchib 0 {corner.vccd}",
+            *(f"v{name} {name} 0 {corner.vddio}" for name in ("vddio", "vddio_q", "vdda", "vswitch")),
+            *(f"v{name} {name} 0 0" for name in ("vssio", "vssio_q", "vssd", "vssa")),
+            cells.bias_lines(configuration.cell, configuration.dm, configuration.slow, corner),
+            "voe_n oe_n 0 0", "vout out 0 0", f"vpad pad 0 {pad_source}",
+            cells.instance(configuration.cell, ports, configuration.dm)]
+
+
+def direct_deck(header, netlist_path, configuration, corner, points):
+    """DC operating points of the pad, one `op` a point."""
+    lines = fixture(header, netlist_path, configuration, corner, "direct DC points") + [".control"]
     for oe_n, out, pad in points:
         lines += [f"alter voe_n dc={oe_n:g}", f"alter vout dc={out:g}", f"alter vpad dc={pad:.9g}", "op", "print i(vpad)"]
     return "\n".join(lines + [".endc", ".end", ""])
 
 
-def run_points(folder, header, netlist_path, configuration, corner, points):
-    """Current into the pad at each (OE_N, OUT, PAD) point, from ngspice in batch mode."""
+def run_deck(folder, name, text):
+    """ngspice -b on one deck in folder; its log, or BenchError on any failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / f"iv_bench_{corner.name}.sp"
-    deck.write_text(direct_deck(header, netlist_path, configuration, corner, points))
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
@@ -60,10 +77,125 @@ def run_points(folder, header, netlist_path, configuration, corner, points):
     errors = [line for line in log.split("\n") if re.search(r"(?i)^\s*error|could not find|singular|too small|aborted", line)]
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {deck}: {(errors or [log[-300:]])[0]}")
+    return log
+
+
+def run_points(folder, header, netlist_path, configuration, corner, points):
+    """Current into the pad at each (OE_N, OUT, PAD) point, from ngspice in batch mode."""
+    log = run_deck(folder, f"iv_bench_{corner.name}", direct_deck(header, netlist_path, configuration, corner, points))
     found = [float(value) for value in PRINTED.findall(log)]
     if len(found) != len(points):
-        raise BenchError(f"{deck}: {len(found)} currents printed for {len(points)} points")
+        raise BenchError(f"{folder}/iv_bench_{corner.name}.sp: {len(found)} currents printed for {len(points)} points")
     return -numpy.array(found)
+
+
+# ---------------------------------------------------------------------------
+# between rows
+# ---------------------------------------------------------------------------
+
+def between_points(model, corner):
+    """PAD voltages, one inside each interval of the written tables, as (near a rail, far from both).
+
+    [Pullup] and [POWER Clamp] intervals are taken at VDDIO less their table voltages. Points
+    where some table is not defined are left out, because a simulator would extrapolate there.
+    """
+    low = max(-5.5, corner.vddio - 11.0)
+    high = min(11.0, corner.vddio + 5.5)
+    near, far = set(), set()
+    for name in ("pulldown", "pullup", "gnd_clamp", "power_clamp"):
+        voltage = numpy.asarray(model[name][0], float)
+        middle = (voltage[:-1] + voltage[1:]) / 2 + SHIFT
+        if numpy.any(middle >= voltage[1:]):
+            raise BenchError(f"[{name}] has rows closer than {2 * SHIFT * 1000:g} mV, so no point fits between them")
+        referred = name in ("pullup", "power_clamp")
+        for left, right, point in zip(voltage[:-1], voltage[1:], middle):
+            pad = round(float(corner.vddio - point if referred else point), 9)
+            ends = sorted((corner.vddio - left, corner.vddio - right) if referred else (left, right))
+            if not low <= pad <= high:
+                continue
+            close = any(ends[0] <= rail + NEAR_RAIL and ends[1] >= rail - NEAR_RAIL for rail in (0.0, corner.vddio))
+            (near if close else far).add(pad)
+    far -= near
+    if len(far) < MIN_FAR_POINTS:
+        raise BenchError(f"only {len(far)} intervals lie away from the rails, fewer than the {MIN_FAR_POINTS} judged")
+    return numpy.array(sorted(near)), numpy.array(sorted(far))
+
+
+def staircase_deck(header, netlist_path, configuration, corner, pads):
+    """The pad stepped down through pads in each driver state, written out by wrdata."""
+    times = STAIR * numpy.arange(1, len(pads) + 1)
+    pwl = " ".join(f"{time:.9g} {volts:.9g}" for time, volts in [(0.0, pads[0]), *zip(times, pads)])
+    lines = fixture(header, netlist_path, configuration, corner, "direct points between rows", f"pwl({pwl})")
+    lines += [".save v(pad) i(vpad)", ".control", "set wr_singlescale", "set wr_vecnames"]
+    levels = {"enabled_low": (0.0, 0.0), "enabled_high": (0.0, corner.vccd), "disabled": (corner.vccd, 0.0)}
+    for state in STATES:
+        oe_n, out = levels[state]
+        lines += [f"alter voe_n dc={oe_n:g}", f"alter vout dc={out:g}",
+                  f"tran {STAIR / 2:g} {times[-1]:.9g} 0 {STAIR:g}", f"wrdata between_{state}.txt v(pad) i(vpad)"]
+    return "\n".join(lines + [".endc", ".end", ""]), times
+
+
+def read_wrdata(path, times, pads):
+    """Current into the pad at each staircase time of one wrdata file; ngspice's i(vpad) flows out of it."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
+    if not lines or [word.lower() for word in lines[0]] != ["time", "v(pad)", "i(vpad)"]:
+        raise BenchError(f"{path} does not start with the columns time, v(pad) and i(vpad)")
+    if len(lines) < 3 or any(len(line) != 3 for line in lines[1:]):
+        raise BenchError(f"{path} has no complete rows of three numbers")
+    try:
+        data = numpy.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError:
+        raise BenchError(f"{path} holds a value that is not a number") from None
+    if not numpy.all(numpy.isfinite(data)):
+        raise BenchError(f"{path} has no complete rows of three numbers")
+    time, volts, current = data.T
+    if time[-1] < times[-1] * (1 - 1e-9):
+        raise BenchError(f"{path} ends at {time[-1]:g} s, before its last point at {times[-1]:g} s")
+    reached = numpy.interp(times, time, volts)
+    worst = int(numpy.argmax(abs(reached - pads)))
+    if abs(reached[worst] - pads[worst]) > 1e-6:
+        raise BenchError(f"{path}: PAD reached {reached[worst]:.6g} V where the staircase holds {pads[worst]:.6g} V")
+    return -numpy.interp(times, time, current)
+
+
+def between_errors(model, column, vddio, pads, direct):
+    """Error of the formed current against each direct current, over max(|direct|, 1 mA), by state."""
+    errors = {}
+    for state in STATES:
+        formed = numpy.array([compare.pad_current(model, column, vddio, volts, DRIVING[state]) for volts in pads])
+        errors[state] = abs(formed - direct[state]) / numpy.maximum(abs(direct[state]), FLOOR) * 100
+    return errors
+
+
+def worst(errors, pads):
+    """(error in percent, state, PAD voltage) of the largest error."""
+    found = None
+    for state, values in errors.items():
+        values = numpy.asarray(values, float)
+        if values.shape != pads.shape or not len(values) or not numpy.all(numpy.isfinite(values)):
+            raise BenchError(f"{state}: errors are missing, unequal in number to the points or not finite")
+        index = int(numpy.argmax(values))
+        if found is None or values[index] > found[0]:
+            found = (float(values[index]), state, float(pads[index]))
+    if found is None:
+        raise BenchError("no driver state was judged")
+    return found
+
+
+def between_rows(folder, header, netlist_path, configuration, corner, model):
+    """Worst error of the written tables between their rows against direct runs, in percent."""
+    near, far = between_points(model, corner)
+    pads = numpy.concatenate([near, far])[::-1]
+    text, times = staircase_deck(header, netlist_path, configuration, corner, pads)
+    run_deck(folder, f"between_rows_{corner.name}", text)
+    direct = {state: read_wrdata(Path(folder) / f"between_{state}.txt", times, pads) for state in STATES}
+    found = worst(between_errors(model, corner.column, corner.vddio, pads, direct), pads)
+    print(f"abrix: between rows at {corner.name}: {len(near)} points near a rail and {len(far)} away, worst "
+          f"{found[0]:.3f} % ({found[1]} at PAD = {found[2]:.4f} V)", file=sys.stderr)
+    return found[0]
 
 
 def direct_tables(folder, header, netlist_path, configuration, corner, driver_at, clamp_at):
@@ -133,8 +265,7 @@ def iv_bench(build="build"):
         raise BenchError(f"signoff's supplies for {corner.name} differ from the kit corner's")
     configuration = cells.BUILT_CONFIGURATIONS[0]
     model = ibis.read(flow.ibis_path(build, configuration.cell))[configuration.name]
-    voltages = model["pulldown"][0]
-    at = bench_voltages(corner, voltages)
+    at = bench_voltages(corner, iv.PINNED["pulldown"])
     direct = direct_tables(folder, header, cells_file.resolve(), configuration, corner, at, CLAMP_VOLTAGES)
     reference = read_reference().get(corner.name)
     if reference is None:
@@ -143,6 +274,7 @@ def iv_bench(build="build"):
         volts = CLAMP_VOLTAGES if "clamp" in name else at
         print(f"{name}_err_pct = {error_pct(table_at(model[name], corner.column, volts), direct[name]):.4f}")
     print(f"pulldown_ref_err_pct = {error_pct(table_at(model['pulldown'], corner.column, reference[:, 0]), reference[:, 1]):.4f}")
+    print(f"between_rows_err_pct = {between_rows(folder, header, cells_file.resolve(), configuration, corner, model):.4f}")
 
 
 def record_reference(build="build", path=REFERENCE):
@@ -152,13 +284,10 @@ def record_reference(build="build", path=REFERENCE):
     configuration = cells.BUILT_CONFIGURATIONS[0]
     clean = Path(build) / "reference"
     netlist_path, _ = flow.netlist.write(configuration.cell, clean)
-    from . import iv
-
-    voltages = iv.table_voltages()
 
     def one(corner):
         header = f'.lib "{kit.models()}" {corner.process}\n.temp {corner.temp:g}'
-        at = bench_voltages(corner, voltages)
+        at = bench_voltages(corner, iv.PINNED["pulldown"])
         direct = direct_tables(clean / corner.name, header, netlist_path.resolve(), configuration, corner, at, at[:0])
         return corner, at, direct["pulldown"]
 

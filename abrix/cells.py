@@ -9,7 +9,7 @@ GPIOV2_BIAS = {
     "ENABLE_H":         "vddio",
     "ENABLE_INP_H":     "0",
     "ENABLE_VDDA_H":    "vddio",
-    "ENABLE_VSWITCH_H": "0",
+    "ENABLE_VSWITCH_H": "vddio",
     "ENABLE_VDDIO":     "vccd",
     "HLD_H_N":          "vddio",
     "HLD_OVR":          "0",

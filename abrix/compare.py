@@ -41,9 +41,15 @@ def _interp(table, column, volts):
 
 
 def pad_current(model, column, vddio, volts, driving):
-    """Current into the pad of an IBIS model driving high or low, summed as a simulator sums the tables."""
-    table = model["pullup"] if driving == "high" else model["pulldown"]
-    driver = _interp(table, column, vddio - volts if driving == "high" else volts)
+    """Current into the pad of an IBIS model driving high, low or off, summed as a simulator sums the tables."""
+    if driving == "high":
+        driver = _interp(model["pullup"], column, vddio - volts)
+    elif driving == "low":
+        driver = _interp(model["pulldown"], column, volts)
+    elif driving == "off":
+        driver = 0.0
+    else:
+        raise ValueError(f"driving must be high, low or off, not {driving!r}")
     return driver + _interp(model["gnd_clamp"], column, volts) + _interp(model["power_clamp"], column, vddio - volts)
 
 

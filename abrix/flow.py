@@ -102,8 +102,13 @@ def sweep(build, configurations, corners, workers=None, progress=True):
             for old in folder.glob(f"{configuration.name}.*"):
                 old.unlink()
             try:
-                tables = iv.tables(corner, voltages, _select(plan, results, "iv", configuration, corner))
-                _write_iv(stem.with_suffix(".iv.csv"), voltages, tables)
+                found = iv.measured(corner, voltages, _select(plan, results, "iv", configuration, corner))
+                coarse = iv.coarse_spacing_error_pct(found)
+                if coarse > iv.PLACEMENT_PCT:
+                    raise ValueError(f"a coarse sample is {coarse:.3g} % off the line through its neighbours, "
+                                     f"over the {iv.PLACEMENT_PCT:g} % that the coarse spacing may cost")
+                _write_sweeps(stem.with_suffix(".sweeps.csv"), found)
+                _write_iv(stem.with_suffix(".iv.csv"), voltages, iv.tables_from(corner, voltages, found))
             except ValueError as error:
                 failures.append((f"iv {configuration.name} {corner.name}", str(error)))
             try:
@@ -205,6 +210,39 @@ def read_iv(path):
     return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(IV_COLUMNS)}
 
 
+SWEEP_NAMES = ("enabled_low", "enabled_high", "disabled")
+
+
+def _write_sweeps(path, found):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["sweep", "pad", "current"])
+        for name, (pad, current) in found.items():
+            writer.writerows([name, f"{volts:.6g}", f"{amps:.9e}"] for volts, amps in zip(pad, current))
+
+
+def read_sweeps(path):
+    """Pad voltage and current into the pad of each I-V sweep, by sweep name."""
+    if not Path(path).exists():
+        raise FlowError(f"I-V sweep samples {path} are missing (the sweep failed or was not run)")
+    with open(path) as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["sweep", "pad", "current"]:
+        raise FlowError(f"{path} does not start with the sweep header")
+    found = {}
+    for row in rows[1:]:
+        try:
+            if len(row) != 3 or row[0] not in SWEEP_NAMES:
+                raise ValueError
+            found.setdefault(row[0], []).append((float(row[1]), float(row[2])))
+        except ValueError:
+            raise FlowError(f"{path}: unreadable row {row}") from None
+    missing = [name for name in SWEEP_NAMES if name not in found]
+    if missing:
+        raise FlowError(f"{path} has no {', '.join(missing)} sweep")
+    return {name: tuple(numpy.array(values).T) for name, values in found.items()}
+
+
 def _write_edges(path, edges):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -233,10 +271,14 @@ def _write_json(path, data):
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
 
-def read_c_comp(path):
+def read_json(path, what):
     if not Path(path).exists():
-        raise FlowError(f"C_comp result {path} is missing")
+        raise FlowError(f"{what} {path} is missing")
     return json.loads(Path(path).read_text())
+
+
+def read_c_comp(path):
+    return read_json(path, "C_comp result")
 
 
 # ---------------------------------------------------------------------------
@@ -247,22 +289,35 @@ def ibis_path(build, cell):
     return Path(build) / "ibis" / f"{cells.short_name(cell)}.ibs"
 
 
+def rows_path(build, configuration):
+    """Row counts and formed errors of one model's I-V tables, beside the IBIS file."""
+    return Path(build) / "ibis" / f"{configuration.name}.rows.json"
+
+
 def write_ibis(build, cell, configurations, corners, run_name):
     """One .ibs per cell; each corner fills its IBIS column (typ, min, max)."""
     columns = {corner.column: corner for corner in corners}
     if sorted(columns) != sorted(ibis.COLUMNS):
         raise FlowError(f"IBIS needs the typ, min and max corners; given {', '.join(corner.name for corner in corners)}")
+    ibis_path(build, cell).parent.mkdir(parents=True, exist_ok=True)
     models = []
     notes = [f"Every number was simulated by Abrix in ngspice: {run_name}.",
              "Netlist: kit schematic SPICE of the cell with the bin fixes listed in its header."]
     for corner in corners:
         notes.append(f"{corner.column}: kit corner {corner.name}, VCCD {corner.vccd:g} V, VDDIO {corner.vddio:g} V, "
                      f"{corner.temp:g} C" + (" (extrapolated: outside -40 C to 125 C)" if corner.extrapolated else ""))
+    notes.append(f"I-V rows are placed from samples {iv.DENSE_STEP_MV} mV apart within {iv.DENSE_MARGIN_MV / 1000:g} V of "
+                 f"either rail and {iv.COARSE_STEP_MV} mV apart elsewhere, so that the current formed from the tables "
+                 f"is within {iv.PLACEMENT_PCT:g} % of every sample (or of 1 mA, where that is more).")
     for configuration in configurations:
-        voltages, tables, ramps, c_comp = None, {}, {}, {}
+        voltages, samples, ramps, c_comp = None, {}, {}, {}
         for column, corner in columns.items():
             stem = tables_folder(build, corner.name, cell) / configuration.name
-            voltages, tables[column] = read_iv(stem.with_suffix(".iv.csv"))
+            sampled, tables = read_iv(stem.with_suffix(".iv.csv"))
+            if voltages is not None and not numpy.array_equal(sampled, voltages):
+                raise FlowError(f"{configuration.name}: the I-V samples of {corner.name} differ from the other corners'")
+            voltages = sampled
+            samples[column] = iv.Column(corner, tables, read_sweeps(stem.with_suffix(".sweeps.csv")))
             edges = read_edges(stem.with_suffix(".vt.csv"))
             missing = [fixture.name for fixture in (vt.Fixture("vssio", "rise"), vt.Fixture("vddio", "fall")) if fixture not in edges]
             if missing:
@@ -270,8 +325,17 @@ def write_ibis(build, cell, configurations, corners, run_name):
             ramps[column] = vt.ramp(edges)
             c_comp[column] = read_c_comp(stem.with_suffix(".ccomp.json"))["c_comp"]
 
+        try:
+            rows, errors = iv.place_rows(voltages, samples)
+        except iv.PlacementError as error:
+            raise FlowError(f"{configuration.name}: {error}") from None
+        _write_json(rows_path(build, configuration), {
+            "rows": {name: len(index) for name, index in rows.items()},
+            "formed_err_pct": errors, "samples": len(voltages)})
+
         def table(name):
-            return ibis.IVTable(voltages, {column: tables[column][name] for column in columns})
+            index = rows[name]
+            return ibis.IVTable(voltages[index], {column: samples[column].tables[name][index] for column in columns})
 
         ramp = ibis.Ramp(**{key: {column: ramps[column][key] for column in columns} for key in ramps["typ"]})
         models.append(ibis.Model(
@@ -285,6 +349,4 @@ def write_ibis(build, cell, configurations, corners, run_name):
         file_name=ibis_path(build, cell).name, name=cell, manufacturer="SkyWater sky130 PDK (characterised by Abrix)",
         source=f"Abrix transistor-level characterisation in ngspice ({run_name})", notes=notes,
         pins=[("1", "PAD", models[0].name), ("2", "VDDIO", "POWER"), ("3", "VSSIO", "GND")], models=models)
-    path = ibis_path(build, cell)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    return ibis.write(component, path)
+    return ibis.write(component, ibis_path(build, cell))

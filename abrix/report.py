@@ -6,12 +6,12 @@ from pathlib import Path
 
 import numpy
 
-from . import flow, ibis, vt
+from . import flow, ibis, iv, vt
 
 TITLES = {"pulldown": "[Pulldown]", "pullup": "[Pullup]", "gnd_clamp": "[GND Clamp]", "power_clamp": "[POWER Clamp]"}
 
 
-def _plots(build, cell, configuration, corners, folder):
+def _plots(build, cell, configuration, corners, folder, model):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -20,19 +20,22 @@ def _plots(build, cell, configuration, corners, folder):
     stem = f"{configuration.name}"
     iv_png, vt_png = folder / f"{stem}_iv.png", folder / f"{stem}_vt.png"
 
-    # I-V tables, near the rails
+    # I-V tables near the rails: every sample as a line, the written rows as dots
     figure, axes = plt.subplots(2, 2, figsize=(9, 6.5))
     for axis, (name, title) in zip(axes.flat, TITLES.items()):
         for corner in corners:
             voltage, tables = flow.read_iv(flow.tables_folder(build, corner.name, cell) / f"{stem}.iv.csv")
             keep = (voltage >= -1.0) & (voltage <= corner.vddio + 1.0)
-            axis.plot(voltage[keep], tables[name][keep] * 1e3, marker=".", label=f"{corner.name} ({corner.column})")
+            line, = axis.plot(voltage[keep], tables[name][keep] * 1e3, linewidth=1, label=f"{corner.name} ({corner.column})")
+            rows, written = model[name][0], model[name][1][corner.column]
+            shown = (rows >= -1.0) & (rows <= corner.vddio + 1.0)
+            axis.plot(rows[shown], written[shown] * 1e3, linestyle="none", marker=".", color=line.get_color())
         axis.set_title(title)
         axis.set_xlabel("table voltage (V)")
         axis.set_ylabel("current into pad (mA)")
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle(f"{configuration.name}: I-V tables, -1 V to VDDIO + 1 V")
+    figure.suptitle(f"{configuration.name}: I-V samples (lines) and written rows (dots), -1 V to VDDIO + 1 V")
     figure.tight_layout()
     figure.savefig(iv_png, dpi=80)
     plt.close(figure)
@@ -56,6 +59,22 @@ def _plots(build, cell, configuration, corners, folder):
     return iv_png, vt_png
 
 
+def _rows_section(build, cell, configuration, corners, model):
+    placed = flow.read_json(flow.rows_path(build, configuration), "I-V row placement")
+    lines = ["", f"Each I-V table is reduced from {placed['samples']} samples to the rows below, so that the current "
+             f"formed from the written tables is within {iv.PLACEMENT_PCT:g} % of every sample, over 1 mA where the "
+             "current is smaller. The coarse samples are judged against the line through their two neighbours.", "",
+             "| Table | Rows |", "|---|---|"]
+    lines += [f"| {TITLES[name]} | {len(model[name][0])} |" for name in TITLES]
+    lines += ["", "| Corner | Column | Formed current against the samples, worst (%) | Coarse sample against its neighbours' line, worst (%) |",
+              "|---|---|---|---|"]
+    for corner in corners:
+        found = flow.read_sweeps(flow.tables_folder(build, corner.name, cell) / f"{configuration.name}.sweeps.csv")
+        lines.append(f"| {corner.name} | {corner.column} | {placed['formed_err_pct'][corner.column]:.3f} | "
+                     f"{iv.coarse_spacing_error_pct(found):.3f} |")
+    return lines
+
+
 def write(build, cell, configurations, corners, run_name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "gpiov2_iv.md"
@@ -71,7 +90,7 @@ def write(build, cell, configurations, corners, run_name, folder):
     for number, configuration in enumerate(configurations, 2):
         model = models[configuration.name]
         ramp = model["ramp"]
-        iv_png, vt_png = _plots(build, cell, configuration, corners, folder)
+        iv_png, vt_png = _plots(build, cell, configuration, corners, folder, model)
         lines += ["", f"## {number}. {configuration.name} (DM = {configuration.dm}, SLOW = {configuration.slow})", "",
                   "The [Ramp] figures are the 20 % to 80 % swing and its time into R_load = 50 ohm.", "",
                   "| Column | dV_r (V) | dt_r (ps) | dV/dt_r (V/ns) | dV_f (V) | dt_f (ps) | dV/dt_f (V/ns) | C_comp (pF) |",
@@ -80,6 +99,7 @@ def write(build, cell, configurations, corners, run_name, folder):
             dv_r, dt_r, dv_f, dt_f = (ramp[key][column] for key in ("dv_rise", "dt_rise", "dv_fall", "dt_fall"))
             lines.append(f"| {column} | {dv_r:.4f} | {dt_r * 1e12:.1f} | {dv_r / dt_r * 1e-9:.3f} | {dv_f:.4f} | "
                          f"{dt_f * 1e12:.1f} | {dv_f / dt_f * 1e-9:.3f} | {model['c_comp'][column] * 1e12:.4f} |")
+        lines += _rows_section(build, cell, configuration, corners, model)
         lines += ["", f"![I-V tables]({iv_png.name})", "", f"![V-t waveforms]({vt_png.name})"]
     lines += ["", "The figures checked by hand and by second runs are in gpiov2_checks.md."]
     path.write_text("\n".join(lines) + "\n")

@@ -2,12 +2,14 @@
 # review.py: short runs behind the design review cases
 # ---------------------------------------------------------------------------
 
+import dataclasses
+import re
 import sys
 from pathlib import Path
 
 import numpy
 
-from . import cells, flow, jobs, kit, vt
+from . import cells, flow, iv, jobs, kit, vt, zfit
 
 CELL = "sky130_fd_io__top_gpiov2"
 
@@ -72,13 +74,107 @@ def step_study(build):
     return rows
 
 
+@dataclasses.dataclass
+class _Rebiased(jobs.Job):
+    """A job with ENABLE_VSWITCH_H held at another level than cells.py gives it."""
+    vswitch: float = 0.0
+
+    def filled(self):
+        deck, circuit, control = super().filled()
+        pattern = re.compile(r"^(vb_enable_vswitch_h\s+b_enable_vswitch_h\s+0\s+)\S+", re.M)
+        if len(pattern.findall(deck)) != 1:
+            raise RuntimeError(f"{self.label}: the deck has no single ENABLE_VSWITCH_H source to move")
+        return (pattern.sub(rf"\g<1>{self.vswitch:g}", deck),
+                [pattern.sub(rf"\g<1>{self.vswitch:g}", line) for line in circuit], control)
+
+
+def _rebiased(job, level):
+    fields = {field.name: getattr(job, field.name) for field in dataclasses.fields(jobs.Job)}
+    fields["label"] = f"{job.label}_vswitch{level:g}"
+    return _Rebiased(**fields, vswitch=level)
+
+
+def enable_vswitch(build):
+    """I-V sweeps, 50 ohm edges and C_comp with ENABLE_VSWITCH_H at 0 V and at VDDIO, at every corner."""
+    configuration = cells.BUILT_CONFIGURATIONS[0]
+    path = flow.netlist_path(build, CELL)
+    voltages = numpy.round(numpy.arange(-5.5, 11.0001, 0.25), 6)
+    rows = []
+    for corner in kit.CORNERS.values():
+        plan = [*iv.jobs(configuration, corner, path, voltages), *vt.pilot_jobs(configuration, corner, path),
+                zfit.c_comp_job(configuration, corner, path)]
+        runs = {level: jobs.run([_rebiased(job, level) for job in plan], build) for level in (0.0, corner.vddio)}
+        for level, results in runs.items():
+            failed = [job.label for job, result in zip(plan, results) if not result.ok]
+            if failed:
+                raise RuntimeError(f"ENABLE_VSWITCH_H at {level:g} V: {', '.join(failed)} failed")
+        low, high = runs[0.0], runs[corner.vddio]
+        sweeps = [iv.measured(corner, voltages, results[:3]) for results in (low, high)]
+        current = max(float(numpy.max(abs(sweeps[1][name][1] - sweeps[0][name][1]) /
+                                      numpy.maximum(abs(sweeps[0][name][1]), iv.FLOOR))) for name in sweeps[0])
+        pad = 0.0
+        for before, after in zip(low[3:7], high[3:7]):
+            time = before.vectors["time"]
+            pad = max(pad, float(numpy.max(abs(numpy.interp(time, after.vectors["time"], after.vectors["v(pad)"]) -
+                                               before.vectors["v(pad)"]))))
+        c_comp = [zfit.c_comp(results[7])[0] for results in (low, high)]
+        rows.append((f"{corner.name}: ENABLE_VSWITCH_H at VDDIO against 0 V: I-V current every 0.25 V, largest change "
+                     f"over max(I, 1 mA) (%); PAD of the four 50 ohm edges, largest change (mV); C_comp change (%)",
+                     f"{current * 100:.2e}, {pad * 1e3:.3f}, {(c_comp[1] / c_comp[0] - 1) * 100:+.2e}"))
+    return rows
+
+
+@dataclasses.dataclass
+class _Probed(jobs.Job):
+    """A V-t job that also saves one net inside the pad."""
+    probe: str = ""
+
+    def filled(self):
+        deck, circuit, control = super().filled()
+        saved = ".save v(pad) v(out)"
+        if deck.count(saved) != 1:
+            raise RuntimeError(f"{self.label}: the deck has no single '{saved}' line to extend")
+        return (deck.replace(saved, f"{saved} {self.probe}"),
+                [line.replace(saved, f"{saved} {self.probe}") for line in circuit], control)
+
+
+# predriver nets of the strong output stage, found by ranking every node of a saved run
+SETTLING = (("ff", vt.Fixture("vssio", "rise"), "pu_h_n<3>"),
+            ("ff", vt.Fixture("vddio", "fall"), "pd_h<3>"),
+            ("ss", vt.Fixture("vddio", "fall"), "pd_h<3>"))
+SETTLING_TIMES = (5e-9, 10e-9, 48e-9, 98e-9)
+
+
+def slow_settling(build):
+    """PAD and the strong driver's gate net over 100 ns after an OUT edge into 50 ohm."""
+    configuration = cells.BUILT_CONFIGURATIONS[0]
+    path = flow.netlist_path(build, CELL)
+    plan = []
+    for name, fixture, net in SETTLING:
+        job = vt.job(configuration, kit.corner(name), path, fixture, 100e-9, 0.1e-9, "_settling")
+        fields = {field.name: getattr(job, field.name) for field in dataclasses.fields(jobs.Job)}
+        fields["vectors"] = (*job.vectors, f"v(xdut.xopath_q0.{net})")
+        plan.append(_Probed(**fields, probe=f"v(xdut.xopath_q0.{net})"))
+    rows = []
+    for (name, fixture, net), job, result in zip(SETTLING, plan, jobs.run(plan, build)):
+        if not result.ok:
+            raise RuntimeError(f"settling run {job.label} failed: {result.error}")
+        time = result.vectors["time"]
+        pad = numpy.interp(SETTLING_TIMES, time, result.vectors["v(pad)"])
+        gate = numpy.interp(SETTLING_TIMES, time, result.vectors[job.probe])
+        rows.append((f"{name}, 50 ohm to {fixture.terminal.upper()}, OUT {fixture.edge} at 1 ns: PAD, then "
+                     f"{net.upper()} (xdut.xopath_q0), at {', '.join(f'{t * 1e9:g}' for t in SETTLING_TIMES)} ns (V)",
+                     f"{' '.join(f'{v:.3f}' for v in pad)}; {' '.join(f'{v:.3f}' for v in gate)}"))
+    return rows
+
+
 def main(argv=None):
     build = Path((argv or sys.argv[1:] or ["build"])[0])
     lines = ["# Design review runs", "",
              f"Generated by 'python -m abrix.review' (abrix/review.py) at commit {flow.source_commit()} on the prepared gpiov2 netlist. "
              "Each row is one short ngspice run behind a case of the design review.", "",
              "| Run | Result |", "|---|---|"]
-    for study in (open_drain_release, input_thresholds, step_study):
+    for study in (open_drain_release, input_thresholds, step_study, enable_vswitch, slow_settling):
         lines += [f"| {name} | {value} |" for name, value in study(build)]
     path = Path("reports") / "review_runs.md"
     path.write_text("\n".join(lines) + "\n")

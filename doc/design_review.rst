@@ -104,8 +104,10 @@ The following table lists the findings R1 to R12.
        voltage column.
      - medium
      - One table-voltage list from -5.5 V to 11.0 V in at most 100 rows.
-     - tests/test_iv.py (85 rows, first row -5.5 V and last 11.0 V, 0.1 V rows near each
-       rail); tests/test_ibis.py (a NaN cell or a missing column is refused, 101 rows refused).
+     - tests/test_iv.py (one list of 1011 sample voltages from -5.5 V to 11.0 V for every
+       corner, 10 mV apart within 1.5 V of each rail; placed rows shared by the three columns,
+       at most 100 a table, first and last samples always rows); tests/test_ibis.py (a NaN cell
+       or a missing column is refused, 101 rows refused).
    * - R12
      - Eight V-t waveforms per configuration, session loads of the two-pad circuit, five
        fault entries and eighteen bench processes were left out of the budget.

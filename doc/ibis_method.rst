@@ -23,7 +23,8 @@ bin it, as the following table gives.
      - the ESD device's bins start at W = 17.5 um
 
 The control pins that select no timing mode are held at normal digital operation (ENABLE_H,
-ENABLE_VDDA_H and HLD_H_N at VDDIO, ENABLE_VDDIO at VCCD, the others at 0). The corners are the
+ENABLE_VDDA_H, ENABLE_VSWITCH_H and HLD_H_N at VDDIO, ENABLE_VDDIO at VCCD, the others at 0), as
+the ``when`` conditions of the kit's Liberty for the cell hold them. The corners are the
 kit's, and each fills one IBIS column.
 
 .. list-table::
@@ -53,30 +54,31 @@ kit's, and each fills one IBIS column.
 2. I-V tables
 =============
 
-Every table shares one list of 85 table voltages from -5.5 V to 11.0 V, with 0.1 V rows within
-1 V of 0 V and of each corner's VDDIO. Three sweeps are run at each corner: the driver enabled
-with OUT low, the driver enabled with OUT high, and the driver disabled. [Pulldown] and [GND
-Clamp] rows are simulated at PAD equal to the table voltage, and [Pullup] and [POWER Clamp] rows
-at PAD equal to VDDIO less the table voltage, so every row of every column is a simulated point.
+Three sweeps are run at each corner: the driver enabled with OUT low, the driver enabled with OUT
+high, and the driver disabled. [Pulldown] and [GND Clamp] are sampled at PAD equal to the table
+voltage, and [Pullup] and [POWER Clamp] at PAD equal to VDDIO less the table voltage. Every table
+and every corner is sampled at one list of table voltages from -5.5 V to 11.0 V, 10 mV apart within
+1.5 V of either rail of any corner (-1.5 V to 7.0 V for the three kit corners) and 50 mV apart
+elsewhere, 1011 voltages in all. Because each corner's VDDIO lies on that grid, a PAD voltage within
+1.5 V of a rail is sampled 10 mV apart in every sweep.
 
 The sweep is a quasi-static staircase: the PAD source reaches each voltage at the end of a 10 ms
 linear segment, which is a breakpoint of the transient. The staircase is written into the circuit
-rather than set by ``alter``, because libngspice cuts a command at 1023 bytes, and the sweep
-checks that PAD reached every voltage of the staircase to within 1 uV. The displacement current of the pad
-capacitance is below 1e-10 A, and the iv bench checks the written tables against separate DC
-operating points. The sweep decks place 1 Tohm from every node to ground (``.option rshunt``),
-because at ff and -40 C the staircase otherwise needs about 12 Newton iterations a time point
-and runs four times as long. It adds at most 11 pA at the pad. Currents are positive into the
-pad.
+rather than set by ``alter``, because libngspice cuts a command at 1023 bytes, and the sweep checks
+that PAD reached every voltage of the staircase to within 1 uV. The displacement current of the
+pad capacitance is below 1e-10 A. The sweep decks place 1 Tohm from every node to ground
+(``.option rshunt``), because at ff and -40 C the staircase otherwise needs about 12 Newton
+iterations a time point and runs four times as long. It adds at most 11 pA at the pad. Currents
+are positive into the pad.
 
-The tables are formed as follows, with I_low, I_high and I_off the enabled-low, enabled-high and
-disabled currents.
+The tables are formed at every sample as follows, with I_low, I_high and I_off the enabled-low,
+enabled-high and disabled currents.
 
 .. list-table::
    :header-rows: 1
 
    * - Table
-     - Row at table voltage V
+     - Value at table voltage V
    * - [Pulldown]
      - I_low(V) - I_off(V)
    * - [Pullup]
@@ -89,6 +91,21 @@ disabled currents.
 The disabled current is split at mid-rail between the two clamp tables, so a simulator that adds
 both clamps counts it once.
 
+Each table is then reduced to at most 100 rows, which are samples and are shared by the three
+columns. A simulator forms the pad current by linear interpolation between rows, as
+[Pulldown](V) + [GND Clamp](V) + [POWER Clamp](VDDIO - V) when driving low, [Pullup](VDDIO - V)
+and both clamps when driving high, and both clamps alone when disabled. The rows are placed so
+that this formed current is within 1 % of every sample of every sweep in every column, the error
+being taken over the larger of the sampled current and 1 mA. Each table is placed first on its
+own, each row being the furthest sample that a straight line from the row before still fits within
+0.5 % of that table's sweep current, and the share is halved until the formed current meets the
+1 % bound. Rows at -2 V and -1 V in the clamp tables and at 1.0, 2.0, 2.2, 3.0, 3.3, 3.7 and 5.5 V
+in the driver tables are always kept, because the iv bench reads the tables there. The row count
+of each table and the worst formed error of each column are in reports/gpiov2_iv.md.
+
+The 50 mV samples are judged too: each coarse sample must lie within 1 % of the line through its
+two neighbours, which span 100 mV. A sweep that misses this fails, and no table is written from it.
+
 3. Ramp and C_comp
 ==================
 
@@ -99,6 +116,44 @@ then run again with a stop time of the 50 % point plus three transitions and a m
 time, and then fails. [Ramp] dV is 60 % of the swing between the settled levels before and after
 the edge, which are the operating points of the same fixture, and dt is the 20 % to 80 % time.
 The rising ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.
+
+Some edges settle slowly, and the cause is in the predriver of the strong output stage. The gate
+of the strong pull-up (net PU_H_N[3], xdut.xopath_q0.pu_h_n<3>, which drives 13 units of
+sky130_fd_io__gpio_pudrvr_unit_2_5) is pulled low at full strength only while the NBIAS pulse of
+the predriver lasts, about 2 ns after the OUT edge. The pulse is ended by feedback from PU_H_N[2],
+which has four fast legs where PU_H_N[3] has two. The rest of the swing of PU_H_N[3], about 3.3 V
+on about 0.25 pF at ff, is made through the long-channel pair Xmnin_slow_q0 and Xmnen_slow1_q0
+(nfet_g5v0d10v5, W = 0.42 um, L = 4 um) in
+xdut.xopath_q0.xopath_q0.xpredrvr_q0.xpu_strong_q0.xnd2b_q0, so PAD approaches its final level
+with a time constant of about 8 ns at ff. The gate of the strong pull-down (PD_H[3],
+xdut.xopath_q0.pd_h<3>) behaves in the same way with the PBIAS pulse and the slow PMOS paths of
+xpd_strong_q0.xnr2_q0. The following table gives one run of each edge with the gate net saved
+(``python -m abrix.review``, study slow_settling, in reports/review_runs.md), the OUT edge being
+at 1 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and edge
+     - Net
+     - PAD at 5, 10, 48, 98 ns (V)
+     - Net at 5, 10, 48, 98 ns (V)
+   * - ff, 50 ohm to VSSIO, rising
+     - PU_H_N[3]
+     - 2.168, 2.794, 3.609, 3.618
+     - 3.046, 2.045, 0.048, 0.000
+   * - ff, 50 ohm to VDDIO, falling
+     - PD_H[3]
+     - 2.528, 1.513, 0.746, 0.728
+     - 1.959, 2.797, 5.187, 5.489
+   * - ss, 50 ohm to VDDIO, falling
+     - PD_H[3]
+     - 2.505, 1.860, 1.134, 1.008
+     - 0.342, 1.756, 2.639, 2.867
+
+The 80 % point of the ff rise falls inside this slow part, so the [Ramp] dt_r at the max corner is
+set by the slow pair and not by the output transistors. ENABLE_VSWITCH_H does not bear on it (a
+run with it at 0 V and at VDDIO moved PAD by less than 1 mV, reports/review_runs.md).
 
 C_comp is the capacitance of the disabled pad's admittance at 50 MHz (SLOW = 0), with the PAD
 biased at VDDIO / 2 and the current taken into the pad.
@@ -125,10 +180,29 @@ calculation or a second run by ``abrix compare``, which writes reports/gpiov2_ch
      - a second run: current over dV/dt of a slow ramp through mid-rail
      - 3
    * - [Pulldown], [Pullup]
-     - the iv bench of signoff: direct DC points at three voltages a table, and the recorded
+     - the iv bench of signoff: direct DC points at three rows a table, and the recorded
        pulldown of the cleanly prepared netlist
      - 2
    * - [GND Clamp], [POWER Clamp]
-     - the iv bench of signoff: direct DC points of the disabled pad at table voltages of
-       -1, -2 and -5.5 V
+     - the iv bench of signoff: direct DC points of the disabled pad at the rows at -1, -2 and
+       -5.5 V
      - 2
+   * - The current formed from all four tables
+     - the iv bench of signoff: direct runs at one PAD voltage inside every interval of the
+       written tables, driving low, driving high and disabled (section 5)
+     - 2
+
+5. Judging between rows
+=======================
+
+The iv bench of signoff judges the written tables where a simulator uses them, between their rows.
+It takes one voltage inside every interval of every written table, the middle of the interval
+moved by 3 mV so that it is neither a row nor a sample, and turns it into a PAD voltage (VDDIO
+less the table voltage for [Pullup] and [POWER Clamp]). Intervals within 1.5 V of either rail are
+judged as are the others, and at least ten intervals away from the rails must be found. PAD
+voltages at which some table is not defined (above VDDIO + 5.5 V, or below VDDIO - 11 V) are
+left out, because a simulator extrapolates there. The pad is then stepped down through these
+voltages in ngspice -b on signoff's netlist, in the reverse order of the characterisation sweep,
+with the driver enabled and OUT low, enabled and OUT high, and disabled. The figure
+between_rows_err_pct is the worst error of the formed current against these direct currents,
+over the larger of the direct current and 1 mA, and must not exceed 2 %.

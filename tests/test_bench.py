@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 
 import math
+import tomllib
+from pathlib import Path
 
 import numpy
 import pytest
@@ -52,7 +54,7 @@ def test_unusable_values_raise(table, direct):
 
 @pytest.mark.parametrize("name, expected", [("tt", [1.0, 2.2, 3.3]), ("ss", [1.0, 2.0, 3.0]), ("ff", [2.0, 3.7, 5.5])])
 def test_bench_voltages_near_thirds(name, expected):
-    at = bench.bench_voltages(kit.corner(name), iv.table_voltages())
+    at = bench.bench_voltages(kit.corner(name), iv.PINNED["pulldown"])
 
     numpy.testing.assert_allclose(at, expected, rtol=0, atol=1e-9)
 
@@ -121,6 +123,186 @@ def test_recorded_reference_has_each_corner():
     assert sorted(found) == ["ff", "ss", "tt"]
     for name, rows in found.items():
         # iv_bench looks each recorded voltage up in the written table
-        numpy.testing.assert_allclose(rows[:, 0], bench.bench_voltages(kit.corner(name), iv.table_voltages()),
+        numpy.testing.assert_allclose(rows[:, 0], bench.bench_voltages(kit.corner(name), iv.PINNED["pulldown"]),
                                       rtol=0, atol=1e-6)
         assert numpy.all(numpy.isfinite(rows[:, 1]))
+
+
+# ---------------------------------------------------------------------------
+# Points between rows
+# ---------------------------------------------------------------------------
+
+def table(voltage, current):
+    return numpy.array(voltage, float), {column: numpy.array(current, float) for column in ("typ", "min", "max")}
+
+
+# rows 10 mV apart near the rails of tt, 0.5 V apart elsewhere: fourteen far [Pulldown] intervals
+# within the tables at tt
+FAR = [-5.5, -5.0, -4.5, -4.0, -3.5, -3.0, -2.5] + [5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0, 8.5, 9.0, 10.0, 11.0]
+NEAR = [-0.02, -0.01, 0.0, 0.01, 3.28, 3.29, 3.3, 3.31]
+STEPS = sorted(FAR + NEAR)
+MODEL = {
+    "pulldown":    table(STEPS, [0.01 * volts for volts in STEPS]),
+    "pullup":      table([-5.5, 0.0, 11.0], [0.0, 0.0, 0.0]),
+    "gnd_clamp":   table([-5.5, 0.0, 11.0], [0.0, 0.0, 0.0]),
+    "power_clamp": table([-5.5, 0.0, 11.0], [0.0, 0.0, 0.0]),
+}
+
+
+def test_between_points_inside_intervals_and_off_the_grid():
+    near, far = bench.between_points(MODEL, kit.corner("tt"))
+    rows = numpy.array(STEPS)
+
+    for volts in numpy.concatenate([near, far]):
+        assert not numpy.any(numpy.isclose(rows, volts, atol=1e-6))
+        millivolts = volts * 1000
+        assert abs(millivolts - round(millivolts / 10) * 10) >= 1.0
+
+
+def test_between_points_near_each_rail_interval():
+    # every [Pulldown] interval touching 0 V +- 1.5 V or 3.3 V +- 1.5 V, taken 3 mV past its middle
+    near, _ = bench.between_points(MODEL, kit.corner("tt"))
+
+    for volts in (-0.012, -0.002, 0.008, 3.288, 3.298, 3.308, 0.013 + (3.28 - 0.01) / 2):
+        assert numpy.any(numpy.isclose(near, volts, atol=1e-9)), volts
+
+
+def test_between_points_far_from_the_rails():
+    _, far = bench.between_points(MODEL, kit.corner("tt"))
+
+    # -2.747 V is the middle of the [GND Clamp] interval from -5.5 V to 0 V too, which is near a rail
+    assert len(far) == 13
+    for volts in (-5.247, -3.247, 5.253, 8.753):
+        assert numpy.any(numpy.isclose(far, volts, atol=1e-9)), volts
+    # 9.5 V and above lie past the [POWER Clamp] table at tt, whose last row is PAD = 8.8 V
+    assert far.max() < 8.8
+
+
+def test_too_few_far_intervals_raise():
+    model = dict(MODEL, pulldown=table([-5.5, 0.0, 11.0], [0.0, 0.0, 0.0]))
+
+    with pytest.raises(BenchError, match="away from the rails"):
+        bench.between_points(model, kit.corner("tt"))
+
+
+def test_rows_too_close_for_a_point_raise():
+    model = dict(MODEL, pulldown=table([-5.5, 0.0, 0.005, 11.0], [0.0, 0.0, 0.0, 0.0]))
+
+    with pytest.raises(BenchError, match="closer than"):
+        bench.between_points(model, kit.corner("tt"))
+
+
+# ---------------------------------------------------------------------------
+# Direct run output
+# ---------------------------------------------------------------------------
+
+PADS = numpy.array([1.5, 0.5, -0.5])
+TIMES = bench.STAIR * numpy.arange(1, 4)
+
+
+def wrdata(tmp_path, text):
+    path = tmp_path / "between_disabled.txt"
+    path.write_text(text)
+    return path
+
+
+def good_rows(pads=PADS, current=(2e-3, 4e-3, 8e-3)):
+    rows = [(0.0, pads[0], current[0])] + list(zip(TIMES, pads, current))
+    return "".join(f" {time:.9e} {volts:.9e} {amps:.9e}\n" for time, volts, amps in rows)
+
+
+def test_wrdata_read_into_the_pad(tmp_path):
+    path = wrdata(tmp_path, " time v(pad) i(vpad)\n" + good_rows())
+
+    numpy.testing.assert_allclose(bench.read_wrdata(path, TIMES, PADS), [-2e-3, -4e-3, -8e-3], rtol=1e-9)
+
+
+def test_wrdata_interpolated_between_time_points(tmp_path):
+    # ngspice's points fall either side of the middle staircase time
+    text = " time v(pad) i(vpad)\n" + "".join(f" {t:.9e} {v:.9e} {i:.9e}\n" for t, v, i in [
+        (0.0, 1.5, 2e-3), (1e-3, 1.5, 2e-3), (1.5e-3, 1.0, 3e-3), (2.5e-3, 0.0, 5e-3), (3e-3, -0.5, 8e-3)])
+    path = wrdata(tmp_path, text)
+
+    numpy.testing.assert_allclose(bench.read_wrdata(path, TIMES, PADS), [-2e-3, -4e-3, -8e-3], rtol=1e-9)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "not written"),
+    ("", "does not start"),
+    (" time i(vpad) v(pad)\n" + good_rows(), "does not start"),
+    (" time v(pad) i(vpad)\n 0 1.5 nan\n 3e-3 -0.5 1e-3\n", "complete rows"),
+    (" time v(pad) i(vpad)\n 0 1.5 2e-3\n 3e-3 -0.5\n", "complete rows"),
+    (" time v(pad) i(vpad)\n 0 1.5 2e-3\n 3e-3 -0.5 fast\n", "not a number"),
+    (" time v(pad) i(vpad)\n 0 1.5 2e-3\n 2e-3 0.5 4e-3\n", "before its last point"),
+    (" time v(pad) i(vpad)\n" + good_rows(pads=[1.5, 0.5, -0.4999]), "PAD reached"),
+], ids=["missing", "empty", "swapped columns", "nan", "short row", "word", "ends early", "off the staircase"])
+def test_garbled_wrdata_raises(tmp_path, text, message):
+    path = tmp_path / "between_disabled.txt" if text is None else wrdata(tmp_path, text)
+
+    with pytest.raises(BenchError, match=message):
+        bench.read_wrdata(path, TIMES, PADS)
+
+
+# ---------------------------------------------------------------------------
+# Errors between rows
+# ---------------------------------------------------------------------------
+
+ROW_BOUND = next(row["max"] for row in tomllib.loads((Path(bench.ROOT) / "signoff" / "gpiov2.toml").read_text())["spec"]
+                 if row["name"] == "iv_between_rows")
+FLAT = {
+    "pulldown":    table([-5.5, 11.0], [0.02, 0.02]),
+    "pullup":      table([-5.5, 11.0], [-0.03, -0.03]),
+    "gnd_clamp":   table([-5.5, 11.0], [-0.004, -0.004]),
+    "power_clamp": table([-5.5, 11.0], [0.001, 0.001]),
+}
+
+
+def direct_off_by(shares):
+    """Direct currents at two pads that the flat model misses by the given shares of each direct current."""
+    formed = {"enabled_low": 0.017, "enabled_high": -0.033, "disabled": -0.003}
+    return {state: numpy.array([formed[state] / (1 + share) for share in shares]) for state in bench.STATES}
+
+
+@pytest.mark.parametrize("share, passes", [(0.0201, False), (0.0199, True)])
+def test_between_rows_figure_against_its_row(share, passes):
+    pads = numpy.array([0.2, 1.7])
+    errors = bench.between_errors(FLAT, "typ", 3.3, pads, direct_off_by([0.0, share]))
+    found = bench.worst(errors, pads)
+
+    assert found[0] == pytest.approx(share * 100, rel=1e-6)
+    assert (found[0] <= ROW_BOUND) == passes
+
+
+@pytest.mark.parametrize("shares, pad", [([0.05, 0.01], 0.2), ([0.01, 0.05], 1.7)])
+def test_between_rows_worst_in_either_order(shares, pad):
+    pads = numpy.array([0.2, 1.7])
+    found = bench.worst(bench.between_errors(FLAT, "typ", 3.3, pads, direct_off_by(shares)), pads)
+
+    assert found[0] == pytest.approx(5.0, rel=1e-6)
+    assert found[2] == pad
+
+
+def test_between_rows_worst_across_states():
+    pads = numpy.array([0.2])
+    errors = {"enabled_low": numpy.array([1.0]), "enabled_high": numpy.array([3.0]), "disabled": numpy.array([2.0])}
+
+    assert bench.worst(errors, pads) == (3.0, "enabled_high", 0.2)
+
+
+def test_between_rows_error_over_one_milliamp_floor():
+    # 0.5 mA of direct current, formed at 0.51 mA: 10 uA over 1 mA
+    pads = numpy.array([0.2])
+    model = dict(FLAT, gnd_clamp=table([-5.5, 11.0], [0.0, 0.0]), power_clamp=table([-5.5, 11.0], [0.51e-3, 0.51e-3]))
+    direct = {state: numpy.array([0.5e-3]) for state in bench.STATES}
+
+    assert bench.between_errors(model, "typ", 3.3, pads, direct)["disabled"][0] == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("errors", [
+    {"disabled": numpy.array([1.0, math.nan])},
+    {"disabled": numpy.array([1.0])},
+    {},
+], ids=["nan", "short", "no state"])
+def test_unusable_between_errors_raise(errors):
+    with pytest.raises(BenchError):
+        bench.worst(errors, numpy.array([0.2, 1.7]))

@@ -5,7 +5,7 @@
 import numpy
 import pytest
 
-from abrix import cells, flow, ibis, jobs, kit, netlist, report, vt, zfit
+from abrix import cells, flow, ibis, iv, jobs, kit, netlist, report, vt, zfit
 
 CELL = "sky130_fd_io__top_gpiov2"
 CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
@@ -13,13 +13,16 @@ CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
 
 def synthetic_build(build, corners):
     """Tables for each corner as the sweep writes them, with values that differ by corner."""
-    voltages = numpy.array([-1.0, 0.0, 1.0, 2.0, 3.3])
+    voltages = iv.table_voltages()
     for scale, corner in enumerate(corners, 1):
         stem = flow.tables_folder(build, corner.name, CELL) / CONFIGURATION.name
         stem.parent.mkdir(parents=True, exist_ok=True)
-        tables = {"pulldown": scale * 1e-2 * voltages, "pullup": -scale * 1e-2 * voltages,
-                  "gnd_clamp": numpy.where(voltages < 0, voltages, 0.0), "power_clamp": numpy.where(voltages < 0, -voltages, 0.0)}
-        flow._write_iv(stem.with_suffix(".iv.csv"), voltages, tables)
+        shapes = {"enabled_low": lambda pad: scale * 1e-2 * pad + 1e-3 * pad ** 2,
+                  "enabled_high": lambda pad: -scale * 1e-2 * (corner.vddio - pad),
+                  "disabled": lambda pad: 1e-4 * pad}
+        found = {sweep.name: (sweep.pad, shapes[sweep.name](sweep.pad)) for sweep in iv.sweeps(corner, voltages)}
+        flow._write_sweeps(stem.with_suffix(".sweeps.csv"), found)
+        flow._write_iv(stem.with_suffix(".iv.csv"), voltages, iv.tables_from(corner, voltages, found))
         edges = {fixture: vt.Edge(0.0, 1.0, 1e-9, 1.5e-9, 2e-9 * scale) if fixture.edge == "rise"
                  else vt.Edge(1.0, 0.0, 1e-9, 1.5e-9, 3e-9 * scale) for fixture in vt.FIXTURES}
         flow._write_edges(stem.with_suffix(".vt.csv"), edges)

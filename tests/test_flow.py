@@ -94,3 +94,66 @@ def test_edges_missing_raises(tmp_path):
 def test_c_comp_missing_raises(tmp_path):
     with pytest.raises(FlowError, match="missing"):
         flow.read_c_comp(tmp_path / "absent.ccomp.json")
+
+
+# ---------------------------------------------------------------------------
+# I-V sweep samples
+# ---------------------------------------------------------------------------
+
+SWEEP_HEADER = "sweep,pad,current\n"
+SWEEP_ROWS = "enabled_low,0,1e-3\nenabled_low,1,2e-3\nenabled_high,0,-1e-3\ndisabled,0,0\ndisabled,1,1e-9\n"
+
+
+def test_sweeps_read(tmp_path):
+    found = flow.read_sweeps(written(tmp_path, SWEEP_HEADER + SWEEP_ROWS))
+
+    assert sorted(found) == sorted(flow.SWEEP_NAMES)
+    numpy.testing.assert_array_equal(found["enabled_low"][0], [0.0, 1.0])
+    numpy.testing.assert_array_equal(found["enabled_low"][1], [1e-3, 2e-3])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "sweep,current,pad\n" + SWEEP_ROWS,
+    SWEEP_HEADER + SWEEP_ROWS + "enabled_low,2\n",
+    SWEEP_HEADER + SWEEP_ROWS + "enabled_low,2,lots\n",
+    SWEEP_HEADER + SWEEP_ROWS + "enabled_middle,2,1e-3\n",
+    SWEEP_HEADER + "enabled_low,0,1e-3\ndisabled,0,0\n",
+], ids=["empty", "wrong header", "short row", "word", "unknown sweep", "missing sweep"])
+def test_sweeps_garbled_raise(tmp_path, text):
+    with pytest.raises(FlowError):
+        flow.read_sweeps(written(tmp_path, text))
+
+
+def test_sweeps_missing_raises(tmp_path):
+    with pytest.raises(FlowError, match="missing"):
+        flow.read_sweeps(tmp_path / "absent.sweeps.csv")
+
+
+# ---------------------------------------------------------------------------
+# IBIS from stored tables
+# ---------------------------------------------------------------------------
+
+def stored_corners(build, edges):
+    from abrix import cells, kit
+
+    configuration = cells.BUILT_CONFIGURATIONS[0]
+    for corner in kit.CORNERS.values():
+        folder = flow.tables_folder(build, corner.name, configuration.cell)
+        folder.mkdir(parents=True)
+        stem = folder / configuration.name
+        stem.with_suffix(".iv.csv").write_text(IV_HEADER + "-1,-2e-3,3e-3,-4e-3,0\n2.5,5e-3,-6e-3,0,7e-4\n")
+        stem.with_suffix(".sweeps.csv").write_text(SWEEP_HEADER + SWEEP_ROWS)
+        stem.with_suffix(".vt.csv").write_text(EDGE_HEADER + "".join(f"{name},0,3.3,1.1e-9,1.2e-9,1.4e-9\n" for name in edges))
+        stem.with_suffix(".ccomp.json").write_text('{"c_comp": 6e-13}\n')
+    return configuration, list(kit.CORNERS.values())
+
+
+@pytest.mark.parametrize("missing", ["50ohm_vssio_rise", "50ohm_vddio_fall"])
+def test_ibis_without_a_ramp_edge_raises(tmp_path, missing):
+    edges = [name for name in ("50ohm_vssio_rise", "50ohm_vssio_fall", "50ohm_vddio_rise", "50ohm_vddio_fall")
+             if name != missing]
+    configuration, corners = stored_corners(tmp_path, edges)
+
+    with pytest.raises(FlowError, match=f"has no {missing} edge"):
+        flow.write_ibis(tmp_path, configuration.cell, [configuration], corners, "test run")

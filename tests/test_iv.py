@@ -5,10 +5,12 @@
 import numpy
 import pytest
 
-from abrix import iv, kit
+from abrix import cells, iv, kit
 from abrix.session import Result
 
 CORNERS = list(kit.CORNERS.values())
+CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
+NETLIST = "unused.sp"
 
 
 # Currents into the pad, made up so that no two sweeps agree anywhere
@@ -44,12 +46,8 @@ def row(voltages, volts):
 
 
 # ---------------------------------------------------------------------------
-# Table voltages
+# Sample voltages
 # ---------------------------------------------------------------------------
-
-def test_row_count_within_ibis_limit():
-    assert len(iv.table_voltages()) <= iv.MAX_ROWS
-
 
 def test_table_span():
     voltages = iv.table_voltages()
@@ -63,13 +61,59 @@ def test_table_ascending_without_duplicates():
 
 
 @pytest.mark.parametrize("rail", [0.0, 3.0, 3.3, 5.5])
-def test_dense_within_1v_of_rail(rail):
+def test_dense_within_1v5_of_rail(rail):
     voltages = iv.table_voltages()
-    near = voltages[(voltages >= rail - 1.0 - 1e-9) & (voltages <= rail + 1.0 + 1e-9)]
+    near = voltages[(voltages >= rail - 1.5 - 1e-9) & (voltages <= rail + 1.5 + 1e-9)]
 
-    assert near[0] == pytest.approx(rail - 1.0, abs=1e-9)
-    assert near[-1] == pytest.approx(rail + 1.0, abs=1e-9)
-    assert numpy.max(numpy.diff(near)) <= 0.1 + 1e-9
+    assert near[0] == pytest.approx(rail - 1.5, abs=1e-9)
+    assert near[-1] == pytest.approx(rail + 1.5, abs=1e-9)
+    assert numpy.max(numpy.diff(near)) <= 0.01 + 1e-9
+
+
+def test_coarse_elsewhere():
+    voltages = iv.table_voltages()
+    far = voltages[(voltages < -1.5 - 1e-9) | (voltages > 7.0 + 1e-9)]
+
+    assert len(far) == 160
+    numpy.testing.assert_allclose(numpy.diff(voltages[voltages <= -1.5 + 1e-9]), 0.05, atol=1e-9)
+
+
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_pad_near_rail_sampled_densely_in_every_sweep(corner):
+    # a sweep's pad voltages within 1.5 V of either rail are no more than 10 mV apart
+    for sweep in iv.sweeps(corner, iv.table_voltages()):
+        for rail in (0.0, corner.vddio):
+            near = sweep.pad[(sweep.pad >= rail - 1.5 - 1e-9) & (sweep.pad <= rail + 1.5 + 1e-9)]
+            assert near[0] == pytest.approx(rail - 1.5, abs=1e-9), sweep.name
+            assert numpy.max(numpy.diff(near)) <= 0.01 + 1e-9, sweep.name
+
+
+def test_pinned_rows_are_samples():
+    voltages = iv.table_voltages()
+    for pinned in iv.PINNED.values():
+        for volts in pinned:
+            row(voltages, volts)
+
+
+# ---------------------------------------------------------------------------
+# Point bound
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("samples", [1, 2, 1231])
+def test_point_bound_admits_a_slow_staircase(samples):
+    # a staircase needs four to five time points a sample, more where Newton retries
+    assert iv.point_limit(samples) >= 10 * samples + 1
+
+
+def test_point_bound_stops_a_runaway():
+    assert iv.point_limit(1231) < 30 * 1231
+
+
+def test_jobs_carry_the_point_bound():
+    corner = kit.corner("tt")
+    voltages = numpy.array([0.0, 0.5, 1.0])
+    for job, sweep in zip(iv.jobs(CONFIGURATION, corner, NETLIST, voltages), iv.sweeps(corner, voltages)):
+        assert job.point_limit == iv.point_limit(len(sweep.pad))
 
 
 # ---------------------------------------------------------------------------
@@ -229,3 +273,185 @@ def test_short_sweep_raises_in_tables():
 
     with pytest.raises(ValueError, match="before its last voltage"):
         iv.tables(corner, voltages, results)
+
+
+# ---------------------------------------------------------------------------
+# Coarse spacing
+# ---------------------------------------------------------------------------
+
+def coarse_sweep(offsets):
+    """A straight 20 mA a volt at 50 mV samples, each named sample moved off the line by a share of its own current."""
+    pad = numpy.array([1.0, 1.05, 1.10, 1.15, 1.20])
+    current = 0.02 * pad
+    for index, share in offsets.items():
+        current[index] /= 1 - share
+    return {"disabled": (pad, current)}
+
+
+@pytest.mark.parametrize("share, expected", [(0.0101, 1.01), (0.0099, 0.99)])
+def test_coarse_sample_off_its_chord(share, expected):
+    # the chord of neighbours that both lie on the line is the line itself
+    assert iv.coarse_spacing_error_pct(coarse_sweep({2: share})) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.005), (0.005, 0.02)])
+def test_coarse_worst_in_either_order(first, second):
+    # samples 1 and 3 are judged against chords through sample 2, which is on the line
+    found = iv.coarse_spacing_error_pct(coarse_sweep({1: first, 3: second}))
+
+    assert found == pytest.approx(2.0, rel=1e-6)
+
+
+def test_coarse_error_over_one_milliamp_floor():
+    pad = numpy.array([0.0, 0.05, 0.10])
+    current = numpy.array([0.0, 1e-5, 0.0])
+
+    assert iv.coarse_spacing_error_pct({"disabled": (pad, current)}) == pytest.approx(1.0, rel=1e-9)
+
+
+def test_dense_samples_not_judged_as_coarse():
+    pad = numpy.array([0.0, 0.01, 0.02])
+    current = numpy.array([0.0, 5e-3, 0.0])
+
+    assert iv.coarse_spacing_error_pct({"disabled": (pad, current)}) == 0.0
+
+
+# ---------------------------------------------------------------------------
+# Row placement
+# ---------------------------------------------------------------------------
+
+def chord_error(values, start, end):
+    """Largest relative error of the samples between start and end against their chord."""
+    inner = numpy.arange(start + 1, end)
+    line = values[start] + (values[end] - values[start]) * (inner - start) / (end - start)
+    return numpy.max(abs(line - values[inner]) / values[inner]) if len(inner) else 0.0
+
+
+def test_exponential_knee_placed_at_known_spacing():
+    # exp(V / 25 mV) at 1 mV samples: the chord error depends on the span alone, so the widest
+    # span within 1 % is the same everywhere, and the greedy placement must use exactly it
+    voltages = numpy.round(numpy.arange(0.0, 0.3 + 1e-12, 0.001), 6)
+    values = 1e-6 * numpy.exp(voltages / 0.025)
+    widest = max(span for span in range(1, 40) if chord_error(values, 0, span) <= 0.01)
+    rows = iv.place(voltages, values[None, :], 0.01 * values[None, :])
+
+    assert widest == 7
+    assert numpy.all(numpy.diff(rows)[:-1] == widest)
+    assert rows[0] == 0 and rows[-1] == len(voltages) - 1
+    for start, end in zip(rows[:-1], rows[1:]):
+        assert chord_error(values, start, end) <= 0.01
+
+
+def test_placement_keeps_ends_and_pinned_rows():
+    voltages = numpy.round(numpy.arange(-1.0, 1.0 + 1e-12, 0.01), 6)
+    values = numpy.array([0.02 * voltages, -0.01 * voltages])
+    rows = iv.place(voltages, values, numpy.full_like(values, 1e-6), pinned=(0.3, -0.5))
+
+    assert [round(voltages[row], 6) for row in rows] == [-1.0, -0.5, 0.3, 1.0]
+
+
+def test_placement_pinned_off_the_samples_raises():
+    voltages = numpy.array([0.0, 0.01, 0.02])
+    with pytest.raises(iv.PlacementError, match="0.015"):
+        iv.place(voltages, numpy.zeros((1, 3)), numpy.ones((1, 3)), pinned=(0.015,))
+
+
+def test_placement_judges_every_column():
+    # the first column is straight, the second bends at the middle sample
+    voltages = numpy.array([0.0, 0.1, 0.2])
+    values = numpy.array([[0.0, 1e-3, 2e-3], [0.0, 2e-3, 2e-3]])
+    tolerance = numpy.full_like(values, 1e-6)
+
+    assert iv.place(voltages, values, tolerance) == [0, 1, 2]
+    assert iv.place(voltages, values[:1], tolerance[:1]) == [0, 2]
+
+
+def knee_disabled(volts):
+    # clamp diodes below VSSIO and above 3.3 V, each a knee into 2 ohm, with a leakage slope between
+    def diode(overdrive):
+        return 0.5 * 0.04 * numpy.logaddexp(0.0, (overdrive - 0.6) / 0.04)
+
+    return diode(volts - 3.3) - diode(-volts) + 1e-6 * volts
+
+
+def knee_columns(voltages):
+    shapes = {"enabled_low": lambda v: enabled_low(v) + knee_disabled(v),
+              "enabled_high": lambda v: enabled_high(v) + knee_disabled(v), "disabled": knee_disabled}
+    columns = {}
+    for corner in CORNERS:
+        results = [staircase_result(sweep.pad, shapes[sweep.name]) for sweep in iv.sweeps(corner, voltages)]
+        found = iv.measured(corner, voltages, results)
+        columns[corner.column] = iv.Column(corner, iv.tables_from(corner, voltages, found), found)
+    return columns
+
+
+def test_placed_rows_meet_the_bound_at_every_sample():
+    voltages = iv.table_voltages()
+    rows, errors = iv.place_rows(voltages, knee_columns(voltages))
+
+    assert sorted(errors) == ["max", "min", "typ"]
+    assert max(errors.values()) <= iv.PLACEMENT_PCT
+    for name, index in rows.items():
+        assert 2 <= len(index) <= iv.MAX_ROWS
+        assert index[0] == 0 and index[-1] == len(voltages) - 1
+        for volts in iv.PINNED[name]:
+            assert numpy.any(numpy.isclose(voltages[index], volts, atol=1e-9))
+
+
+def test_too_many_rows_raise(monkeypatch):
+    monkeypatch.setattr(iv, "MAX_ROWS", 5)
+    voltages = iv.table_voltages()
+
+    with pytest.raises(iv.PlacementError, match="more than the 5"):
+        iv.place_rows(voltages, knee_columns(voltages))
+
+
+# ---------------------------------------------------------------------------
+# Formed current
+# ---------------------------------------------------------------------------
+
+HAND_ROWS = {
+    "pulldown":    (numpy.array([-1.0, 0.0, 2.0, 4.0]), numpy.array([-5e-3, 0.0, 30e-3, 40e-3])),
+    "pullup":      (numpy.array([-1.0, 1.0, 3.0, 4.3]), numpy.array([6e-3, -10e-3, -25e-3, -31e-3])),
+    "gnd_clamp":   (numpy.array([-1.0, -0.5, 0.0, 4.3]), numpy.array([-20e-3, -1e-3, 0.0, 0.0])),
+    "power_clamp": (numpy.array([-1.0, -0.4, 0.0, 4.3]), numpy.array([16e-3, 2e-3, 0.0, 0.0])),
+}
+
+
+def test_formed_low_off_the_rows():
+    # PAD 3.5 V at tt: [Pulldown] in its last interval, 30 + 10 * 1.5 / 2 = 37.5 mA; [POWER Clamp]
+    # at -0.2 V, half way from 2 mA to 0; [GND Clamp] 0
+    found = iv.formed(HAND_ROWS, kit.corner("tt"), numpy.array([3.5]), "enabled_low")
+
+    assert found[0] == pytest.approx(37.5e-3 + 1e-3, rel=1e-12)
+
+
+def test_formed_high_and_disabled_off_the_rows():
+    # PAD -0.75 V at tt: [Pullup] at 4.05 V, in its last interval, -25 - 6 * 1.05 / 1.3 mA;
+    # [GND Clamp] half way from -20 to -1 mA
+    corner = kit.corner("tt")
+    pad = numpy.array([-0.75])
+    pullup = -25e-3 - 6e-3 * 1.05 / 1.3
+
+    assert iv.formed(HAND_ROWS, corner, pad, "enabled_high")[0] == pytest.approx(pullup - 10.5e-3, rel=1e-12)
+    assert iv.formed(HAND_ROWS, corner, pad, "disabled")[0] == pytest.approx(-10.5e-3, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_formed_error_picks_the_worst(order):
+    # two samples off the formed current by 5 % and by 20 % of their own currents, in either order
+    corner = kit.corner("tt")
+    pad = numpy.array([3.5, 3.9])[list(order)]
+    model = iv.formed(HAND_ROWS, corner, pad, "enabled_low")
+    misses = numpy.array([1.05, 1.25])[list(order)]
+    column = iv.Column(corner, {}, {"enabled_low": (pad, model / misses)})
+
+    assert iv.formed_error_pct(HAND_ROWS, column) == pytest.approx(25.0, rel=1e-9)
+
+
+def test_formed_error_leaves_out_pads_beyond_a_table():
+    # at tt [POWER Clamp] ends at PAD = 3.3 + 5.5 V, so 9 V is not judged
+    corner = kit.corner("tt")
+    column = iv.Column(corner, {}, {"disabled": (numpy.array([9.0]), numpy.array([1.0]))})
+
+    assert iv.formed_error_pct(HAND_ROWS, column) == 0.0

@@ -167,3 +167,30 @@ def test_ramp_takes_vssio_rise_and_vddio_fall():
 def test_ramp_without_edge_raises():
     with pytest.raises(KeyError):
         vt.ramp({Fixture("vssio", "rise"): Edge(0.0, 2.0, 1.1e-9, 1.2e-9, 1.3e-9)})
+
+
+# ---------------------------------------------------------------------------
+# Final run window
+# ---------------------------------------------------------------------------
+
+def test_final_window_from_the_pilot_edge():
+    # pilot: 20 % to 80 % in 1.2 ns, so the whole transition is 2 ns; stop at the 50 % point
+    # (2.5 ns) plus three transitions, maximum step a hundredth of the transition
+    from abrix import cells, kit
+
+    pilot = Edge(0.0, 3.3, 2.0e-9, 2.5e-9, 3.2e-9)
+    job = vt.final_job(cells.BUILT_CONFIGURATIONS[0], kit.corner("tt"), "unused.sp", Fixture("vssio", "rise"), pilot)
+
+    assert job.values["stop"] == pytest.approx(8.5e-9, rel=1e-12)
+    assert job.values["max_step"] == pytest.approx(20e-12, rel=1e-12)
+
+
+def test_final_window_stretched_on_retry():
+    from abrix import cells, kit
+
+    pilot = Edge(0.0, 3.3, 2.0e-9, 2.5e-9, 3.2e-9)
+    job = vt.final_job(cells.BUILT_CONFIGURATIONS[0], kit.corner("tt"), "unused.sp", Fixture("vssio", "rise"), pilot,
+                       stretch=2)
+
+    assert job.values["stop"] == pytest.approx(17e-9, rel=1e-12)
+    assert job.values["max_step"] == pytest.approx(20e-12, rel=1e-12)
