@@ -75,23 +75,28 @@ def step_study(build):
 
 
 @dataclasses.dataclass
-class _Rebiased(jobs.Job):
-    """A job with ENABLE_VSWITCH_H held at another level than cells.py gives it."""
-    vswitch: float = 0.0
+class _Edited(jobs.Job):
+    """A job whose deck is changed by one substitution, which must apply exactly once."""
+    pattern: str = ""
+    replacement: str = ""
 
     def filled(self):
         deck, circuit, control = super().filled()
-        pattern = re.compile(r"^(vb_enable_vswitch_h\s+b_enable_vswitch_h\s+0\s+)\S+", re.M)
-        if len(pattern.findall(deck)) != 1:
-            raise RuntimeError(f"{self.label}: the deck has no single ENABLE_VSWITCH_H source to move")
-        return (pattern.sub(rf"\g<1>{self.vswitch:g}", deck),
-                [pattern.sub(rf"\g<1>{self.vswitch:g}", line) for line in circuit], control)
+        found = re.compile(self.pattern, re.M)
+        if len(found.findall(deck)) != 1:
+            raise RuntimeError(f"{self.label}: the deck has no single line matching {self.pattern!r}")
+        return found.sub(self.replacement, deck), [found.sub(self.replacement, line) for line in circuit], control
+
+
+def _edited(job, tail, pattern, replacement, **changes):
+    fields = {field.name: getattr(job, field.name) for field in dataclasses.fields(jobs.Job)}
+    fields.update(changes, label=job.label + tail)
+    return _Edited(**fields, pattern=pattern, replacement=replacement)
 
 
 def _rebiased(job, level):
-    fields = {field.name: getattr(job, field.name) for field in dataclasses.fields(jobs.Job)}
-    fields["label"] = f"{job.label}_vswitch{level:g}"
-    return _Rebiased(**fields, vswitch=level)
+    """The job with ENABLE_VSWITCH_H held at another level than cells.py gives it."""
+    return _edited(job, f"_vswitch{level:g}", r"^(vb_enable_vswitch_h\s+b_enable_vswitch_h\s+0\s+)\S+", rf"\g<1>{level:g}")
 
 
 def enable_vswitch(build):
@@ -124,20 +129,6 @@ def enable_vswitch(build):
     return rows
 
 
-@dataclasses.dataclass
-class _Probed(jobs.Job):
-    """A V-t job that also saves one net inside the pad."""
-    probe: str = ""
-
-    def filled(self):
-        deck, circuit, control = super().filled()
-        saved = ".save v(pad) v(out)"
-        if deck.count(saved) != 1:
-            raise RuntimeError(f"{self.label}: the deck has no single '{saved}' line to extend")
-        return (deck.replace(saved, f"{saved} {self.probe}"),
-                [line.replace(saved, f"{saved} {self.probe}") for line in circuit], control)
-
-
 # predriver nets of the strong output stage, found by ranking every node of a saved run
 SETTLING = (("ff", vt.Fixture("vssio", "rise"), "pu_h_n<3>"),
             ("ff", vt.Fixture("vddio", "fall"), "pd_h<3>"),
@@ -151,17 +142,17 @@ def slow_settling(build):
     path = flow.netlist_path(build, CELL)
     plan = []
     for name, fixture, net in SETTLING:
-        job = vt.job(configuration, kit.corner(name), path, fixture, 100e-9, 0.1e-9, "_settling")
-        fields = {field.name: getattr(job, field.name) for field in dataclasses.fields(jobs.Job)}
-        fields["vectors"] = (*job.vectors, f"v(xdut.xopath_q0.{net})")
-        plan.append(_Probed(**fields, probe=f"v(xdut.xopath_q0.{net})"))
+        job = vt.job(configuration, kit.corner(name), path, fixture, 100e-9, 0.1e-9)
+        probe = f"v(xdut.xopath_q0.{net})"
+        plan.append(_edited(job, "_settling", r"^\.save v\(pad\) v\(out\)$", rf"\g<0> {probe}",
+                            vectors=(*job.vectors, probe)))
     rows = []
     for (name, fixture, net), job, result in zip(SETTLING, plan, jobs.run(plan, build)):
         if not result.ok:
             raise RuntimeError(f"settling run {job.label} failed: {result.error}")
         time = result.vectors["time"]
         pad = numpy.interp(SETTLING_TIMES, time, result.vectors["v(pad)"])
-        gate = numpy.interp(SETTLING_TIMES, time, result.vectors[job.probe])
+        gate = numpy.interp(SETTLING_TIMES, time, result.vectors[job.vectors[-1]])
         rows.append((f"{name}, 50 ohm to {fixture.terminal.upper()}, OUT {fixture.edge} at 1 ns: PAD, then "
                      f"{net.upper()} (xdut.xopath_q0), at {', '.join(f'{t * 1e9:g}' for t in SETTLING_TIMES)} ns (V)",
                      f"{' '.join(f'{v:.3f}' for v in pad)}; {' '.join(f'{v:.3f}' for v in gate)}"))
