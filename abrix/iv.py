@@ -65,12 +65,6 @@ def table_voltages(corners=None):
     return numpy.array(sorted(coarse | dense)) / 1000.0
 
 
-def is_dense(voltages, corners=None):
-    """True where a table voltage lies in a densely sampled span."""
-    millivolts = numpy.round(numpy.asarray(voltages) * 1000)
-    return numpy.any([(millivolts >= low) & (millivolts <= high) for low, high in dense_spans_mv(corners)], axis=0)
-
-
 # ---------------------------------------------------------------------------
 # sweeps
 # ---------------------------------------------------------------------------

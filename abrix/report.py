@@ -75,6 +75,44 @@ def _rows_section(build, cell, configuration, corners, model):
     return lines
 
 
+SHAPE_SPAN = (-1.2, -0.2)
+# steps smaller than this are taken as flat, so that solver noise makes no turning point
+SHAPE_DEAD_BAND = 1e-6
+
+
+def turning_points(voltage, current, span=SHAPE_SPAN, dead_band=SHAPE_DEAD_BAND):
+    """Table voltages in span where the sampled table turns back, and its current there."""
+    keep = (voltage >= span[0] - 1e-9) & (voltage <= span[1] + 1e-9)
+    voltage, current = voltage[keep], current[keep]
+    steps = numpy.diff(current)
+    moving = numpy.nonzero(abs(steps) > dead_band)[0]
+    found = []
+    for before, after in zip(moving[:-1], moving[1:]):
+        if numpy.sign(steps[before]) != numpy.sign(steps[after]):
+            found.append((float(voltage[after]), float(current[after])))
+    return found
+
+
+def _shape_section(build, cell, configuration, corners):
+    lines = ["", f"The driver tables are not monotonic near -0.7 V. The following table gives the sampled table voltages "
+             f"between {SHAPE_SPAN[0]:g} V and {SHAPE_SPAN[1]:g} V at which each table turns back, with its current there.", "",
+             "| Corner | [Pulldown] turns at V (mA) | [Pullup] turns at V (mA) |", "|---|---|---|"]
+    for corner in corners:
+        voltage, tables = flow.read_iv(flow.tables_folder(build, corner.name, cell) / f"{configuration.name}.iv.csv")
+        cells = [", ".join(f"{volts:.2f} ({amps * 1e3:.2f})" for volts, amps in turning_points(voltage, tables[name])) or "none"
+                 for name in ("pulldown", "pullup")]
+        lines.append(f"| {corner.name} | {cells[0]} | {cells[1]} |")
+    lines += ["", "The shape belongs to the pad and not to the subtraction of the disabled sweep. DC operating points of "
+              "the pad at tt give the same [Pulldown] as the sweep's samples, and below VSSIO the drain-body junction of a "
+              "strong pull-down unit carries less current with the driver enabled than disabled, because its channel "
+              "current flows through the same drain resistance of the device model and lowers the junction's forward "
+              "bias (study pulldown_shape in review_runs.md). Between the two turning points the junction part of "
+              "I_low - I_off grows faster than the channel part. [Pullup] turns where its table voltage puts PAD above "
+              "VDDIO and the pull-up units' junctions conduct, which the study does not simulate. The tables keep the "
+              "shape, because a simulator given a monotonic table would form the wrong pad current there."]
+    return lines
+
+
 def write(build, cell, configurations, corners, run_name, folder):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "gpiov2_iv.md"
@@ -100,6 +138,7 @@ def write(build, cell, configurations, corners, run_name, folder):
             lines.append(f"| {column} | {dv_r:.4f} | {dt_r * 1e12:.1f} | {dv_r / dt_r * 1e-9:.3f} | {dv_f:.4f} | "
                          f"{dt_f * 1e12:.1f} | {dv_f / dt_f * 1e-9:.3f} | {model['c_comp'][column] * 1e12:.4f} |")
         lines += _rows_section(build, cell, configuration, corners, model)
+        lines += _shape_section(build, cell, configuration, corners)
         lines += ["", f"![I-V tables]({iv_png.name})", "", f"![V-t waveforms]({vt_png.name})"]
     lines += ["", "The figures checked by hand and by second runs are in gpiov2_checks.md."]
     path.write_text("\n".join(lines) + "\n")
