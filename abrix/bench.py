@@ -22,7 +22,6 @@ CLAMP_VOLTAGES = numpy.array([-5.5, -2.0, -1.0])
 PRINTED = re.compile(r"^\s*i\(vpad\)\s*=\s*(\S+)", re.M)
 
 # between rows
-BOUND_PCT = 2.0
 FLOOR = 1e-3             # amperes; error is taken over max(|I|, FLOOR)
 NEAR_RAIL = 1.5
 # a midpoint of two samples can itself be a sample, so each point is moved off the sample grid
@@ -99,8 +98,9 @@ def between_points(model, corner):
     [Pullup] and [POWER Clamp] intervals are taken at VDDIO less their table voltages. Points
     where some table is not defined are left out, because a simulator would extrapolate there.
     """
-    low = max(-5.5, corner.vddio - 11.0)
-    high = min(11.0, corner.vddio + 5.5)
+    spans = [(model[name][0][0], model[name][0][-1]) for name in ("pulldown", "gnd_clamp")]
+    spans += [(corner.vddio - model[name][0][-1], corner.vddio - model[name][0][0]) for name in ("pullup", "power_clamp")]
+    low, high = max(span[0] for span in spans), min(span[1] for span in spans)
     near, far = set(), set()
     for name in ("pulldown", "pullup", "gnd_clamp", "power_clamp"):
         voltage = numpy.asarray(model[name][0], float)
@@ -150,7 +150,7 @@ def read_wrdata(path, times, pads):
     except ValueError:
         raise BenchError(f"{path} holds a value that is not a number") from None
     if not numpy.all(numpy.isfinite(data)):
-        raise BenchError(f"{path} has no complete rows of three numbers")
+        raise BenchError(f"{path} holds a value that is not finite")
     time, volts, current = data.T
     if time[-1] < times[-1] * (1 - 1e-9):
         raise BenchError(f"{path} ends at {time[-1]:g} s, before its last point at {times[-1]:g} s")

@@ -10,7 +10,8 @@ finding below was shown with a failing case, the plan was changed as the fix say
 finding has a test or a run in the project. A finding whose part is not built yet names the step
 that builds it and stands in signoff/pending under a ``plan:`` key until then.
 
-The following table lists the findings R1 to R12.
+The following table lists the findings R1 to R12, and R13, which came from the first review of
+built results.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +104,8 @@ The following table lists the findings R1 to R12.
      - typ -3.3 to 6.6 V, min -3.0 to 6.0 V, max -5.5 to 11.0 V cannot share one IBIS
        voltage column.
      - medium
-     - One table-voltage list from -5.5 V to 11.0 V in at most 100 rows.
+     - One list of sample voltages from -5.5 V to 11.0 V for every corner; each table reduced
+       to at most 100 rows, shared by the three columns.
      - tests/test_iv.py (one list of 1011 sample voltages from -5.5 V to 11.0 V for every
        corner, 10 mV apart within 1.5 V of each rail; placed rows shared by the three columns,
        at most 100 a table, first and last samples always rows); tests/test_ibis.py (a NaN cell
@@ -116,6 +118,22 @@ The following table lists the findings R1 to R12.
      - Step 1: .ci/run on a clean clone, held to two cores (``taskset -c 0,1``) and with an
        empty HOME, took 28 minutes, of which the two planted faults took 14 (their signoff
        check reported 845 s).
+   * - R13
+     - tt, DM = 110, driver disabled, PAD = VDDIO + 0.73 V: a direct DC run gives 1.23 mA and the
+       current formed from the written [POWER Clamp] rows at -0.7 V and -0.8 V gives 2.11 mA
+       (71 %); at ss and PAD = -0.73 V the [GND Clamp] is 31 % off. The iv bench read rows only
+       and printed at most 0.035 %.
+     - high
+     - Samples 10 mV apart within 1.5 V of either rail and 50 mV elsewhere; each table reduced
+       to at most 100 rows so that the current formed from all tables is within 1 % of every
+       sample; the iv bench judges the formed current between rows in all three driver states.
+     - The spec row ``iv_between_rows`` (at most 2 %) at every corner, in CI: 0.794 % at tt,
+       0.889 % at ss and 1.446 % at ff (signoff run on a clean clone at commit 2355119, 193 to
+       210 direct points a corner). tests/test_iv.py (an exponential knee placed at its known
+       widest span of 7 samples, the formed current by hand off the rows and in the last
+       interval, the worst in either order, a coarse sample just past and just under 1 %);
+       tests/test_bench.py (the figure just past and just under the row's 2 %, the worst in
+       either order and across states, the 1 mA floor, missing and garbled direct-run output).
 
 2. Second review
 ================

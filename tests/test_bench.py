@@ -230,7 +230,7 @@ def test_wrdata_interpolated_between_time_points(tmp_path):
     (None, "not written"),
     ("", "does not start"),
     (" time i(vpad) v(pad)\n" + good_rows(), "does not start"),
-    (" time v(pad) i(vpad)\n 0 1.5 nan\n 3e-3 -0.5 1e-3\n", "complete rows"),
+    (" time v(pad) i(vpad)\n 0 1.5 nan\n 3e-3 -0.5 1e-3\n", "not finite"),
     (" time v(pad) i(vpad)\n 0 1.5 2e-3\n 3e-3 -0.5\n", "complete rows"),
     (" time v(pad) i(vpad)\n 0 1.5 2e-3\n 3e-3 -0.5 fast\n", "not a number"),
     (" time v(pad) i(vpad)\n 0 1.5 2e-3\n 2e-3 0.5 4e-3\n", "before its last point"),
