@@ -308,7 +308,8 @@ def write_ibis(build, cell, configurations, corners, run_name):
                      f"{corner.temp:g} C" + (" (extrapolated: outside -40 C to 125 C)" if corner.extrapolated else ""))
     notes.append(f"I-V rows are placed from samples {iv.DENSE_STEP_MV} mV apart within {iv.DENSE_MARGIN_MV / 1000:g} V of "
                  f"either rail and {iv.COARSE_STEP_MV} mV apart elsewhere, so that the current formed from the tables "
-                 f"is within {iv.PLACEMENT_PCT:g} % of every sample (or of 1 mA, where that is more).")
+                 f"is within {iv.PLACEMENT_PCT:g} % of every sampled current, or within {iv.PLACEMENT_PCT * iv.FLOOR * 1e4:g} uA "
+                 f"where the current is below {iv.FLOOR * 1e3:g} mA.")
     for configuration in configurations:
         voltages, samples, ramps, c_comp = None, {}, {}, {}
         for column, corner in columns.items():
