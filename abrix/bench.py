@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy
@@ -121,18 +122,16 @@ def between_points(model, corner):
     return numpy.array(sorted(near)), numpy.array(sorted(far))
 
 
-def staircase_deck(header, netlist_path, configuration, corner, pads):
-    """The pad stepped down through pads in each driver state, written out by wrdata."""
+def staircase_deck(header, netlist_path, configuration, corner, pads, state):
+    """The pad stepped down through pads in one driver state, written out by wrdata."""
     times = STAIR * numpy.arange(1, len(pads) + 1)
     pwl = " ".join(f"{time:.9g} {volts:.9g}" for time, volts in [(0.0, pads[0]), *zip(times, pads)])
-    lines = fixture(header, netlist_path, configuration, corner, "direct points between rows", f"pwl({pwl})")
-    lines += [".save v(pad) i(vpad)", ".control", "set wr_singlescale", "set wr_vecnames"]
-    levels = {"enabled_low": (0.0, 0.0), "enabled_high": (0.0, corner.vccd), "disabled": (corner.vccd, 0.0)}
-    for state in STATES:
-        oe_n, out = levels[state]
-        lines += [f"alter voe_n dc={oe_n:g}", f"alter vout dc={out:g}",
-                  f"tran {STAIR / 2:g} {times[-1]:.9g} 0 {STAIR:g}", f"wrdata between_{state}.txt v(pad) i(vpad)"]
-    return "\n".join(lines + [".endc", ".end", ""]), times
+    oe_n, out = {"enabled_low": (0.0, 0.0), "enabled_high": (0.0, corner.vccd), "disabled": (corner.vccd, 0.0)}[state]
+    lines = fixture(header, netlist_path, configuration, corner, f"direct points between rows, {state}", f"pwl({pwl})")
+    lines += [".save v(pad) i(vpad)", ".control", "set wr_singlescale", "set wr_vecnames",
+              f"alter voe_n dc={oe_n:g}", f"alter vout dc={out:g}", f"tran {STAIR / 2:g} {times[-1]:.9g} 0 {STAIR:g}",
+              f"wrdata between_{state}.txt v(pad) i(vpad)", ".endc", ".end", ""]
+    return "\n".join(lines), times
 
 
 def read_wrdata(path, times, pads):
@@ -189,9 +188,15 @@ def between_rows(folder, header, netlist_path, configuration, corner, model):
     """Worst error of the written tables between their rows against direct runs, in percent."""
     near, far = between_points(model, corner)
     pads = numpy.concatenate([near, far])[::-1]
-    text, times = staircase_deck(header, netlist_path, configuration, corner, pads)
-    run_deck(folder, f"between_rows_{corner.name}", text)
-    direct = {state: read_wrdata(Path(folder) / f"between_{state}.txt", times, pads) for state in STATES}
+
+    # one ngspice a driver state, each in its own folder, so that a corner uses the cores that signoff leaves idle
+    def direct_state(state):
+        text, times = staircase_deck(header, netlist_path, configuration, corner, pads, state)
+        run_deck(Path(folder) / state, f"between_rows_{corner.name}", text)
+        return read_wrdata(Path(folder) / state / f"between_{state}.txt", times, pads)
+
+    with ThreadPoolExecutor(len(STATES)) as pool:
+        direct = dict(zip(STATES, pool.map(direct_state, STATES)))
     found = worst(between_errors(model, corner.column, corner.vddio, pads, direct), pads)
     print(f"abrix: between rows at {corner.name}: {len(near)} points near a rail and {len(far)} away, worst "
           f"{found[0]:.3f} % ({found[1]} at PAD = {found[2]:.4f} V)", file=sys.stderr)
@@ -266,7 +271,10 @@ def iv_bench(build="build"):
     configuration = cells.BUILT_CONFIGURATIONS[0]
     model = ibis.read(flow.ibis_path(build, configuration.cell))[configuration.name]
     at = bench_voltages(corner, iv.PINNED["pulldown"])
-    direct = direct_tables(folder, header, cells_file.resolve(), configuration, corner, at, CLAMP_VOLTAGES)
+    with ThreadPoolExecutor(2) as pool:
+        on_rows = pool.submit(direct_tables, folder / "rows", header, cells_file.resolve(), configuration, corner, at, CLAMP_VOLTAGES)
+        between = pool.submit(between_rows, folder / "between", header, cells_file.resolve(), configuration, corner, model)
+        direct, between_pct = on_rows.result(), between.result()
     reference = read_reference().get(corner.name)
     if reference is None:
         raise BenchError(f"the recorded reference has no rows for corner {corner.name}")
@@ -274,13 +282,11 @@ def iv_bench(build="build"):
         volts = CLAMP_VOLTAGES if "clamp" in name else at
         print(f"{name}_err_pct = {error_pct(table_at(model[name], corner.column, volts), direct[name]):.4f}")
     print(f"pulldown_ref_err_pct = {error_pct(table_at(model['pulldown'], corner.column, reference[:, 0]), reference[:, 1]):.4f}")
-    print(f"between_rows_err_pct = {between_rows(folder, header, cells_file.resolve(), configuration, corner, model):.4f}")
+    print(f"between_rows_err_pct = {between_pct:.4f}")
 
 
 def record_reference(build="build", path=REFERENCE):
     """Record the pulldown of the cleanly prepared kit netlist at each corner's bench voltages."""
-    from concurrent.futures import ThreadPoolExecutor
-
     configuration = cells.BUILT_CONFIGURATIONS[0]
     clean = Path(build) / "reference"
     netlist_path, _ = flow.netlist.write(configuration.cell, clean)

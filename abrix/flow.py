@@ -60,14 +60,13 @@ def prepare_netlist(build, cell, kit_name="sky130"):
 
 def sweep(build, configurations, corners, workers=None, progress=True):
     """Simulate and reduce every measurement; failed jobs are returned, never given a value."""
-    voltages = iv.table_voltages()
     plan, failures = [], []
     for configuration in configurations:
         path = netlist_path(build, configuration.cell)
         if not path.exists():
             raise FlowError(f"{path} is missing: run 'abrix netlist' first")
         for corner in corners:
-            plan += [("iv", configuration, corner, job) for job in iv.jobs(configuration, corner, path, voltages)]
+            plan += [("iv", configuration, corner, job) for job in iv.jobs(configuration, corner, path, iv.table_voltages(corner))]
             plan += [("pilot", configuration, corner, job) for job in vt.pilot_jobs(configuration, corner, path)]
             plan.append(("ac", configuration, corner, zfit.c_comp_job(configuration, corner, path)))
     results = jobs.run([job for *_, job in plan], build, workers, progress)
@@ -102,6 +101,7 @@ def sweep(build, configurations, corners, workers=None, progress=True):
             for old in folder.glob(f"{configuration.name}.*"):
                 old.unlink()
             try:
+                voltages = iv.table_voltages(corner)
                 found = iv.measured(corner, voltages, _select(plan, results, "iv", configuration, corner))
                 coarse = iv.coarse_spacing_error_pct(found)
                 if coarse > iv.PLACEMENT_PCT:
@@ -311,14 +311,10 @@ def write_ibis(build, cell, configurations, corners, run_name):
                  f"is within {iv.PLACEMENT_PCT:g} % of every sampled current, or within {iv.PLACEMENT_PCT * iv.FLOOR * 1e4:g} uA "
                  f"where the current is below {iv.FLOOR * 1e3:g} mA.")
     for configuration in configurations:
-        voltages, samples, ramps, c_comp = None, {}, {}, {}
+        samples, ramps, c_comp = {}, {}, {}
         for column, corner in columns.items():
             stem = tables_folder(build, corner.name, cell) / configuration.name
-            sampled, tables = read_iv(stem.with_suffix(".iv.csv"))
-            if voltages is not None and not numpy.array_equal(sampled, voltages):
-                raise FlowError(f"{configuration.name}: the I-V samples of {corner.name} differ from the other corners'")
-            voltages = sampled
-            samples[column] = iv.Column(corner, tables, read_sweeps(stem.with_suffix(".sweeps.csv")))
+            samples[column] = iv.Column(corner, *read_iv(stem.with_suffix(".iv.csv")), read_sweeps(stem.with_suffix(".sweeps.csv")))
             edges = read_edges(stem.with_suffix(".vt.csv"))
             missing = [fixture.name for fixture in (vt.Fixture("vssio", "rise"), vt.Fixture("vddio", "fall")) if fixture not in edges]
             if missing:
@@ -327,24 +323,22 @@ def write_ibis(build, cell, configurations, corners, run_name):
             c_comp[column] = read_c_comp(stem.with_suffix(".ccomp.json"))["c_comp"]
 
         try:
-            rows, errors = iv.place_rows(voltages, samples)
+            rows, errors = iv.place_rows(samples)
+            written = {name: ibis.IVTable(volts, {column: samples[column].at(name, volts) for column in columns})
+                       for name, volts in rows.items()}
         except iv.PlacementError as error:
             raise FlowError(f"{configuration.name}: {error}") from None
         _write_json(rows_path(build, configuration), {
-            "rows": {name: len(index) for name, index in rows.items()},
-            "formed_err_pct": errors, "samples": len(voltages)})
-
-        def table(name):
-            index = rows[name]
-            return ibis.IVTable(voltages[index], {column: samples[column].tables[name][index] for column in columns})
+            "rows": {name: len(volts) for name, volts in rows.items()}, "formed_err_pct": errors,
+            "samples": {column: len(sampled.voltages) for column, sampled in samples.items()}})
 
         ramp = ibis.Ramp(**{key: {column: ramps[column][key] for column in columns} for key in ramps["typ"]})
         models.append(ibis.Model(
             name=configuration.name, model_type=configuration.mode.model_type, c_comp=c_comp,
             voltage_range={column: corner.vddio for column, corner in columns.items()},
             temperature_range={column: corner.temp for column, corner in columns.items()},
-            pullup=table("pullup"), pulldown=table("pulldown"), power_clamp=table("power_clamp"),
-            gnd_clamp=table("gnd_clamp"), ramp=ramp,
+            pullup=written["pullup"], pulldown=written["pulldown"], power_clamp=written["power_clamp"],
+            gnd_clamp=written["gnd_clamp"], ramp=ramp,
             notes=[f"DM[2:0] = {configuration.dm}, SLOW = {configuration.slow}"]))
     component = ibis.Component(
         file_name=ibis_path(build, cell).name, name=cell, manufacturer="SkyWater sky130 PDK (characterised by Abrix)",

@@ -38,29 +38,25 @@ class PlacementError(ValueError):
     pass
 
 
-def dense_spans_mv(corners=None):
-    """Table-voltage spans sampled densely: within the margin of either rail of any corner."""
-    corners = list(corners or kit.CORNERS.values())
-    rails = sorted({0} | {round(corner.vddio * 1000) for corner in corners})
-    spans = []
-    for rail in rails:
-        low, high = rail - DENSE_MARGIN_MV, rail + DENSE_MARGIN_MV
-        if spans and low <= spans[-1][1]:
-            spans[-1] = (spans[-1][0], max(spans[-1][1], high))
-        else:
-            spans.append((low, high))
+def dense_spans_mv(corner):
+    """Table-voltage spans sampled densely at one corner: within the margin of either rail."""
+    rails = (0, round(corner.vddio * 1000))
+    spans = [(rail - DENSE_MARGIN_MV, rail + DENSE_MARGIN_MV) for rail in rails]
+    if spans[1][0] <= spans[0][1]:
+        spans = [(spans[0][0], spans[1][1])]
     return spans
 
 
-def table_voltages(corners=None):
-    """Sample voltages shared by every table and corner: 10 mV near the rails, 50 mV elsewhere.
+def table_voltages(corner):
+    """Sample voltages of one corner, shared by its four tables: 10 mV near the rails, 50 mV elsewhere.
 
-    [Pullup] and [POWER Clamp] are sampled at VDDIO less the table voltage, and a PAD voltage
-    near a rail is a table voltage near a rail of the same corner, so one grid serves all tables.
+    [Pullup] and [POWER Clamp] are sampled at VDDIO less the table voltage, and the spans near the
+    rails are symmetric about VDDIO / 2, so a PAD voltage near a rail is sampled densely in every
+    sweep. Every corner's grid holds the 50 mV steps, which are the rows the corners can share.
     """
     coarse = set(range(TABLE_LOW_MV, TABLE_HIGH_MV + 1, COARSE_STEP_MV))
     dense = set()
-    for low, high in dense_spans_mv(corners):
+    for low, high in dense_spans_mv(corner):
         dense.update(range(max(low, TABLE_LOW_MV), min(high, TABLE_HIGH_MV) + 1, DENSE_STEP_MV))
     return numpy.array(sorted(coarse | dense)) / 1000.0
 
@@ -187,10 +183,19 @@ def coarse_spacing_error_pct(found):
 
 @dataclasses.dataclass
 class Column:
-    """One IBIS column: its corner, its tables at every sample and its three sweeps."""
+    """One IBIS column: its corner, its sample voltages, its tables there and its three sweeps."""
     corner: kit.Corner
+    voltages: numpy.ndarray
     tables: dict
     found: dict
+
+    def at(self, name, volts):
+        """The table at sample voltages of this column."""
+        lookup = dict(zip(numpy.round(self.voltages, 6), self.tables[name]))
+        try:
+            return numpy.array([lookup[value] for value in numpy.round(volts, 6)])
+        except KeyError as missing:
+            raise PlacementError(f"{self.corner.name} has no sample at {missing.args[0]:g} V") from None
 
 
 def formed(rows, corner, pad, state):
@@ -224,9 +229,9 @@ def formed_error_pct(rows, column):
     return worst
 
 
-def _tolerance(name, voltages, column, share_pct):
+def _tolerance(name, column, share_pct):
     """Allowed error of one table at each sample: a share of the current of the sweep it comes from."""
-    pad = voltages if name in ("pulldown", "gnd_clamp") else column.corner.vddio - voltages
+    pad = column.voltages if name in ("pulldown", "gnd_clamp") else column.corner.vddio - column.voltages
     sweep = {"pulldown": "enabled_low", "pullup": "enabled_high"}.get(name, "disabled")
     sampled, current = column.found[sweep]
     lookup = dict(zip(numpy.round(sampled, 6), current))
@@ -234,40 +239,57 @@ def _tolerance(name, voltages, column, share_pct):
     return share_pct / 100 * numpy.maximum(abs(reference), FLOOR)
 
 
-def _fits(voltages, values, tolerance, start, end):
-    """True when the line from row start to row end passes every sample between within tolerance."""
-    if end - start < 2:
-        return True
-    inner = slice(start + 1, end)
-    slope = (values[:, end] - values[:, start]) / (voltages[end] - voltages[start])
-    line = values[:, start, None] + slope[:, None] * (voltages[inner] - voltages[start])
-    return bool(numpy.all(abs(line - values[:, inner]) <= tolerance[:, inner]))
+def shared(voltage_lists):
+    """Voltages that every list holds."""
+    found = set(numpy.round(voltage_lists[0], 6))
+    for voltages in voltage_lists[1:]:
+        found &= set(numpy.round(voltages, 6))
+    return numpy.array(sorted(found))
 
 
-def place(voltages, values, tolerance, pinned=()):
-    """Row indices, furthest reach first: each row is the last sample that the line from the
-    previous row still fits; the ends and the pinned voltages are always rows."""
-    fixed = {0, len(voltages) - 1}
+def place(samples, pinned=()):
+    """Row voltages, furthest reach first, from the voltages that every column samples.
+
+    samples holds (voltages, values, tolerance) of each column. Each row is the last shared
+    voltage that the line from the previous row still fits, within tolerance at every sample of
+    every column between them. The ends and the pinned voltages are always rows.
+    """
+    candidates = shared([voltages for voltages, _, _ in samples])
+    positions = [numpy.searchsorted(numpy.round(voltages, 6), candidates) for voltages, _, _ in samples]
+    fixed = {0, len(candidates) - 1}
     for volts in pinned:
-        found = numpy.nonzero(numpy.isclose(voltages, volts, rtol=0, atol=1e-9))[0]
+        found = numpy.nonzero(numpy.isclose(candidates, volts, rtol=0, atol=1e-9))[0]
         if len(found) != 1:
-            raise PlacementError(f"pinned row {volts:g} V is not a sample")
+            raise PlacementError(f"pinned row {volts:g} V is not a sample of every column")
         fixed.add(int(found[0]))
+
+    def fits(start, end):
+        for (voltages, values, tolerance), position in zip(samples, positions):
+            first, last = position[start], position[end]
+            if last - first < 2:
+                continue
+            inner = slice(first + 1, last)
+            slope = (values[last] - values[first]) / (voltages[last] - voltages[first])
+            line = values[first] + slope * (voltages[inner] - voltages[first])
+            if numpy.any(abs(line - values[inner]) > tolerance[inner]):
+                return False
+        return True
+
     fixed = sorted(fixed)
     rows = [fixed[0]]
     for end in fixed[1:]:
         start = rows[-1]
         while start < end:
             reach = start + 1
-            while reach < end and _fits(voltages, values, tolerance, start, reach + 1):
+            while reach < end and fits(start, reach + 1):
                 reach += 1
             rows.append(reach)
             start = reach
-    return rows
+    return candidates[rows]
 
 
-def place_rows(voltages, columns):
-    """Sample indices of each table's rows, shared by the columns, and the worst formed error of each column.
+def place_rows(columns):
+    """Row voltages of each table, shared by the columns, and the worst formed error of each column.
 
     Each table is placed within a share of its sweep current; the share is halved until the
     current formed from all tables is within PLACEMENT_PCT of every sample in every column.
@@ -276,15 +298,13 @@ def place_rows(voltages, columns):
     for _ in range(PLACEMENT_TRIES):
         rows = {}
         for name in TABLES:
-            values = numpy.array([column.tables[name] for column in columns.values()])
-            tolerance = numpy.array([_tolerance(name, voltages, column, share) for column in columns.values()])
-            chosen = place(voltages, values, tolerance, PINNED[name])
-            if len(chosen) > MAX_ROWS:
-                raise PlacementError(f"[{name}] needs {len(chosen)} rows at {share:g} % a table, more than the {MAX_ROWS} IBIS allows")
-            rows[name] = chosen
-        errors = {key: formed_error_pct({name: (voltages[index], column.tables[name][index]) for name, index in rows.items()}, column)
+            samples = [(column.voltages, column.tables[name], _tolerance(name, column, share)) for column in columns.values()]
+            rows[name] = place(samples, PINNED[name])
+            if len(rows[name]) > MAX_ROWS:
+                raise PlacementError(f"[{name}] needs {len(rows[name])} rows at {share:g} % a table, more than the {MAX_ROWS} IBIS allows")
+        errors = {key: formed_error_pct({name: (volts, column.at(name, volts)) for name, volts in rows.items()}, column)
                   for key, column in columns.items()}
         if max(errors.values()) <= PLACEMENT_PCT:
-            return {name: numpy.array(index) for name, index in rows.items()}, errors
+            return rows, errors
         share /= 2
     raise PlacementError(f"the formed current misses {PLACEMENT_PCT:g} % by {max(errors.values()):.3g} % after {PLACEMENT_TRIES} placements")

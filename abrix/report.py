@@ -61,17 +61,22 @@ def _plots(build, cell, configuration, corners, folder, model):
 
 def _rows_section(build, cell, configuration, corners, model):
     placed = flow.read_json(flow.rows_path(build, configuration), "I-V row placement")
-    lines = ["", f"Each I-V table is reduced from {placed['samples']} samples to the rows below, so that the current "
+    counts = ", ".join(f"{placed['samples'][corner.column]} at {corner.name}" for corner in corners)
+    lines = ["", f"Each I-V table is reduced from its samples ({counts}) to the rows below, so that the current "
              f"formed from the written tables is within {iv.PLACEMENT_PCT:g} % of every sample, over 1 mA where the "
              "current is smaller. The coarse samples are judged against the line through their two neighbours.", "",
              "| Table | Rows |", "|---|---|"]
     lines += [f"| {TITLES[name]} | {len(model[name][0])} |" for name in TITLES]
-    lines += ["", "| Corner | Column | Formed current against the samples, worst (%) | Coarse sample against its neighbours' line, worst (%) |",
-              "|---|---|---|---|"]
+    lines += ["", "The clamp tables step to zero at VDDIO / 2, where the rows may be 50 mV apart, so the disabled "
+              "current there is given too.", "",
+              "| Corner | Column | Formed current against the samples, worst (%) | Coarse sample against its neighbours' line, worst (%) | Disabled current at VDDIO / 2 (nA) |",
+              "|---|---|---|---|---|"]
     for corner in corners:
         found = flow.read_sweeps(flow.tables_folder(build, corner.name, cell) / f"{configuration.name}.sweeps.csv")
+        pad, current = found["disabled"]
+        middle = float(current[numpy.argmin(abs(pad - corner.vddio / 2))])
         lines.append(f"| {corner.name} | {corner.column} | {placed['formed_err_pct'][corner.column]:.3f} | "
-                     f"{iv.coarse_spacing_error_pct(found):.3f} |")
+                     f"{iv.coarse_spacing_error_pct(found):.3f} | {middle * 1e9:.2f} |")
     return lines
 
 

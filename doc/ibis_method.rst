@@ -56,11 +56,11 @@ kit's, and each fills one IBIS column.
 
 Three sweeps are run at each corner: the driver enabled with OUT low, the driver enabled with OUT
 high, and the driver disabled. [Pulldown] and [GND Clamp] are sampled at PAD equal to the table
-voltage, and [Pullup] and [POWER Clamp] at PAD equal to VDDIO less the table voltage. Every table
-and every corner is sampled at one list of table voltages from -5.5 V to 11.0 V, 10 mV apart within
-1.5 V of either rail of any corner (-1.5 V to 7.0 V for the three kit corners) and 50 mV apart
-elsewhere, 1011 voltages in all. Because each corner's VDDIO lies on that grid, a PAD voltage within
-1.5 V of a rail is sampled 10 mV apart in every sweep.
+voltage, and [Pullup] and [POWER Clamp] at PAD equal to VDDIO less the table voltage. The four
+tables of a corner share one list of table voltages from -5.5 V to 11.0 V, 10 mV apart within 1.5 V
+of either rail of that corner and 50 mV apart elsewhere, 811 voltages at each kit corner. The dense
+spans are symmetric about VDDIO / 2, so a PAD voltage within 1.5 V of a rail is sampled 10 mV apart
+in every sweep. The 50 mV steps are common to all corners.
 
 The sweep is a quasi-static staircase: the PAD source reaches each voltage at the end of a 10 ms
 linear segment, which is a breakpoint of the transient. The staircase is written into the circuit
@@ -91,8 +91,8 @@ enabled-high and disabled currents.
 The disabled current is split at mid-rail between the two clamp tables, so a simulator that adds
 both clamps counts it once.
 
-Each table is then reduced to at most 100 rows, which are samples and are shared by the three
-columns. A simulator forms the pad current by linear interpolation between rows, as
+Each table is then reduced to at most 100 rows, which are shared by the three columns and are
+samples of every corner (the 50 mV steps, and the 10 mV steps where every corner is dense). A simulator forms the pad current by linear interpolation between rows, as
 [Pulldown](V) + [GND Clamp](V) + [POWER Clamp](VDDIO - V) when driving low, [Pullup](VDDIO - V)
 and both clamps when driving high, and both clamps alone when disabled. The rows are placed so
 that this formed current is within 1 % of every sample of every sweep in every column, the error
@@ -101,7 +101,11 @@ own, each row being the furthest sample that a straight line from the row before
 0.5 % of that table's sweep current, and the share is halved until the formed current meets the
 1 % bound. Rows at -2 V and -1 V in the clamp tables and at 1.0, 2.0, 2.2, 3.0, 3.3, 3.7 and 5.5 V
 in the driver tables are always kept, because the iv bench reads the tables there. The row count
-of each table and the worst formed error of each column are in reports/gpiov2_iv.md.
+of each table and the worst formed error of each column are in reports/gpiov2_iv.md. Note that
+each clamp table steps to zero at VDDIO / 2 of its own corner, where the rows may be 50 mV apart,
+so the disabled current at mid-rail must stay well below 10 uA. It is leakage of a few nA at the
+kit corners (reports/gpiov2_iv.md gives it for each), and a larger one makes the placement fail
+rather than write a table that misses.
 
 The 50 mV samples are judged too: each coarse sample must lie within 1 % of the line through its
 two neighbours, which span 100 mV. A sweep that misses this fails, and no table is written from it.

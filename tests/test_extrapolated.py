@@ -13,13 +13,13 @@ CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
 
 def synthetic_build(build, corners):
     """Tables for each corner as the sweep writes them, with values that differ by corner."""
-    voltages = iv.table_voltages()
     for scale, corner in enumerate(corners, 1):
+        voltages = iv.table_voltages(corner)
         stem = flow.tables_folder(build, corner.name, CELL) / CONFIGURATION.name
         stem.parent.mkdir(parents=True, exist_ok=True)
         shapes = {"enabled_low": lambda pad: scale * 1e-2 * pad + 1e-3 * pad ** 2,
                   "enabled_high": lambda pad: -scale * 1e-2 * (corner.vddio - pad),
-                  "disabled": lambda pad: 1e-4 * pad}
+                  "disabled": lambda pad: 1e-6 * pad}
         found = {sweep.name: (sweep.pad, shapes[sweep.name](sweep.pad)) for sweep in iv.sweeps(corner, voltages)}
         flow._write_sweeps(stem.with_suffix(".sweeps.csv"), found)
         flow._write_iv(stem.with_suffix(".iv.csv"), voltages, iv.tables_from(corner, voltages, found))

@@ -49,47 +49,55 @@ def row(voltages, volts):
 # Sample voltages
 # ---------------------------------------------------------------------------
 
-def test_table_span():
-    voltages = iv.table_voltages()
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_table_span(corner):
+    voltages = iv.table_voltages(corner)
 
     assert voltages[0] == -5.5
     assert voltages[-1] == 11.0
+    assert numpy.all(numpy.diff(voltages) > 1e-3)
 
 
-def test_table_ascending_without_duplicates():
-    assert numpy.all(numpy.diff(iv.table_voltages()) > 1e-3)
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_dense_within_1v5_of_each_rail(corner):
+    voltages = iv.table_voltages(corner)
+    for rail in (0.0, corner.vddio):
+        near = voltages[(voltages >= rail - 1.5 - 1e-9) & (voltages <= rail + 1.5 + 1e-9)]
+
+        assert near[0] == pytest.approx(rail - 1.5, abs=1e-9)
+        assert near[-1] == pytest.approx(rail + 1.5, abs=1e-9)
+        assert numpy.max(numpy.diff(near)) <= 0.01 + 1e-9
 
 
-@pytest.mark.parametrize("rail", [0.0, 3.0, 3.3, 5.5])
-def test_dense_within_1v5_of_rail(rail):
-    voltages = iv.table_voltages()
-    near = voltages[(voltages >= rail - 1.5 - 1e-9) & (voltages <= rail + 1.5 + 1e-9)]
+@pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
+def test_coarse_elsewhere(corner):
+    # 50 mV steps from -5.5 V to 11 V, and 10 mV steps only within this corner's dense spans
+    voltages = iv.table_voltages(corner)
+    steps = numpy.round(numpy.diff(voltages), 6)
+    fine = voltages[1:][steps < 0.05]
 
-    assert near[0] == pytest.approx(rail - 1.5, abs=1e-9)
-    assert near[-1] == pytest.approx(rail + 1.5, abs=1e-9)
-    assert numpy.max(numpy.diff(near)) <= 0.01 + 1e-9
+    assert set(steps) == {0.01, 0.05}
+    assert all(any(low < round(volts * 1000) <= high for low, high in iv.dense_spans_mv(corner)) for volts in fine)
+    assert len(voltages) == 331 + 480
 
 
-def test_coarse_elsewhere():
-    voltages = iv.table_voltages()
-    far = voltages[(voltages < -1.5 - 1e-9) | (voltages > 7.0 + 1e-9)]
-
-    assert len(far) == 160
-    numpy.testing.assert_allclose(numpy.diff(voltages[voltages <= -1.5 + 1e-9]), 0.05, atol=1e-9)
+def test_dense_spans_of_close_rails_merge():
+    assert iv.dense_spans_mv(kit.corner("ss")) == [(-1500, 4500)]
+    assert iv.dense_spans_mv(kit.corner("tt")) == [(-1500, 1500), (1800, 4800)]
 
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
 def test_pad_near_rail_sampled_densely_in_every_sweep(corner):
     # a sweep's pad voltages within 1.5 V of either rail are no more than 10 mV apart
-    for sweep in iv.sweeps(corner, iv.table_voltages()):
+    for sweep in iv.sweeps(corner, iv.table_voltages(corner)):
         for rail in (0.0, corner.vddio):
             near = sweep.pad[(sweep.pad >= rail - 1.5 - 1e-9) & (sweep.pad <= rail + 1.5 + 1e-9)]
             assert near[0] == pytest.approx(rail - 1.5, abs=1e-9), sweep.name
             assert numpy.max(numpy.diff(near)) <= 0.01 + 1e-9, sweep.name
 
 
-def test_pinned_rows_are_samples():
-    voltages = iv.table_voltages()
+def test_pinned_rows_are_shared_samples():
+    voltages = iv.shared([iv.table_voltages(corner) for corner in CORNERS])
     for pinned in iv.PINNED.values():
         for volts in pinned:
             row(voltages, volts)
@@ -122,7 +130,7 @@ def test_jobs_carry_the_point_bound():
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
 def test_enabled_high_at_vddio_less_table(corner):
-    voltages = iv.table_voltages()
+    voltages = iv.table_voltages(corner)
     plan = {sweep.name: sweep for sweep in iv.sweeps(corner, voltages)}
 
     numpy.testing.assert_allclose(plan["enabled_high"].pad, numpy.sort(corner.vddio - voltages), rtol=0, atol=1e-9)
@@ -131,7 +139,7 @@ def test_enabled_high_at_vddio_less_table(corner):
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
 def test_every_pullup_row_simulated(corner):
-    voltages = iv.table_voltages()
+    voltages = iv.table_voltages(corner)
     plan = {sweep.name: sweep for sweep in iv.sweeps(corner, voltages)}
 
     # the end rows of [Pullup] sit at VDDIO + 5.5 V and VDDIO - 11 V, off the [Pulldown] rows
@@ -142,7 +150,7 @@ def test_every_pullup_row_simulated(corner):
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
 def test_disabled_sweep_covers_table(corner):
-    voltages = iv.table_voltages()
+    voltages = iv.table_voltages(corner)
     plan = {sweep.name: sweep for sweep in iv.sweeps(corner, voltages)}
 
     for volts in voltages:
@@ -208,7 +216,7 @@ def test_sweep_ending_early_raises():
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
 def test_pulldown_less_disabled(corner):
-    voltages = iv.table_voltages()
+    voltages = iv.table_voltages(corner)
     tables = iv.tables(corner, voltages, synthetic_results(corner, voltages))
 
     numpy.testing.assert_allclose(tables["pulldown"], enabled_low(voltages) - disabled(voltages), rtol=1e-9, atol=1e-15)
@@ -216,7 +224,7 @@ def test_pulldown_less_disabled(corner):
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
 def test_pullup_at_vddio_less_table(corner):
-    voltages = iv.table_voltages()
+    voltages = iv.table_voltages(corner)
     tables = iv.tables(corner, voltages, synthetic_results(corner, voltages))
     pad = corner.vddio - voltages
 
@@ -225,7 +233,7 @@ def test_pullup_at_vddio_less_table(corner):
 
 def test_pullup_hand_point():
     corner = kit.corner("tt")
-    voltages = iv.table_voltages()
+    voltages = iv.table_voltages(corner)
     tables = iv.tables(corner, voltages, synthetic_results(corner, voltages))
 
     # table row 1.0 V is pad 2.3 V: -0.03 * 1.7 + 2e-3 * 2.3^2 - 2e-5, less 1e-4 * 2.3^3 + 2.3e-5 + 3e-6
@@ -235,7 +243,7 @@ def test_pullup_hand_point():
 
 @pytest.mark.parametrize("corner", CORNERS, ids=lambda corner: corner.name)
 def test_clamps_sum_to_disabled(corner):
-    voltages = iv.table_voltages()
+    voltages = iv.table_voltages(corner)
     tables = iv.tables(corner, voltages, synthetic_results(corner, voltages))
     shared = [volts for volts in voltages if numpy.any(numpy.isclose(voltages, corner.vddio - volts, rtol=0, atol=1e-9))]
 
@@ -248,7 +256,7 @@ def test_clamps_sum_to_disabled(corner):
 
 def test_failed_sweep_raises():
     corner = kit.corner("tt")
-    voltages = iv.table_voltages()
+    voltages = iv.table_voltages(corner)
     results = synthetic_results(corner, voltages)
     results[1].error = "timestep too small"
 
@@ -258,7 +266,7 @@ def test_failed_sweep_raises():
 
 def test_missing_sweep_raises():
     corner = kit.corner("tt")
-    voltages = iv.table_voltages()
+    voltages = iv.table_voltages(corner)
 
     with pytest.raises((KeyError, ValueError)):
         iv.tables(corner, voltages, synthetic_results(corner, voltages)[:2])
@@ -266,7 +274,7 @@ def test_missing_sweep_raises():
 
 def test_short_sweep_raises_in_tables():
     corner = kit.corner("tt")
-    voltages = iv.table_voltages()
+    voltages = iv.table_voltages(corner)
     results = synthetic_results(corner, voltages)
     for name in ("time", "i(vpad)"):
         results[2].vectors[name] = results[2].vectors[name][:-1]
@@ -333,7 +341,7 @@ def test_exponential_knee_placed_at_known_spacing():
     voltages = numpy.round(numpy.arange(0.0, 0.3 + 1e-12, 0.001), 6)
     values = 1e-6 * numpy.exp(voltages / 0.025)
     widest = max(span for span in range(1, 40) if chord_error(values, 0, span) <= 0.01)
-    rows = iv.place(voltages, values[None, :], 0.01 * values[None, :])
+    rows = numpy.searchsorted(voltages, iv.place([(voltages, values, 0.01 * values)]))
 
     assert widest == 7
     assert numpy.all(numpy.diff(rows)[:-1] == widest)
@@ -344,26 +352,37 @@ def test_exponential_knee_placed_at_known_spacing():
 
 def test_placement_keeps_ends_and_pinned_rows():
     voltages = numpy.round(numpy.arange(-1.0, 1.0 + 1e-12, 0.01), 6)
-    values = numpy.array([0.02 * voltages, -0.01 * voltages])
-    rows = iv.place(voltages, values, numpy.full_like(values, 1e-6), pinned=(0.3, -0.5))
+    samples = [(voltages, 0.02 * voltages, numpy.full_like(voltages, 1e-6)),
+               (voltages, -0.01 * voltages, numpy.full_like(voltages, 1e-6))]
 
-    assert [round(voltages[row], 6) for row in rows] == [-1.0, -0.5, 0.3, 1.0]
+    assert list(iv.place(samples, pinned=(0.3, -0.5))) == [-1.0, -0.5, 0.3, 1.0]
 
 
 def test_placement_pinned_off_the_samples_raises():
     voltages = numpy.array([0.0, 0.01, 0.02])
     with pytest.raises(iv.PlacementError, match="0.015"):
-        iv.place(voltages, numpy.zeros((1, 3)), numpy.ones((1, 3)), pinned=(0.015,))
+        iv.place([(voltages, numpy.zeros(3), numpy.ones(3))], pinned=(0.015,))
 
 
 def test_placement_judges_every_column():
     # the first column is straight, the second bends at the middle sample
     voltages = numpy.array([0.0, 0.1, 0.2])
-    values = numpy.array([[0.0, 1e-3, 2e-3], [0.0, 2e-3, 2e-3]])
-    tolerance = numpy.full_like(values, 1e-6)
+    straight = (voltages, numpy.array([0.0, 1e-3, 2e-3]), numpy.full(3, 1e-6))
+    bent = (voltages, numpy.array([0.0, 2e-3, 2e-3]), numpy.full(3, 1e-6))
 
-    assert iv.place(voltages, values, tolerance) == [0, 1, 2]
-    assert iv.place(voltages, values[:1], tolerance[:1]) == [0, 2]
+    assert list(iv.place([straight, bent])) == [0.0, 0.1, 0.2]
+    assert list(iv.place([bent, straight])) == [0.0, 0.1, 0.2]
+    assert list(iv.place([straight])) == [0.0, 0.2]
+
+
+def test_placement_judges_each_column_at_its_own_samples():
+    # the second column alone has a sample at 0.1 V, off the line of its shared samples
+    shared = (numpy.array([0.0, 0.2]), numpy.array([0.0, 2e-3]), numpy.full(2, 1e-6))
+    finer = (numpy.array([0.0, 0.1, 0.2]), numpy.array([0.0, 1.5e-3, 2e-3]), numpy.full(3, 1e-6))
+
+    with pytest.raises(AssertionError):
+        assert list(iv.place([shared])) != [0.0, 0.2]
+    assert list(iv.place([shared, finer])) == [0.0, 0.2]
 
 
 def knee_disabled(volts):
@@ -374,36 +393,74 @@ def knee_disabled(volts):
     return diode(volts - 3.3) - diode(-volts) + 1e-6 * volts
 
 
-def knee_columns(voltages):
+def knee_columns():
     shapes = {"enabled_low": lambda v: enabled_low(v) + knee_disabled(v),
               "enabled_high": lambda v: enabled_high(v) + knee_disabled(v), "disabled": knee_disabled}
     columns = {}
     for corner in CORNERS:
+        voltages = iv.table_voltages(corner)
         results = [staircase_result(sweep.pad, shapes[sweep.name]) for sweep in iv.sweeps(corner, voltages)]
         found = iv.measured(corner, voltages, results)
-        columns[corner.column] = iv.Column(corner, iv.tables_from(corner, voltages, found), found)
+        columns[corner.column] = iv.Column(corner, voltages, iv.tables_from(corner, voltages, found), found)
     return columns
 
 
 def test_placed_rows_meet_the_bound_at_every_sample():
-    voltages = iv.table_voltages()
-    rows, errors = iv.place_rows(voltages, knee_columns(voltages))
+    columns = knee_columns()
+    rows, errors = iv.place_rows(columns)
+    shared = iv.shared([column.voltages for column in columns.values()])
 
     assert sorted(errors) == ["max", "min", "typ"]
     assert max(errors.values()) <= iv.PLACEMENT_PCT
-    for name, index in rows.items():
-        assert 2 <= len(index) <= iv.MAX_ROWS
-        assert index[0] == 0 and index[-1] == len(voltages) - 1
-        for volts in iv.PINNED[name]:
-            assert numpy.any(numpy.isclose(voltages[index], volts, atol=1e-9))
+    for name, volts in rows.items():
+        assert 2 <= len(volts) <= iv.MAX_ROWS
+        assert volts[0] == -5.5 and volts[-1] == 11.0
+        assert numpy.all(numpy.isin(volts, shared))
+        for pinned in iv.PINNED[name]:
+            assert numpy.any(numpy.isclose(volts, pinned, atol=1e-9))
+
+
+def test_formed_error_of_placed_rows_by_brute_force():
+    # the figure place_rows reports, formed again here sample by sample with numpy.interp
+    columns = knee_columns()
+    rows, errors = iv.place_rows(columns)
+    column = columns["max"]
+    written = {name: (volts, column.at(name, volts)) for name, volts in rows.items()}
+    pad, current = column.found["disabled"]
+    keep = (pad >= -5.5) & (pad <= 11.0)
+    model = numpy.interp(pad[keep], *written["gnd_clamp"]) + numpy.interp(5.5 - pad[keep], *written["power_clamp"])
+    disabled = numpy.max(abs(model - current[keep]) / numpy.maximum(abs(current[keep]), 1e-3)) * 100
+
+    assert disabled <= errors["max"] + 1e-9
 
 
 def test_too_many_rows_raise(monkeypatch):
     monkeypatch.setattr(iv, "MAX_ROWS", 5)
-    voltages = iv.table_voltages()
 
     with pytest.raises(iv.PlacementError, match="more than the 5"):
-        iv.place_rows(voltages, knee_columns(voltages))
+        iv.place_rows(knee_columns())
+
+
+def test_split_step_between_shared_rows_raises():
+    # 0.15 mA of disabled current at mid-rail at ss: the clamp tables step at 1.5 V, between
+    # ss samples 10 mV apart, while tt and ff share rows there only every 50 mV
+    columns = {}
+    for corner in CORNERS:
+        voltages = iv.table_voltages(corner)
+        shapes = {"enabled_low": lambda v: 0.02 * v, "enabled_high": lambda v: -0.02 * (4.0 - v),
+                  "disabled": lambda v: 1e-4 * v}
+        found = {sweep.name: (sweep.pad, shapes[sweep.name](sweep.pad)) for sweep in iv.sweeps(corner, voltages)}
+        columns[corner.column] = iv.Column(corner, voltages, iv.tables_from(corner, voltages, found), found)
+
+    with pytest.raises(iv.PlacementError, match="formed current misses"):
+        iv.place_rows(columns)
+
+
+def test_column_without_a_row_sample_raises():
+    column = knee_columns()["typ"]
+
+    with pytest.raises(iv.PlacementError, match="no sample at 1.505"):
+        column.at("pulldown", numpy.array([1.0, 1.505]))
 
 
 # ---------------------------------------------------------------------------
@@ -444,7 +501,7 @@ def test_formed_error_picks_the_worst(order):
     pad = numpy.array([3.5, 3.9])[list(order)]
     model = iv.formed(HAND_ROWS, corner, pad, "enabled_low")
     misses = numpy.array([1.05, 1.25])[list(order)]
-    column = iv.Column(corner, {}, {"enabled_low": (pad, model / misses)})
+    column = iv.Column(corner, numpy.array([]), {}, {"enabled_low": (pad, model / misses)})
 
     assert iv.formed_error_pct(HAND_ROWS, column) == pytest.approx(25.0, rel=1e-9)
 
@@ -452,6 +509,6 @@ def test_formed_error_picks_the_worst(order):
 def test_formed_error_leaves_out_pads_beyond_a_table():
     # at tt [POWER Clamp] ends at PAD = 3.3 + 5.5 V, so 9 V is not judged
     corner = kit.corner("tt")
-    column = iv.Column(corner, {}, {"disabled": (numpy.array([9.0]), numpy.array([1.0]))})
+    column = iv.Column(corner, numpy.array([]), {}, {"disabled": (numpy.array([9.0]), numpy.array([1.0]))})
 
     assert iv.formed_error_pct(HAND_ROWS, column) == 0.0
