@@ -93,16 +93,55 @@ def run_points(folder, header, netlist_path, configuration, corner, points):
 # between rows
 # ---------------------------------------------------------------------------
 
+def _away_from_rails(low, high, corner):
+    """Parts of the PAD span low to high that lie more than NEAR_RAIL from both rails."""
+    parts = [(low, high)]
+    for rail in (0.0, corner.vddio):
+        cut = []
+        for start, stop in parts:
+            if start < rail - NEAR_RAIL:
+                cut.append((start, min(stop, rail - NEAR_RAIL)))
+            if stop > rail + NEAR_RAIL:
+                cut.append((max(start, rail + NEAR_RAIL), stop))
+        parts = [(start, stop) for start, stop in cut if stop > start]
+    return parts
+
+
+def _spread(segments, count):
+    """count PAD voltages spread evenly along the union of segments, each moved off the 10 mV grid."""
+    merged = []
+    for start, stop in sorted(segments):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], stop))
+        else:
+            merged.append((start, stop))
+    segments = merged
+    total = sum(stop - start for start, stop in segments)
+    found = set()
+    for index in range(count):
+        target = (index + 0.5) * total / count
+        for start, stop in segments:
+            if target <= stop - start:
+                point = round(numpy.floor((start + target) * 100) / 100 + SHIFT, 9)
+                if start < point < stop:
+                    found.add(point)
+                break
+            target -= stop - start
+    return found
+
+
 def between_points(model, corner):
     """PAD voltages, one inside each interval of the written tables, as (near a rail, far from both).
 
     [Pullup] and [POWER Clamp] intervals are taken at VDDIO less their table voltages. Points
     where some table is not defined are left out, because a simulator would extrapolate there.
+    Where fewer than MIN_FAR_POINTS of them lie away from the rails, more are spread along the
+    parts of the intervals that do.
     """
     spans = [(model[name][0][0], model[name][0][-1]) for name in ("pulldown", "gnd_clamp")]
     spans += [(corner.vddio - model[name][0][-1], corner.vddio - model[name][0][0]) for name in ("pullup", "power_clamp")]
     low, high = max(span[0] for span in spans), min(span[1] for span in spans)
-    near, far = set(), set()
+    near, far, segments = set(), set(), []
     for name in ("pulldown", "pullup", "gnd_clamp", "power_clamp"):
         voltage = numpy.asarray(model[name][0], float)
         middle = (voltage[:-1] + voltage[1:]) / 2 + SHIFT
@@ -112,13 +151,14 @@ def between_points(model, corner):
         for left, right, point in zip(voltage[:-1], voltage[1:], middle):
             pad = round(float(corner.vddio - point if referred else point), 9)
             ends = sorted((corner.vddio - left, corner.vddio - right) if referred else (left, right))
-            if not low <= pad <= high:
-                continue
-            close = any(ends[0] <= rail + NEAR_RAIL and ends[1] >= rail - NEAR_RAIL for rail in (0.0, corner.vddio))
-            (near if close else far).add(pad)
-    far -= near
+            segments += _away_from_rails(max(ends[0], low), min(ends[1], high), corner)
+            if low <= pad <= high:
+                close = any(abs(pad - rail) <= NEAR_RAIL for rail in (0.0, corner.vddio))
+                (near if close else far).add(pad)
     if len(far) < MIN_FAR_POINTS:
-        raise BenchError(f"only {len(far)} intervals lie away from the rails, fewer than the {MIN_FAR_POINTS} judged")
+        far |= _spread(segments, MIN_FAR_POINTS)
+    if len(far) < MIN_FAR_POINTS:
+        raise BenchError(f"only {len(far)} points lie away from the rails, fewer than the {MIN_FAR_POINTS} judged")
     return numpy.array(sorted(near)), numpy.array(sorted(far))
 
 
@@ -198,7 +238,7 @@ def between_rows(folder, header, netlist_path, configuration, corner, model):
     with ThreadPoolExecutor(len(STATES)) as pool:
         direct = dict(zip(STATES, pool.map(direct_state, STATES)))
     found = worst(between_errors(model, corner.column, corner.vddio, pads, direct), pads)
-    print(f"abrix: between rows at {corner.name}: {len(near)} points near a rail and {len(far)} away, worst "
+    print(f"abrix: between rows at {corner.name}: {len(near)} points within {NEAR_RAIL:g} V of a rail and {len(far)} away, worst "
           f"{found[0]:.3f} % ({found[1]} at PAD = {found[2]:.4f} V)", file=sys.stderr)
     return found[0]
 

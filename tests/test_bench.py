@@ -163,26 +163,47 @@ def test_between_points_near_each_rail_interval():
     # every [Pulldown] interval touching 0 V +- 1.5 V or 3.3 V +- 1.5 V, taken 3 mV past its middle
     near, _ = bench.between_points(MODEL, kit.corner("tt"))
 
-    for volts in (-0.012, -0.002, 0.008, 3.288, 3.298, 3.308, 0.013 + (3.28 - 0.01) / 2):
+    for volts in (-0.012, -0.002, 0.008, 3.288, 3.298, 3.308, 4.158):
         assert numpy.any(numpy.isclose(near, volts, atol=1e-9)), volts
+    assert numpy.all(numpy.minimum(abs(near), abs(near - 3.3)) <= 1.5)
 
 
 def test_between_points_far_from_the_rails():
     _, far = bench.between_points(MODEL, kit.corner("tt"))
 
-    # -2.747 V is the middle of the [GND Clamp] interval from -5.5 V to 0 V too, which is near a rail
-    assert len(far) == 13
-    for volts in (-5.247, -3.247, 5.253, 8.753):
+    # [Pulldown] gives fourteen; the middle of its interval from 0.01 V to 3.28 V is 1.648 V, more
+    # than 1.5 V from both rails; [Pullup] and [POWER Clamp] add 6.047 V and -2.203 V, and
+    # [GND Clamp] 5.503 V
+    assert len(far) == 18
+    for volts in (-5.247, -3.247, 1.648, 5.253, 8.753, 6.047, -2.203, 5.503):
         assert numpy.any(numpy.isclose(far, volts, atol=1e-9)), volts
+    assert numpy.all(numpy.minimum(abs(far), abs(far - 3.3)) > 1.5)
     # 9.5 V and above lie past the [POWER Clamp] table at tt, whose last row is PAD = 8.8 V
     assert far.max() < 8.8
 
 
-def test_too_few_far_intervals_raise():
-    model = dict(MODEL, pulldown=table([-5.5, 0.0, 11.0], [0.0, 0.0, 0.0]))
+def test_far_points_spread_where_few_intervals_lie_away():
+    # two intervals a table give four points away from the rails, so ten more are spread along
+    # -5.5 V to -1.5 V and 4.8 V to 8.8 V, the parts of the intervals away from the rails at tt
+    wide = table([-5.5, 0.0, 11.0], [0.0, 0.0, 0.0])
+    model = {name: wide for name in MODEL}
+    _, far = bench.between_points(model, kit.corner("tt"))
+
+    assert len(far) >= 10
+    assert numpy.all(((far > -5.5) & (far < -1.5)) | ((far > 4.8) & (far < 8.8)))
+    for volts in far:
+        millivolts = volts * 1000
+        assert abs(millivolts - round(millivolts / 10) * 10) >= 1.0
+    # both parts are judged
+    assert numpy.sum(far < 0) >= 4 and numpy.sum(far > 0) >= 4
+
+
+def test_no_span_away_from_the_rails_raises():
+    # tables from -1.4 V to 1.4 V leave no PAD voltage at which all four are defined at tt
+    narrow = table([-1.4, 0.0, 1.4], [0.0, 0.0, 0.0])
 
     with pytest.raises(BenchError, match="away from the rails"):
-        bench.between_points(model, kit.corner("tt"))
+        bench.between_points({name: narrow for name in MODEL}, kit.corner("tt"))
 
 
 def test_rows_too_close_for_a_point_raise():
