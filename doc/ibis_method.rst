@@ -202,11 +202,13 @@ calculation or a second run by ``abrix compare``, which writes reports/gpiov2_ch
 The iv bench of signoff judges the written tables where a simulator uses them, between their rows.
 It takes one voltage inside every interval of every written table, the middle of the interval
 moved by 3 mV so that it is neither a row nor a sample, and turns it into a PAD voltage (VDDIO
-less the table voltage for [Pullup] and [POWER Clamp]). Intervals within 1.5 V of either rail are
-judged as are the others, and at least ten intervals away from the rails must be found. PAD
-voltages at which some table is not defined (above VDDIO + 5.5 V, or below VDDIO - 11 V) are
-left out, because a simulator extrapolates there. The pad is then stepped down through these
-voltages in ngspice -b on signoff's netlist, in the reverse order of the characterisation sweep,
-with the driver enabled and OUT low, enabled and OUT high, and disabled. The figure
-between_rows_err_pct is the worst error of the formed current against these direct currents,
-over the larger of the direct current and 1 mA, and must not exceed 2 %.
+less the table voltage for [Pullup] and [POWER Clamp]). At least ten points must lie more than
+1.5 V from both rails. Where the intervals give fewer, ten more are spread evenly along the parts
+of the intervals that lie away from the rails, each 3 mV past a 10 mV step. PAD voltages at which some table is not defined (above
+VDDIO + 5.5 V, or below VDDIO - 11 V) are left out, because a simulator extrapolates there.
+
+The pad is then stepped down through these voltages in ngspice -b on signoff's netlist, in the
+reverse order of the characterisation sweep, with the driver enabled and OUT low, enabled and OUT
+high, and disabled. The three states are three ngspice runs side by side with the run of the
+on-row points. The figure between_rows_err_pct is the worst error of the formed current against
+these direct currents, over the larger of the direct current and 1 mA, and must not exceed 2 %.
