@@ -122,14 +122,14 @@ the edge, which are the operating points of the same fixture, and dt is the 20 %
 The rising ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.
 
 Some edges settle slowly, and the cause is in the predriver of the strong output stage. The gate
-of the strong pull-up (net PU_H_N[3], xdut.xopath_q0.pu_h_n<3>, which drives 13 units of
-sky130_fd_io__gpio_pudrvr_unit_2_5) is pulled low at full strength only while the NBIAS pulse of
-the predriver lasts, about 2 ns after the OUT edge. The pulse is ended by feedback from PU_H_N[2],
-which has four fast legs where PU_H_N[3] has two. The rest of the swing of PU_H_N[3], about 3.3 V
-on about 0.25 pF at ff, is made through the long-channel pair Xmnin_slow_q0 and Xmnen_slow1_q0
-(nfet_g5v0d10v5, W = 0.42 um, L = 4 um) in
-xdut.xopath_q0.xopath_q0.xpredrvr_q0.xpu_strong_q0.xnd2b_q0, so PAD approaches its final level
-with a time constant of about 8 ns at ff. The gate of the strong pull-down (PD_H[3],
+of the strong pull-up (net PU_H_N[3], xdut.xopath_q0.pu_h_n<3>, which drives units of
+sky130_fd_io__gpio_pudrvr_unit_2_5) is pulled low by fast legs of the predriver, which are enabled
+by its NBIAS pulse at the start of the edge, and by the long-channel pair Xmnin_slow_q0 and
+Xmnen_slow1_q0 (nfet_g5v0d10v5, W = 0.42 um, L = 4 um) in
+xdut.xopath_q0.xopath_q0.xpredrvr_q0.xpu_strong_q0.xnd2b_q0, which alone remains once the pulse
+has ended. PU_H_N[3] is still at 3.05 V 4 ns after the edge, and PAD approaches its final level
+with a time constant of about 8 ns at ff (from 2.794 V at 10 ns to 3.609 V at 48 ns, against
+3.618 V at 98 ns, in the table below). The gate of the strong pull-down (PD_H[3],
 xdut.xopath_q0.pd_h<3>) behaves in the same way with the PBIAS pulse and the slow PMOS paths of
 xpd_strong_q0.xnr2_q0. The following table gives one run of each edge with the gate net saved
 (``python -m abrix.review``, study slow_settling, in reports/review_runs.md), the OUT edge being
