@@ -18,13 +18,19 @@ class FlowError(RuntimeError):
 
 
 def source_commit():
-    """git describe of the characteriser's own tree, naming the run in reports and headers."""
+    """git describe of the characteriser's own tree, naming the run in reports and headers.
+
+    Changes under reports/ do not mark the tree dirty, because the generators write there.
+    """
+    def git(*words):
+        return subprocess.run(["git", *words], capture_output=True, text=True, cwd=Path(__file__).parent).stdout.strip()
+
     try:
-        found = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True,
-                               cwd=Path(__file__).parent).stdout.strip()
+        found = git("describe", "--always")
+        changed = git("status", "--porcelain", "--untracked-files=no", "--", ":/", ":(top,exclude)reports")
     except OSError:
-        found = ""
-    return found or "unknown"
+        found, changed = "", ""
+    return (found + "-dirty" * bool(changed)) if found else "unknown"
 
 
 def sweep_run_name(build):
