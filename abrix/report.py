@@ -81,16 +81,19 @@ def _rows_section(build, cell, configuration, corners, model):
 
 
 SHAPE_SPAN = (-1.2, -0.2)
-# steps smaller than this are taken as flat, so that solver noise makes no turning point
+# steps within ngspice's default reltol of the current, or within 1 uA, are taken as flat, so
+# that solver noise on a flat stretch makes no turning point
 SHAPE_DEAD_BAND = 1e-6
+SHAPE_RELATIVE = 1e-3
 
 
-def turning_points(voltage, current, span=SHAPE_SPAN, dead_band=SHAPE_DEAD_BAND):
+def turning_points(voltage, current, span=SHAPE_SPAN):
     """Table voltages in span where the sampled table turns back, and its current there."""
     keep = (voltage >= span[0] - 1e-9) & (voltage <= span[1] + 1e-9)
     voltage, current = voltage[keep], current[keep]
     steps = numpy.diff(current)
-    moving = numpy.nonzero(abs(steps) > dead_band)[0]
+    band = numpy.maximum(SHAPE_DEAD_BAND, SHAPE_RELATIVE * abs(current[1:]))
+    moving = numpy.nonzero(abs(steps) > band)[0]
     found = []
     for before, after in zip(moving[:-1], moving[1:]):
         if numpy.sign(steps[before]) != numpy.sign(steps[after]):

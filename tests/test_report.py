@@ -52,3 +52,13 @@ def test_turns_outside_the_span_ignored():
     current = numpy.interp(voltage, [-2.0, -1.5, 0.0], [0.0, 1e-3, 0.0])
 
     assert report.turning_points(voltage, current) == []
+
+
+@pytest.mark.parametrize("wiggle, turns", [(40e-6, 0), (50e-6, 1)])
+def test_steps_within_reltol_of_a_large_current_are_flat(wiggle, turns):
+    # a flat stretch at -45 mA, as [Pulldown] is at ss near -1 V: ngspice's reltol of 1e-3 allows
+    # 45 uA there; the 10 uA steps of the slope before it are flat too, so only the dip turns
+    current = numpy.where(VOLTAGE < -0.7, -45e-3 + 1e-3 * (VOLTAGE + 0.7), -45e-3)
+    current[numpy.argmin(abs(VOLTAGE + 0.5))] -= wiggle
+
+    assert len(report.turning_points(VOLTAGE, current)) == turns
