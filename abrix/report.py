@@ -97,7 +97,10 @@ def turning_points(voltage, current, span=SHAPE_SPAN):
     found = []
     for before, after in zip(moving[:-1], moving[1:]):
         if numpy.sign(steps[before]) != numpy.sign(steps[after]):
-            found.append((float(voltage[after]), float(current[after])))
+            # the extreme sample between the two moving steps
+            stretch = current[before + 1:after + 1]
+            index = before + 1 + int(numpy.argmax(stretch) if steps[before] > 0 else numpy.argmin(stretch))
+            found.append((float(voltage[index]), float(current[index])))
     return found
 
 

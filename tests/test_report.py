@@ -60,5 +60,15 @@ def test_steps_within_reltol_of_a_large_current_are_flat(wiggle, turns):
     # 45 uA there; the 10 uA steps of the slope before it are flat too, so only the dip turns
     current = numpy.where(VOLTAGE < -0.7, -45e-3 + 1e-3 * (VOLTAGE + 0.7), -45e-3)
     current[numpy.argmin(abs(VOLTAGE + 0.5))] -= wiggle
+    found = report.turning_points(VOLTAGE, current)
 
-    assert len(report.turning_points(VOLTAGE, current)) == turns
+    assert len(found) == turns
+    assert all(round(volts, 2) == -0.5 for volts, _ in found)
+
+
+def test_turn_on_a_flat_top_is_its_extreme_sample():
+    # a peak whose last rising steps and first falling steps sit inside the band
+    current = 30e-3 - 1e-2 * (VOLTAGE + 0.81) ** 2
+    found = report.turning_points(VOLTAGE, current)
+
+    assert [round(volts, 2) for volts, _ in found] == [-0.81]
