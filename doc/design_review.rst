@@ -127,9 +127,9 @@ built results.
      - Samples 10 mV apart within 1.5 V of either rail and 50 mV elsewhere; each table reduced
        to at most 100 rows so that the current formed from all tables is within 1 % of every
        sample; the iv bench judges the formed current between rows in all three driver states.
-     - The spec row ``iv_between_rows`` (at most 2 %) at every corner, in CI: 0.794 % at tt,
-       0.889 % at ss and 1.446 % at ff (signoff run on a clean clone at commit 2355119, 193 to
-       210 direct points a corner). tests/test_iv.py (an exponential knee placed at its known
+     - The spec row ``iv_between_rows`` (at most 2 %) at every corner, which signoff runs in CI.
+       ``signoff run --only spec`` on a clean clone at commit 54fdc08 gave 0.789 % at tt,
+       0.872 % at ss and 1.424 % at ff, from 200 to 205 direct points a corner. tests/test_iv.py (an exponential knee placed at its known
        widest span of 7 samples, the formed current by hand off the rows and in the last
        interval, the worst in either order, a coarse sample just past and just under 1 %);
        tests/test_bench.py (the figure just past and just under the row's 2 %, the worst in
