@@ -308,7 +308,7 @@ def iv_bench(build="build"):
     folder = Path(_environment("SIGNOFF_DIR"))
     if abs(float(_environment("SIGNOFF_VDD")) - corner.vccd) > 1e-6 or abs(float(_environment("SIGNOFF_VDDIO")) - corner.vddio) > 1e-6:
         raise BenchError(f"signoff's supplies for {corner.name} differ from the kit corner's")
-    configuration = cells.BUILT_CONFIGURATIONS[0]
+    configuration = cells.FIRST
     model = ibis.read(flow.ibis_path(build, configuration.cell))[configuration.name]
     at = bench_voltages(corner, iv.PINNED["pulldown"])
     with ThreadPoolExecutor(2) as pool:
@@ -327,7 +327,7 @@ def iv_bench(build="build"):
 
 def record_reference(build="build", path=REFERENCE):
     """Record the pulldown of the cleanly prepared kit netlist at each corner's bench voltages."""
-    configuration = cells.BUILT_CONFIGURATIONS[0]
+    configuration = cells.FIRST
     clean = Path(build) / "reference"
     netlist_path, _ = flow.netlist.write(configuration.cell, clean)
 

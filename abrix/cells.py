@@ -3,6 +3,10 @@
 # ---------------------------------------------------------------------------
 
 import dataclasses
+import functools
+import re
+
+from . import kit
 
 # Control pins held at normal digital operation; levels name a supply
 GPIOV2_BIAS = {
@@ -36,24 +40,65 @@ GPIOV2_OPEN = ("AMUXBUS_A", "AMUXBUS_B", "IN", "IN_H", "PAD_A_ESD_0_H", "PAD_A_E
 @dataclasses.dataclass(frozen=True)
 class DriveMode:
     dm: str
-    pullup: str
+    pullup: str          # "strong", "weak" or "off"
     pulldown: str
-    model_type: str
-    rising: bool
-    falling: bool
+    input: bool
+
+    @property
+    def model_type(self):
+        """IBIS Model_type; the analog mode, with its input off, has none."""
+        drivers = (self.pullup != "off", self.pulldown != "off")
+        if drivers == (True, True):
+            return "I/O"
+        if drivers == (False, True):
+            return "I/O_open_drain"
+        if drivers == (True, False):
+            return "I/O_open_source"
+        return "Input" if self.input else ""
+
+    @property
+    def output(self):
+        return self.pullup != "off" or self.pulldown != "off"
 
 
-# From the bufif1 strengths of the kit's Verilog model, DM[2:0]
-DRIVE_MODES = {
-    "000": DriveMode("000", "off", "off", "", False, False),
-    "001": DriveMode("001", "off", "off", "Input", False, False),
-    "010": DriveMode("010", "weak", "strong", "I/O", True, True),
-    "011": DriveMode("011", "strong", "weak", "I/O", True, True),
-    "100": DriveMode("100", "off", "strong", "I/O_open_drain", False, True),
-    "101": DriveMode("101", "strong", "off", "I/O_open_source", True, False),
-    "110": DriveMode("110", "strong", "strong", "I/O", True, True),
-    "111": DriveMode("111", "weak", "weak", "I/O", True, True),
-}
+# Verilog drive strengths as the characteriser names them
+STRENGTHS = {"strong": "strong", "pull": "weak", "highz": "off"}
+_BUFIF1 = re.compile(r"^\s*bufif1\s*\(\s*(\w+?)1\s*,\s*(\w+?)0\s*\)[^;]*?dm_final\s*===\s*3'b([01]{3})", re.M)
+_INPUT_OFF = re.compile(r"disable_inp_buff\s*=.*?dm_final\s*===\s*3'b([01]{3})")
+
+
+def drive_modes(verilog_text, cell):
+    """DM[2:0] values of a cell from the bufif1 strengths of its functional Verilog model.
+
+    Modes with no bufif1 drive nothing; the one that disables the input buffer is the analog mode.
+    """
+    start = verilog_text.find(f"module {cell} ")
+    if start < 0:
+        raise CellError(f"the kit's Verilog has no module {cell}")
+    body = verilog_text[start:verilog_text.index("endmodule", start)]
+    found = {}
+    for pullup, pulldown, dm in _BUFIF1.findall(body):
+        if pullup not in STRENGTHS or pulldown not in STRENGTHS:
+            raise CellError(f"{cell} DM = {dm}: drive strengths {pullup}1, {pulldown}0 are not known")
+        if dm in found:
+            raise CellError(f"{cell} DM = {dm} has more than one bufif1 driver")
+        found[dm] = (STRENGTHS[pullup], STRENGTHS[pulldown])
+    analog = set(_INPUT_OFF.findall(body))
+    if len(found) < 2 or len(analog) != 1:
+        raise CellError(f"the Verilog model of {cell} gives {len(found)} driving modes and "
+                        f"{len(analog)} analog modes; its bufif1 drivers were not read")
+    modes = {}
+    for value in range(8):
+        dm = f"{value:03b}"
+        pullup, pulldown = found.get(dm, ("off", "off"))
+        modes[dm] = DriveMode(dm, pullup, pulldown, dm not in analog)
+    return modes
+
+
+@functools.lru_cache(maxsize=None)
+def kit_drive_modes(cell):
+    check_cell(cell)
+    return drive_modes(kit.verilog().read_text(), cell)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -61,14 +106,17 @@ class Configuration:
     cell: str
     dm: str
     slow: int
+    vtrip: int = 0
 
     @property
     def mode(self):
-        return DRIVE_MODES[self.dm]
+        return kit_drive_modes(self.cell)[self.dm]
 
     @property
     def name(self):
-        return f"{short_name(self.cell)}_dm{self.dm}_slow{self.slow}"
+        if self.mode.output:
+            return f"{short_name(self.cell)}_dm{self.dm}_slow{self.slow}"
+        return f"{short_name(self.cell)}_dm{self.dm}_vtrip{self.vtrip}"
 
     @property
     def frequency(self):
@@ -76,9 +124,16 @@ class Configuration:
 
 
 CELLS = {"sky130_fd_io__top_gpiov2": (GPIOV2_BIAS, GPIOV2_NETS, GPIOV2_OPEN)}
+GPIOV2 = "sky130_fd_io__top_gpiov2"
 
-# Built so far; the rest of the plan stands in signoff/pending
-BUILT_CONFIGURATIONS = [Configuration("sky130_fd_io__top_gpiov2", "110", 0)]
+# CI sample and release; the analog mode 000 has no IBIS model
+SCOPES = {
+    "sample": [Configuration(GPIOV2, "110", 0), Configuration(GPIOV2, "110", 1)],
+    "full": [Configuration(GPIOV2, dm, slow) for dm in ("100", "101", "010", "011", "110", "111") for slow in (0, 1)]
+    + [Configuration(GPIOV2, "001", 0, vtrip) for vtrip in (0, 1)],
+}
+VTRIP_SETTINGS = (0, 1)
+FIRST = SCOPES["sample"][0]
 
 
 class CellError(RuntimeError):
@@ -114,13 +169,16 @@ def instance(cell, ports, dm):
     return "xdut " + " ".join(nodes) + f" {cell}"
 
 
-def bias_lines(cell, dm, slow, corner):
+def bias_lines(cell, dm, slow, corner, vtrip=0):
     """Sources for the control pins, DM[2:0] and SLOW, at the corner's supplies."""
     check_cell(cell)
     supplies = {"0": 0.0, "vccd": corner.vccd, "vddio": corner.vddio}
-    if dm not in DRIVE_MODES:
+    if not re.fullmatch(r"[01]{3}", str(dm)):
         raise CellError(f"drive mode {dm!r} is not a DM[2:0] value")
+    if vtrip not in VTRIP_SETTINGS:
+        raise CellError(f"VTRIP_SEL {vtrip!r} is not 0 or 1")
     bias = dict(CELLS[cell][0])
+    bias["VTRIP_SEL"] = "vccd" if vtrip else "0"
     lines = []
     for pin, level in bias.items():
         lines.append(f"vb_{pin.lower():<16} b_{pin.lower():<16} 0 {supplies[level]}")

@@ -30,9 +30,9 @@ def run_name(args):
 
 
 def _configurations(args):
-    chosen = [configuration for configuration in cells.BUILT_CONFIGURATIONS if configuration.cell == args.cell]
+    chosen = [configuration for configuration in cells.SCOPES[args.scope] if configuration.cell == args.cell]
     if not chosen:
-        raise SystemExit(f"abrix: no configuration of {args.cell} is built yet")
+        raise SystemExit(f"abrix: no configuration of {args.cell} is in the {args.scope} scope")
     return chosen
 
 

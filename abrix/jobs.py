@@ -53,7 +53,7 @@ class Job:
             "cell": config.cell, "corner": corner.name, "models": self.models or kit.models(),
             "section": corner.process, "netlist": self.netlist, "temp": f"{corner.temp:g}",
             "vccd": f"{corner.vccd:g}", "vddio": f"{corner.vddio:g}",
-            "bias": cells.bias_lines(config.cell, config.dm, config.slow, corner),
+            "bias": cells.bias_lines(config.cell, config.dm, config.slow, corner, config.vtrip),
             "instance": cells.instance(config.cell, ports, config.dm),
         }
         values = {name: _number(value) for name, value in self.values.items()}

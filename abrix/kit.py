@@ -59,6 +59,10 @@ def io_spice(kit="sky130"):
     return _existing(root(kit) / "libs.ref/sky130_fd_io/spice/sky130_fd_io.spice")
 
 
+def verilog(kit="sky130"):
+    return _existing(root(kit) / "libs.ref/sky130_fd_io/verilog/sky130_fd_io.v")
+
+
 def models(kit="sky130"):
     return _existing(root(kit) / "libs.tech/combined/sky130.lib.spice")
 

@@ -54,7 +54,7 @@ def input_thresholds(build):
 
 def step_study(build):
     """The rising [Ramp] edge at tt with the maximum step at several shares of the transition."""
-    configuration = cells.BUILT_CONFIGURATIONS[0]
+    configuration = cells.FIRST
     corner = kit.corner("tt")
     fixture = vt.Fixture("vssio", "rise")
     stem = flow.tables_folder(build, corner.name, CELL) / configuration.name
@@ -101,7 +101,7 @@ def _rebiased(job, level):
 
 def enable_vswitch(build):
     """I-V sweeps, 50 ohm edges and C_comp with ENABLE_VSWITCH_H at 0 V and at VDDIO, at every corner."""
-    configuration = cells.BUILT_CONFIGURATIONS[0]
+    configuration = cells.FIRST
     path = flow.netlist_path(build, CELL)
     voltages = numpy.round(numpy.arange(-5.5, 11.0001, 0.25), 6)
     rows = []
@@ -138,7 +138,7 @@ SETTLING_TIMES = (5e-9, 10e-9, 48e-9, 98e-9)
 
 def slow_settling(build):
     """PAD and the strong driver's gate net over 100 ns after an OUT edge into 50 ohm."""
-    configuration = cells.BUILT_CONFIGURATIONS[0]
+    configuration = cells.FIRST
     path = flow.netlist_path(build, CELL)
     plan = []
     for name, fixture, net in SETTLING:
@@ -167,7 +167,7 @@ def pulldown_shape(build):
     """[Pulldown] below VSSIO at tt from DC operating points, against the sweep's own samples."""
     from . import bench
 
-    configuration = cells.BUILT_CONFIGURATIONS[0]
+    configuration = cells.FIRST
     corner = kit.corner("tt")
     header = f'.lib "{kit.models()}" {corner.process}\n.temp {corner.temp:g}'
     lines = bench.fixture(header, flow.netlist_path(build, CELL), configuration, corner, "[Pulldown] shape") + [".control"]

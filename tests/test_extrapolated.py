@@ -8,7 +8,7 @@ import pytest
 from abrix import cells, flow, ibis, iv, jobs, kit, netlist, report, vt, zfit
 
 CELL = "sky130_fd_io__top_gpiov2"
-CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
+CONFIGURATION = cells.FIRST
 
 
 def synthetic_build(build, corners):

@@ -137,7 +137,7 @@ def test_sweeps_missing_raises(tmp_path):
 def stored_corners(build, edges):
     from abrix import cells, kit
 
-    configuration = cells.BUILT_CONFIGURATIONS[0]
+    configuration = cells.FIRST
     for corner in kit.CORNERS.values():
         folder = flow.tables_folder(build, corner.name, configuration.cell)
         folder.mkdir(parents=True)

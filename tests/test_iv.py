@@ -9,7 +9,7 @@ from abrix import cells, iv, kit
 from abrix.session import Result
 
 CORNERS = list(kit.CORNERS.values())
-CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
+CONFIGURATION = cells.FIRST
 NETLIST = "unused.sp"
 
 

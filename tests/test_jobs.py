@@ -10,7 +10,7 @@ from abrix import cells, kit, netlist
 from abrix.jobs import Job, JobError, edge_window
 
 NETLISTS = Path(__file__).resolve().parent.parent / "build" / "netlist"
-CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
+CONFIGURATION = cells.FIRST
 
 DELAY = 2.0e-9
 TRANSITION = 0.5e-9

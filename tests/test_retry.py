@@ -10,7 +10,7 @@ import pytest
 from abrix import cells, flow, jobs, kit, vt
 from abrix.session import Result
 
-CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
+CONFIGURATION = cells.FIRST
 CORNER = kit.corner("tt")
 FIXTURE = vt.Fixture("vssio", "rise")
 PILOT = vt.Edge(start=0.0, end=1.5, t20=2e-9, t50=2.5e-9, t80=3e-9)

@@ -5,7 +5,7 @@
 from abrix import cells, flow, jobs, kit
 from abrix.session import Result
 
-CONFIGURATION = cells.BUILT_CONFIGURATIONS[0]
+CONFIGURATION = cells.FIRST
 CORNER = kit.corner("tt")
 
 

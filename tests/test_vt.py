@@ -179,7 +179,7 @@ def test_final_window_from_the_pilot_edge():
     from abrix import cells, kit
 
     pilot = Edge(0.0, 3.3, 2.0e-9, 2.5e-9, 3.2e-9)
-    job = vt.final_job(cells.BUILT_CONFIGURATIONS[0], kit.corner("tt"), "unused.sp", Fixture("vssio", "rise"), pilot)
+    job = vt.final_job(cells.FIRST, kit.corner("tt"), "unused.sp", Fixture("vssio", "rise"), pilot)
 
     assert job.values["stop"] == pytest.approx(8.5e-9, rel=1e-12)
     assert job.values["max_step"] == pytest.approx(20e-12, rel=1e-12)
@@ -189,7 +189,7 @@ def test_final_window_stretched_on_retry():
     from abrix import cells, kit
 
     pilot = Edge(0.0, 3.3, 2.0e-9, 2.5e-9, 3.2e-9)
-    job = vt.final_job(cells.BUILT_CONFIGURATIONS[0], kit.corner("tt"), "unused.sp", Fixture("vssio", "rise"), pilot,
+    job = vt.final_job(cells.FIRST, kit.corner("tt"), "unused.sp", Fixture("vssio", "rise"), pilot,
                        stretch=2)
 
     assert job.values["stop"] == pytest.approx(17e-9, rel=1e-12)
