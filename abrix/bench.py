@@ -138,11 +138,13 @@ def between_points(model, corner):
     Where fewer than MIN_FAR_POINTS of them lie away from the rails, more are spread along the
     parts of the intervals that do.
     """
-    spans = [(model[name][0][0], model[name][0][-1]) for name in ("pulldown", "gnd_clamp")]
-    spans += [(corner.vddio - model[name][0][-1], corner.vddio - model[name][0][0]) for name in ("pullup", "power_clamp")]
+    present = [name for name in ("pulldown", "pullup", "gnd_clamp", "power_clamp") if model[name] is not None]
+    spans = [(model[name][0][0], model[name][0][-1]) for name in present if name in ("pulldown", "gnd_clamp")]
+    spans += [(corner.vddio - model[name][0][-1], corner.vddio - model[name][0][0])
+              for name in present if name in ("pullup", "power_clamp")]
     low, high = max(span[0] for span in spans), min(span[1] for span in spans)
     near, far, segments = set(), set(), []
-    for name in ("pulldown", "pullup", "gnd_clamp", "power_clamp"):
+    for name in present:
         voltage = numpy.asarray(model[name][0], float)
         middle = (voltage[:-1] + voltage[1:]) / 2 + SHIFT
         if numpy.any(middle >= voltage[1:]):
@@ -301,28 +303,68 @@ def _environment(name):
     return value
 
 
-def iv_bench(build="build"):
+def _signoff_corner():
+    """The corner, header, netlist and folder that signoff gives a bench command."""
     corner = kit.corner(_environment("SIGNOFF_CORNER"), float(_environment("SIGNOFF_TEMP")))
-    header = Path(_environment("SIGNOFF_HEADER")).read_text()
-    cells_file = Path(_environment("SIGNOFF_NETLIST"))
-    folder = Path(_environment("SIGNOFF_DIR"))
     if abs(float(_environment("SIGNOFF_VDD")) - corner.vccd) > 1e-6 or abs(float(_environment("SIGNOFF_VDDIO")) - corner.vddio) > 1e-6:
         raise BenchError(f"signoff's supplies for {corner.name} differ from the kit corner's")
-    configuration = cells.FIRST
-    model = ibis.read(flow.ibis_path(build, configuration.cell))[configuration.name]
+    header = Path(_environment("SIGNOFF_HEADER")).read_text()
+    return corner, header, Path(_environment("SIGNOFF_NETLIST")).resolve(), Path(_environment("SIGNOFF_DIR"))
+
+
+def _models(build, scope):
+    """The written models of every driving configuration of the scope."""
+    chosen = [configuration for configuration in cells.SCOPES[scope] if configuration.mode.output]
+    models = ibis.read(flow.ibis_path(build, cells.FIRST.cell))
+    missing = [configuration.name for configuration in chosen if configuration.name not in models]
+    if missing:
+        raise BenchError(f"the written IBIS has no model {', '.join(missing)} of the {scope} scope")
+    return [(configuration, models[configuration.name]) for configuration in chosen]
+
+
+def worst_model(values):
+    """(figure, model) of the largest figure over the models."""
+    if not values:
+        raise BenchError("no model gave this figure")
+    return max(values, key=lambda value: value[0])
+
+
+def _print_worst(figures, names):
+    for name in names:
+        value, where = worst_model(figures.get(name, []))
+        print(f"abrix: {name} worst in {where} of {len(figures[name])} models", file=sys.stderr)
+        print(f"{name}_err_pct = {value:.4f}")
+
+
+def iv_bench(build="build", scope="sample"):
+    """Written tables on their rows against direct DC points, and the recorded pulldown."""
+    corner, header, netlist_path, folder = _signoff_corner()
     at = bench_voltages(corner, iv.PINNED["pulldown"])
-    with ThreadPoolExecutor(2) as pool:
-        on_rows = pool.submit(direct_tables, folder / "rows", header, cells_file.resolve(), configuration, corner, at, CLAMP_VOLTAGES)
-        between = pool.submit(between_rows, folder / "between", header, cells_file.resolve(), configuration, corner, model)
-        direct, between_pct = on_rows.result(), between.result()
-    reference = read_reference().get(corner.name)
-    if reference is None:
-        raise BenchError(f"the recorded reference has no rows for corner {corner.name}")
-    for name in ("pulldown", "pullup", "gnd_clamp", "power_clamp"):
-        volts = CLAMP_VOLTAGES if "clamp" in name else at
-        print(f"{name}_err_pct = {error_pct(table_at(model[name], corner.column, volts), direct[name]):.4f}")
-    print(f"pulldown_ref_err_pct = {error_pct(table_at(model['pulldown'], corner.column, reference[:, 0]), reference[:, 1]):.4f}")
-    print(f"between_rows_err_pct = {between_pct:.4f}")
+    figures = {}
+    for configuration, model in _models(build, scope):
+        direct = direct_tables(folder / configuration.name, header, netlist_path, configuration, corner, at, CLAMP_VOLTAGES)
+        for name in ("pulldown", "pullup", "gnd_clamp", "power_clamp"):
+            if model[name] is not None:
+                volts = CLAMP_VOLTAGES if "clamp" in name else at
+                figures.setdefault(name, []).append((error_pct(table_at(model[name], corner.column, volts), direct[name]),
+                                                     configuration.name))
+        if configuration == cells.FIRST:
+            reference = read_reference().get(corner.name)
+            if reference is None:
+                raise BenchError(f"the recorded reference has no rows for corner {corner.name}")
+            figures["pulldown_ref"] = [(error_pct(table_at(model["pulldown"], corner.column, reference[:, 0]), reference[:, 1]),
+                                        configuration.name)]
+    if "pulldown_ref" not in figures:
+        raise BenchError(f"the {scope} scope holds no {cells.FIRST.name}, whose pulldown is recorded")
+    _print_worst(figures, ("pulldown", "pullup", "gnd_clamp", "power_clamp", "pulldown_ref"))
+
+
+def between_bench(build="build", scope="sample"):
+    """The current formed from the written tables between their rows against direct runs."""
+    corner, header, netlist_path, folder = _signoff_corner()
+    figures = {"between_rows": [(between_rows(folder / configuration.name, header, netlist_path, configuration, corner, model),
+                                 configuration.name) for configuration, model in _models(build, scope)]}
+    _print_worst(figures, ("between_rows",))
 
 
 def record_reference(build="build", path=REFERENCE):
@@ -352,7 +394,9 @@ def record_reference(build="build", path=REFERENCE):
 def main(args):
     try:
         if args.name == "iv":
-            iv_bench(args.build)
+            iv_bench(args.build, args.scope)
+        elif args.name == "between":
+            between_bench(args.build, args.scope)
         else:
             print(f"abrix: wrote {record_reference(args.build)}")
     except (BenchError, flow.FlowError, ValueError, OSError) as error:

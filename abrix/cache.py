@@ -40,14 +40,14 @@ class Cache:
             vectors = {name[2:]: stored[name] for name in stored.files if name.startswith("v:")}
             meta = json.loads(str(stored["meta"]))
         return Result(vectors=vectors, measures=meta["measures"], log=meta["log"], points=meta["points"],
-                      peak_kb=meta["peak_kb"])
+                      peak_kb=meta["peak_kb"], core_seconds=meta["core_seconds"])
 
     def put(self, key, result):
         """Store a good result; a failed job is never cached, so it runs again next time."""
         if not result.ok:
             return
         meta = json.dumps({"measures": result.measures, "log": result.log, "points": result.points,
-                           "peak_kb": result.peak_kb})
+                           "peak_kb": result.peak_kb, "core_seconds": result.core_seconds})
         temporary = self.path(key).with_suffix(".tmp.npz")
         numpy.savez_compressed(temporary, meta=numpy.array(meta), **{f"v:{name}": value for name, value in result.vectors.items()})
         temporary.replace(self.path(key))

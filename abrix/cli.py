@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, flow, kit, netlist
+from . import cells, flow, jobs, kit, netlist
 
 CELL = "sky130_fd_io__top_gpiov2"
 
@@ -69,14 +69,14 @@ def command_report(args):
     from . import report
 
     path = report.write(args.build, args.cell, _configurations(args), _corners(args), flow.sweep_run_name(args.build),
-                        Path(args.reports))
+                        Path(args.reports), args.scope)
     print(f"abrix: wrote {path}")
 
 
 def command_compare(args):
     from . import compare
 
-    failures = compare.run(args.build, args.cell, _configurations(args), _corners(args), Path(args.reports))
+    failures = compare.run(args.build, args.cell, _configurations(args), _corners(args), Path(args.reports), args.scope)
     if failures:
         raise SystemExit("abrix: " + "; ".join(failures))
 
@@ -102,17 +102,20 @@ def main(argv=None):
     parser.add_argument("--temp", action="append", metavar="CORNER=DEGREES", help="run a corner at another temperature")
     parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
     parser.add_argument("--scope", choices=("sample", "full"), default="sample")
+    parser.add_argument("--scheduler", metavar="ADDRESS",
+                        help="send jobs to a dask.distributed scheduler instead of the local pool")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function in (("netlist", command_netlist), ("sweep", command_sweep), ("ibis", command_ibis),
                            ("compare", command_compare), ("report", command_report), ("run", command_run)):
         commands.add_parser(name).set_defaults(function=function)
     bench_parser = commands.add_parser("bench", help="a specification bench that signoff runs")
-    bench_parser.add_argument("name", choices=("iv", "record-ref"))
+    bench_parser.add_argument("name", choices=("iv", "between", "record-ref"))
     bench_parser.set_defaults(function=command_bench)
     args = parser.parse_args(argv)
+    jobs.set_scheduler(args.scheduler)
     try:
         return args.function(args) or 0
-    except (flow.FlowError, kit.KitError, cells.CellError, netlist.NetlistError) as error:
+    except (flow.FlowError, kit.KitError, cells.CellError, netlist.NetlistError, jobs.JobError) as error:
         raise SystemExit(f"abrix: {error}")
 
 

@@ -41,15 +41,17 @@ def _interp(table, column, volts):
 
 
 def pad_current(model, column, vddio, volts, driving):
-    """Current into the pad of an IBIS model driving high, low or off, summed as a simulator sums the tables."""
-    if driving == "high":
-        driver = _interp(model["pullup"], column, vddio - volts)
-    elif driving == "low":
-        driver = _interp(model["pulldown"], column, volts)
-    elif driving == "off":
-        driver = 0.0
-    else:
+    """Current into the pad of an IBIS model driving high, low or off, summed as a simulator sums the tables.
+
+    A model with no [Pullup] (open-drain) or no [Pulldown] (open-source) is released in that state.
+    """
+    if driving not in ("high", "low", "off"):
         raise ValueError(f"driving must be high, low or off, not {driving!r}")
+    driver = 0.0
+    if driving == "high" and model["pullup"] is not None:
+        driver = _interp(model["pullup"], column, vddio - volts)
+    elif driving == "low" and model["pulldown"] is not None:
+        driver = _interp(model["pulldown"], column, volts)
     return driver + _interp(model["gnd_clamp"], column, volts) + _interp(model["power_clamp"], column, vddio - volts)
 
 
@@ -61,11 +63,14 @@ def load_line_level(model, column, vddio, driving, terminal_volts, r_load=50.0):
     return brentq(balance, -0.5, vddio + 0.5, xtol=1e-9)
 
 
-def ramp_dv_by_hand(model, column, vddio):
+def ramp_dv_by_hand(model, column, vddio, mode):
     """dV of [Ramp] from the I-V tables: 60 % of each edge's swing between its load-line levels."""
-    rise = 0.6 * (load_line_level(model, column, vddio, "high", 0.0) - load_line_level(model, column, vddio, "low", 0.0))
-    fall = 0.6 * (load_line_level(model, column, vddio, "high", vddio) - load_line_level(model, column, vddio, "low", vddio))
-    return rise, fall
+    found = []
+    for fixture in vt.ramp_fixtures(mode):
+        terminal = 0.0 if fixture.terminal == "vssio" else vddio
+        swing = load_line_level(model, column, vddio, "high", terminal) - load_line_level(model, column, vddio, "low", terminal)
+        found.append(0.6 * abs(swing))
+    return tuple(found)
 
 
 def c_comp_ramp_job(configuration, corner, netlist, slope=2e7, span=0.2):
@@ -86,7 +91,7 @@ def c_comp_from_ramp(result, slope, at_time):
     return -float(numpy.interp(at_time, result.vectors["time"], result.vectors["i(vpad)"])) / slope
 
 
-def run(build, cell, configurations, corners, reports):
+def run(build, cell, configurations, corners, reports, scope="sample"):
     """Compare the written IBIS with hand calculations and second runs at the tt corner."""
     chosen = {corner.name: corner for corner in corners}
     if CHECK_CORNER not in chosen:
@@ -94,43 +99,46 @@ def run(build, cell, configurations, corners, reports):
     corner = chosen[CHECK_CORNER]
     checks, failures = [], []
     models = ibis.read(flow.ibis_path(build, cell))
+    netlist = flow.netlist_path(build, cell)
+    column = corner.column
+    second, ramps = [], []
     for configuration in configurations:
         model = models[configuration.name]
-        netlist = flow.netlist_path(build, cell)
-        column = corner.column
+        if configuration.mode.output:
+            # [Ramp] dV against the load line of the written I-V tables
+            rise, fall = ramp_dv_by_hand(model, column, corner.vddio, configuration.mode)
+            ramp = model["ramp"]
+            checks.append(Check(f"{configuration.name} [Ramp] dV_r", ramp["dv_rise"][column], rise, "load line of the written I-V tables"))
+            checks.append(Check(f"{configuration.name} [Ramp] dV_f", ramp["dv_fall"][column], fall, "load line of the written I-V tables"))
 
-        # [Ramp] dV against the load line of the written I-V tables
-        rise, fall = ramp_dv_by_hand(model, column, corner.vddio)
-        ramp = model["ramp"]
-        checks.append(Check("[Ramp] dV_r", ramp["dv_rise"][column], rise, "load line of the written I-V tables"))
-        checks.append(Check("[Ramp] dV_f", ramp["dv_fall"][column], fall, "load line of the written I-V tables"))
-
-        # [Ramp] dt against a second run at half the step
-        stem = flow.tables_folder(build, corner.name, cell) / configuration.name
-        edges = flow.read_edges(stem.with_suffix(".vt.csv"))
-        second = []
-        for fixture in (vt.Fixture("vssio", "rise"), vt.Fixture("vddio", "fall")):
-            edge = edges[fixture]
-            second.append((fixture, edge, vt.final_job(configuration, corner, netlist, fixture, edge,
-                                                       step_fraction=vt.STEP_FRACTION / 2)))
-        ccomp_job, slope, at_time = c_comp_ramp_job(configuration, corner, netlist)
-        results = jobs.run([job for *_, job in second] + [ccomp_job], build)
-        for (fixture, edge, _), result in zip(second, results):
-            label = "dt_r" if fixture.edge == "rise" else "dt_f"
-            if not result.ok:
-                failures.append(f"second run for [Ramp] {label} failed: {result.error}")
-                continue
-            again = vt.measure(result.vectors["time"], result.vectors["v(pad)"], fixture.edge, edge.start, edge.end)
-            checks.append(Check(f"[Ramp] {label}", ramp[f"dt_{fixture.edge}"][column], again.dt,
-                                "second run at half the maximum step"))
+            # [Ramp] dt against a second run at half the step
+            stem = flow.tables_folder(build, corner.name, cell) / configuration.name
+            edges = flow.read_edges(stem.with_suffix(".vt.csv"))
+            for fixture in vt.ramp_fixtures(configuration.mode):
+                edge = edges[fixture]
+                second.append((configuration, fixture, edge, vt.final_job(configuration, corner, netlist, fixture, edge,
+                                                                          step_fraction=vt.STEP_FRACTION / 2)))
+        ramps.append((configuration, *c_comp_ramp_job(configuration, corner, netlist)))
+    results = jobs.run([job for *_, job in second] + [job for _, job, _, _ in ramps], build)
+    for (configuration, fixture, edge, _), result in zip(second, results):
+        label = f"{configuration.name} [Ramp] " + ("dt_r" if fixture.edge == "rise" else "dt_f")
+        if not result.ok:
+            failures.append(f"second run for {label} failed: {result.error}")
+            continue
+        again = vt.measure(result.vectors["time"], result.vectors["v(pad)"], fixture.edge, edge.start, edge.end)
+        checks.append(Check(label, models[configuration.name]["ramp"][f"dt_{fixture.edge}"][column], again.dt,
+                            "second run at half the maximum step"))
+    for (configuration, _, slope, at_time), result in zip(ramps, results[len(second):]):
         try:
-            checks.append(Check("C_comp", model["c_comp"][column], c_comp_from_ramp(results[-1], slope, at_time),
+            checks.append(Check(f"{configuration.name} C_comp", models[configuration.name]["c_comp"][column],
+                                c_comp_from_ramp(result, slope, at_time),
                                 "second run: I / (dV/dt) of a slow ramp at mid-rail", tolerance_pct=3.0))
         except ValueError as error:
-            failures.append(str(error))
+            failures.append(f"{configuration.name}: {error}")
     failures += [f"{check.figure} is {check.error_pct:.2f} % from the {check.method}, over {check.tolerance_pct:g} %"
                  for check in checks if not check.passed]
-    write_report(Path(reports) / "gpiov2_checks.md", corner, checks, failures)
+    name = "gpiov2_checks.md" if scope == "sample" else f"gpiov2_checks_{scope}.md"
+    write_report(Path(reports) / name, corner, checks, failures)
     return failures
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, ibis, iv, jobs, kit, netlist, vt, zfit
+from . import cells, ibis, iv, jobs, kit, netlist, vin, vt, zfit
 
 
 class FlowError(RuntimeError):
@@ -73,29 +73,61 @@ def sweep(build, configurations, corners, workers=None, progress=True):
             raise FlowError(f"{path} is missing: run 'abrix netlist' first")
         for corner in corners:
             plan += [("iv", configuration, corner, job) for job in iv.jobs(configuration, corner, path, iv.table_voltages(corner))]
-            plan += [("pilot", configuration, corner, job) for job in vt.pilot_jobs(configuration, corner, path)]
             plan.append(("ac", configuration, corner, zfit.c_comp_job(configuration, corner, path)))
-    results = jobs.run([job for *_, job in plan], build, workers, progress)
+    thresholds = sorted({(configuration.cell, configuration.vtrip) for configuration in configurations})
+    for cell, vtrip in thresholds:
+        plan += [("vin", (cell, vtrip), corner, vin.coarse_job(corner, netlist_path(build, cell), vtrip)) for corner in corners]
 
-    # pilots set each final run's window
-    finals = []
+    # pilots: each edge until PAD settles
+    pilots = {}
     for configuration in configurations:
         path = netlist_path(build, configuration.cell)
         for corner in corners:
-            pilots = dict(zip(vt.FIXTURES, _select(plan, results, "pilot", configuration, corner)))
-            bad = [(fixture, result) for fixture, result in pilots.items() if not result.ok]
+            for fixture in vt.fixtures(configuration.mode):
+                pilots[(configuration, corner, fixture)] = lambda stretch, c=configuration, k=corner, p=path, f=fixture: \
+                    vt.pilot_job(c, k, p, f, stretch)
+    first = jobs.run([job for *_, job in plan] + [make(1) for make in pilots.values()], build, workers, progress)
+    results, pilot_results = first[:len(plan)], dict(zip(pilots, first[len(plan):]))
+    costs = [(kind, configuration, corner, job.label, result) for (kind, configuration, corner, job), result in zip(plan, results)]
+    costs += [("vt pilot", configuration, corner, f"{fixture.name} x1", pilot_results[(configuration, corner, fixture)])
+              for configuration, corner, fixture in pilots]
+
+    levels = {}
+    for configuration in configurations:
+        for corner in corners:
+            chosen = {fixture: pilot_results[(configuration, corner, fixture)] for fixture in vt.fixtures(configuration.mode)}
+            bad = [(fixture, result) for fixture, result in chosen.items() if not result.ok]
             if bad:
                 failures += [(f"vt pilot {configuration.name} {corner.name} {fixture.name}", result.error) for fixture, result in bad]
                 continue
-            found = vt.levels(pilots)
-            for fixture in vt.FIXTURES:
-                try:
-                    edge = _pilot_edge(build, configuration, corner, path, fixture, pilots[fixture], found[fixture], workers)
-                except vt.NoEdge as error:
-                    failures.append((f"vt pilot {configuration.name} {corner.name} {fixture.name}", str(error)))
-                    continue
-                finals.append(((configuration, corner, fixture, edge), vt.final_job(configuration, corner, path, fixture, edge)))
-    final_results, waves = _with_retry(build, finals, workers, progress)
+            levels.update({(configuration, corner, fixture): found for fixture, found in vt.levels(chosen).items()})
+    settled = _stretched(build, {key: (pilots[key], pilot_results[key]) for key in levels}, levels,
+                         lambda key, edge, wave: vt.check_settled(*wave, edge), workers, progress, failures, "vt pilot", costs)
+
+    # final runs: each edge at the fine step until PAD settles, as long as its pilot took
+    finals = {}
+    for key, (edge, wave) in settled.items():
+        configuration, corner, fixture = key
+        finals[key] = lambda stretch, c=configuration, k=corner, p=netlist_path(build, configuration.cell), f=fixture, e=edge, \
+            s=vt.settle_time(*wave, edge): vt.final_job(c, k, p, f, e, stretch=stretch, settle=s)
+
+    # input thresholds again, slowly across each coarse one, beside the first final runs
+    windowed = {}
+    for (kind, place, corner, _), result in zip(plan, results):
+        if kind == "vin":
+            try:
+                coarse = vin.thresholds(result, corner, segment=vin.COARSE_SEGMENT)
+                windowed[(place, corner)] = (coarse, vin.windowed_job(corner, netlist_path(build, place[0]), place[1], coarse))
+            except ValueError as error:
+                failures.append((f"vin {cells.short_name(place[0])} VTRIP_SEL = {place[1]} {corner.name}", f"coarse run: {error}"))
+    ran = jobs.run([make(1) for make in finals.values()] + [job for _, job in windowed.values()], build, workers, progress)
+    first_finals = dict(zip(finals, ran))
+    thresholds_found = dict(zip(windowed, ran[len(finals):]))
+    costs += [("vt", configuration, corner, f"{fixture.name} x1", result) for (configuration, corner, fixture), result in first_finals.items()]
+    costs += [("vin", place, corner, "windowed", result) for (place, corner), result in thresholds_found.items()]
+    final_runs = _stretched(build, {key: (make, first_finals[key]) for key, make in finals.items()}, levels,
+                            lambda key, edge, wave: vt.check_settled(*wave, edge), workers, progress, failures, "vt", costs)
+    _write_job_costs(build, costs)
 
     # reduce to tables
     for configuration in configurations:
@@ -108,7 +140,7 @@ def sweep(build, configurations, corners, workers=None, progress=True):
                 old.unlink()
             try:
                 voltages = iv.table_voltages(corner)
-                found = iv.measured(corner, voltages, _select(plan, results, "iv", configuration, corner))
+                found = iv.measured(corner, voltages, _select(plan, results, "iv", configuration, corner), configuration.mode)
                 coarse = iv.coarse_spacing_error_pct(found)
                 if coarse > iv.PLACEMENT_PCT:
                     raise ValueError(f"a coarse sample is {coarse:.3g} % off the line through its neighbours, "
@@ -123,19 +155,23 @@ def sweep(build, configurations, corners, workers=None, progress=True):
                                                              "frequency": configuration.frequency, "temp": corner.temp})
             except ValueError as error:
                 failures.append((f"c_comp {configuration.name} {corner.name}", str(error)))
-            edges, plotted = {}, {}
-            for key, (result, error) in final_results.items():
-                cfg, crn, fixture, _ = key
-                if cfg == configuration and crn == corner:
-                    if error:
-                        failures.append((f"vt {configuration.name} {corner.name} {fixture.name}", error))
-                    else:
-                        edges[fixture] = result
-                        plotted[f"{fixture.name}:time"], plotted[f"{fixture.name}:v"] = waves[key]
-            if edges:
-                _write_edges(stem.with_suffix(".vt.csv"), edges)
-                # waveforms stay in build/ for the report's plots, never in the repository
-                numpy.savez_compressed(stem.with_suffix(".waves.npz"), **plotted)
+            measured = {fixture: run for (cfg, crn, fixture), run in final_runs.items() if cfg == configuration and crn == corner}
+            if measured:
+                _write_edges(stem.with_suffix(".vt.csv"), {fixture: edge for fixture, (edge, _) in measured.items()})
+                _write_waveforms(stem.with_suffix(".waveforms.csv"),
+                                 {fixture: vt.from_edge(*wave) for fixture, (_, wave) in measured.items()})
+    for cell, vtrip in thresholds:
+        for corner in corners:
+            path = vin_path(build, corner, cell, vtrip)
+            path.unlink(missing_ok=True)
+            if ((cell, vtrip), corner) not in windowed:
+                continue
+            coarse, _ = windowed[((cell, vtrip), corner)]
+            try:
+                found = vin.windowed_thresholds(thresholds_found[((cell, vtrip), corner)], corner, coarse)
+                _write_json(path, {"vinl": found.vinl, "vinh": found.vinh})
+            except ValueError as error:
+                failures.append((f"vin {cells.short_name(cell)} VTRIP_SEL = {vtrip} {corner.name}", str(error)))
     return failures
 
 
@@ -144,44 +180,56 @@ def _select(plan, results, kind, configuration, corner):
             if item[0] == kind and item[1] == configuration and item[2] == corner]
 
 
-def _pilot_edge(build, configuration, corner, path, fixture, result, levels, workers):
-    """The pilot's edge; a pilot with no crossing is run once more at twice the stop time."""
-    try:
-        return vt.measure(result.vectors["time"], result.vectors["v(pad)"], fixture.edge, *levels)
-    except vt.NoEdge:
-        again = jobs.run([vt.pilot_job(configuration, corner, path, fixture, stretch=2)], build, workers, False)[0]
-        if not again.ok:
-            raise vt.NoEdge(f"pilot retry failed: {again.error}") from None
-        try:
-            return vt.measure(again.vectors["time"], again.vectors["v(pad)"], fixture.edge, *levels)
-        except vt.NoEdge as error:
-            raise vt.NoEdge(f"{error} after a retry at twice the stop time") from None
+def _stretched(build, runs, levels, check, workers, progress, failures, what, costs):
+    """Measured edges and waveforms of V-t runs, each run again at the next stretch of its stop
+    time while it makes no crossing or its check asks for more, and failed after the last.
 
-
-def _with_retry(build, finals, workers, progress):
-    """Final V-t runs; a run with no crossing is run once more at twice the stop time, then fails."""
-    outcome, waves = {}, {}
-    todo = [(key, job, 1) for key, job in finals]
+    runs maps a key to (make_job(stretch), the result at the first stretch or None), levels maps
+    it to the levels the edge runs between, and check(key, edge, (time, wave)) raises vt.NoEdge
+    for a run that is too short.
+    """
+    found = {}
+    todo = {key: (make, first, 0) for key, (make, first) in runs.items()}
     while todo:
-        results = jobs.run([job for _, job, _ in todo], build, workers, progress)
-        again = []
-        for (key, job, stretch), result in zip(todo, results):
-            configuration, corner, fixture, pilot = key
+        fresh = [key for key, (_, first, _) in todo.items() if first is None]
+        batch = [todo[key][0](vt.STRETCHES[todo[key][2]]) for key in fresh]
+        ran = dict(zip(fresh, jobs.run(batch, build, workers, progress))) if batch else {}
+        costs += [(what, key[0], key[1], f"{key[2].name} x{vt.STRETCHES[todo[key][2]]}", result) for key, result in ran.items()]
+        again = {}
+        for key, (make, first, tried) in todo.items():
+            result = ran.get(key, first)
+            configuration, corner, fixture = key
+            label = f"{what} {configuration.name} {corner.name} {fixture.name}"
             if not result.ok:
-                outcome[key] = (None, result.error)
+                failures.append((label, result.error))
                 continue
+            wave = (result.vectors["time"], result.vectors["v(pad)"])
             try:
-                start, end = pilot.start, pilot.end
-                edge = vt.measure(result.vectors["time"], result.vectors["v(pad)"], fixture.edge, start, end)
-                outcome[key] = (edge, "")
-                waves[key] = (result.vectors["time"], result.vectors["v(pad)"])
+                edge = vt.measure(*wave, fixture.edge, *levels[key])
+                check(key, edge, wave)
             except vt.NoEdge as error:
-                if stretch == 1:
-                    again.append((key, vt.final_job(configuration, corner, job.netlist, fixture, pilot, stretch=2), 2))
+                if tried + 1 < len(vt.STRETCHES):
+                    again[key] = (make, None, tried + 1)
                 else:
-                    outcome[key] = (None, f"{error} after a retry at twice the stop time")
+                    failures.append((label, f"{error} at {vt.STRETCHES[tried]} times the stop time"))
+                continue
+            found[key] = (edge, wave)
         todo = again
-    return outcome, waves
+    return found
+
+
+def _write_job_costs(build, costs):
+    """Time points, core time and peak memory of every job of the sweep, for the budgets.
+
+    A job taken from the cache carries the figures of the run that made it.
+    """
+    with open(Path(build) / "job_costs.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["kind", "configuration", "corner", "job", "ok", "points", "core_seconds", "peak_mb"])
+        for kind, configuration, corner, label, result in costs:
+            name = configuration.name if hasattr(configuration, "name") else f"vtrip{configuration[1]}"
+            writer.writerow([kind, name, corner.name, label, int(result.ok), result.points,
+                             f"{result.core_seconds:.2f}", f"{result.peak_kb / 1024:.0f}"])
 
 
 # ---------------------------------------------------------------------------
@@ -273,6 +321,52 @@ def read_edges(path):
     return found
 
 
+WAVEFORM_COLUMNS = ("fixture", "time", "pad")
+
+
+def _write_waveforms(path, waves):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(WAVEFORM_COLUMNS)
+        for fixture, (time, wave) in waves.items():
+            writer.writerows([fixture.name, f"{moment:.9e}", f"{volts:.9e}"] for moment, volts in zip(time, wave))
+
+
+def read_waveforms(path):
+    """PAD waveform of each fixture from the OUT edge on, as (time, volts), by fixture."""
+    if not Path(path).exists():
+        raise FlowError(f"V-t waveforms {path} are missing")
+    with open(path) as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != list(WAVEFORM_COLUMNS):
+        raise FlowError(f"{path} does not start with the waveform header")
+    by_name = {fixture.name: fixture for fixture in vt.FIXTURES}
+    found = {}
+    for row in rows[1:]:
+        try:
+            if len(row) != 3 or row[0] not in by_name:
+                raise ValueError
+            found.setdefault(by_name[row[0]], []).append((float(row[1]), float(row[2])))
+        except ValueError:
+            raise FlowError(f"{path}: unreadable row {row}") from None
+    waves = {}
+    for fixture, points in found.items():
+        time, wave = numpy.array(points).T
+        if len(time) < 2 or numpy.any(numpy.diff(time) <= 0) or not numpy.all(numpy.isfinite(wave)):
+            raise FlowError(f"{path}: the {fixture.name} waveform is not a rising time series of numbers")
+        waves[fixture] = (time, wave)
+    return waves
+
+
+def vin_path(build, corner, cell, vtrip):
+    return tables_folder(build, corner.name, cell) / f"{cells.short_name(cell)}_vtrip{vtrip}.vin.json"
+
+
+def read_vin(build, corner, cell, vtrip):
+    found = read_json(vin_path(build, corner, cell, vtrip), "Vinl and Vinh")
+    return found["vinl"], found["vinh"]
+
+
 def _write_json(path, data):
     Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
@@ -300,6 +394,15 @@ def rows_path(build, configuration):
     return Path(build) / "ibis" / f"{configuration.name}.rows.json"
 
 
+def describe(configuration):
+    """One line for [Model Selector], at most 60 characters."""
+    mode = configuration.mode
+    if not mode.output:
+        return f"DM {configuration.dm} input only, VTRIP_SEL = {configuration.vtrip}"
+    drivers = f"pull-up {mode.pullup}, pull-down {mode.pulldown}"
+    return f"DM {configuration.dm} SLOW {configuration.slow}: {drivers}"
+
+
 def write_ibis(build, cell, configurations, corners, run_name):
     """One .ibs per cell; each corner fills its IBIS column (typ, min, max)."""
     columns = {corner.column: corner for corner in corners}
@@ -316,38 +419,80 @@ def write_ibis(build, cell, configurations, corners, run_name):
                  f"either rail and {iv.COARSE_STEP_MV} mV apart elsewhere, so that the current formed from the tables "
                  f"is within {iv.PLACEMENT_PCT:g} % of every sampled current, or within {iv.PLACEMENT_PCT * iv.FLOOR * 1e4:g} uA "
                  f"where the current is below {iv.FLOOR * 1e3:g} mA.")
+    notes.append(f"Waveform tables start at the OUT edge and end where PAD is within {vt.SETTLED_SHARE * 100:g} % of "
+                 f"the swing of its level. Their times are placed so that the line between them is within "
+                 f"{vt.WAVEFORM_SHARE * 100:g} % of each column's swing, a share doubled where {vt.WAVEFORM_POINTS} "
+                 "points would not do.")
+    notes.append(f"Vinl and Vinh are the PAD voltages at which IN crosses VCCHIB / 2, falling and rising, with the "
+                 f"driver off and PAD ramped between 0 V and VDDIO in {vin.SEGMENT * 1e6:g} us each way, at the "
+                 "VTRIP_SEL of each model. They are switching points of the simulated buffer, not guaranteed levels.")
+    notes.append("DM[2:0] = 000 (analog mode, input buffer off) drives nothing and receives nothing, so it has no model.")
     for configuration in configurations:
-        samples, ramps, c_comp = {}, {}, {}
-        for column, corner in columns.items():
-            stem = tables_folder(build, corner.name, cell) / configuration.name
-            samples[column] = iv.Column(corner, *read_iv(stem.with_suffix(".iv.csv")), read_sweeps(stem.with_suffix(".sweeps.csv")))
-            edges = read_edges(stem.with_suffix(".vt.csv"))
-            missing = [fixture.name for fixture in (vt.Fixture("vssio", "rise"), vt.Fixture("vddio", "fall")) if fixture not in edges]
-            if missing:
-                raise FlowError(f"{configuration.name} at {corner.name} has no {', '.join(missing)} edge, so no [Ramp]")
-            ramps[column] = vt.ramp(edges)
-            c_comp[column] = read_c_comp(stem.with_suffix(".ccomp.json"))["c_comp"]
+        mode = configuration.mode
+        stems = {column: tables_folder(build, corner.name, cell) / configuration.name for column, corner in columns.items()}
+        samples = {column: iv.Column(corner, *read_iv(stems[column].with_suffix(".iv.csv")),
+                                     read_sweeps(stems[column].with_suffix(".sweeps.csv")))
+                   for column, corner in columns.items()}
+        c_comp = {column: read_c_comp(stems[column].with_suffix(".ccomp.json"))["c_comp"] for column in columns}
+        thresholds = {column: read_vin(build, corner, cell, configuration.vtrip) for column, corner in columns.items()}
+        ramp, waveforms, shares = None, [], {}
+        if mode.output:
+            ramps, waves = {}, {}
+            for column, corner in columns.items():
+                edges = read_edges(stems[column].with_suffix(".vt.csv"))
+                missing = [fixture.name for fixture in vt.fixtures(mode) if fixture not in edges]
+                if missing:
+                    raise FlowError(f"{configuration.name} at {corner.name} has no {', '.join(missing)} edge")
+                ramps[column] = vt.ramp(edges, mode)
+                waves[column] = read_waveforms(stems[column].with_suffix(".waveforms.csv"))
+            ramp = ibis.Ramp(**{key: {column: ramps[column][key] for column in columns} for key in ramps["typ"]})
+            for fixture in vt.fixtures(mode):
+                try:
+                    time, volts, shares[fixture.name] = vt.waveform_table({column: waves[column][fixture] for column in columns})
+                except (KeyError, ValueError) as error:
+                    raise FlowError(f"{configuration.name} {fixture.name}: no waveform table ({error})") from None
+                terminal = {column: 0.0 if fixture.terminal == "vssio" else corner.vddio for column, corner in columns.items()}
+                waveforms.append(ibis.Waveform(fixture.edge, fixture.r_load, terminal, fixture.c_load, time, volts))
 
+        names = iv.written_tables(mode)
         try:
-            rows, errors = iv.place_rows(samples)
+            rows, errors = iv.place_rows(samples, names)
             written = {name: ibis.IVTable(volts, {column: samples[column].at(name, volts) for column in columns})
                        for name, volts in rows.items()}
         except iv.PlacementError as error:
             raise FlowError(f"{configuration.name}: {error}") from None
-        _write_json(rows_path(build, configuration), {
-            "rows": {name: len(volts) for name, volts in rows.items()}, "formed_err_pct": errors,
-            "samples": {column: len(sampled.voltages) for column, sampled in samples.items()}})
 
-        ramp = ibis.Ramp(**{key: {column: ramps[column][key] for column in columns} for key in ramps["typ"]})
-        models.append(ibis.Model(
-            name=configuration.name, model_type=configuration.mode.model_type, c_comp=c_comp,
+        model = ibis.Model(
+            name=configuration.name, model_type=mode.model_type, c_comp=c_comp,
             voltage_range={column: corner.vddio for column, corner in columns.items()},
             temperature_range={column: corner.temp for column, corner in columns.items()},
-            pullup=written["pullup"], pulldown=written["pulldown"], power_clamp=written["power_clamp"],
-            gnd_clamp=written["gnd_clamp"], ramp=ramp,
-            notes=[f"DM[2:0] = {configuration.dm}, SLOW = {configuration.slow}"]))
+            pullup=written.get("pullup"), pulldown=written.get("pulldown"), power_clamp=written["power_clamp"],
+            gnd_clamp=written["gnd_clamp"], ramp=ramp, waveforms=waveforms,
+            vinl={column: found[0] for column, found in thresholds.items()},
+            vinh={column: found[1] for column, found in thresholds.items()},
+            notes=[f"DM[2:0] = {configuration.dm}, SLOW = {configuration.slow}, VTRIP_SEL = {configuration.vtrip}"])
+        levels = {}
+        if mode.output:
+            try:
+                ibis.check_waveform_levels(model)
+                for error in ibis.waveform_level_errors(model):
+                    name = vt.fixtures(mode)[error["waveform"] - 1].name
+                    levels[name] = max(levels.get(name, 0.0), error["error_pct"])
+            except ValueError as error:
+                raise FlowError(f"{configuration.name}: {error}") from None
+        _write_json(rows_path(build, configuration), {
+            "rows": {name: len(volts) for name, volts in rows.items()}, "formed_err_pct": errors,
+            "samples": {column: len(sampled.voltages) for column, sampled in samples.items()},
+            "waveform_share": shares, "waveform_level_err_pct": levels})
+        models.append(model)
+
+    selector = None
+    pad_model = models[0].name
+    if len(models) > 1:
+        pad_model = cells.short_name(cell)
+        selector = (pad_model, [(model.name, describe(configuration)) for model, configuration in zip(models, configurations)])
     component = ibis.Component(
         file_name=ibis_path(build, cell).name, name=cell, manufacturer="SkyWater sky130 PDK (characterised by Abrix)",
         source=f"Abrix transistor-level characterisation in ngspice ({run_name})", notes=notes,
-        pins=[("1", "PAD", models[0].name), ("2", "VDDIO", "POWER"), ("3", "VSSIO", "GND")], models=models)
+        pins=[("1", "PAD", pad_model), ("2", "VDDIO", "POWER"), ("3", "VSSIO", "GND")], models=models, selector=selector)
     return ibis.write(component, ibis_path(build, cell))

@@ -9,7 +9,9 @@ import re
 import textwrap
 
 import numpy
-from ibis_parser import IBISError, IBISParser
+from ibis_parser import (CommentStrNode, DictNode, EqSignStrNode, IBISError, IBISParser,
+                         MultiLineParamBlock, SpaceSignStrNode, StrNode, TableNode,
+                         TitledMultiLineParamBlock)
 
 COLUMNS = ("typ", "min", "max")
 
@@ -18,6 +20,9 @@ LINE_LIMIT = 80
 ROW_LIMIT = 100
 NAME_LIMIT = 40
 PIN_LIMIT = 5
+POINT_LIMIT = 1000
+WAVEFORM_LIMIT = 100
+DESCRIPTION_LIMIT = 60
 
 # Six significant digits keep the longest [Ramp] line within 80 characters
 SIGNIFICANT = 6
@@ -30,6 +35,14 @@ MODEL_TABLES = {
     "I/O_open_source": ("pullup",),
 }
 
+# Tables each model type must not carry
+MODEL_FORBIDDEN = {
+    "Input":           ("pulldown", "pullup"),
+    "I/O":             (),
+    "I/O_open_drain":  ("pullup",),
+    "I/O_open_source": ("pulldown",),
+}
+
 # IV tables, in the order they are written
 TABLE_KEYWORDS = {
     "pulldown":    "Pulldown",
@@ -38,12 +51,30 @@ TABLE_KEYWORDS = {
     "power_clamp": "POWER Clamp",
 }
 
+# Waveform keywords by edge
+EDGES = {
+    "rise": "Rising Waveform",
+    "fall": "Falling Waveform",
+}
+
+# Driver table of each state
+STATE_DRIVERS = {"low": "pulldown", "high": "pullup"}
+CLAMPS = ("gnd_clamp", "power_clamp")
+
+# Tables whose voltage is VDDIO less the PAD voltage
+MIRRORED = ("pullup", "power_clamp")
+
 ENABLES = ("Active-High", "Active-Low")
 POLARITIES = ("Non-Inverting", "Inverting")
 SUPPLY_MODELS = ("POWER", "GND", "NC")
 
 _NAME = re.compile(r"[!-~]+")
 _FILE_NAME = re.compile(r"[a-z0-9_\-]+\.ibs")
+
+# eda-ibis-parser stores each [Model Selector] line as an attribute named after the model, so a
+# model named like one of its own attributes (name, title, blocks, comment1) would be misread.
+_SELECTOR_ATTRIBUTES = frozenset(dir(TitledMultiLineParamBlock("Model Selector", None, [0, 0])))
+_PARSER_NODE = re.compile(r"(comment|emptyline)\d+")
 
 
 # ---------------------------------------------------------------------------
@@ -66,6 +97,16 @@ class Ramp:
 
 
 @dataclasses.dataclass
+class Waveform:
+    edge: str
+    r_fixture: float
+    v_fixture: dict
+    c_fixture: float
+    time: numpy.ndarray
+    voltage: dict
+
+
+@dataclasses.dataclass
 class Model:
     name: str
     model_type: str
@@ -80,6 +121,9 @@ class Model:
     enable: str = "Active-Low"
     polarity: str = "Non-Inverting"
     notes: list = ()
+    waveforms: list = ()
+    vinl: dict | None = None
+    vinh: dict | None = None
 
 
 @dataclasses.dataclass
@@ -94,6 +138,7 @@ class Component:
     date: str = ""
     # IBIS suggests 1.x for pre-silicon data taken from a simulation model
     file_rev: str = "1.0"
+    selector: tuple | None = None
 
 
 # ---------------------------------------------------------------------------
@@ -187,8 +232,8 @@ def _table(table, keyword, model):
         cells = [("Voltage", voltage[row])] + [(column, current[column][row]) for column in COLUMNS]
         for column, value in cells:
             if not math.isfinite(value):
-                raise ValueError(f"{where}, row {row + 1} (V = {voltage[row]!r}), "
-                                 f"{column}: {value!r} is not a finite number")
+                raise ValueError(f"{where}, row {row + 1} (V = {float(voltage[row])!r}), "
+                                 f"{column}: {float(value)!r} is not a finite number")
 
     # Voltages closer than the printed precision would be written as duplicates
     printed = numpy.array([float(_number(value)) for value in voltage])
@@ -216,6 +261,161 @@ def _ramp(ramp, model):
     return edges, r_load
 
 
+def _kind(model, name):
+    """Model_type against the tables and [Ramp] the model carries."""
+    model_type = model.model_type
+    if model_type not in MODEL_TABLES:
+        raise ValueError(f"model {name}: Model_type {model_type!r} is not one of "
+                         f"{', '.join(MODEL_TABLES)}")
+    for field in MODEL_TABLES[model_type]:
+        if getattr(model, field) is None:
+            raise ValueError(f"model {name}: Model_type {model_type} needs "
+                             f"[{TABLE_KEYWORDS[field]}]")
+    for field in MODEL_FORBIDDEN[model_type]:
+        if getattr(model, field) is not None:
+            raise ValueError(f"model {name}: Model_type {model_type} must not carry "
+                             f"[{TABLE_KEYWORDS[field]}]")
+    if model_type == "Input" and model.ramp is not None:
+        raise ValueError(f"model {name}: Model_type Input must not carry [Ramp]")
+    if model_type != "Input" and model.ramp is None:
+        raise ValueError(f"model {name}: Model_type {model_type} needs [Ramp]")
+
+
+def _thresholds(model, name):
+    """Vinl and Vinh by column, or None when the model gives neither."""
+    if model.vinl is None and model.vinh is None:
+        if model.model_type == "Input":
+            raise ValueError(f"model {name}: Model_type Input needs Vinl and Vinh")
+        return None
+    if model.vinl is None or model.vinh is None:
+        raise ValueError(f"model {name}: Vinl and Vinh must be given together")
+    vinl = _columns(model.vinl, f"Vinl of {name}")
+    vinh = _columns(model.vinh, f"Vinh of {name}")
+    for column in COLUMNS:
+        if float(_number(vinl[column])) >= float(_number(vinh[column])):
+            raise ValueError(f"model {name}, {column}: Vinl {vinl[column]!r} must be below "
+                             f"Vinh {vinh[column]!r} as printed")
+    return vinl, vinh
+
+
+def _waveform(waveform, where):
+    if not isinstance(waveform, Waveform):
+        raise ValueError(f"{where}: expected a Waveform, got {type(waveform).__name__}")
+    if not isinstance(waveform.edge, str) or waveform.edge not in EDGES:
+        raise ValueError(f"{where}: edge {waveform.edge!r} is not one of {', '.join(EDGES)}")
+    r_fixture = _finite(waveform.r_fixture, f"{where}, R_fixture")
+    if r_fixture <= 0:
+        raise ValueError(f"{where}: R_fixture {r_fixture!r} must be positive")
+    c_fixture = _finite(waveform.c_fixture, f"{where}, C_fixture")
+    if c_fixture < 0:
+        raise ValueError(f"{where}: C_fixture {c_fixture!r} must not be negative")
+    v_fixture = _columns(waveform.v_fixture, f"{where}, V_fixture")
+
+    # Shape
+    if not isinstance(waveform.voltage, dict):
+        raise ValueError(f"{where}: voltage must be a dict of {', '.join(COLUMNS)}")
+    missing = [column for column in COLUMNS if column not in waveform.voltage]
+    if missing:
+        raise ValueError(f"{where}: column {', '.join(missing)} is missing")
+    extra = sorted(set(waveform.voltage) - set(COLUMNS))
+    if extra:
+        raise ValueError(f"{where}: unknown column {', '.join(map(str, extra))}")
+    try:
+        time = numpy.asarray(waveform.time, dtype=float)
+        voltage = {column: numpy.asarray(waveform.voltage[column], dtype=float)
+                   for column in COLUMNS}
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{where}: {error}") from None
+    if time.ndim != 1 or len(time) < 2:
+        raise ValueError(f"{where}: the time column needs at least two points")
+    if len(time) > POINT_LIMIT:
+        raise ValueError(f"{where} has {len(time)} points, more than the IBIS limit of "
+                         f"{POINT_LIMIT}")
+    for column, values in voltage.items():
+        if values.shape != time.shape:
+            raise ValueError(f"{where}: column {column} has {values.size} points, "
+                             f"the time column {time.size}")
+
+    # Every cell
+    for row in range(len(time)):
+        cells = [("time", time[row])] + [(column, voltage[column][row]) for column in COLUMNS]
+        for column, value in cells:
+            if not math.isfinite(value):
+                raise ValueError(f"{where}, point {row + 1} (t = {float(time[row])!r}), "
+                                 f"{column}: {float(value)!r} is not a finite number")
+
+    # Times closer than the printed precision would be written as duplicates
+    if time[0] != 0:
+        raise ValueError(f"{where}: time starts at {float(time[0])!r} s, not at 0")
+    printed = numpy.array([float(_number(value)) for value in time])
+    if numpy.any(numpy.diff(printed) <= 0):
+        row = int(numpy.argmax(numpy.diff(printed) <= 0)) + 2
+        raise ValueError(f"{where}, point {row}: times must ascend by more than the printed "
+                         f"precision of {SIGNIFICANT} digits")
+    return r_fixture, v_fixture, c_fixture, time, voltage
+
+
+def _waveforms(model, name):
+    waveforms = model.waveforms if model.waveforms is not None else ()
+    if not isinstance(waveforms, (list, tuple)):
+        raise ValueError(f"model {name}: waveforms must be a list, got {type(waveforms).__name__}")
+    if waveforms and model.model_type == "Input":
+        raise ValueError(f"model {name}: Model_type Input must not carry waveforms")
+    if len(waveforms) > WAVEFORM_LIMIT:
+        raise ValueError(f"model {name} has {len(waveforms)} waveforms, more than the limit "
+                         f"of {WAVEFORM_LIMIT}")
+    checked = []
+    for number, waveform in enumerate(waveforms, 1):
+        fields = _waveform(waveform, _label(waveform, number, name))
+        checked.append((waveform.edge, *fields))
+    return checked
+
+
+def _label(waveform, number, name):
+    edge = getattr(waveform, "edge", None)
+    if isinstance(edge, str) and edge in EDGES:
+        return f"waveform {number} ([{EDGES[edge]}]) of {name}"
+    return f"waveform {number} of {name}"
+
+
+def _description(value, where):
+    if not isinstance(value, str) or value != " ".join(value.split()) or not value:
+        raise ValueError(f"{where}: {value!r} must be words separated by single blanks")
+    if any(not " " <= character <= "~" for character in value) or "|" in value:
+        raise ValueError(f"{where}: {value!r} must be printable ASCII without '|'")
+    if len(value) > DESCRIPTION_LIMIT:
+        raise ValueError(f"{where}: {value!r} is {len(value)} characters, more than "
+                         f"{DESCRIPTION_LIMIT}")
+    return value
+
+
+def _selector(selector, models):
+    """Name and entries of [Model Selector], checked against the models."""
+    if not isinstance(selector, (list, tuple)) or len(selector) != 2:
+        raise ValueError(f"[Model Selector] {selector!r} must be (name, [(model, description)])")
+    name, entries = selector
+    name = _name(name, "[Model Selector] name")
+    if name in models:
+        raise ValueError(f"[Model Selector] {name} has the name of a model")
+    if isinstance(entries, (str, bytes)) or not entries:
+        raise ValueError(f"[Model Selector] {name} lists no models")
+    checked = []
+    for entry in entries:
+        if not isinstance(entry, (list, tuple)) or len(entry) != 2:
+            raise ValueError(f"[Model Selector] {name}: entry {entry!r} must be "
+                             f"(model, description)")
+        model = _name(entry[0], f"[Model Selector] {name} model")
+        if model in _SELECTOR_ATTRIBUTES or _PARSER_NODE.fullmatch(model):
+            raise ValueError(f"[Model Selector] {name}: model name {model} would be read by "
+                             f"eda-ibis-parser as one of its own attributes")
+        if model not in models:
+            raise ValueError(f"[Model Selector] {name} lists model {model}, which is not defined")
+        if model in [found for found, _ in checked]:
+            raise ValueError(f"[Model Selector] {name} lists model {model} more than once")
+        checked.append((model, _description(entry[1], f"[Model Selector] {name}, {model}")))
+    return name, checked
+
+
 # ---------------------------------------------------------------------------
 # Writer
 # ---------------------------------------------------------------------------
@@ -226,20 +426,14 @@ def _row(label, values, width, align="<"):
 
 def _model_lines(model):
     name = _name(model.name, "model name")
-    if model.model_type not in MODEL_TABLES:
-        raise ValueError(f"model {name}: Model_type {model.model_type!r} is not one of "
-                         f"{', '.join(MODEL_TABLES)}")
+    _kind(model, name)
     if model.enable not in ENABLES:
         raise ValueError(f"model {name}: Enable {model.enable!r} is not one of {', '.join(ENABLES)}")
     if model.polarity not in POLARITIES:
         raise ValueError(f"model {name}: Polarity {model.polarity!r} is not one of "
                          f"{', '.join(POLARITIES)}")
-    for field in MODEL_TABLES[model.model_type]:
-        if getattr(model, field) is None:
-            raise ValueError(f"model {name}: Model_type {model.model_type} needs "
-                             f"[{TABLE_KEYWORDS[field]}]")
-    if model.model_type != "Input" and model.ramp is None:
-        raise ValueError(f"model {name}: Model_type {model.model_type} needs [Ramp]")
+    thresholds = _thresholds(model, name)
+    waveforms = _waveforms(model, name)
 
     c_comp = _columns(model.c_comp, f"C_comp of {name}")
     voltage_range = _columns(model.voltage_range, f"[Voltage Range] of {name}")
@@ -253,9 +447,20 @@ def _model_lines(model):
     lines += [f"{'[Model]':<16}{name}", f"{'Model_type':<16}{model.model_type}"]
     if model.model_type != "Input":
         lines += [f"{'Polarity':<16}{model.polarity}", f"{'Enable':<16}{model.enable}"]
+    if thresholds:
+        lines += [f"{label:<16}= {_number(values['typ'])}"
+                  for label, values in zip(("Vinl", "Vinh"), thresholds)]
     lines += [
         _row("| variable", COLUMNS, 14),
         _row("C_comp", map(_number, c_comp.values()), 14),
+    ]
+
+    # Thresholds at every corner
+    if thresholds:
+        lines += ["", "[Model Spec]", _row("| variable", COLUMNS, 14)]
+        lines += [_row(label, map(_number, values.values()), 14)
+                  for label, values in zip(("Vinl", "Vinh"), thresholds)]
+    lines += [
         "",
         _row("|", COLUMNS, 19),
         _row("[Voltage Range]", map(_number, voltage_range.values()), 19),
@@ -282,6 +487,18 @@ def _model_lines(model):
             dv, dt = edges[f"dv_{edge}"], edges[f"dt_{edge}"]
             lines.append(f"{label:<8}" + " ".join(f"{_number(dv[c])}/{_number(dt[c])}" for c in COLUMNS))
         lines.append(f"R_load = {_number(r_load)}")
+
+    # Waveforms
+    for edge, r_fixture, v_fixture, c_fixture, time, voltage in waveforms:
+        lines += ["", f"[{EDGES[edge]}]", f"{'R_fixture':<13} = {_number(r_fixture)}"]
+        lines += [f"{label:<13} = {_number(v_fixture[column])}" for label, column in
+                  (("V_fixture", "typ"), ("V_fixture_min", "min"), ("V_fixture_max", "max"))]
+        if c_fixture:
+            lines.append(f"{'C_fixture':<13} = {_number(c_fixture)}")
+        lines.append("|" + _row("time", [f"V({column})" for column in COLUMNS], 11, ">"))
+        for row, seconds in enumerate(time):
+            cells = [_number(voltage[column][row]) for column in COLUMNS]
+            lines.append(_row(_number(seconds), cells, 12, ">"))
     return lines
 
 
@@ -334,6 +551,9 @@ def render(component):
     duplicated = sorted({model for model in models if models.count(model) > 1})
     if duplicated:
         raise ValueError(f"model {', '.join(duplicated)} is defined more than once")
+    selector = None
+    if component.selector is not None:
+        selector = _selector(component.selector, models)
     if not component.pins:
         raise ValueError(f"component {name} has no pins")
     lines += ["", f"{'[Pin]':<8}{'signal_name':<24}model_name"]
@@ -348,9 +568,17 @@ def render(component):
         if pin in seen:
             raise ValueError(f"[Pin] pin {pin} is listed more than once")
         seen.add(pin)
-        if model not in models and model not in SUPPLY_MODELS:
+        if model not in models and model not in SUPPLY_MODELS \
+                and (selector is None or model != selector[0]):
             raise ValueError(f"[Pin] pin {pin} uses model {model}, which is not defined")
         lines.append(f"{pin:<8}{signal:<24}{model}")
+
+    # Model selector
+    if selector is not None:
+        selector_name, entries = selector
+        width = max(len(model) for model, _ in entries) + 2
+        lines += ["", f"[Model Selector] {selector_name}"]
+        lines += [f"{model:<{width}}{description}" for model, description in entries]
 
     # Models
     if not component.models:
@@ -388,6 +616,38 @@ def _single(block, keyword):
     return found[0] if found else None
 
 
+class Parser(IBISParser):
+    """eda-ibis-parser that also reads [Model Spec] as a block of its [Model]."""
+
+    # The parser's keyword table has no [Model Spec] and refuses the whole file, so the block
+    # is built here with the parser's own line rules for typ, min and max rows.
+    def _flush_block(self, line_number_range):
+        if self._cur_block_name != "Model Spec":
+            return super()._flush_block(line_number_range)
+        model = self._parent_blocks.get("Model")
+        if model is None:
+            raise IBISError(f"[Model Spec] at lines {line_number_range} is outside a [Model]")
+        block = MultiLineParamBlock("Model Spec", model, line_number_range)
+        model.blocks.append(block)
+        for offset, line in enumerate(self._cur_block_content):
+            block._current_line_number = line_number_range[0] + offset
+            if not block._process_line(line):
+                raise IBISError(f"Unexpected line '{line}' in [Model Spec] at line "
+                                f"{block._current_line_number}")
+        return block
+
+
+def _parse(path):
+    parser = Parser(str(path))
+    parser.reader()
+    return parser
+
+
+def _layout(node):
+    """Comment and blank lines, which carry no data."""
+    return isinstance(node, CommentStrNode) or type(node) is StrNode
+
+
 def _read_table(block, model):
     if block is None:
         return None
@@ -421,6 +681,69 @@ def _read_ramp(block, model):
     return ramp
 
 
+def _read_thresholds(block, model):
+    """Vinl and Vinh by column, from [Model Spec] when it is present."""
+    spec = _single(block, "Model Spec")
+    found = {}
+    for keyword in ("Vinl", "Vinh"):
+        node = block.get_node(keyword)
+        if node is not None and not isinstance(node, EqSignStrNode):
+            raise ValueError(f"model {model}: {keyword} is not written as '{keyword} = value'")
+        typ = None if node is None else IBISParser.string2float(node.get(), True)
+        row = None if spec is None else spec.get_node(keyword)
+        if row is None:
+            found[keyword.lower()] = None if typ is None else dict.fromkeys(COLUMNS, typ)
+            continue
+        if not isinstance(row, DictNode):
+            raise ValueError(f"[Model Spec] of {model}: {keyword} needs typ, min and max")
+        values = row.get(as_number=True, die_on_error=True)
+        if typ is not None and typ != values["typ"]:
+            raise ValueError(f"model {model}: {keyword} = {typ!r} differs from its [Model Spec] "
+                             f"typ {values['typ']!r}")
+        found[keyword.lower()] = values
+    return found
+
+
+def _subparameter(block, keyword, where, default=None):
+    node = block.get_node(keyword)
+    if node is None:
+        if default is None:
+            raise ValueError(f"{where} has no {keyword}")
+        return default
+    return IBISParser.string2float(node.get(), True)
+
+
+def _read_waveforms(block, model):
+    known = ("R_fixture", "V_fixture", "V_fixture_min", "V_fixture_max", "C_fixture")
+    waveforms = []
+    for number, wave in enumerate(block.get_blocks("(Rising|Falling) Waveform", quiet=True), 1):
+        where = f"waveform {number} ([{wave.name}]) of {model}"
+
+        # Any other fixture or DUT subparameter would change the load the table was taken into
+        unknown = [node.name for node in wave.nodes if not _layout(node)
+                   and node.name not in known and not isinstance(node, TableNode)]
+        if unknown:
+            raise ValueError(f"{where} holds {', '.join(unknown)}, which this reader does not use")
+        if not isinstance(getattr(wave, "table", None), TableNode):
+            raise ValueError(f"{where} has no points")
+
+        v_fixture = _subparameter(wave, "V_fixture", where)
+        values = wave.table.get(as_number=True, die_on_error=True)
+        waveforms.append({
+            "edge": "rise" if wave.name == "Rising Waveform" else "fall",
+            "r_fixture": _subparameter(wave, "R_fixture", where),
+            "v_fixture": {
+                "typ": v_fixture,
+                "min": _subparameter(wave, "V_fixture_min", where, v_fixture),
+                "max": _subparameter(wave, "V_fixture_max", where, v_fixture),
+            },
+            "c_fixture": _subparameter(wave, "C_fixture", where, 0.0),
+            "time": numpy.array(values["Time"]),
+            "voltage": {column: numpy.array(values[f"V{column}"]) for column in COLUMNS},
+        })
+    return waveforms
+
+
 def _read_model(block):
     model = block.title
 
@@ -450,15 +773,16 @@ def _read_model(block):
     for field, keyword in TABLE_KEYWORDS.items():
         found[field] = _read_table(_single(block, keyword), model)
     found["ramp"] = _read_ramp(_single(block, "Ramp"), model)
+    found.update(_read_thresholds(block, model))
+    found["waveforms"] = _read_waveforms(block, model)
     return found
 
 
 def read(path):
     """Models of a written file, as read by the independent eda-ibis-parser."""
     path = pathlib.Path(path)
-    parser = IBISParser(str(path))
     try:
-        parser.reader()
+        parser = _parse(path)
         file_name = _single(parser, "File Name")
         if file_name is None or file_name.value.get().strip() != path.name:
             raise ValueError(f"{path}: [File Name] does not match the file's name")
@@ -473,3 +797,196 @@ def read(path):
     except IBISError as error:
         raise ValueError(f"{path}: {error.message}") from error
     return models
+
+
+def _read_description(node, where):
+    if isinstance(node, SpaceSignStrNode):
+        description = node.get()
+    elif isinstance(node, DictNode):
+        description = " ".join(node.get().values())
+    elif isinstance(node, EqSignStrNode):
+        description = "= " + node.get()
+    else:
+        raise ValueError(f"{where}: line {node.line_number} is not a model and its description")
+    if "\n" in description:
+        raise ValueError(f"{where}: model {node.name} is listed more than once")
+    return " ".join(description.split())
+
+
+def read_selector(path):
+    """[Model Selector] of a written file as (name, [(model, description)]), or None."""
+    path = pathlib.Path(path)
+    try:
+        parser = _parse(path)
+        blocks = parser.get_blocks(re.escape("Model Selector"), quiet=True)
+        if not blocks:
+            return None
+        if len(blocks) > 1:
+            raise ValueError(f"{path}: [Model Selector] appears {len(blocks)} times")
+        block = blocks[0]
+        if not block.title:
+            raise ValueError(f"{path}: [Model Selector] has no name")
+        where = f"{path}: [Model Selector] {block.title}"
+        models = {model.title for model in parser.get_blocks("Model", quiet=True)}
+        entries = []
+        for node in block.nodes:
+            if _layout(node):
+                continue
+            if node.name not in models:
+                raise ValueError(f"{where} lists model {node.name}, which is not defined")
+            entries.append((node.name, _read_description(node, where)))
+        if not entries:
+            raise ValueError(f"{where} lists no models")
+    except IBISError as error:
+        raise ValueError(f"{path}: {error.message}") from error
+    return block.title, entries
+
+
+# ---------------------------------------------------------------------------
+# Waveform levels
+# ---------------------------------------------------------------------------
+
+def _state_tables(model, name, state):
+    """The tables that carry the pad current while driving low or high, as checked."""
+    if state not in STATE_DRIVERS:
+        raise ValueError(f"state {state!r} is not one of {', '.join(STATE_DRIVERS)}")
+    _kind(model, name)
+
+    # Without its driver table the type leaves the pad released in that state
+    fields = list(CLAMPS)
+    if STATE_DRIVERS[state] in MODEL_TABLES[model.model_type]:
+        fields.insert(0, STATE_DRIVERS[state])
+    tables = []
+    for field in fields:
+        keyword = TABLE_KEYWORDS[field]
+        table = getattr(model, field)
+        if table is None:
+            raise ValueError(f"model {name}: the DC levels need [{keyword}], which is missing")
+        voltage, current = _table(table, keyword, name)
+        tables.append((field in MIRRORED, voltage, current))
+    return tables
+
+
+def _span(tables, vddio, where):
+    """PAD voltages that every table covers."""
+    low = max(vddio - voltage[-1] if mirrored else voltage[0] for mirrored, voltage, _ in tables)
+    high = min(vddio - voltage[0] if mirrored else voltage[-1] for mirrored, voltage, _ in tables)
+    if not low < high:
+        raise ValueError(f"{where}: the tables share no span of PAD voltage")
+    return low, high
+
+
+def _formed(tables, column, vddio, pad):
+    total = numpy.zeros_like(pad)
+    for mirrored, voltage, current in tables:
+        total = total + numpy.interp(vddio - pad if mirrored else pad, voltage, current[column])
+    return total
+
+
+def _settle(tables, column, vddio, r_fixture, v_fixture, where):
+    low, high = _span(tables, vddio, where)
+    points = [low, high]
+    for mirrored, voltage, _ in tables:
+        points.extend(vddio - voltage if mirrored else voltage)
+    grid = numpy.unique(numpy.clip(points, low, high))
+    balance = _formed(tables, column, vddio, grid) - (v_fixture - grid) / r_fixture
+
+    # The balance is linear between breakpoints, so false position on a bracket is exact
+    roots = []
+    for index in range(len(grid) - 1):
+        left, right = balance[index], balance[index + 1]
+        if left == 0 and right == 0:
+            raise ValueError(f"{where}: the tables balance the fixture all along "
+                             f"{grid[index]:.6g} V to {grid[index + 1]:.6g} V")
+        if left == 0:
+            roots.append(grid[index])
+        elif left * right < 0:
+            roots.append(grid[index] - left * (grid[index + 1] - grid[index]) / (right - left))
+    if balance[-1] == 0:
+        roots.append(grid[-1])
+    if len(roots) != 1:
+        raise ValueError(f"{where}: the tables balance the fixture at {len(roots)} PAD voltages "
+                         f"between {low:.6g} V and {high:.6g} V, not at exactly one")
+    return float(roots[0])
+
+
+def _vddio(model, name, column):
+    if column not in COLUMNS:
+        raise ValueError(f"column {column!r} is not one of {', '.join(COLUMNS)}")
+    return _columns(model.voltage_range, f"[Voltage Range] of {name}")[column]
+
+
+def pad_current(model, column, state, pad):
+    """Current into the pad that the I-V tables form at PAD voltage pad, driving low or high."""
+    name = _name(model.name, "model name")
+    vddio = _vddio(model, name, column)
+    tables = _state_tables(model, name, state)
+    pad = numpy.asarray(pad, dtype=float)
+    low, high = _span(tables, vddio, f"model {name}, {column}")
+    if numpy.any(~numpy.isfinite(pad)) or numpy.any((pad < low) | (pad > high)):
+        raise ValueError(f"model {name}, {column}: PAD voltage {pad!r} is outside the tables' "
+                         f"span of {low:.6g} V to {high:.6g} V")
+    return _formed(tables, column, vddio, pad)
+
+
+def dc_level(model, column, state, r_fixture, v_fixture):
+    """PAD voltage at which the I-V tables balance R_fixture to V_fixture, driving low or high."""
+    name = _name(model.name, "model name")
+    vddio = _vddio(model, name, column)
+    where = f"model {name}, {column}, driving {state}"
+    r_fixture = _finite(r_fixture, f"{where}, R_fixture")
+    if r_fixture <= 0:
+        raise ValueError(f"{where}: R_fixture {r_fixture!r} must be positive")
+    v_fixture = _finite(v_fixture, f"{where}, V_fixture")
+    return _settle(_state_tables(model, name, state), column, vddio, r_fixture, v_fixture, where)
+
+
+def waveform_level_errors(model):
+    """First and last point of every waveform column against the DC levels of the tables.
+
+    A rising waveform starts driving low and ends driving high, a falling one the reverse.
+    Each error is a percentage of the column's swing between its first and last points.
+    """
+    name = _name(model.name, "model name")
+    _kind(model, name)
+    waveforms = _waveforms(model, name)
+    if not waveforms:
+        raise ValueError(f"model {name} has no waveforms, so no levels can be checked")
+    vddio = _columns(model.voltage_range, f"[Voltage Range] of {name}")
+    states = {state: _state_tables(model, name, state) for state in STATE_DRIVERS}
+
+    errors = []
+    for number, (edge, r_fixture, v_fixture, _, _, voltage) in enumerate(waveforms, 1):
+        label = _label(model.waveforms[number - 1], number, name)
+        ends = (("start", 0), ("end", -1))
+        order = ("low", "high") if edge == "rise" else ("high", "low")
+        for column in COLUMNS:
+            swing = float(abs(voltage[column][-1] - voltage[column][0]))
+            if swing == 0:
+                raise ValueError(f"{label}, {column}: the waveform does not swing, so its "
+                                 f"errors have no scale")
+            for (end, index), state in zip(ends, order):
+                level = _settle(states[state], column, vddio[column], r_fixture,
+                                v_fixture[column], f"{label}, {column}, {end}")
+                value = float(voltage[column][index])
+                errors.append({"waveform": number, "edge": edge, "column": column, "end": end,
+                               "state": state, "level": level, "value": value,
+                               "error_pct": 100.0 * abs(value - level) / swing})
+    return errors
+
+
+def check_waveform_levels(model, bound_pct=2.0):
+    """The worst waveform level error of a model; raises when it exceeds bound_pct."""
+    bound = _finite(bound_pct, "bound_pct")
+    if bound < 0:
+        raise ValueError(f"bound_pct {bound_pct!r} must not be negative")
+    errors = waveform_level_errors(model)
+    worst = max(errors, key=lambda error: error["error_pct"])
+    if worst["error_pct"] > bound:
+        over = sum(error["error_pct"] > bound for error in errors)
+        raise ValueError(
+            f"model {model.name}, waveform {worst['waveform']} ([{EDGES[worst['edge']]}]), "
+            f"{worst['column']}, {worst['end']}: {worst['value']:.6g} V against the DC level "
+            f"{worst['level']:.6g} V of the I-V tables, an error of {worst['error_pct']:.3f} % "
+            f"of the swing, more than {bound:g} % ({over} of {len(errors)} ends exceed it)")
+    return worst

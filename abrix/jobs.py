@@ -9,6 +9,7 @@ import multiprocessing
 import os
 import re
 import sys
+import threading
 from pathlib import Path
 
 from . import cells, kit
@@ -20,6 +21,12 @@ from .session import Result
 DECKS = Path(__file__).resolve().parent.parent / "decks"
 POINT_LIMIT = 200_000
 SPICEINIT = "\n".join(SETTINGS) + "\n"
+
+# The client stops retrying a scheduler that has not answered in this many seconds. It is the
+# one limit in seconds, because it bounds only the connection. Every job is still bounded by its
+# point count.
+CONNECT_SECONDS = 5
+_SCHEDULER = None
 
 
 class JobError(RuntimeError):
@@ -98,12 +105,35 @@ def edge_window(delay, transition, step_fraction, scale=1.0):
     return delay * scale + 3.0 * transition, transition * step_fraction
 
 
-# worker side
+# ---------------------------------------------------------------------------
+# Worker side
+# ---------------------------------------------------------------------------
+# A worker is a process of the local pool or a dask worker. A dask worker must be started with
+# --nthreads 1 (dask worker ADDRESS --nthreads 1), because libngspice holds one circuit a process
+# and _worker_run keeps that session in a process global. Unlike a pool process, a dask worker
+# lives on after its chunk, so its libngspice serves the next circuit after remcirc and the
+# peak memory that a Result reports is that of the worker's whole life.
+#
+# The worker reads the netlist, the models and the run folder (build/run/workerPID) by the paths
+# the client gives, unchanged. A relative build folder is taken from the worker's own working
+# directory, and a worker on another host needs the same paths on a shared file system.
+
 _SPICE = None
+_BUSY = threading.Lock()
 
 
 def _worker_run(group, run_root):
     """Run jobs that share one circuit in this worker's session."""
+    if not _BUSY.acquire(blocking=False):
+        return [Result(error="another chunk holds this worker's ngspice session; "
+                             "start dask workers with --nthreads 1")] * len(group)
+    try:
+        return _run_group(group, run_root)
+    finally:
+        _BUSY.release()
+
+
+def _run_group(group, run_root):
     global _SPICE
     from .ngspice import NgSpice, SpiceError
     from .session import Session
@@ -140,21 +170,54 @@ def version():
     return _SPICE.version
 
 
-def ngspice_version(build):
-    """The ngspice version string, asked of libngspice in a child process and kept in build/."""
+# ---------------------------------------------------------------------------
+# Client side
+# ---------------------------------------------------------------------------
+
+def set_scheduler(address):
+    """Send later runs to the dask.distributed scheduler at address, or to the local pool for None."""
+    global _SCHEDULER
+    _SCHEDULER = address
+
+
+def ngspice_version(build, client=None):
+    """The ngspice version string, asked of libngspice in a child process or of every dask worker, and kept in build/."""
+    if client is None:
+        with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
+            found = {pool.submit(version).result()}
+    else:
+        found = set(client.run(version).values())
+    if len(found) != 1:
+        raise JobError(f"the dask workers run different ngspice versions ({', '.join(sorted(found))})")
+    found = found.pop()
     stamp = Path(build) / "ngspice.version"
-    with concurrent.futures.ProcessPoolExecutor(1, mp_context=multiprocessing.get_context("spawn")) as pool:
-        found = pool.submit(version).result()
     stamp.parent.mkdir(parents=True, exist_ok=True)
     stamp.write_text(found + "\n")
     return found
 
 
-def run(jobs, build="build", workers=None, progress=True):
-    """Results in the order of jobs: from the cache where the key is there, else simulated."""
+def run(jobs, build="build", workers=None, progress=True, scheduler=None):
+    """Results in the order of jobs: from the cache where the key is there, else simulated.
+
+    With a scheduler address, or one given to set_scheduler, the chunks go to its dask workers.
+    The chunks are cut for workers when it is given, else for the number of dask workers.
+    """
     build = Path(build)
+    address = scheduler or _SCHEDULER
+    if not address:
+        workers = workers or len(os.sched_getaffinity(0))
+        return _run(jobs, build, ngspice_version(build), workers, progress, functools.partial(_local_pool, workers))
+    client = _connect(address)
+    try:
+        count = _checked_workers(client, address)
+        return _run(jobs, build, ngspice_version(build, client), workers or count, progress,
+                    functools.partial(_cluster_pool, client))
+    finally:
+        client.close()
+
+
+def _run(jobs, build, spice_version, workers, progress, execute):
     cache = Cache(build / "cache")
-    spice_version = ngspice_version(build)
     keys = [job_key(job.key_text(), spice_version, job.included()) for job in jobs]
     results = [cache.get(key) for key in keys]
     todo = [index for index, found in enumerate(results) if found is None]
@@ -162,27 +225,68 @@ def run(jobs, build="build", workers=None, progress=True):
     for index in todo:
         circuit = "\n".join(jobs[index].filled()[1])
         groups.setdefault(circuit, []).append(index)
-    workers = workers or len(os.sched_getaffinity(0))
+    chunks = list(_chunks(groups.values(), workers))
     bar = _bar(len(jobs), len(jobs) - len(todo), progress)
     failed = 0
+    for number, future in execute([[jobs[index] for index in chunk] for chunk in chunks], str(build / "run")):
+        chunk = chunks[number]
+        try:
+            done = future.result()
+        except Exception as error:
+            done = [Result(error=f"worker crashed: {error}")] * len(chunk)
+        for index, result in zip(chunk, done):
+            results[index] = result
+            cache.put(keys[index], result)
+            failed += not result.ok
+        bar.update(len(chunk), failed)
+    bar.close()
+    return results
+
+
+# ---------------------------------------------------------------------------
+# Executors
+# ---------------------------------------------------------------------------
+
+def _local_pool(workers, batches, run_root):
+    """(batch number, future) for each batch as it finishes in the local process pool."""
     # a fresh process for each circuit, so one session never outlives its corner
     context = multiprocessing.get_context("spawn")
     with concurrent.futures.ProcessPoolExecutor(workers, mp_context=context, max_tasks_per_child=1) as pool:
-        futures = {pool.submit(_worker_run, [jobs[index] for index in chunk], str(build / "run")): chunk
-                   for chunk in _chunks(groups.values(), workers)}
+        futures = {pool.submit(_worker_run, batch, run_root): number for number, batch in enumerate(batches)}
         for future in concurrent.futures.as_completed(futures):
-            chunk = futures[future]
-            try:
-                done = future.result()
-            except Exception as error:
-                done = [Result(error=f"worker crashed: {error}")] * len(chunk)
-            for index, result in zip(chunk, done):
-                results[index] = result
-                cache.put(keys[index], result)
-                failed += not result.ok
-            bar.update(len(chunk), failed)
-    bar.close()
-    return results
+            yield futures[future], future
+
+
+def _cluster_pool(client, batches, run_root):
+    """(batch number, future) for each batch as it finishes on the dask workers."""
+    import distributed
+
+    futures = {client.submit(_worker_run, batch, run_root, pure=False): number for number, batch in enumerate(batches)}
+    for future in distributed.as_completed(futures, loop=client.loop):
+        yield futures[future], future
+
+
+def _connect(address):
+    """A client of the scheduler at address. Abrix starts no scheduler or server of its own."""
+    import distributed
+
+    try:
+        return distributed.Client(address, timeout=CONNECT_SECONDS, set_as_default=False)
+    except ValueError as error:
+        raise JobError(f"{address!r} is not a dask scheduler address: {error}") from None
+    except OSError as error:
+        raise JobError(f"no dask scheduler answered at {address} within {CONNECT_SECONDS} s: {error}") from None
+
+
+def _checked_workers(client, address):
+    """Number of dask workers, each of which must run one thread."""
+    threads = client.nthreads()
+    if not threads:
+        raise JobError(f"the dask scheduler at {address} has no workers")
+    crowded = sorted(worker for worker, count in threads.items() if count != 1)
+    if crowded:
+        raise JobError(f"dask workers {', '.join(crowded)} run more than one thread; start them with --nthreads 1")
+    return len(threads)
 
 
 def _chunks(groups, workers):

@@ -18,11 +18,15 @@ def _plots(build, cell, configuration, corners, folder, model):
     import matplotlib.pyplot as plt
 
     stem = f"{configuration.name}"
+    folder.mkdir(parents=True, exist_ok=True)
     iv_png, vt_png = folder / f"{stem}_iv.png", folder / f"{stem}_vt.png"
 
     # I-V tables near the rails: every sample as a line, the written rows as dots
+    names = [name for name in TITLES if model[name] is not None]
     figure, axes = plt.subplots(2, 2, figsize=(9, 6.5))
-    for axis, (name, title) in zip(axes.flat, TITLES.items()):
+    for axis in axes.flat[len(names):]:
+        axis.set_visible(False)
+    for axis, name in zip(axes.flat, names):
         for corner in corners:
             voltage, tables = flow.read_iv(flow.tables_folder(build, corner.name, cell) / f"{stem}.iv.csv")
             keep = (voltage >= -1.0) & (voltage <= corner.vddio + 1.0)
@@ -30,7 +34,7 @@ def _plots(build, cell, configuration, corners, folder, model):
             rows, written = model[name][0], model[name][1][corner.column]
             shown = (rows >= -1.0) & (rows <= corner.vddio + 1.0)
             axis.plot(rows[shown], written[shown] * 1e3, linestyle="none", marker=".", color=line.get_color())
-        axis.set_title(title)
+        axis.set_title(TITLES[name])
         axis.set_xlabel("table voltage (V)")
         axis.set_ylabel("current into pad (mA)")
         axis.grid(True, alpha=0.3)
@@ -39,20 +43,27 @@ def _plots(build, cell, configuration, corners, folder, model):
     figure.tight_layout()
     figure.savefig(iv_png, dpi=80)
     plt.close(figure)
+    if not configuration.mode.output:
+        return iv_png, None
 
-    # V-t into 50 ohm
-    figure, axes = plt.subplots(2, 2, figsize=(9, 6.5))
-    for axis, fixture in zip(axes.flat, vt.FIXTURES):
+    # V-t into each fixture the mode can move
+    fixtures = vt.fixtures(configuration.mode)
+    figure, axes = plt.subplots(2, max(2, len(fixtures) // 2), figsize=(12, 6.5))
+    waves = {corner: flow.read_waveforms(flow.tables_folder(build, corner.name, cell) / f"{stem}.waveforms.csv")
+             for corner in corners}
+    for axis in axes.flat[len(fixtures):]:
+        axis.set_visible(False)
+    for axis, fixture in zip(axes.flat, fixtures):
         for corner in corners:
-            waves = numpy.load(flow.tables_folder(build, corner.name, cell) / f"{stem}.waves.npz")
-            if f"{fixture.name}:time" in waves.files:
-                axis.plot(waves[f"{fixture.name}:time"] * 1e9, waves[f"{fixture.name}:v"], label=corner.name)
-        axis.set_title(f"50 ohm to {fixture.terminal.upper()}, OUT {fixture.edge}")
-        axis.set_xlabel("time (ns)")
+            time, wave = waves[corner][fixture]
+            axis.plot(time * 1e9, wave, label=corner.name)
+        load = "50 ohm" if fixture.load == "50ohm" else "1 kohm, 10 pF"
+        axis.set_title(f"{load} to {fixture.terminal.upper()}, OUT {fixture.edge}", fontsize=9)
+        axis.set_xlabel("time from OUT edge (ns)")
         axis.set_ylabel("PAD (V)")
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7)
-    figure.suptitle(f"{configuration.name}: V-t into R_load = 50 ohm (OUT edge at 1 ns)")
+    figure.suptitle(f"{configuration.name}: V-t waveforms")
     figure.tight_layout()
     figure.savefig(vt_png, dpi=80)
     plt.close(figure)
@@ -124,33 +135,77 @@ def _shape_section(build, cell, configuration, corners):
     return lines
 
 
-def write(build, cell, configurations, corners, run_name, folder):
+def _models_section(build, cell, configurations, corners, models):
+    lines = ["", "## 2. Models", "", "Each configuration below is one [Model] of the IBIS file under its [Model Selector]. "
+             "dV/dt is the [Ramp] figure (20 % to 80 % swing over its time, R_load = 50 ohm) as typ / min / max, and the "
+             "waveform levels are the worst distance of a waveform table's first or last value from the level its "
+             "fixture gives on the I-V tables, in percent of the swing.", "",
+             "| Model | Model_type | dV/dt_r (V/ns) | dV/dt_f (V/ns) | C_comp typ (pF) | Rows | Formed current, worst (%) | Waveforms | Waveform levels, worst (%) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for configuration in configurations:
+        model = models[configuration.name]
+        placed = flow.read_json(flow.rows_path(build, configuration), "I-V row placement")
+        ramp = model["ramp"]
+        rates = ["", ""]
+        if ramp is not None:
+            rates = [" / ".join(f"{ramp['dv_' + edge][column] / ramp['dt_' + edge][column] * 1e-9:.3g}" for column in ibis.COLUMNS)
+                     for edge in ("rise", "fall")]
+        rows = ", ".join(f"{TITLES[name]} {count}" for name, count in placed["rows"].items())
+        levels = placed["waveform_level_err_pct"]
+        worst = f"{max(levels.values()):.3f}" if levels else ""
+        lines.append(f"| {configuration.name} | {configuration.mode.model_type} | {rates[0]} | {rates[1]} | "
+                     f"{model['c_comp']['typ'] * 1e12:.4f} | {rows} | {max(placed['formed_err_pct'].values()):.3f} | "
+                     f"{len(model['waveforms'])} | {worst} |")
+    return lines
+
+
+def _thresholds_section(build, cell, configurations, corners):
+    lines = ["", "## 3. Input thresholds", "", "Vinl and Vinh are the PAD voltages at which IN falls and rises through "
+             "VCCHIB / 2 while PAD ramps down and up with the driver off. They are switching points of this netlist.", "",
+             "| Corner | VTRIP_SEL | Vinl (V) | Vinh (V) |", "|---|---|---|---|"]
+    for vtrip in sorted({configuration.vtrip for configuration in configurations}):
+        for corner in corners:
+            vinl, vinh = flow.read_vin(build, corner, cell, vtrip)
+            lines.append(f"| {corner.name} | {vtrip} | {vinl:.3f} | {vinh:.3f} |")
+    return lines
+
+
+def write(build, cell, configurations, corners, run_name, folder, scope="sample"):
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "gpiov2_iv.md"
+    path = folder / ("gpiov2_iv.md" if scope == "sample" else f"gpiov2_iv_{scope}.md")
+    plots = Path(build) / "plots"
     models = ibis.read(flow.ibis_path(build, cell))
     lines = ["# gpiov2 I-V and V-t characterisation", "",
-             f"Generated by 'abrix report' (abrix/report.py) from the run {run_name}. "
-             f"The IBIS file is build/ibis/{flow.ibis_path(build, cell).name}, which is not committed.", "",
+             f"Generated by 'abrix report' (abrix/report.py) from the run {run_name}, scope {scope}. "
+             f"The IBIS file is build/ibis/{flow.ibis_path(build, cell).name} and the plots of every model are in "
+             "build/plots/, none of which is committed.", "",
              "## 1. Corners", "", "The corners below fill the IBIS columns.", "",
              "| Corner | IBIS column | VCCD (V) | VDDIO (V) | Temperature (C) | Note |", "|---|---|---|---|---|---|"]
     for corner in corners:
         note = "extrapolated: outside -40 C to 125 C" if corner.extrapolated else ""
         lines.append(f"| {corner.name} | {corner.column} | {corner.vccd:.2f} | {corner.vddio:.2f} | {corner.temp:g} | {note} |")
-    for number, configuration in enumerate(configurations, 2):
-        model = models[configuration.name]
-        ramp = model["ramp"]
-        iv_png, vt_png = _plots(build, cell, configuration, corners, folder, model)
-        lines += ["", f"## {number}. {configuration.name} (DM = {configuration.dm}, SLOW = {configuration.slow})", "",
-                  "The [Ramp] figures are the 20 % to 80 % swing and its time into R_load = 50 ohm.", "",
-                  "| Column | dV_r (V) | dt_r (ps) | dV/dt_r (V/ns) | dV_f (V) | dt_f (ps) | dV/dt_f (V/ns) | C_comp (pF) |",
-                  "|---|---|---|---|---|---|---|---|"]
-        for column in ibis.COLUMNS:
-            dv_r, dt_r, dv_f, dt_f = (ramp[key][column] for key in ("dv_rise", "dt_rise", "dv_fall", "dt_fall"))
-            lines.append(f"| {column} | {dv_r:.4f} | {dt_r * 1e12:.1f} | {dv_r / dt_r * 1e-9:.3f} | {dv_f:.4f} | "
-                         f"{dt_f * 1e12:.1f} | {dv_f / dt_f * 1e-9:.3f} | {model['c_comp'][column] * 1e12:.4f} |")
-        lines += _rows_section(build, cell, configuration, corners, model)
-        lines += _shape_section(build, cell, configuration, corners)
-        lines += ["", f"![I-V tables]({iv_png.name})", "", f"![V-t waveforms]({vt_png.name})"]
-    lines += ["", "The figures checked by hand and by second runs are in gpiov2_checks.md."]
+    lines += _models_section(build, cell, configurations, corners, models)
+    lines += _thresholds_section(build, cell, configurations, corners)
+    for configuration in configurations:
+        _plots(build, cell, configuration, corners, plots, models[configuration.name])
+
+    # the first configuration in full, with its plots in the report's folder
+    configuration = configurations[0]
+    model = models[configuration.name]
+    ramp = model["ramp"]
+    iv_png, vt_png = _plots(build, cell, configuration, corners, folder, model)
+    lines += ["", f"## 4. {configuration.name} (DM = {configuration.dm}, SLOW = {configuration.slow})", "",
+              "The [Ramp] figures are the 20 % to 80 % swing and its time into R_load = 50 ohm.", "",
+              "| Column | dV_r (V) | dt_r (ps) | dV/dt_r (V/ns) | dV_f (V) | dt_f (ps) | dV/dt_f (V/ns) | C_comp (pF) |",
+              "|---|---|---|---|---|---|---|---|"]
+    for column in ibis.COLUMNS:
+        dv_r, dt_r, dv_f, dt_f = (ramp[key][column] for key in ("dv_rise", "dt_rise", "dv_fall", "dt_fall"))
+        lines.append(f"| {column} | {dv_r:.4f} | {dt_r * 1e12:.1f} | {dv_r / dt_r * 1e-9:.3f} | {dv_f:.4f} | "
+                     f"{dt_f * 1e12:.1f} | {dv_f / dt_f * 1e-9:.3f} | {model['c_comp'][column] * 1e12:.4f} |")
+    lines += _rows_section(build, cell, configuration, corners, model)
+    lines += _shape_section(build, cell, configuration, corners)
+    lines += ["", f"![I-V tables]({iv_png.name})", "", f"![V-t waveforms]({vt_png.name})"]
+    checks = "gpiov2_checks.md" if scope == "sample" else f"gpiov2_checks_{scope}.md"
+    lines += ["", f"The figures checked by hand and by second runs are in {checks}."]
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -5,6 +5,7 @@
 import dataclasses
 import re
 import resource
+import time
 
 import numpy
 
@@ -24,6 +25,7 @@ class Result:
     points: int = 0
     error: str = ""
     peak_kb: int = 0
+    core_seconds: float = 0.0
 
     @property
     def ok(self):
@@ -40,6 +42,7 @@ class Session:
 
     def run(self, control_lines, vectors, point_limit):
         log, result = [], Result()
+        started = time.process_time()
         if self.spice.owner is not self:
             result.error = "another circuit was loaded since this session's, so its jobs would run on that one"
             return result
@@ -62,6 +65,7 @@ class Session:
             # ngspice keeps every plot, about 30 kB a time point of the pad, until destroyed
             self.spice.command("destroy all")
         result.log = "\n".join(log)
+        result.core_seconds = time.process_time() - started
         result.peak_kb = resource.getrusage(resource.RUSAGE_SELF).ru_maxrss
         if result.peak_kb > MEMORY_LIMIT_KB and not result.error:
             result.error = f"worker peak memory {result.peak_kb / 2**20:.2f} GB passed the {MEMORY_LIMIT_KB / 2**20:g} GB bound"

@@ -6,10 +6,11 @@ import dataclasses
 
 import numpy
 
+from . import rows
 from .jobs import Job, edge_window
 
-R_LOAD = 50.0
-EDGE_AT = 1e-9           # OUT edge, after the operating point settles
+EDGE_AT = 0.1e-9         # OUT edge; the operating point at 0 s holds until then, and every
+                         # step before the edge is at the final run's fine maximum step
 OUT_SLEW = 10e-12        # OUT 0 to 100 %
 PILOT_STOP = 80e-9
 PILOT_STEP = 200e-12
@@ -18,17 +19,60 @@ PILOT_STEP = 200e-12
 STEP_FRACTION = 0.01
 
 
+# Load fixtures: R to the terminal, C from PAD to VSSIO
+LOADS = {
+    "50ohm": (50.0, 0.0),
+    "1k10pf": (1000.0, 10e-12),
+}
+SETTLED_SHARE = 0.01     # of the swing, from the level the edge ends at
+SETTLE_MARGIN = 1.1      # on the time the pilot took to come within half of SETTLED_SHARE
+STRETCHES = (1, 2, 4, 8)  # stop times tried in turn while PAD has not settled
+
+
 @dataclasses.dataclass(frozen=True)
 class Fixture:
     terminal: str        # "vssio" or "vddio"
     edge: str            # "rise" or "fall"
+    load: str = "50ohm"
 
     @property
     def name(self):
-        return f"50ohm_{self.terminal}_{self.edge}"
+        return f"{self.load}_{self.terminal}_{self.edge}"
+
+    @property
+    def r_load(self):
+        return LOADS[self.load][0]
+
+    @property
+    def c_load(self):
+        return LOADS[self.load][1]
+
+    def other(self):
+        return Fixture(self.terminal, "fall" if self.edge == "rise" else "rise", self.load)
 
 
-FIXTURES = (Fixture("vssio", "rise"), Fixture("vssio", "fall"), Fixture("vddio", "rise"), Fixture("vddio", "fall"))
+FIXTURES = tuple(Fixture(terminal, edge, load) for load in LOADS for terminal in ("vssio", "vddio")
+                 for edge in ("rise", "fall"))
+
+
+def applicable(mode, fixture):
+    """A fixture's two edges exist where a driver pulls PAD away from the fixture's terminal."""
+    return (mode.pullup if fixture.terminal == "vssio" else mode.pulldown) != "off"
+
+
+def fixtures(mode):
+    return tuple(fixture for fixture in FIXTURES if applicable(mode, fixture))
+
+
+def ramp_fixtures(mode):
+    """Fixtures of [Ramp]: the rise into 50 ohm to VSSIO and the fall into 50 ohm to VDDIO, or
+    both edges into the one load an open-drain or open-source mode can move."""
+    rise, fall = Fixture("vssio", "rise"), Fixture("vddio", "fall")
+    if not applicable(mode, rise):
+        rise = Fixture("vddio", "rise")
+    if not applicable(mode, fall):
+        fall = Fixture("vssio", "fall")
+    return rise, fall
 
 
 @dataclasses.dataclass(frozen=True)
@@ -62,7 +106,7 @@ class NoEdge(ValueError):
 
 def job(configuration, corner, netlist, fixture, stop, max_step, label_tail=""):
     rising = fixture.edge == "rise"
-    values = {"oe_n": 0.0, "r_load": R_LOAD, "v_term": 0.0 if fixture.terminal == "vssio" else corner.vddio,
+    values = {"oe_n": 0.0, "r_load": fixture.r_load, "c_load": fixture.c_load, "v_term": 0.0 if fixture.terminal == "vssio" else corner.vddio,
               "out_from": 0.0 if rising else corner.vccd, "out_to": corner.vccd if rising else 0.0,
               "edge_at": EDGE_AT, "out_slew": OUT_SLEW, "step": max_step, "stop": stop, "max_step": max_step}
     return Job("vt", corner, configuration, netlist, values, ("time", "v(pad)"),
@@ -70,18 +114,39 @@ def job(configuration, corner, netlist, fixture, stop, max_step, label_tail=""):
 
 
 def pilot_job(configuration, corner, netlist, fixture, stretch=1):
-    return job(configuration, corner, netlist, fixture, PILOT_STOP * stretch, PILOT_STEP,
+    # SLOW = 1 edges at ss do not reach 80 % within the SLOW = 0 pilot's 80 ns
+    scale = 2 if configuration.slow else 1
+    return job(configuration, corner, netlist, fixture, PILOT_STOP * scale * stretch, PILOT_STEP * scale,
                "_pilot" + (f"_x{stretch}" if stretch > 1 else ""))
 
 
 def pilot_jobs(configuration, corner, netlist):
-    return [pilot_job(configuration, corner, netlist, fixture) for fixture in FIXTURES]
+    return [pilot_job(configuration, corner, netlist, fixture) for fixture in fixtures(configuration.mode)]
 
 
-def final_job(configuration, corner, netlist, fixture, pilot_edge, step_fraction=STEP_FRACTION, stretch=1):
+def final_job(configuration, corner, netlist, fixture, pilot_edge, step_fraction=STEP_FRACTION, stretch=1, settle=0.0):
+    """The run kept for the tables: it stops three transitions after the pilot's 50 % point, or
+    later where the pilot settled later, at a hundredth of the transition a step."""
     stop, max_step = edge_window(pilot_edge.t50, pilot_edge.dt / 0.6, step_fraction)
+    stop = max(stop, settle * SETTLE_MARGIN)
     return job(configuration, corner, netlist, fixture, stop * stretch, max_step,
                f"_final{'_x' + str(stretch) if stretch > 1 else ''}")
+
+
+def check_settled(time, wave, edge):
+    """A pilot must end within SETTLED_SHARE of the swing of the level its edge ends at."""
+    off = unsettled(time, wave, edge)
+    if off > SETTLED_SHARE:
+        raise NoEdge(f"PAD ends {off * 100:.2g} % of the swing from its level, more than {SETTLED_SHARE * 100:g} %")
+
+
+def settle_time(time, wave, edge, share=SETTLED_SHARE / 2):
+    """Time after which PAD stays within a share of the swing of the level its edge ends at, or
+    the end of the run where it never does."""
+    away = numpy.nonzero(abs(wave - edge.end) > share * abs(edge.swing))[0]
+    if not len(away):
+        return float(time[0])
+    return float(time[min(away[-1] + 1, len(time) - 1)])
 
 
 def crossing(time, wave, level, rising, after=0.0):
@@ -111,15 +176,60 @@ def measure(time, wave, edge, start, end):
 def levels(results_by_fixture):
     """Settled PAD levels of each fixture: the operating point before each of its two edges."""
     found = {}
-    for terminal in ("vssio", "vddio"):
-        rise, fall = (results_by_fixture[Fixture(terminal, edge)] for edge in ("rise", "fall"))
-        low = float(numpy.interp(EDGE_AT, rise.vectors["time"], rise.vectors["v(pad)"]))
+    for fixture, result in results_by_fixture.items():
+        if fixture.edge != "rise":
+            continue
+        fall = results_by_fixture[fixture.other()]
+        low = float(numpy.interp(EDGE_AT, result.vectors["time"], result.vectors["v(pad)"]))
         high = float(numpy.interp(EDGE_AT, fall.vectors["time"], fall.vectors["v(pad)"]))
-        found[Fixture(terminal, "rise")], found[Fixture(terminal, "fall")] = (low, high), (high, low)
+        found[fixture], found[fixture.other()] = (low, high), (high, low)
     return found
 
 
-def ramp(edges):
-    """[Ramp] of one corner: rising from 50 ohm to VSSIO, falling from 50 ohm to VDDIO."""
-    rise, fall = edges[Fixture("vssio", "rise")], edges[Fixture("vddio", "fall")]
+def unsettled(time, wave, edge):
+    """How far the end of a run is from the level its edge ends at, as a share of the swing."""
+    return abs(wave[-1] - edge.end) / abs(edge.swing)
+
+
+def ramp(edges, mode):
+    """[Ramp] of one corner from the edges of ramp_fixtures."""
+    rise, fall = (edges[fixture] for fixture in ramp_fixtures(mode))
     return {"dv_rise": rise.dv, "dt_rise": rise.dt, "dv_fall": fall.dv, "dt_fall": fall.dt}
+
+
+# ---------------------------------------------------------------------------
+# waveform tables
+# ---------------------------------------------------------------------------
+
+WAVEFORM_POINTS = 1000
+WAVEFORM_SHARE = 0.002   # of each column's swing, first try; doubled until the points fit
+
+
+def from_edge(time, wave):
+    """The waveform from the OUT edge on, with time counted from it."""
+    keep = time > EDGE_AT
+    start = float(numpy.interp(EDGE_AT, time, wave))
+    return numpy.concatenate([[0.0], time[keep] - EDGE_AT]), numpy.concatenate([[start], wave[keep]])
+
+
+def waveform_table(columns, limit=WAVEFORM_POINTS, share=WAVEFORM_SHARE, tries=6):
+    """One time axis for the typ, min and max waveforms of a fixture and the PAD voltage of each on it.
+
+    columns holds (time, wave) of each column from the OUT edge on. A column that ends before the
+    others holds its last, settled value. Times are placed where the line between them stays within
+    a share of every column's swing, and the share is doubled until at most limit points remain.
+    Returns (time, {column: volts}, share used).
+    """
+    # in picoseconds, so that rows.place keeps femtosecond steps apart
+    candidates = numpy.unique(numpy.round(numpy.concatenate([time for time, _ in columns.values()]) * 1e12, 3))
+    values = {column: numpy.interp(candidates, time * 1e12, wave) for column, (time, wave) in columns.items()}
+    for _ in range(tries):
+        tolerance = {column: share * max(abs(wave[-1] - wave[0]), 1e-6) for column, wave in values.items()}
+        chosen = rows.place([(candidates, values[column], numpy.full(len(candidates), tolerance[column]))
+                             for column in values], fast=True)
+        if len(chosen) <= limit:
+            index = numpy.searchsorted(candidates, chosen)
+            return chosen * 1e-12, {column: wave[index] for column, wave in values.items()}, share
+        share *= 2
+    raise ValueError(f"a waveform needs {len(chosen)} points at {share / 2 * 100:g} % of its swing, "
+                     f"more than the {limit} IBIS allows")

@@ -1,6 +1,6 @@
 * abrix I-V sweep: {cell} at corner {corner}
-* PAD follows a slow piecewise-linear staircase through the table voltages, so each
-* breakpoint is a quasi-static operating point and C dV/dt stays below 5e-11 A per pF.
+* PAD ramps slowly through the table voltages, one segment a sample, so every time point
+* is a quasi-static operating point and C dV/dt stays below 5e-12 A per pF.
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temp}

@@ -23,15 +23,17 @@ voe_n    oe_n     0 0
 vout     out      0 pulse(0 0 0 1p 1p 1 2)
 
 * pad
-* load fixture: R_load to a terminal source
+* load fixture: R_load to a terminal source, C_load to VSSIO
 rload    pad      term 50
 vterm    term     0 0
+cload    pad      0 0
 {instance}
 
 .save v(pad) v(out)
 .control
 alter voe_n dc={oe_n}
 alter rload {r_load}
+alter cload {c_load}
 alter vterm dc={v_term}
 alter @vout[pulse] = [ {out_from} {out_to} {edge_at} {out_slew} {out_slew} 1 2 ]
 tran {step} {stop} 0 {max_step}

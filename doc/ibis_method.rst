@@ -51,6 +51,62 @@ kit's, and each fills one IBIS column.
      - 5.50
      - -40
 
+The drive modes are read from the kit's Verilog model of the cell, whose bufif1 primitives give
+each DM[2:0] value its pull-up and pull-down strengths (strong, pull or highz). Each mode with a
+driver is characterised at SLOW = 0 and SLOW = 1, and written as one [Model] under a [Model
+Selector] named gpiov2. The input-only mode is written once for each VTRIP_SEL setting. The
+following table gives the models of the full scope; the CI sample holds DM = 110 at both SLOW
+settings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DM[2:0]
+     - Pull-up
+     - Pull-down
+     - Model_type
+     - Models
+   * - 000
+     - off
+     - off
+     - none (analog mode, input buffer off)
+     - none
+   * - 001
+     - off
+     - off
+     - Input
+     - gpiov2_dm001_vtrip0, gpiov2_dm001_vtrip1
+   * - 010
+     - weak
+     - strong
+     - I/O
+     - gpiov2_dm010_slow0, gpiov2_dm010_slow1
+   * - 011
+     - strong
+     - weak
+     - I/O
+     - gpiov2_dm011_slow0, gpiov2_dm011_slow1
+   * - 100
+     - off
+     - strong
+     - I/O_open_drain
+     - gpiov2_dm100_slow0, gpiov2_dm100_slow1
+   * - 101
+     - strong
+     - off
+     - I/O_open_source
+     - gpiov2_dm101_slow0, gpiov2_dm101_slow1
+   * - 110
+     - strong
+     - strong
+     - I/O
+     - gpiov2_dm110_slow0, gpiov2_dm110_slow1
+   * - 111
+     - weak
+     - weak
+     - I/O
+     - gpiov2_dm111_slow0, gpiov2_dm111_slow1
+
 2. I-V tables
 =============
 
@@ -62,11 +118,16 @@ of either rail of that corner and 50 mV apart elsewhere, 811 voltages at each ki
 spans are symmetric about VDDIO / 2, so a PAD voltage within 1.5 V of a rail is sampled 10 mV apart
 in every sweep. The 50 mV steps are common to all corners.
 
-The sweep is a quasi-static staircase: the PAD source reaches each voltage at the end of a 10 ms
-linear segment, which is a breakpoint of the transient. The staircase is written into the circuit
-rather than set by ``alter``, because libngspice cuts a command at 1023 bytes, and the sweep checks
-that PAD reached every voltage of the staircase to within 1 uV. The displacement current of the
-pad capacitance is below 1e-10 A. The sweep decks place 1 Tohm from every node to ground
+The sweep is a quasi-static ramp: the PAD source moves from one sample voltage to the next in a
+10 ms linear segment, and the transient's maximum step is one segment. Only the corners where the
+slope changes are written into the PWL source, because ngspice cuts its step to a tenth at every
+breakpoint, so the run takes about one time point a sample. The current at each sample voltage is
+read from a monotone cubic (PCHIP) through the simulated points in PAD voltage. Against the earlier
+sweep, which had a breakpoint at every sample, it agreed within 0.09 % at every corner (ngspice's
+reltol) at about half the CPU time. The ramp is written into the circuit rather than set by
+``alter``, because libngspice cuts a command at 1023 bytes, and the sweep checks that no step was
+longer than one segment and that PAD followed the ramp to within 1 uV. The displacement current
+of the pad capacitance is below 1e-11 A. The sweep decks place 1 Tohm from every node to ground
 (``.option rshunt``), because at ff and -40 C the staircase otherwise needs about 12 Newton
 iterations a time point and runs four times as long. It adds at most 11 pA at the pad. Currents
 are positive into the pad.
@@ -89,7 +150,10 @@ enabled-high and disabled currents.
      - I_off(VDDIO - V) where VDDIO - V is VDDIO / 2 or more, else 0
 
 The disabled current is split at mid-rail between the two clamp tables, so a simulator that adds
-both clamps counts it once.
+both clamps counts it once. A mode without a pull-up (open-drain) carries no [Pullup] and a mode
+without a pull-down (open-source) no [Pulldown]. A simulator then forms the released state from
+the clamps alone, and the placement below judges it so. The input-only models need the disabled
+sweep alone.
 
 Each table is then reduced to at most 100 rows, which are shared by the three columns and are
 samples of every corner (the 50 mV steps, and the 10 mV steps where every corner is dense). A simulator forms the pad current by linear interpolation between rows, as
@@ -110,16 +174,59 @@ rather than write a table that misses.
 The 50 mV samples are judged too: each coarse sample must lie within 1 % of the line through its
 two neighbours, which span 100 mV. A sweep that misses this fails, and no table is written from it.
 
-3. Ramp and C_comp
-==================
+3. Waveforms, Ramp and C_comp
+=============================
 
-OUT switches with a 10 ps edge, OE_N low, and the PAD loaded by 50 ohm to VSSIO or to VDDIO.
-Each edge is first run coarsely (200 ps maximum step, 80 ns) to find its delay and transition,
-then run again with a stop time of the 50 % point plus three transitions and a maximum step of
-1/100 of the transition. The transition is taken as the 20 % to 80 % time divided by 0.6. A run whose edge shows no crossing is run once more at twice the stop
-time, and then fails. [Ramp] dV is 60 % of the swing between the settled levels before and after
-the edge, which are the operating points of the same fixture, and dt is the 20 % to 80 % time.
-The rising ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.
+OUT switches with a 10 ps edge at 1 ns, OE_N low, and the PAD loaded by each fixture of the
+following table, to VSSIO or to VDDIO. The capacitor of the second load is placed from PAD to
+VSSIO, as IBIS places C_fixture.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fixture
+     - R_fixture
+     - C_fixture
+     - Use
+   * - 50ohm_vssio, 50ohm_vddio
+     - 50 ohm
+     - none
+     - [Ramp] and waveform tables
+   * - 1k10pf_vssio, 1k10pf_vddio
+     - 1 kohm
+     - 10 pF
+     - waveform tables
+
+A configuration gets the edges that its drivers make. A fixture to VSSIO needs a pull-up to move
+PAD away from it and a fixture to VDDIO needs a pull-down, and both OUT edges are run into every
+fixture that a driver can move. An open-drain mode (DM = 100) therefore has its four edges into
+the loads to VDDIO, one of them the release edge on which the load pulls PAD up, and an
+open-source mode (DM = 101) the four into the loads to VSSIO. Every other output mode has eight.
+An edge that a mode does not make is never simulated.
+
+Each edge is first run as a pilot with a 200 ps maximum step for 80 ns (400 ps and 160 ns at
+SLOW = 1), and the pilot is run again at twice, four and eight times its length until PAD ends
+within 1 % of the swing of its level. The levels are the operating points before the two edges
+into the same fixture. The final run then covers the edge at a maximum step of 1/100 of the
+transition, up to the pilot's 50 % point plus three transitions, the transition being the 20 % to
+80 % time divided by 0.6. Past its end the waveform is the pilot's, whose coarse step serves the
+slow approach to the level. The two must agree at the join within 0.2 % of the swing, and a final
+run that misses, or that finds no crossing, is run again at twice, four and eight times its stop
+time before it fails.
+
+[Ramp] dV is 60 % of the swing between the two levels and dt is the 20 % to 80 % time of the final
+run. The rising ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.
+An open-drain mode's two ramps are both measured into 50 ohm to VDDIO and an open-source mode's
+into 50 ohm to VSSIO, because the load sets the release edge.
+
+Each [Rising Waveform] and [Falling Waveform] table starts at the OUT edge and holds one time
+axis for the three columns. A column that settles before the others holds its last value. The
+times are placed by furthest reach, so that the line between two of them stays within 0.2 % of
+each column's swing, and that share is doubled until the table holds at most 1000 points. Before
+the file is written, the first and last value of every waveform column are compared with the DC
+level that the written I-V tables give with that fixture (the load line of R_fixture to V_fixture
+on the formed pad current), and an error above 2 % of the swing, the bound at which IBIS parsers
+warn, stops the writer.
 
 Some edges settle slowly, and the cause is in the predriver of the strong output stage. The gate
 of the strong pull-up (net PU_H_N[3], xdut.xopath_q0.pu_h_n<3>, which drives units of
@@ -159,10 +266,21 @@ The 80 % point of the ff rise falls inside this slow part, so the [Ramp] dt_r at
 set by the slow pair and not by the output transistors. ENABLE_VSWITCH_H does not bear on it (a
 run with it at 0 V and at VDDIO moved PAD by less than 1 mV, reports/review_runs.md).
 
-C_comp is the capacitance of the disabled pad's admittance at 50 MHz (SLOW = 0), with the PAD
-biased at VDDIO / 2 and the current taken into the pad.
+C_comp is the capacitance of the disabled pad's admittance at 50 MHz (SLOW = 0) or 10 MHz
+(SLOW = 1), with the PAD biased at VDDIO / 2 and the current taken into the pad.
 
-4. Checks
+4. Input thresholds
+===================
+
+Vinl and Vinh are measured on the pad's own input path with the input-only mode (DM = 001), the
+driver off and IB_MODE_SEL at 0. PAD is ramped from 0 V to VDDIO and back, each way in 10 us, and
+Vinh and Vinl are the PAD voltages at which IN crosses VCCHIB / 2 rising and falling. They are
+switching points of the simulated buffer, not levels that it guarantees. Every output model
+carries the thresholds at VTRIP_SEL = 0, which the bias holds, and the two Input models those of
+their own VTRIP_SEL. The typ value is the [Model]'s Vinl and Vinh, and all three columns are in its
+[Model Spec].
+
+5. Checks
 =========
 
 Each figure that signoff does not simulate again is compared at the tt corner with a hand
@@ -192,14 +310,18 @@ calculation or a second run by ``abrix compare``, which writes reports/gpiov2_ch
        -5.5 V
      - 2
    * - The current formed from all four tables
-     - the iv bench of signoff: direct runs at one PAD voltage inside every interval of the
-       written tables, driving low, driving high and disabled (section 5)
+     - the between bench of signoff: direct runs at one PAD voltage inside every interval of the
+       written tables, driving low, driving high and disabled (section 6)
      - 2
+   * - First and last values of every waveform table
+     - the DC level of its fixture on the written I-V tables, before the file is written
+     - 2 (of the swing)
 
-5. Judging between rows
+6. Judging between rows
 =======================
 
-The iv bench of signoff judges the written tables where a simulator uses them, between their rows.
+The between bench of signoff judges the written tables where a simulator uses them, between their
+rows, in every output model of the scope, and prints the worst.
 It takes one voltage inside every interval of every written table, the middle of the interval
 moved by 3 mV so that it is neither a row nor a sample, and turns it into a PAD voltage (VDDIO
 less the table voltage for [Pullup] and [POWER Clamp]). At least ten points must lie more than
@@ -209,6 +331,8 @@ VDDIO + 5.5 V, or below VDDIO - 11 V) are left out, because a simulator extrapol
 
 The pad is then stepped down through these voltages in ngspice -b on signoff's netlist, in the
 reverse order of the characterisation sweep, with the driver enabled and OUT low, enabled and OUT
-high, and disabled. The three states are three ngspice runs side by side with the run of the
-on-row points. The figure between_rows_err_pct is the worst error of the formed current against
+high, and disabled. The three states are three ngspice runs side by side. The on-row points are
+the iv bench's, which is a separate bench so that a planted fault judged on rows does not wait for
+the direct runs between them. An open-drain model driving high and an open-source model driving
+low are judged as a simulator forms them, from the clamps alone. The figure between_rows_err_pct is the worst error of the formed current against
 these direct currents, over the larger of the direct current and 1 mA, and must not exceed 2 %.

@@ -327,3 +327,18 @@ def test_between_rows_error_over_one_milliamp_floor():
 def test_unusable_between_errors_raise(errors):
     with pytest.raises(BenchError):
         bench.worst(errors, numpy.array([0.2, 1.7]))
+
+
+# ---------------------------------------------------------------------------
+# Worst over the models of a scope
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [[(0.4, "gpiov2_dm110_slow0"), (1.3, "gpiov2_dm110_slow1")],
+                                    [(1.3, "gpiov2_dm110_slow1"), (0.4, "gpiov2_dm110_slow0")]])
+def test_worst_model_in_either_order(values):
+    assert bench.worst_model(values) == (1.3, "gpiov2_dm110_slow1")
+
+
+def test_no_model_fails():
+    with pytest.raises(bench.BenchError):
+        bench.worst_model([])

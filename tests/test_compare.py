@@ -7,7 +7,7 @@ import math
 import numpy
 import pytest
 
-from abrix import compare
+from abrix import cells, compare
 from abrix.compare import Check
 
 VDDIO = 3.3
@@ -81,16 +81,28 @@ def test_pad_current_sums_clamps():
 
 
 def test_ramp_dv_by_hand():
-    rise, fall = compare.ramp_dv_by_hand(resistive_model(), "typ", VDDIO)
+    rise, fall = compare.ramp_dv_by_hand(resistive_model(), "typ", VDDIO, cells.FIRST.mode)
 
     # rising into 50 ohm to VSSIO swings 0 to 2.2 V, falling into 50 ohm to VDDIO swings 3.3 V to 0.55 V
     assert rise == pytest.approx(0.6 * 2.2, abs=1e-8)
     assert fall == pytest.approx(0.6 * 2.75, abs=1e-8)
 
 
+def test_open_drain_ramp_dv_is_both_edges_into_vddio():
+    # the release edge rises to the clamps' level, the pulldown edge falls to its load line
+    model = resistive_model()
+    model["pullup"] = None
+    rise, fall = compare.ramp_dv_by_hand(model, "typ", VDDIO, cells.Configuration(cells.GPIOV2, "100", 0).mode)
+    low = compare.load_line_level(model, "typ", VDDIO, "low", VDDIO)
+    high = compare.load_line_level(model, "typ", VDDIO, "high", VDDIO)
+
+    assert rise == pytest.approx(fall) == pytest.approx(0.6 * (high - low), abs=1e-9)
+    assert high == pytest.approx(VDDIO, abs=1e-3)
+
+
 def test_ramp_dv_follows_own_driver():
     rise, fall = compare.ramp_dv_by_hand(resistive_model(pullup_ohms=PULLDOWN_OHMS, pulldown_ohms=PULLUP_OHMS),
-                                         "typ", VDDIO)
+                                         "typ", VDDIO, cells.FIRST.mode)
 
     assert rise == pytest.approx(0.6 * 2.75, abs=1e-8)
     assert fall == pytest.approx(0.6 * 2.2, abs=1e-8)

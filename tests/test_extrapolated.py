@@ -4,6 +4,7 @@
 
 import numpy
 import pytest
+from scipy.optimize import brentq
 
 from abrix import cells, flow, ibis, iv, jobs, kit, netlist, report, vt, zfit
 
@@ -27,11 +28,16 @@ def synthetic_build(build, corners):
                  else vt.Edge(1.0, 0.0, 1e-9, 1.5e-9, 3e-9 * scale) for fixture in vt.FIXTURES}
         flow._write_edges(stem.with_suffix(".vt.csv"), edges)
         flow._write_json(stem.with_suffix(".ccomp.json"), {"c_comp": scale * 1e-13, "r_comm": 1e5, "frequency": 5e7, "temp": corner.temp})
+        # each waveform runs between the levels its fixture gives on the sampled currents
         waves = {}
         for fixture in vt.FIXTURES:
-            waves[f"{fixture.name}:time"] = numpy.linspace(0, 4e-9, 9)
-            waves[f"{fixture.name}:v"] = numpy.linspace(0, 1, 9)
-        numpy.savez(stem.with_suffix(".waves.npz"), **waves)
+            terminal = 0.0 if fixture.terminal == "vssio" else corner.vddio
+            level = {state: brentq(lambda pad: shapes[state](pad) - (terminal - pad) / fixture.r_load, -1.0, corner.vddio + 1.0)
+                     for state in ("enabled_low", "enabled_high")}
+            start, end = (level["enabled_low"], level["enabled_high"])[::1 if fixture.edge == "rise" else -1]
+            waves[fixture] = (numpy.linspace(0, 4e-9, 9), numpy.linspace(start, end, 9))
+        flow._write_waveforms(stem.with_suffix(".waveforms.csv"), waves)
+        flow._write_json(flow.vin_path(build, corner, CELL, 0), {"vinl": 1.2, "vinh": 1.9 + 0.1 * scale})
 
 
 @pytest.mark.parametrize("temp, marked", [(150, True), (-41, True), (125, False), (-40, False)])

@@ -146,13 +146,13 @@ def stored_corners(build, edges):
         stem.with_suffix(".sweeps.csv").write_text(SWEEP_HEADER + SWEEP_ROWS)
         stem.with_suffix(".vt.csv").write_text(EDGE_HEADER + "".join(f"{name},0,3.3,1.1e-9,1.2e-9,1.4e-9\n" for name in edges))
         stem.with_suffix(".ccomp.json").write_text('{"c_comp": 6e-13}\n')
+        flow.vin_path(build, corner, configuration.cell, configuration.vtrip).write_text('{"vinl": 1.2, "vinh": 1.9}\n')
     return configuration, list(kit.CORNERS.values())
 
 
-@pytest.mark.parametrize("missing", ["50ohm_vssio_rise", "50ohm_vddio_fall"])
-def test_ibis_without_a_ramp_edge_raises(tmp_path, missing):
-    edges = [name for name in ("50ohm_vssio_rise", "50ohm_vssio_fall", "50ohm_vddio_rise", "50ohm_vddio_fall")
-             if name != missing]
+@pytest.mark.parametrize("missing", ["50ohm_vssio_rise", "50ohm_vddio_fall", "1k10pf_vddio_rise"])
+def test_ibis_without_an_edge_raises(tmp_path, missing):
+    edges = [fixture.name for fixture in flow.vt.FIXTURES if fixture.name != missing]
     configuration, corners = stored_corners(tmp_path, edges)
 
     with pytest.raises(FlowError, match=f"has no {missing} edge"):

@@ -61,6 +61,8 @@ def receiver():
         gnd_clamp=iv_table(0.03, 0.5),
         power_clamp=iv_table(-0.04, -0.8),
         ramp=None,
+        vinl={"typ": 0.8, "min": 0.75, "max": 0.85},
+        vinh={"typ": 2.0, "min": 1.9, "max": 2.1},
     )
 
 
@@ -197,7 +199,7 @@ def test_garbled_file_fails(tmp_path, damage):
 
 def test_file_name_and_line_length(tmp_path):
     path = ibis.write(component(), tmp_path)
-    parser = IBISParser(str(path))
+    parser = ibis.Parser(str(path))
     parser.reader()
     file_name = parser.get_block("File Name").value.get().strip()
     assert file_name == path.name == file_name.lower()
@@ -205,7 +207,8 @@ def test_file_name_and_line_length(tmp_path):
 
     text = path.read_text()
     assert all(len(line) <= 80 for line in text.splitlines())
-    assert "Vinl" not in text and "Vinh" not in text
+    driver_block = text[:text.index("[Model]         gpiov2_test_in")]
+    assert "Vinl" not in driver_block and "Vinh" not in driver_block
     assert "[Date]" not in text
     assert text == ibis.render(component())
 

@@ -27,7 +27,7 @@ def disabled(volts):
 
 
 def staircase_result(pad, current_into_pad):
-    _, times = iv.staircase(pad)
+    _, times = iv.ramp(pad)
     time = numpy.concatenate([[0.0], times])
     into = current_into_pad(numpy.concatenate([[pad[0]], pad]))
     return Result(vectors={"time": time, "i(vpad)": -into, "v(pad)": numpy.concatenate([[pad[0]], pad])},
@@ -108,8 +108,8 @@ def test_pinned_rows_are_shared_samples():
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("samples", [1, 2, 1231])
-def test_point_bound_admits_a_slow_staircase(samples):
-    # a staircase needs four to five time points a sample, more where Newton retries
+def test_point_bound_admits_a_slow_ramp(samples):
+    # a ramp needs one time point a sample, more after its bends and where Newton retries
     assert iv.point_limit(samples) >= 10 * samples + 1
 
 
@@ -160,18 +160,57 @@ def test_disabled_sweep_covers_table(corner):
 
 
 # ---------------------------------------------------------------------------
-# Currents at the staircase
+# Currents along the ramp
 # ---------------------------------------------------------------------------
 
-def test_currents_interpolate_off_grid():
-    pad = numpy.array([0.0, 1.0, 2.0])
-    # samples fall between the staircase times 10, 20 and 30 ms, and 30 ms is in the last interval
-    # a synthetic pad trace, linear through the staircase breakpoints
-    result = Result(vectors={"time":    numpy.array([0.0, 0.005, 0.015, 0.025, 0.035]),
-                             "i(vpad)": numpy.array([1e-3, 2e-3, 4e-3, 8e-3, 16e-3]),
-                             "v(pad)":  numpy.array([-1.0, -0.5, 0.5, 1.5, 2.5])})
+def test_ramp_keeps_only_bends():
+    # 10 mV steps, then 50 mV steps: the hold, the first bend and the last point are corners
+    pad = numpy.array([0.0, 0.01, 0.02, 0.03, 0.08, 0.13])
+    pwl, times = iv.ramp(pad)
+    pairs = numpy.array(pwl.split(), dtype=float).reshape(-1, 2)
 
-    numpy.testing.assert_allclose(iv.currents(result, pad), [-3e-3, -6e-3, -12e-3], rtol=1e-12)
+    numpy.testing.assert_allclose(times, iv.SEGMENT * numpy.arange(1, 7))
+    numpy.testing.assert_allclose(pairs, [[0.0, 0.0], [0.01, 0.0], [0.04, 0.03], [0.06, 0.13]], atol=1e-12)
+
+
+def test_ramp_passes_every_sample():
+    pad = numpy.array([-1.0, -0.99, -0.98, -0.93, -0.88, -0.87])
+    pwl, times = iv.ramp(pad)
+    pairs = numpy.array(pwl.split(), dtype=float).reshape(-1, 2)
+
+    numpy.testing.assert_allclose(numpy.interp(times, pairs[:, 0], pairs[:, 1]), pad, atol=1e-12)
+
+
+def ramp_result(time, volts, into):
+    return Result(vectors={"time": numpy.asarray(time), "i(vpad)": -numpy.asarray(into), "v(pad)": numpy.asarray(volts)})
+
+
+def test_currents_between_time_points_follow_the_curve():
+    # a diode knee sampled at 10 mV; past the bend at the end of the hold, ngspice's points fall
+    # half a step off the samples
+    pad = numpy.arange(0.50, 0.701, 0.01)
+    _, times = iv.ramp(pad)
+    time = numpy.concatenate([[0.0, times[0]], times[0] + iv.SEGMENT * (numpy.arange(0, len(pad) - 1) + 0.5),
+                              [times[-1]]])
+    volts = numpy.interp(time, numpy.concatenate([[0.0], times]), numpy.concatenate([[pad[0]], pad]))
+    knee = lambda volts: 1e-9 * numpy.exp(volts / 0.026)
+    found = iv.currents(ramp_result(time, volts, knee(volts)), pad)
+
+    # within 0.2 % (the end intervals are the worst), where the chord of the two neighbouring
+    # points misses by about 2 %
+    numpy.testing.assert_allclose(found, knee(pad), rtol=2e-3)
+    middle = len(pad) // 2
+    chord = (knee(pad[middle] - 0.005) + knee(pad[middle] + 0.005)) / 2
+    assert abs(chord / knee(pad[middle]) - 1) > 3e-3
+
+
+def test_currents_of_a_straight_line_are_exact_in_the_last_interval():
+    pad = numpy.array([0.0, 1.0, 2.0])
+    time = numpy.array([0.0, 0.01, 0.013, 0.02, 0.024, 0.03])
+    volts = numpy.array([0.0, 0.0, 0.3, 1.0, 1.4, 2.0])
+    found = iv.currents(ramp_result(time, volts, 2e-3 * volts - 1e-3), pad)
+
+    numpy.testing.assert_allclose(found, [-1e-3, 1e-3, 3e-3], rtol=1e-12)
 
 
 def test_current_into_pad_is_negated():
@@ -182,13 +221,13 @@ def test_current_into_pad_is_negated():
     numpy.testing.assert_allclose(iv.currents(result, pad), [-2.5e-3, -2.5e-3], rtol=1e-12)
 
 
-def test_pad_off_the_staircase_raises():
-    # a staircase cut short holds its last voltage, as a truncated PWL did
+def test_pad_off_the_ramp_raises():
+    # a ramp cut short holds its last voltage, as a truncated PWL did
     pad = numpy.array([0.0, 1.0, 2.0])
     result = Result(vectors={"time": numpy.array([0.0, 0.01, 0.02, 0.03]), "i(vpad)": numpy.zeros(4),
                              "v(pad)": numpy.array([0.0, 0.0, 1.0, 1.0])})
 
-    with pytest.raises(ValueError, match="staircase holds 2 V"):
+    with pytest.raises(ValueError, match="ramp holds 2 V"):
         iv.currents(result, pad)
 
 
@@ -204,10 +243,31 @@ def test_pad_just_within_a_microvolt_passes():
 
 def test_sweep_ending_early_raises():
     pad = numpy.array([0.0, 1.0, 2.0])
-    result = Result(vectors={"time": numpy.array([0.0, 0.015, 0.0299]), "i(vpad)": numpy.array([1.0, 2.0, 3.0])})
+    result = Result(vectors={"time": numpy.array([0.0, 0.015, 0.0299]), "i(vpad)": numpy.array([1.0, 2.0, 3.0]),
+                             "v(pad)": numpy.array([0.0, 0.5, 2.0])})
 
     with pytest.raises(ValueError, match="before its last voltage"):
         iv.currents(result, pad)
+
+
+def test_step_just_past_one_segment_raises():
+    pad = numpy.array([0.0, 1.0, 2.0])
+    time = numpy.array([0.0, 0.01, 0.02 - 1e-9, 0.03])
+    volts = numpy.array([0.0, 0.0, 1.0 - 1e-7, 2.0])
+    iv.currents(ramp_result(time, volts, volts), pad)
+
+    time = numpy.array([0.0, 0.01, 0.0201, 0.03])
+    volts = numpy.array([0.0, 0.0, 1.01, 2.0])
+    with pytest.raises(ValueError, match="further than one"):
+        iv.currents(ramp_result(time, volts, volts), pad)
+
+
+def test_pad_falling_on_a_rising_ramp_raises():
+    pad = numpy.array([0.0, 1.0, 2.0])
+    time = numpy.array([0.0, 0.01, 0.015, 0.016, 0.02, 0.03])
+    volts = numpy.array([0.0, 0.0, 0.5, 0.4, 1.0, 2.0])
+    with pytest.raises(ValueError, match="fell"):
+        iv.currents(ramp_result(time, volts, volts), pad)
 
 
 # ---------------------------------------------------------------------------

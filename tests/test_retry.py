@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_retry.py: one retry at twice the stop time, then failure
+# test_retry.py: stop times stretched while an edge is missing or unsettled
 # ---------------------------------------------------------------------------
 
 from pathlib import Path
@@ -14,67 +14,72 @@ CONFIGURATION = cells.FIRST
 CORNER = kit.corner("tt")
 FIXTURE = vt.Fixture("vssio", "rise")
 PILOT = vt.Edge(start=0.0, end=1.5, t20=2e-9, t50=2.5e-9, t80=3e-9)
+KEY = (CONFIGURATION, CORNER, FIXTURE)
 
 
-def wave(rises):
+def wave(rises, end=1.5):
     time = numpy.linspace(0, 10e-9, 201)
-    level = 1.5 * numpy.clip((time - 2e-9) / 1e-9, 0, 1) if rises else numpy.zeros_like(time)
+    level = end * numpy.clip((time - 2e-9) / 1e-9, 0, 1) if rises else numpy.zeros_like(time)
     return Result(vectors={"time": time, "v(pad)": level})
 
 
-def run_with(monkeypatch, answers):
-    seen = []
+def stretched(monkeypatch, answers, first=None, check=None):
+    seen, failures, costs = [], [], []
 
     def fake_run(batch, build, workers=None, progress=True):
         seen.append([job.values["stop"] for job in batch])
         return [answers.pop(0) for _ in batch]
 
     monkeypatch.setattr(jobs, "run", fake_run)
-    job = vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, PILOT)
-    outcome, _ = flow._with_retry("build", [((CONFIGURATION, CORNER, FIXTURE, PILOT), job)], None, False)
-    return outcome[(CONFIGURATION, CORNER, FIXTURE, PILOT)], seen
+
+    def make(stretch):
+        return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, PILOT, stretch=stretch)
+
+    check = check or (lambda key, edge, wave: vt.check_settled(*wave, edge))
+    found = flow._stretched("build", {KEY: (make, first)}, {KEY: (PILOT.start, PILOT.end)}, check,
+                            None, False, failures, "vt", costs)
+    return found[KEY][0] if KEY in found else None, failures, seen, costs
 
 
 def test_edge_found_first_time_runs_once(monkeypatch):
-    (edge, error), seen = run_with(monkeypatch, [wave(True)])
-    assert not error and edge.t50 > 0
-    assert len(seen) == 1
+    edge, failures, seen, costs = stretched(monkeypatch, [wave(True)])
+    assert not failures and edge.t50 > 0
+    assert len(seen) == 1 and len(costs) == 1
 
 
-def test_no_crossing_retries_at_twice_the_stop(monkeypatch):
-    (edge, error), seen = run_with(monkeypatch, [wave(False), wave(True)])
-    assert not error
-    assert len(seen) == 2
-    assert seen[1][0] == 2 * seen[0][0]
+def test_no_crossing_runs_at_twice_the_stop(monkeypatch):
+    edge, failures, seen, _ = stretched(monkeypatch, [wave(False), wave(True)])
+    assert not failures and edge is not None
+    assert seen[1][0] == pytest.approx(2 * seen[0][0])
 
 
-def test_no_crossing_twice_fails(monkeypatch):
-    (edge, error), seen = run_with(monkeypatch, [wave(False), wave(False)])
+def test_no_crossing_at_every_stretch_fails(monkeypatch):
+    edge, failures, seen, _ = stretched(monkeypatch, [wave(False)] * len(vt.STRETCHES))
     assert edge is None
-    assert "retry" in error
-    assert len(seen) == 2
+    assert len(seen) == len(vt.STRETCHES)
+    assert f"{vt.STRETCHES[-1]} times the stop time" in failures[0][1]
+
+
+def test_unsettled_end_stretches(monkeypatch):
+    # ends 2 % of the swing short of its level, then settles
+    edge, failures, seen, _ = stretched(monkeypatch, [wave(True, end=1.47), wave(True)])
+    assert not failures and len(seen) == 2
+
+
+def test_first_result_given_runs_nothing(monkeypatch):
+    edge, failures, seen, _ = stretched(monkeypatch, [], first=wave(True))
+    assert not failures and seen == []
+
+
+def test_check_that_never_passes_fails_after_the_last_stretch(monkeypatch):
+    def never(key, edge, wave):
+        raise vt.NoEdge("the final run ends 1 % of the swing from its pilot")
+
+    edge, failures, seen, _ = stretched(monkeypatch, [wave(True)] * len(vt.STRETCHES), check=never)
+    assert edge is None and "from its pilot" in failures[0][1]
 
 
 def test_failed_run_is_not_retried(monkeypatch):
-    (edge, error), seen = run_with(monkeypatch, [Result(error="Error: timestep too small")])
-    assert edge is None and "timestep" in error
+    edge, failures, seen, _ = stretched(monkeypatch, [Result(error="Error: timestep too small")])
+    assert edge is None and "timestep" in failures[0][1]
     assert len(seen) == 1
-
-
-def test_pilot_without_crossing_runs_once_more(monkeypatch):
-    seen = []
-
-    def fake_run(batch, build, workers=None, progress=True):
-        seen.append(batch[0].values["stop"])
-        return [wave(True)]
-
-    monkeypatch.setattr(jobs, "run", fake_run)
-    edge = flow._pilot_edge("build", CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, wave(False), (0.0, 1.5), None)
-    assert edge.t50 > 0
-    assert seen == [2 * vt.PILOT_STOP]
-
-
-def test_pilot_without_crossing_twice_fails(monkeypatch):
-    monkeypatch.setattr(jobs, "run", lambda batch, *args, **kwargs: [wave(False)])
-    with pytest.raises(vt.NoEdge, match="retry"):
-        flow._pilot_edge("build", CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, wave(False), (0.0, 1.5), None)

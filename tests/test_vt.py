@@ -7,7 +7,8 @@ import math
 import numpy
 import pytest
 
-from abrix import vt
+from abrix import cells, kit, vt
+from abrix.session import Result
 from abrix.vt import Edge, Fixture, NoEdge
 
 TAU = 200e-12
@@ -156,7 +157,7 @@ def test_ramp_takes_vssio_rise_and_vddio_fall():
         Fixture("vddio", "rise"): Edge(1.5, 3.3, 1.10e-9, 1.30e-9, 1.50e-9),
         Fixture("vddio", "fall"): Edge(3.3, 1.0, 1.10e-9, 1.35e-9, 1.60e-9),
     }
-    ramp = vt.ramp(edges)
+    ramp = vt.ramp(edges, cells.FIRST.mode)
 
     assert ramp["dv_rise"] == pytest.approx(0.6 * 2.0, rel=1e-12)
     assert ramp["dt_rise"] == pytest.approx(0.2e-9, rel=1e-9)
@@ -166,7 +167,42 @@ def test_ramp_takes_vssio_rise_and_vddio_fall():
 
 def test_ramp_without_edge_raises():
     with pytest.raises(KeyError):
-        vt.ramp({Fixture("vssio", "rise"): Edge(0.0, 2.0, 1.1e-9, 1.2e-9, 1.3e-9)})
+        vt.ramp({Fixture("vssio", "rise"): Edge(0.0, 2.0, 1.1e-9, 1.2e-9, 1.3e-9)}, cells.FIRST.mode)
+
+
+@pytest.mark.parametrize("dm, rise, fall", [
+    ("100", Fixture("vddio", "rise"), Fixture("vddio", "fall")),
+    ("101", Fixture("vssio", "rise"), Fixture("vssio", "fall")),
+    ("110", Fixture("vssio", "rise"), Fixture("vddio", "fall")),
+    ("010", Fixture("vssio", "rise"), Fixture("vddio", "fall")),
+])
+def test_ramp_fixtures_follow_the_drivers(dm, rise, fall):
+    assert vt.ramp_fixtures(cells.Configuration(cells.GPIOV2, dm, 0).mode) == (rise, fall)
+
+
+@pytest.mark.parametrize("dm, terminals", [
+    ("100", {"vddio"}),
+    ("101", {"vssio"}),
+    ("010", {"vssio", "vddio"}),
+    ("011", {"vssio", "vddio"}),
+    ("110", {"vssio", "vddio"}),
+    ("111", {"vssio", "vddio"}),
+    ("001", set()),
+    ("000", set()),
+])
+def test_each_mode_gets_only_the_edges_its_drivers_make(dm, terminals):
+    chosen = vt.fixtures(cells.Configuration(cells.GPIOV2, dm, 0).mode)
+    assert {fixture.terminal for fixture in chosen} == terminals
+    # both edges of every load into each terminal a driver can move PAD from
+    assert len(chosen) == 4 * len(terminals)
+
+
+def test_open_drain_and_source_pilots_only_their_edges():
+    netlist = "unused.sp"
+    drain = vt.pilot_jobs(cells.Configuration(cells.GPIOV2, "100", 0), kit.corner("tt"), netlist)
+    source = vt.pilot_jobs(cells.Configuration(cells.GPIOV2, "101", 0), kit.corner("tt"), netlist)
+    assert {job.values["v_term"] for job in drain} == {kit.corner("tt").vddio}
+    assert {job.values["v_term"] for job in source} == {0.0}
 
 
 # ---------------------------------------------------------------------------
@@ -194,3 +230,80 @@ def test_final_window_stretched_on_retry():
 
     assert job.values["stop"] == pytest.approx(17e-9, rel=1e-12)
     assert job.values["max_step"] == pytest.approx(20e-12, rel=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Settling of pilots and final runs
+# ---------------------------------------------------------------------------
+
+EDGE = Edge(0.0, 3.0, 1.2e-9, 1.5e-9, 1.8e-9)
+
+
+def test_pilot_ending_just_within_one_percent_is_settled():
+    time = numpy.array([0.0, 1e-9, 2e-9])
+    vt.check_settled(time, numpy.array([0.0, 2.0, 3.0 - 0.0099 * 3.0]), EDGE)
+    with pytest.raises(NoEdge, match="more than 1 %"):
+        vt.check_settled(time, numpy.array([0.0, 2.0, 3.0 - 0.0101 * 3.0]), EDGE)
+
+
+def test_settle_time_is_the_first_time_within_half_a_percent_for_good():
+    time = numpy.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0]) * 1e-9
+    wave = numpy.array([0.0, 2.0, 2.99, 2.9, 2.995, 3.0])
+    # 2.99 V is inside 0.5 % of the swing but 2.9 V after it is not
+    assert vt.settle_time(time, wave, EDGE) == pytest.approx(4e-9)
+    wave[-1] = 3.0 - 0.006 * 3.0
+    assert vt.settle_time(time, wave, EDGE) == pytest.approx(5e-9)
+
+
+def test_final_stop_is_the_later_of_window_and_settling():
+    pilot = Edge(0.0, 3.3, 2.0e-9, 2.5e-9, 3.2e-9)
+    short = vt.final_job(cells.FIRST, kit.corner("tt"), "unused.sp", Fixture("vssio", "rise"), pilot, settle=1e-9)
+    long = vt.final_job(cells.FIRST, kit.corner("tt"), "unused.sp", Fixture("vssio", "rise"), pilot, settle=40e-9)
+    assert short.values["stop"] == pytest.approx(2.5e-9 + 3 * 1.2e-9 / 0.6)
+    assert long.values["stop"] == pytest.approx(40e-9 * vt.SETTLE_MARGIN)
+
+
+# ---------------------------------------------------------------------------
+# Waveform tables
+# ---------------------------------------------------------------------------
+
+def corner_waves():
+    """Three columns on their own time points, with unequal swings and ends."""
+    columns = {}
+    for column, (swing, tau, end) in {"typ": (3.3, 0.5e-9, 6e-9), "min": (3.0, 0.8e-9, 9e-9),
+                                      "max": (5.5, 0.3e-9, 4e-9)}.items():
+        time = numpy.concatenate([[0.0], numpy.sort(numpy.random.default_rng(7).uniform(0, end, 400)), [end]])
+        columns[column] = (time, swing * (1 - numpy.exp(-time / tau)))
+    return columns
+
+
+def test_waveform_table_fits_every_column_within_its_share():
+    columns = corner_waves()
+    time, volts, share = vt.waveform_table(columns)
+    assert share == vt.WAVEFORM_SHARE and len(time) <= vt.WAVEFORM_POINTS
+    for column, (own_time, own_wave) in columns.items():
+        swing = abs(own_wave[-1] - own_wave[0])
+        # between the chosen points, and past a column's own end where it holds its last value
+        formed = numpy.interp(own_time, time, volts[column])
+        assert numpy.max(abs(formed - own_wave)) <= share * swing * 1.0001
+    assert time[-1] == pytest.approx(9e-9)
+    assert volts["max"][-1] == pytest.approx(columns["max"][1][-1])
+
+
+def test_waveform_table_doubles_its_share_to_fit_the_limit():
+    columns = corner_waves()
+    time, _, share = vt.waveform_table(columns, limit=20)
+    assert len(time) <= 20 and share > vt.WAVEFORM_SHARE
+
+
+def test_waveform_table_that_cannot_fit_fails():
+    with pytest.raises(ValueError, match="more than the 3"):
+        vt.waveform_table(corner_waves(), limit=3, tries=2)
+
+
+def test_from_edge_starts_at_the_out_edge():
+    time = numpy.array([0.0, vt.EDGE_AT, vt.EDGE_AT + 1e-10, vt.EDGE_AT + 3e-10])
+    wave = numpy.array([0.1, 0.1, 0.5, 1.0])
+    shifted, values = vt.from_edge(time, wave)
+    numpy.testing.assert_allclose(shifted, [0.0, 1e-10, 3e-10], atol=1e-18)
+    numpy.testing.assert_allclose(values, [0.1, 0.5, 1.0])

@@ -11,11 +11,11 @@ Two commands are needed on a fresh machine.
 | `make run` | Installs what is missing into .venv and characterises gpiov2 at the three corners (the main job). |
 | `make test` | Installs what is missing into .venv and runs the tests. |
 
-`make run` leaves the netlist, cached runs, tables and the IBIS file under build/, and writes the short reports under reports/. The stages can also be run one at a time with `.venv/bin/python -m abrix netlist|sweep|ibis|compare|report`, and `abrix run` runs all of them. `--jobs N` sets the number of worker processes (default: one a core), and `--temp CORNER=DEGREES` runs a corner at another temperature. A temperature outside -40 C to 125 C is run and marked as extrapolated in the IBIS file and the report.
+`make run` leaves the netlist, cached runs, tables and the IBIS file under build/, and writes the short reports under reports/. The stages can also be run one at a time with `.venv/bin/python -m abrix netlist|sweep|ibis|compare|report`, and `abrix run` runs all of them. `--jobs N` sets the number of worker processes (default: one a core), and `--temp CORNER=DEGREES` runs a corner at another temperature. A temperature outside -40 C to 125 C is run and marked as extrapolated in the IBIS file and the report. `--scheduler ADDRESS` sends the jobs to a running dask.distributed scheduler instead of the local pool, and each of its workers must be started with one thread (`dask worker ADDRESS --nthreads 1`) because libngspice holds one circuit a process.
 
 ## 2. Tools the project needs
 
-The following tools must be on the machine. The Python packages (numpy, scipy, pandas, matplotlib, tqdm, pytest and eda-ibis-parser) are installed by the Makefile from PyPI.
+The following tools must be on the machine. The Python packages (numpy, scipy, pandas, matplotlib, tqdm, dask, distributed, pytest and eda-ibis-parser) are installed by the Makefile from PyPI.
 
 | Tool | Use |
 |---|---|
