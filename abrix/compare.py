@@ -8,10 +8,11 @@ from pathlib import Path
 import numpy
 from scipy.optimize import brentq
 
-from . import flow, ibis, jobs, vt
+from . import cells, flow, ibis, jobs, vin, vt
 
 TOLERANCE_PCT = 2.0
 CHECK_CORNER = "tt"
+SECOND_RUNS = (cells.FIRST, cells.Configuration(cells.GPIOV2, "100", 0))
 
 
 @dataclasses.dataclass
@@ -73,6 +74,14 @@ def ramp_dv_by_hand(model, column, vddio, mode):
     return tuple(found)
 
 
+def waveform_t50(time, volts):
+    """Time at which a waveform table first crosses halfway between its first and last values."""
+    time, volts = numpy.asarray(time, float), numpy.asarray(volts, float)
+    middle = (volts[0] + volts[-1]) / 2
+    rising = volts[-1] > volts[0]
+    return vt.crossing(time, volts, middle, rising)
+
+
 def c_comp_ramp_job(configuration, corner, netlist, slope=2e7, span=0.2):
     """Second run for C_comp: the disabled pad ramped slowly through mid-rail."""
     middle = corner.vddio / 2
@@ -101,32 +110,38 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
     models = ibis.read(flow.ibis_path(build, cell))
     netlist = flow.netlist_path(build, cell)
     column = corner.column
-    second, ramps = [], []
-    for configuration in configurations:
-        model = models[configuration.name]
-        if configuration.mode.output:
-            # [Ramp] dV against the load line of the written I-V tables
-            rise, fall = ramp_dv_by_hand(model, column, corner.vddio, configuration.mode)
-            ramp = model["ramp"]
-            checks.append(Check(f"{configuration.name} [Ramp] dV_r", ramp["dv_rise"][column], rise, "load line of the written I-V tables"))
-            checks.append(Check(f"{configuration.name} [Ramp] dV_f", ramp["dv_fall"][column], fall, "load line of the written I-V tables"))
 
-            # [Ramp] dt against a second run at half the step
-            stem = flow.tables_folder(build, corner.name, cell) / configuration.name
-            edges = flow.read_edges(stem.with_suffix(".vt.csv"))
-            for fixture in vt.ramp_fixtures(configuration.mode):
-                edge = edges[fixture]
-                second.append((configuration, fixture, edge, vt.final_job(configuration, corner, netlist, fixture, edge,
-                                                                          step_fraction=vt.STEP_FRACTION / 2)))
+    # [Ramp] dV of every model against the load line of its written I-V tables
+    for configuration in configurations:
+        if configuration.mode.output:
+            model = models[configuration.name]
+            rise, fall = ramp_dv_by_hand(model, column, corner.vddio, configuration.mode)
+            checks.append(Check(f"{configuration.name} [Ramp] dV_r", model["ramp"]["dv_rise"][column], rise, "load line of the written I-V tables"))
+            checks.append(Check(f"{configuration.name} [Ramp] dV_f", model["ramp"]["dv_fall"][column], fall, "load line of the written I-V tables"))
+
+    # second runs at one point of each kind: the first configuration, and the open-drain release edge
+    second, ramps = [], []
+    for configuration in [item for item in configurations if item in SECOND_RUNS]:
+        stem = flow.tables_folder(build, corner.name, cell) / configuration.name
+        edges = flow.read_edges(stem.with_suffix(".vt.csv"))
+        for fixture in vt.ramp_fixtures(configuration.mode):
+            second.append((configuration, fixture, edges[fixture], vt.final_job(configuration, corner, netlist, fixture, edges[fixture],
+                                                                                step_fraction=vt.STEP_FRACTION / 2)))
         ramps.append((configuration, *c_comp_ramp_job(configuration, corner, netlist)))
-    results = jobs.run([job for *_, job in second] + [job for _, job, _, _ in ramps], build)
+    checked = sorted({configuration.vtrip for configuration in configurations if configuration in SECOND_RUNS})
+    coarse = [(vtrip, vin.coarse_job(corner, netlist, vtrip)) for vtrip in checked]
+    results = jobs.run([job for *_, job in second] + [job for _, job, _, _ in ramps] + [job for _, job in coarse], build)
     for (configuration, fixture, edge, _), result in zip(second, results):
         label = f"{configuration.name} [Ramp] " + ("dt_r" if fixture.edge == "rise" else "dt_f")
         if not result.ok:
             failures.append(f"second run for {label} failed: {result.error}")
             continue
         again = vt.measure(result.vectors["time"], result.vectors["v(pad)"], fixture.edge, edge.start, edge.end)
-        checks.append(Check(label, models[configuration.name]["ramp"][f"dt_{fixture.edge}"][column], again.dt,
+        model = models[configuration.name]
+        checks.append(Check(label, model["ramp"][f"dt_{fixture.edge}"][column], again.dt, "second run at half the maximum step"))
+        table = model["waveforms"][vt.fixtures(configuration.mode).index(fixture)]
+        checks.append(Check(f"{configuration.name} waveform {fixture.name}, time to 50 %",
+                            waveform_t50(table["time"], table["voltage"][column]), again.t50 - vt.EDGE_AT,
                             "second run at half the maximum step"))
     for (configuration, _, slope, at_time), result in zip(ramps, results[len(second):]):
         try:
@@ -135,6 +150,15 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
                                 "second run: I / (dV/dt) of a slow ramp at mid-rail", tolerance_pct=3.0))
         except ValueError as error:
             failures.append(f"{configuration.name}: {error}")
+    for (vtrip, _), result in zip(coarse, results[len(second) + len(ramps):]):
+        model = models[next(item.name for item in configurations if item in SECOND_RUNS and item.vtrip == vtrip)]
+        try:
+            found = vin.thresholds(result, corner, segment=vin.COARSE_SEGMENT)
+            for name, value in (("Vinl", found.vinl), ("Vinh", found.vinh)):
+                checks.append(Check(f"VTRIP_SEL = {vtrip} {name}", model[name.lower()][column], value,
+                                    f"second run: a {vin.COARSE_SEGMENT * 1e6:g} us ramp each way"))
+        except ValueError as error:
+            failures.append(f"VTRIP_SEL = {vtrip}: {error}")
     failures += [f"{check.figure} is {check.error_pct:.2f} % from the {check.method}, over {check.tolerance_pct:g} %"
                  for check in checks if not check.passed]
     name = "gpiov2_checks.md" if scope == "sample" else f"gpiov2_checks_{scope}.md"

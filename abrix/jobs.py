@@ -225,7 +225,8 @@ def _run(jobs, build, spice_version, workers, progress, execute):
     for index in todo:
         circuit = "\n".join(jobs[index].filled()[1])
         groups.setdefault(circuit, []).append(index)
-    chunks = list(_chunks(groups.values(), workers))
+    # longest first, so that no worker starts a long chunk while the others finish
+    chunks = sorted(_chunks(groups.values(), workers), key=lambda chunk: -sum(expected_points(jobs[index]) for index in chunk))
     bar = _bar(len(jobs), len(jobs) - len(todo), progress)
     failed = 0
     for number, future in execute([[jobs[index] for index in chunk] for chunk in chunks], str(build / "run")):
@@ -287,6 +288,13 @@ def _checked_workers(client, address):
     if crowded:
         raise JobError(f"dask workers {', '.join(crowded)} run more than one thread; start them with --nthreads 1")
     return len(threads)
+
+
+def expected_points(job):
+    """Time points a job is expected to take at its maximum step; an analysis with no stop time counts one."""
+    if "stop" in job.values and "max_step" in job.values:
+        return float(job.values["stop"]) / float(job.values["max_step"])
+    return 1.0
 
 
 def _chunks(groups, workers):

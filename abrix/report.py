@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from . import flow, ibis, iv, vt
+from . import cells, flow, ibis, iv, vt
 
 TITLES = {"pulldown": "[Pulldown]", "pullup": "[Pullup]", "gnd_clamp": "[GND Clamp]", "power_clamp": "[POWER Clamp]"}
 
@@ -77,7 +77,7 @@ def _rows_section(build, cell, configuration, corners, model):
              f"formed from the written tables is within {iv.PLACEMENT_PCT:g} % of every sample, over 1 mA where the "
              "current is smaller. The coarse samples are judged against the line through their two neighbours.", "",
              "| Table | Rows |", "|---|---|"]
-    lines += [f"| {TITLES[name]} | {len(model[name][0])} |" for name in TITLES]
+    lines += [f"| {TITLES[name]} | {len(model[name][0])} |" for name in TITLES if model[name] is not None]
     lines += ["", "The clamp tables step to zero at VDDIO / 2, where the rows may be 50 mV apart, so the disabled "
               "current there is given too.", "",
               "| Corner | Column | Formed current against the samples, worst (%) | Coarse sample against its neighbours' line, worst (%) | Disabled current at VDDIO / 2 (nA) |",
@@ -189,11 +189,11 @@ def write(build, cell, configurations, corners, run_name, folder, scope="sample"
     for configuration in configurations:
         _plots(build, cell, configuration, corners, plots, models[configuration.name])
 
-    # the first configuration in full, with its plots in the report's folder
-    configuration = configurations[0]
+    # the first configuration in full; the sample's plots go beside the report
+    configuration = cells.FIRST if cells.FIRST in configurations else configurations[0]
     model = models[configuration.name]
     ramp = model["ramp"]
-    iv_png, vt_png = _plots(build, cell, configuration, corners, folder, model)
+    iv_png, vt_png = _plots(build, cell, configuration, corners, folder if scope == "sample" else plots, model)
     lines += ["", f"## 4. {configuration.name} (DM = {configuration.dm}, SLOW = {configuration.slow})", "",
               "The [Ramp] figures are the 20 % to 80 % swing and its time into R_load = 50 ohm.", "",
               "| Column | dV_r (V) | dt_r (ps) | dV/dt_r (V/ns) | dV_f (V) | dt_f (ps) | dV/dt_f (V/ns) | C_comp (pF) |",
@@ -204,7 +204,8 @@ def write(build, cell, configurations, corners, run_name, folder, scope="sample"
                      f"{dt_f * 1e12:.1f} | {dv_f / dt_f * 1e-9:.3f} | {model['c_comp'][column] * 1e12:.4f} |")
     lines += _rows_section(build, cell, configuration, corners, model)
     lines += _shape_section(build, cell, configuration, corners)
-    lines += ["", f"![I-V tables]({iv_png.name})", "", f"![V-t waveforms]({vt_png.name})"]
+    where = "" if scope == "sample" else "../build/plots/"
+    lines += ["", f"![I-V tables]({where}{iv_png.name})", "", f"![V-t waveforms]({where}{vt_png.name})"]
     checks = "gpiov2_checks.md" if scope == "sample" else f"gpiov2_checks_{scope}.md"
     lines += ["", f"The figures checked by hand and by second runs are in {checks}."]
     path.write_text("\n".join(lines) + "\n")

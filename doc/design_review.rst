@@ -71,8 +71,12 @@ built results.
      - high
      - Edges per mode from the Verilog strengths; single-edge timing types; ramps into a load
        to the opposite rail.
-     - The edges per mode are tabled in abrix/cells.py (DRIVE_MODES). Runs of DM = 100 and 101
-       come with every drive mode (step 2, ``plan:gpiov2_dm100_slow0`` and the rows after it).
+     - The drive modes are read from the kit's Verilog model (abrix/cells.py, drive_modes);
+       tests/test_drive_modes.py holds the kit's model to the plan's table and fails on a
+       missing module, an unknown strength and a mode driven twice. tests/test_vt.py holds each
+       mode to its edges (DM = 100 only into the loads to VDDIO, DM = 101 only to VSSIO) and
+       its [Ramp] fixtures. The full run gives DM = 100 and 101 at both SLOW settings at three
+       corners (reports/gpiov2_iv_full.md).
    * - R7
      - DM = 110, SLOW = 1 at tt: linear interpolation from 15.6 to 551 pF gives 21.1 ns at
        90.3 pF against the kit's 40.8 ns (-48 %).
@@ -82,18 +86,21 @@ built results.
    * - R8
      - ss, DM = 110, SLOW = 1, 500 pF: PAD crosses 80 % at about 200 ns, past a 60 ns run.
      - high
-     - Stop time and step from the expected edge, one retry at twice the stop time, then
-       failure; enable and disable runs counted apart.
+     - Stop time and step from the expected edge; a run with no crossing, or that ends more
+       than 1 % of the swing from its level, is run again at twice, four and eight times its
+       stop time, then fails; enable and disable runs counted apart.
      - tests/test_jobs.py (stop time is the delay plus three transitions, step a share of the
-       transition, just past each limit rejected); tests/test_retry.py (a final run or a pilot
-       with no crossing is run once more at twice the stop time, then fails); the CI time under
-       R12.
+       transition, just past each limit rejected); tests/test_retry.py (no crossing, an
+       unsettled end just past 1 %, a check that never passes and a failed run); the CI time
+       under R12.
    * - R9
      - DM = 010 rising into 500 pF at tt reaches 80 % at 3.86 us: 45,040 points, 578 s, 1.89 GB.
      - high
      - Maximum step a share of the expected transition; a bound of 200,000 time points.
      - tests/test_ngspice.py (a run past its point bound is halted and fails, one exactly at
-       its bound passes). The weak-mode run at 500 pF comes with step 2.
+       its bound passes). The weak-mode runs into the largest load of the IBIS tables (1 kohm
+       with 10 pF) are in build/job_costs.csv of the full run, and one of them is given in
+       section 3. The 500 pF load comes with the Liberty arcs (step 4).
    * - R10
      - A session kept every vector: 29.6 kB per stored time point, 1.89 GB for one weak run.
      - medium
@@ -155,13 +162,13 @@ The following table gives each case and its outcome.
    * - 1
      - Open-drain (DM = 100) and open-source (DM = 101) IBIS models would have no turn-off
        edge, because sections 2.2 and 4.2 never simulate the edge that the load makes.
-     - Not built yet. The rule for step 2: both OUT edges of DM = 100 (load to VDDIO) and
-       DM = 101 (load to VSSIO) are simulated and written for IBIS and playback; the
-       single-edge rule holds for Liberty only.
-     - The release edge exists and is simulated without trouble: with DM = 100 at tt into
-       50 ohm to VDDIO, PAD rises from 0.727 V to 3.300 V in 237 ps (20 % to 80 %), in
-       reports/review_runs.md. Listed with ``plan:gpiov2_dm100_slow0`` to
-       ``plan:gpiov2_dm101_slow1``.
+     - Fixed in step 2. Both OUT edges of DM = 100 (loads to VDDIO) and DM = 101 (loads to
+       VSSIO) are simulated and written as waveform tables and [Ramp]; the single-edge rule
+       holds for Liberty only.
+     - tests/test_vt.py (each mode's fixtures and [Ramp] fixtures); the full run
+       (reports/gpiov2_iv_full.md) gives the four models at three corners. An earlier run at
+       tt found the DM = 100 release edge into 50 ohm to VDDIO rising from 0.727 V to 3.300 V
+       in 237 ps (20 % to 80 %, reports/review_runs.md).
    * - 2
      - A step of 1/500 of the transition makes every transient at least 1,500 points, so the
        CI sample would need about 130 minutes on two cores.
@@ -186,7 +193,85 @@ The following table gives each case and its outcome.
    * - 5
      - Vinl and Vinh are never measured, so IBIS tools assume 0.8 V and 2.0 V, while the input
        switches near mid-supply at ff.
-     - Still open, and listed. The IBIS file writes no Vinl or Vinh rather than a default.
-     - The case holds. With the driver off at ff (VDDIO 5.5 V), IN rises when PAD passes
-       2.79 V and falls when it passes 1.86 V (reports/review_runs.md), so a tool that assumes
-       2.0 V would take a 2.5 V level as high. Listed as ``plan:vinl_vinh``.
+     - Fixed in step 2. Vinl and Vinh are measured on the pad's own input path at each corner
+       and VTRIP_SEL setting, and written in [Model] and [Model Spec].
+     - abrix/vin.py, tests/test_vin.py; the thresholds of each corner are in
+       reports/gpiov2_iv.md (VTRIP_SEL = 0) and reports/gpiov2_iv_full.md (both settings).
+       At ff with VTRIP_SEL = 0 they are 1.86 V and 2.79 V, as the earlier study found.
+
+3. Review of step 2
+===================
+
+Building every drive mode changed parts of the plan's method. Each change came from a case that
+a run showed, in sample runs of the working tree on the way to commit b12585a (their
+build/job_costs.csv and run reports), unless the table names another run. The following table
+gives each case, its fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 25 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - Windows of the 1 kohm with 10 pF loads scaled from the 50 ohm pilot by the driver's DC
+       resistance were too short. At SLOW = 1 the falls into that load to VSSIO had to be
+       stretched to eight times their stop time at tt, ss and ff (147, 110 and 167 s of one
+       core for the last run alone), because the predriver turns the output stage on over tens
+       of nanoseconds and the DC resistance understates the time constant.
+     - medium
+     - Every load gets its own pilot, run until PAD settles within 1 % of the swing, and the
+       final run lasts 1.1 times as long as its pilot took to come within 0.5 %.
+     - tests/test_vt.py (settling time, the later of window and settling);
+       tests/test_retry.py. In the CI sample no final run had to be stretched.
+   * - S2
+     - Continuing a short final run by the coarse pilot's tail did not hold: at eight times
+       the stop time the two still differed by 0.23 % of the swing (tt, SLOW = 0, rise into
+       50 ohm to VSSIO) and by 0.26 % and 0.48 % (ss, SLOW = 1, falls into the loads to VDDIO),
+       because the coarse step changes the predriver's pulse and so the whole slow tail.
+     - medium
+     - Not used. The final run keeps the fine step until PAD settles.
+     - The run report of that sample run.
+   * - S3
+     - The stop of a final run at a 1/100 step included the 1 ns before the OUT edge, about
+       550 time points of a fast edge (1.8 ps step) in which nothing moves.
+     - low
+     - OUT switches at 0.1 ns.
+     - The CI time under R12.
+   * - S4
+     - The I-V staircase, with a breakpoint at every sample, took four to five time points a
+       sample (748 s of CPU for the nine sweeps of one configuration at three corners).
+     - medium
+     - The PAD source ramps through the samples with a PWL corner only where the slope changes,
+       and the current at each sample comes from a monotone cubic through the simulated points.
+       In a comparison run outside the project the two agreed within 0.09 % at every corner.
+     - tests/test_iv.py (only the bends are corners, an exponential knee read between time
+       points within 0.2 %, a straight line exact in the last interval, a step just past one
+       segment and a falling PAD refused); the between bench in CI.
+   * - S5
+     - The iv bench judged between rows and on rows in one command, so each planted fault,
+       which signoff judges by one row, also waited for the direct runs between rows of both
+       models at three corners.
+     - medium
+     - Two benches: iv (on rows and the recorded pulldown) and between (between rows). The
+       faults judged on rows run the iv bench alone.
+     - signoff/gpiov2.toml; the CI time under R12.
+   * - S6
+     - The input thresholds need a 20 us ramp at a 5 ns step, each way, to move by less than
+       1 mV (a study at ff and ss at both VTRIP_SEL settings): 143 s of one core a run.
+     - low
+     - A coarse run (2 us, 10 ns step) finds the thresholds, then a second run crosses each at
+       the slope of the 20 us ramp within 0.25 V of it and moves fast elsewhere.
+     - At all three corners and both VTRIP_SEL settings the windowed run gave the 20 us run's
+       thresholds within 0.85 mV. tests/test_vin.py (the windows by hand, a threshold just
+       past the 0.15 V that its window allows).
+   * - S7
+     - Sharing the I-V tables of one DM between its SLOW settings would be wrong: with
+       DM = 100 the pull-down at SLOW = 1 carries 16 % less current than at SLOW = 0 (tt,
+       PAD = 2 V, 60.4 mA against 71.8 mA), while DM = 110 gives the same current to 1e-6 %.
+     - low
+     - Every configuration is swept on its own.
+     - A comparison run outside the project at tt and ff; the full run's tables.

@@ -177,7 +177,7 @@ two neighbours, which span 100 mV. A sweep that misses this fails, and no table 
 3. Waveforms, Ramp and C_comp
 =============================
 
-OUT switches with a 10 ps edge at 1 ns, OE_N low, and the PAD loaded by each fixture of the
+OUT switches with a 10 ps edge, OE_N low, and the PAD loaded by each fixture of the
 following table, to VSSIO or to VDDIO. The capacitor of the second load is placed from PAD to
 VSSIO, as IBIS places C_fixture.
 
@@ -207,12 +207,13 @@ An edge that a mode does not make is never simulated.
 Each edge is first run as a pilot with a 200 ps maximum step for 80 ns (400 ps and 160 ns at
 SLOW = 1), and the pilot is run again at twice, four and eight times its length until PAD ends
 within 1 % of the swing of its level. The levels are the operating points before the two edges
-into the same fixture. The final run then covers the edge at a maximum step of 1/100 of the
-transition, up to the pilot's 50 % point plus three transitions, the transition being the 20 % to
-80 % time divided by 0.6. Past its end the waveform is the pilot's, whose coarse step serves the
-slow approach to the level. The two must agree at the join within 0.2 % of the swing, and a final
-run that misses, or that finds no crossing, is run again at twice, four and eight times its stop
-time before it fails.
+into the same fixture. The final run has a maximum step of 1/100 of the transition, the
+transition being the pilot's 20 % to 80 % time divided by 0.6, and it stops at the pilot's 50 %
+point plus three transitions, or at 1.1 times the time the pilot took to come within 0.5 % of
+the swing, whichever is later. A final run that finds no crossing or ends more than 1 % of the
+swing from its level is run again at twice, four and eight times its stop time before it fails.
+OUT switches 0.1 ns after the start, because every step before the edge is taken at the final
+run's fine step.
 
 [Ramp] dV is 60 % of the swing between the two levels and dt is the 20 % to 80 % time of the final
 run. The rising ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.
@@ -239,8 +240,8 @@ with a time constant of about 8 ns at ff (from 2.794 V at 10 ns to 3.609 V at 48
 3.618 V at 98 ns, in the table below). The gate of the strong pull-down (PD_H[3],
 xdut.xopath_q0.pd_h<3>) behaves in the same way with the PBIAS pulse and the slow PMOS paths of
 xpd_strong_q0.xnr2_q0. The following table gives one run of each edge with the gate net saved
-(``python -m abrix.review``, study slow_settling, in reports/review_runs.md), the OUT edge being
-at 1 ns.
+(``python -m abrix.review``, study slow_settling, in reports/review_runs.md, made when the OUT
+edge was at 1 ns).
 
 .. list-table::
    :header-rows: 1

@@ -133,3 +133,16 @@ def test_check_without_reference_fails(written, reference):
 
     assert check.error_pct == math.inf
     assert not check.passed
+
+
+@pytest.mark.parametrize("start, end, expected", [(0.0, 3.0, 1.5e-9), (3.0, 0.0, 1.5e-9), (0.5, 2.5, 1.5e-9)])
+def test_waveform_t50_by_hand(start, end, expected):
+    # a straight edge from 1 ns to 2 ns, held after: halfway is at 1.5 ns either way
+    time = numpy.array([0.0, 1e-9, 2e-9, 5e-9])
+    volts = numpy.array([start, start, end, end])
+    assert compare.waveform_t50(time, volts) == pytest.approx(expected, rel=1e-12)
+
+
+def test_waveform_t50_of_a_flat_table_fails():
+    with pytest.raises(ValueError):
+        compare.waveform_t50(numpy.array([0.0, 1e-9]), numpy.array([1.0, 1.0]))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from abrix import cells, kit, netlist
+from abrix import cells, jobs, kit, netlist
 from abrix.jobs import Job, JobError, edge_window
 
 NETLISTS = Path(__file__).resolve().parent.parent / "build" / "netlist"
@@ -133,3 +133,46 @@ def test_key_text_is_the_same_for_a_copy_elsewhere(pad_netlist, tmp_path):
     there = iv_job(copy, IV_VALUES)
     assert here.key_text() == there.key_text()
     assert str(pad_netlist) not in here.key_text()
+
+
+def test_expected_points_from_stop_and_step():
+    job = Job("vt", kit.corner("tt"), CONFIGURATION, "unused.sp", {"stop": 8e-9, "max_step": 2e-12}, ("time",), "a")
+    assert jobs.expected_points(job) == pytest.approx(4000)
+    job = Job("ac_pad", kit.corner("tt"), CONFIGURATION, "unused.sp", {"frequency": 5e7}, ("frequency",), "b")
+    assert jobs.expected_points(job) == 1.0
+
+
+class _Plain:
+    """A job stand-in: its own circuit, and a stop time and step that set its expected points."""
+
+    def __init__(self, name, points):
+        self.name, self.values = name, {"stop": points * 1e-12, "max_step": 1e-12}
+
+    def key_text(self):
+        return self.name
+
+    def included(self):
+        return []
+
+    def filled(self):
+        return self.name, [f"* {self.name}"], []
+
+
+@pytest.mark.parametrize("order", [("short", "long"), ("long", "short")])
+def test_longest_chunk_is_sent_first_in_either_order(tmp_path, order):
+    from concurrent.futures import Future
+
+    from abrix.session import Result
+
+    sent = []
+
+    def execute(chunks, run_root):
+        for number, chunk in enumerate(chunks):
+            sent.append(chunk[0].name)
+            future = Future()
+            future.set_result([Result(error="not run")] * len(chunk))
+            yield number, future
+
+    batch = [_Plain(name, {"short": 10, "long": 5000}[name]) for name in order]
+    jobs._run(batch, tmp_path, "ngspice-45", 2, False, execute)
+    assert sent == ["long", "short"]
