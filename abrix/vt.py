@@ -13,7 +13,8 @@ EDGE_AT = 0.1e-9         # OUT edge; the operating point at 0 s holds until then
                          # step before the edge is at the final run's fine maximum step
 OUT_SLEW = 10e-12        # OUT 0 to 100 %
 PILOT_STOP = 80e-9
-PILOT_STEP = 200e-12
+PILOT_STEP = 400e-12
+STEP_SLACK = 1.5         # a final run's step may exceed 1/100 of its own transition by this before it runs again
 # 1/100 of the transition: in the step study at tt (reports/review_runs.md) the rising dt
 # moved by 0.4 % from its value at 1/500, at a fifth of the time points
 STEP_FRACTION = 0.01
@@ -104,6 +105,14 @@ class NoEdge(ValueError):
     pass
 
 
+class StepTooCoarse(NoEdge):
+    """A final run whose maximum step was set from a pilot that overstated the transition."""
+
+    def __init__(self, message, edge):
+        super().__init__(message)
+        self.edge = edge
+
+
 def job(configuration, corner, netlist, fixture, stop, max_step, label_tail=""):
     rising = fixture.edge == "rise"
     values = {"oe_n": 0.0, "r_load": fixture.r_load, "c_load": fixture.c_load, "v_term": 0.0 if fixture.terminal == "vssio" else corner.vddio,
@@ -138,6 +147,15 @@ def check_settled(time, wave, edge):
     off = unsettled(time, wave, edge)
     if off > SETTLED_SHARE:
         raise NoEdge(f"PAD ends {off * 100:.2g} % of the swing from its level, more than {SETTLED_SHARE * 100:g} %")
+
+
+def check_step(time, edge):
+    """The longest step of a final run must stay within STEP_SLACK of its own transition's share."""
+    allowed = STEP_FRACTION * edge.dt / 0.6 * STEP_SLACK
+    longest = float(numpy.max(numpy.diff(time)))
+    if longest > allowed:
+        raise StepTooCoarse(f"its longest step {longest * 1e12:.3g} ps is over {STEP_SLACK:g} times 1/100 of its own "
+                            f"transition ({allowed / STEP_SLACK * 1e12:.3g} ps)", edge)
 
 
 def settle_time(time, wave, edge, share=SETTLED_SHARE / 2):

@@ -32,8 +32,8 @@ def stretched(monkeypatch, answers, first=None, check=None):
 
     monkeypatch.setattr(jobs, "run", fake_run)
 
-    def make(stretch):
-        return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, PILOT, stretch=stretch)
+    def make(stretch, expected=None):
+        return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, expected or PILOT, stretch=stretch)
 
     check = check or (lambda key, edge, wave: vt.check_settled(*wave, edge))
     found = flow._stretched("build", {KEY: (make, first)}, {KEY: (PILOT.start, PILOT.end)}, check,
@@ -83,3 +83,26 @@ def test_failed_run_is_not_retried(monkeypatch):
     edge, failures, seen, _ = stretched(monkeypatch, [Result(error="Error: timestep too small")])
     assert edge is None and "timestep" in failures[0][1]
     assert len(seen) == 1
+
+
+def test_step_too_coarse_runs_once_more_at_the_step_of_its_own_edge(monkeypatch):
+    own = vt.Edge(0.0, 1.5, 2.1e-9, 2.5e-9, 2.9e-9)
+    calls = []
+
+    def coarse_once(key, edge, wave):
+        calls.append(edge)
+        if len(calls) == 1:
+            raise vt.StepTooCoarse("its longest step is over 1.5 times 1/100 of its own transition", own)
+
+    edge, failures, seen, _ = stretched(monkeypatch, [wave(True), wave(True)], check=coarse_once)
+    assert not failures and len(seen) == 2
+    # the same stretch, with the stop and step that the run's own 0.8 ns 20 % to 80 % gives
+    assert seen[1][0] == pytest.approx(vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, own).values["stop"])
+
+
+def test_step_too_coarse_twice_fails(monkeypatch):
+    def always(key, edge, wave):
+        raise vt.StepTooCoarse("its longest step is over 1.5 times 1/100 of its own transition", PILOT)
+
+    edge, failures, seen, _ = stretched(monkeypatch, [wave(True), wave(True)], check=always)
+    assert edge is None and "own edge" in failures[0][1] and len(seen) == 2

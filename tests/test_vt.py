@@ -307,3 +307,12 @@ def test_from_edge_starts_at_the_out_edge():
     shifted, values = vt.from_edge(time, wave)
     numpy.testing.assert_allclose(shifted, [0.0, 1e-10, 3e-10], atol=1e-18)
     numpy.testing.assert_allclose(values, [0.1, 0.5, 1.0])
+
+
+def test_final_step_just_within_its_slack():
+    edge = Edge(0.0, 3.0, 1.0e-9, 1.3e-9, 1.6e-9)
+    # 1/100 of the 1 ns transition is 10 ps, and the slack is 1.5 times that
+    vt.check_step(numpy.array([0.0, 14.9e-12, 20e-12]), edge)
+    with pytest.raises(vt.StepTooCoarse) as raised:
+        vt.check_step(numpy.array([0.0, 15.1e-12, 20e-12]), edge)
+    assert raised.value.edge == edge
