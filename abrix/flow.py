@@ -252,11 +252,12 @@ EDGE_COLUMNS = ("start", "end", "t20", "t50", "t80")
 
 
 def _write_iv(path, voltages, tables):
+    names = [name for name in IV_COLUMNS if name in tables]
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["voltage", *IV_COLUMNS])
+        writer.writerow(["voltage", *names])
         for row, volts in enumerate(voltages):
-            writer.writerow([f"{volts:.6g}", *(f"{tables[name][row]:.9e}" for name in IV_COLUMNS)])
+            writer.writerow([f"{volts:.6g}", *(f"{tables[name][row]:.9e}" for name in names)])
 
 
 def read_iv(path):
@@ -264,15 +265,18 @@ def read_iv(path):
         raise FlowError(f"I-V table {path} is missing (its sweep failed or was not run)")
     with open(path) as handle:
         rows = list(csv.reader(handle))
-    if not rows or rows[0] != ["voltage", *IV_COLUMNS]:
+    # the driver tables a mode has, then both clamps
+    names = rows[0][1:] if rows else []
+    if not rows or rows[0][:1] != ["voltage"] or names != [name for name in IV_COLUMNS if name in names] \
+            or names[-2:] != ["gnd_clamp", "power_clamp"]:
         raise FlowError(f"{path} does not start with the I-V header")
     try:
         data = numpy.array([[float(value) for value in row] for row in rows[1:]])
     except ValueError as error:
         raise FlowError(f"{path}: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 5 or not len(data):
+    if data.ndim != 2 or data.shape[1] != len(names) + 1 or not len(data):
         raise FlowError(f"{path} has no complete rows")
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(IV_COLUMNS)}
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
 SWEEP_NAMES = ("enabled_low", "enabled_high", "disabled")
@@ -302,9 +306,8 @@ def read_sweeps(path):
             found.setdefault(row[0], []).append((float(row[1]), float(row[2])))
         except ValueError:
             raise FlowError(f"{path}: unreadable row {row}") from None
-    missing = [name for name in SWEEP_NAMES if name not in found]
-    if missing:
-        raise FlowError(f"{path} has no {', '.join(missing)} sweep")
+    if "disabled" not in found or ("enabled_low" in found) != ("enabled_high" in found):
+        raise FlowError(f"{path} holds the sweeps {', '.join(found) or 'none'}, not the disabled one alone or all three")
     return {name: tuple(numpy.array(values).T) for name, values in found.items()}
 
 

@@ -157,3 +157,33 @@ def test_ibis_without_an_edge_raises(tmp_path, missing):
 
     with pytest.raises(FlowError, match=f"has no {missing} edge"):
         flow.write_ibis(tmp_path, configuration.cell, [configuration], corners, "test run")
+
+
+# ---------------------------------------------------------------------------
+# Tables of modes without a driver
+# ---------------------------------------------------------------------------
+
+def test_input_mode_tables_hold_the_clamps_alone(tmp_path):
+    path = tmp_path / "input.iv.csv"
+    flow._write_iv(path, numpy.array([-1.0, 0.0]), {"gnd_clamp": numpy.array([-2e-3, 0.0]),
+                                                    "power_clamp": numpy.array([0.0, 0.0])})
+    voltage, tables = flow.read_iv(path)
+    assert sorted(tables) == ["gnd_clamp", "power_clamp"]
+    assert tables["gnd_clamp"][0] == pytest.approx(-2e-3)
+
+
+@pytest.mark.parametrize("header", ["voltage,pulldown,gnd_clamp\n", "voltage,gnd_clamp,pulldown,power_clamp\n",
+                                    "voltage,pullup,pulldown,gnd_clamp,power_clamp\n"])
+def test_iv_header_without_both_clamps_last_or_out_of_order_fails(tmp_path, header):
+    with pytest.raises(FlowError, match="I-V header"):
+        flow.read_iv(written(tmp_path, header + "0,1,2,3,4\n"))
+
+
+def test_disabled_sweep_alone_reads(tmp_path):
+    found = flow.read_sweeps(written(tmp_path, SWEEP_HEADER + "disabled,0,0\ndisabled,1,1e-9\n"))
+    assert list(found) == ["disabled"]
+
+
+def test_one_enabled_sweep_without_the_other_fails(tmp_path):
+    with pytest.raises(FlowError, match="not the disabled one alone or all three"):
+        flow.read_sweeps(written(tmp_path, SWEEP_HEADER + "enabled_low,0,1e-3\ndisabled,0,0\n"))
