@@ -9,8 +9,9 @@ import numpy
 from . import rows
 from .jobs import Job, edge_window
 
-EDGE_AT = 0.1e-9         # OUT edge; the operating point at 0 s holds until then, and every
-                         # step before the edge is at the final run's fine maximum step
+# OUT edge. An edge at 0.1 ns, before the level shifters of the control block have relaxed
+# from the operating point, failed with "timestep too small" in DM = 011 final runs at tt and ss.
+EDGE_AT = 1e-9
 OUT_SLEW = 10e-12        # OUT 0 to 100 %
 PILOT_STOP = 80e-9
 PILOT_STEP = 400e-12

@@ -236,11 +236,15 @@ gives each case, its fix and its cover.
      - Not used. The final run keeps the fine step until PAD settles.
      - The run report of that sample run.
    * - S3
-     - The stop of a final run at a 1/100 step included the 1 ns before the OUT edge, about
-       550 time points of a fast edge (1.8 ps step) in which nothing moves.
-     - low
-     - OUT switches at 0.1 ns.
-     - The CI time under R12.
+     - Moving the OUT edge from 1 ns to 0.1 ns, to save the fine steps before it, made two
+       final runs of the full scope fail with "timestep too small" at the edge (DM = 011, tt,
+       SLOW = 0, fall into 50 ohm to VSSIO; ss, SLOW = 1, rise into 50 ohm to VDDIO), on nodes
+       of the level shifters in the control block, which had not relaxed from the operating
+       point.
+     - medium
+     - OUT stays at 1 ns.
+     - The logs of those runs (a full run at commit b12585a with the edge at 0.1 ns, whose
+       IBIS was not written).
    * - S4
      - The I-V staircase, with a breakpoint at every sample, took four to five time points a
        sample (748 s of CPU for the nine sweeps of one configuration at three corners).

@@ -212,8 +212,9 @@ transition being the pilot's 20 % to 80 % time divided by 0.6, and it stops at t
 point plus three transitions, or at 1.1 times the time the pilot took to come within 0.5 % of
 the swing, whichever is later. A final run that finds no crossing or ends more than 1 % of the
 swing from its level is run again at twice, four and eight times its stop time before it fails.
-OUT switches 0.1 ns after the start, because every step before the edge is taken at the final
-run's fine step.
+OUT switches 1 ns after the start, because the level shifters of the control block relax from the
+operating point for a while, and an edge at 0.1 ns made final runs of DM = 011 fail with
+"timestep too small".
 
 [Ramp] dV is 60 % of the swing between the two levels and dt is the 20 % to 80 % time of the final
 run. The rising ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.
