@@ -124,7 +124,12 @@ built results.
      - Budget recounted in runs and time points.
      - Step 1: .ci/run on a clean clone, held to two cores (``taskset -c 0,1``) and with an
        empty HOME, took 28 minutes, of which the two planted faults took 14 (their signoff
-       check reported 845 s).
+       check reported 845 s). Step 2, with the second configuration and eight waveforms each:
+       at commit b12585a the same run reached signoff after 33 minutes (the sweep alone used
+       2,392 s of core time: pilots 845, final runs 923, I-V 459, input thresholds 158), spec
+       took 591 s, and the faults were still running after 30 minutes. Pilots at 400 ps
+       (800 ps at SLOW = 1), chunks sent longest first and second runs at one point of each
+       kind came after it (S5 to S7).
    * - R13
      - tt, DM = 110, driver disabled, PAD = VDDIO + 0.73 V: a direct DC run gives 1.23 mA and the
        current formed from the written [POWER Clamp] rows at -0.7 V and -0.8 V gives 2.11 mA

@@ -204,7 +204,7 @@ the loads to VDDIO, one of them the release edge on which the load pulls PAD up,
 open-source mode (DM = 101) the four into the loads to VSSIO. Every other output mode has eight.
 An edge that a mode does not make is never simulated.
 
-Each edge is first run as a pilot with a 200 ps maximum step for 80 ns (400 ps and 160 ns at
+Each edge is first run as a pilot with a 400 ps maximum step for 80 ns (800 ps and 160 ns at
 SLOW = 1), and the pilot is run again at twice, four and eight times its length until PAD ends
 within 1 % of the swing of its level. The levels are the operating points before the two edges
 into the same fixture. The final run has a maximum step of 1/100 of the transition, the
@@ -212,6 +212,8 @@ transition being the pilot's 20 % to 80 % time divided by 0.6, and it stops at t
 point plus three transitions, or at 1.1 times the time the pilot took to come within 0.5 % of
 the swing, whichever is later. A final run that finds no crossing or ends more than 1 % of the
 swing from its level is run again at twice, four and eight times its stop time before it fails.
+A final run whose longest step is more than 1.5 times 1/100 of its own transition, because the
+coarse pilot overstated the transition, is run once more with the step that its own edge gives.
 OUT switches 1 ns after the start, because the level shifters of the control block relax from the
 operating point for a while, and an edge at 0.1 ns made final runs of DM = 011 fail with
 "timestep too small".

@@ -2,7 +2,7 @@
 
 Written by scripts/benchmark.py.
 
-Run: scripts/benchmark.py at commit ba06112-dirty
+Run: scripts/benchmark.py at commit 9d8552e
 
 ## 1. Design
 
@@ -17,10 +17,10 @@ The run had the machine below. Other simulations can share it, so the load avera
 | Item | Value |
 |---|---|
 | Cores used (N) | 2 |
-| Cores present | 8 |
+| Cores present | 2 |
 | CPU | Intel(R) Xeon(R) Processor @ 2.00GHz |
-| Load average at start (1 / 5 / 15 min) | 5.11 / 6.12 / 5.96 |
-| Load average at end (1 / 5 / 15 min) | 10.66 / 8.21 / 6.89 |
+| Load average at start (1 / 5 / 15 min) | 5.59 / 8.28 / 8.71 |
+| Load average at end (1 / 5 / 15 min) | 9.86 / 9.56 / 9.18 |
 | ngspice | ngspice-45 (program and libngspice), SPARSE 1.3 |
 
 Other work left fewer than N cores idle during the run, so both wall times are longer than on an idle machine and the ratio is less certain.
@@ -31,16 +31,16 @@ The wall time is that of the whole table. Overhead and efficiency use the core t
 
 | Figure | One process per point | Abrix sessions |
 |---|---|---|
-| Wall time (s) | 432.3 | 238.4 |
-| Summed analysis time (s) | 647.1 | 432.0 |
+| Wall time (s) | 400.5 | 213.3 |
+| Summed analysis time (s) | 573.6 | 385.9 |
 | Summed time points | 16258 | 16258 |
-| Overhead over analysis time (%) | 33.6 | 10.4 |
-| Overhead per job (s) | 13.60 | 2.80 |
-| Efficiency on N cores (%) | 74.8 | 90.6 |
+| Overhead over analysis time (%) | 39.6 | 10.6 |
+| Overhead per job (s) | 14.21 | 2.55 |
+| Efficiency on N cores (%) | 71.6 | 90.5 |
 
-The ratio of the wall times (one process per point over sessions) is 1.81. The largest difference of v(pad) between the two ways is 7.33e-12 V.
+The ratio of the wall times (one process per point over sessions) is 1.88. The largest difference of v(pad) between the two ways is 7.33e-12 V.
 
-The ngspice program spent 1.50 times as long in analysis as libngspice, with the same number of time points at every point. The ratio of the wall times therefore holds for these two builds of ngspice and does not come from the saved circuit loads alone. The overhead per job compares the loads, because it leaves the analysis out.
+The ngspice program spent 1.49 times as long in analysis as libngspice, with the same number of time points at every point. The ratio of the wall times therefore holds for these two builds of ngspice and does not come from the saved circuit loads alone. The overhead per job compares the loads, because it leaves the analysis out.
 
 ## 4. Operating points
 
@@ -48,21 +48,21 @@ The analysis time of each point and the largest v(pad) difference between the tw
 
 | Fixture | R_load (ohm) | Time points | Analysis, one process (s) | Analysis, session (s) | Largest Δv(pad) (V) |
 |---|---|---|---|---|---|
-| rise to VSSIO | 25 | 1016 | 35.68 | 32.08 | 3.56e-13 |
-| rise to VSSIO | 50 | 1016 | 44.21 | 28.69 | 6.82e-13 |
-| rise to VSSIO | 100 | 1016 | 29.96 | 25.43 | 1.28e-12 |
-| rise to VSSIO | 200 | 1018 | 40.79 | 23.38 | 1.97e-12 |
-| fall to VSSIO | 25 | 1016 | 44.95 | 30.98 | 1.59e-12 |
-| fall to VSSIO | 50 | 1016 | 33.11 | 22.60 | 2.80e-12 |
-| fall to VSSIO | 100 | 1016 | 42.01 | 31.98 | 3.75e-12 |
-| fall to VSSIO | 200 | 1016 | 37.94 | 27.73 | 3.06e-12 |
-| rise to VDDIO | 25 | 1016 | 35.10 | 30.58 | 3.18e-12 |
-| rise to VDDIO | 50 | 1016 | 39.80 | 30.56 | 4.41e-12 |
-| rise to VDDIO | 100 | 1016 | 46.68 | 24.06 | 6.77e-12 |
-| rise to VDDIO | 200 | 1016 | 40.67 | 25.78 | 7.33e-12 |
-| fall to VDDIO | 25 | 1016 | 45.17 | 21.25 | 6.07e-13 |
-| fall to VDDIO | 50 | 1016 | 44.65 | 27.96 | 7.77e-13 |
-| fall to VDDIO | 100 | 1016 | 41.47 | 22.52 | 9.61e-13 |
-| fall to VDDIO | 200 | 1016 | 44.89 | 26.44 | 1.27e-12 |
+| rise to VSSIO | 25 | 1016 | 34.10 | 27.75 | 3.56e-13 |
+| rise to VSSIO | 50 | 1016 | 40.39 | 26.79 | 6.82e-13 |
+| rise to VSSIO | 100 | 1016 | 36.29 | 22.29 | 1.28e-12 |
+| rise to VSSIO | 200 | 1018 | 46.06 | 24.97 | 1.97e-12 |
+| fall to VSSIO | 25 | 1016 | 35.81 | 23.31 | 1.59e-12 |
+| fall to VSSIO | 50 | 1016 | 30.93 | 24.52 | 2.80e-12 |
+| fall to VSSIO | 100 | 1016 | 39.30 | 19.37 | 3.75e-12 |
+| fall to VSSIO | 200 | 1016 | 28.84 | 19.76 | 3.06e-12 |
+| rise to VDDIO | 25 | 1016 | 27.16 | 24.95 | 3.18e-12 |
+| rise to VDDIO | 50 | 1016 | 40.54 | 25.23 | 4.41e-12 |
+| rise to VDDIO | 100 | 1016 | 27.94 | 26.25 | 6.77e-12 |
+| rise to VDDIO | 200 | 1016 | 40.69 | 28.06 | 7.33e-12 |
+| fall to VDDIO | 25 | 1016 | 38.79 | 23.78 | 6.07e-13 |
+| fall to VDDIO | 50 | 1016 | 38.97 | 25.64 | 7.77e-13 |
+| fall to VDDIO | 100 | 1016 | 31.17 | 22.81 | 9.61e-13 |
+| fall to VDDIO | 200 | 1016 | 36.63 | 20.43 | 1.27e-12 |
 
 The decks and logs are in build/benchmark/batch and build/benchmark/sessions, which are not committed.
