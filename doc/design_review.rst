@@ -75,8 +75,9 @@ built results.
        tests/test_drive_modes.py holds the kit's model to the plan's table and fails on a
        missing module, an unknown strength and a mode driven twice. tests/test_vt.py holds each
        mode to its edges (DM = 100 only into the loads to VDDIO, DM = 101 only to VSSIO) and
-       its [Ramp] fixtures. The full run gives DM = 100 and 101 at both SLOW settings at three
-       corners (reports/gpiov2_iv_full.md).
+       its [Ramp] fixtures. A run of the full scope (``make run SCOPE=full``) characterises
+       DM = 100 and 101 first, at both SLOW settings and three corners, and writes
+       reports/gpiov2_iv_full.md.
    * - R7
      - DM = 110, SLOW = 1 at tt: linear interpolation from 15.6 to 551 pF gives 21.1 ns at
        90.3 pF against the kit's 40.8 ns (-48 %).
@@ -98,9 +99,9 @@ built results.
      - high
      - Maximum step a share of the expected transition; a bound of 200,000 time points.
      - tests/test_ngspice.py (a run past its point bound is halted and fails, one exactly at
-       its bound passes). The weak-mode runs into the largest load of the IBIS tables (1 kohm
-       with 10 pF) are in build/job_costs.csv of the full run, and one of them is given in
-       section 3. The 500 pF load comes with the Liberty arcs (step 4).
+       its bound passes). A run of the full scope writes the time points, core time and peak
+       memory of each weak-mode run into the largest load of the IBIS tables (1 kohm with
+       10 pF) to build/job_costs.csv. The 500 pF load comes with the Liberty arcs (step 4).
    * - R10
      - A session kept every vector: 29.6 kB per stored time point, 1.89 GB for one weak run.
      - medium
@@ -170,8 +171,8 @@ The following table gives each case and its outcome.
      - Fixed in step 2. Both OUT edges of DM = 100 (loads to VDDIO) and DM = 101 (loads to
        VSSIO) are simulated and written as waveform tables and [Ramp]; the single-edge rule
        holds for Liberty only.
-     - tests/test_vt.py (each mode's fixtures and [Ramp] fixtures); the full run
-       (reports/gpiov2_iv_full.md) gives the four models at three corners. An earlier run at
+     - tests/test_vt.py (each mode's fixtures and [Ramp] fixtures); a run of the full scope
+       writes the four models at three corners. An earlier run at
        tt found the DM = 100 release edge into 50 ohm to VDDIO rising from 0.727 V to 3.300 V
        in 237 ps (20 % to 80 %, reports/review_runs.md).
    * - 2
@@ -201,7 +202,7 @@ The following table gives each case and its outcome.
      - Fixed in step 2. Vinl and Vinh are measured on the pad's own input path at each corner
        and VTRIP_SEL setting, and written in [Model] and [Model Spec].
      - abrix/vin.py, tests/test_vin.py; the thresholds of each corner are in
-       reports/gpiov2_iv.md (VTRIP_SEL = 0) and reports/gpiov2_iv_full.md (both settings).
+       reports/gpiov2_iv.md (VTRIP_SEL = 0); a run of the full scope gives both settings.
        At ff with VTRIP_SEL = 0 they are 1.86 V and 2.79 V, as the earlier study found.
 
 3. Review of step 2
@@ -283,4 +284,4 @@ gives each case, its fix and its cover.
        PAD = 2 V, 60.4 mA against 71.8 mA), while DM = 110 gives the same current to 1e-6 %.
      - low
      - Every configuration is swept on its own.
-     - A comparison run outside the project at tt and ff; the full run's tables.
+     - A comparison run outside the project at tt and ff.

@@ -1,6 +1,6 @@
 # Abrix
 
-Abrix characterises the sky130_fd_io pad cells at transistor level and writes the models that signal-integrity and timing tools read. Every number in a written model comes from an ngspice run of the kit's own pad netlist with the kit's own device models. The first cell is sky130_fd_io__top_gpiov2. Its IBIS file holds one [Model] for each drive mode at SLOW = 0 and 1 and an Input model for each VTRIP_SEL setting, under a [Model Selector], with the corners tt, ss and ff as the typ, min and max columns. What is not built yet is listed in signoff/pending.
+Abrix characterises the sky130_fd_io pad cells at transistor level and writes the models that signal-integrity and timing tools read. Every number in a written model comes from an ngspice run of the kit's own pad netlist with the kit's own device models. The first cell is sky130_fd_io__top_gpiov2. Its IBIS file of the full scope holds one [Model] for each drive mode at SLOW = 0 and 1 and an Input model for each VTRIP_SEL setting, under a [Model Selector], with the corners tt, ss and ff as the typ, min and max columns. What is not built yet is listed in signoff/pending.
 
 ## 1. Commands
 
