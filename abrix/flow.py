@@ -84,8 +84,8 @@ def sweep(build, configurations, corners, workers=None, progress=True):
         path = netlist_path(build, configuration.cell)
         for corner in corners:
             for fixture in vt.fixtures(configuration.mode):
-                pilots[(configuration, corner, fixture)] = lambda stretch, expected=None, c=configuration, k=corner, p=path, \
-                    f=fixture: vt.pilot_job(c, k, p, f, stretch)
+                pilots[(configuration, corner, fixture)] = lambda stretch, expected=None, scale=1.0, c=configuration, k=corner, \
+                    p=path, f=fixture: vt.pilot_job(c, k, p, f, stretch)
     first = jobs.run([job for *_, job in plan] + [make(1) for make in pilots.values()], build, workers, progress)
     results, pilot_results = first[:len(plan)], dict(zip(pilots, first[len(plan):]))
     costs = [(kind, configuration, corner, job.label, result) for (kind, configuration, corner, job), result in zip(plan, results)]
@@ -108,8 +108,9 @@ def sweep(build, configurations, corners, workers=None, progress=True):
     finals = {}
     for key, (edge, wave) in settled.items():
         configuration, corner, fixture = key
-        finals[key] = lambda stretch, expected=None, c=configuration, k=corner, p=netlist_path(build, configuration.cell), \
-            f=fixture, e=edge, s=vt.settle_time(*wave, edge): vt.final_job(c, k, p, f, expected or e, stretch=stretch, settle=s)
+        finals[key] = lambda stretch, expected=None, scale=1.0, c=configuration, k=corner, p=netlist_path(build, configuration.cell), \
+            f=fixture, e=edge, s=vt.settle_time(*wave, edge): vt.final_job(c, k, p, f, expected or e, vt.STEP_FRACTION * scale,
+                                                                             stretch=stretch, settle=s)
 
     # input thresholds again, slowly across each coarse one, beside the first final runs
     windowed = {}
@@ -191,22 +192,26 @@ def _stretched(build, runs, levels, check, workers, progress, failures, what, co
     runs maps a key to (make_job(stretch, expected edge), the result at the first stretch or
     None), levels maps it to the levels the edge runs between, and check(key, edge, (time, wave))
     raises vt.NoEdge for a run that is too short. A run whose step came out too coarse for its own
-    edge (vt.StepTooCoarse) is run once more with the step that edge gives.
+    edge (vt.StepTooCoarse) is run once more with the step that edge gives, and one that ngspice
+    abandoned with "timestep too small" once more at vt.RETRY_STEP_SCALE of its step.
     """
     found = {}
-    todo = {key: (make, first, 0, None) for key, (make, first) in runs.items()}
+    todo = {key: (make, first, 0, None, 1.0) for key, (make, first) in runs.items()}
     while todo:
-        fresh = [key for key, (_, first, _, _) in todo.items() if first is None]
-        batch = [todo[key][0](vt.STRETCHES[todo[key][2]], todo[key][3]) for key in fresh]
+        fresh = [key for key, (_, first, _, _, _) in todo.items() if first is None]
+        batch = [todo[key][0](vt.STRETCHES[todo[key][2]], todo[key][3], todo[key][4]) for key in fresh]
         ran = dict(zip(fresh, jobs.run(batch, build, workers, progress))) if batch else {}
         costs += [(what, key[0], key[1], f"{key[2].name} x{vt.STRETCHES[todo[key][2]]}", result) for key, result in ran.items()]
         again = {}
-        for key, (make, first, tried, expected) in todo.items():
+        for key, (make, first, tried, expected, scale) in todo.items():
             result = ran.get(key, first)
             configuration, corner, fixture = key
             label = f"{what} {configuration.name} {corner.name} {fixture.name}"
             if not result.ok:
-                failures.append((label, result.error))
+                if "timestep too small" in result.error.lower() and scale == 1.0:
+                    again[key] = (make, None, tried, expected, vt.RETRY_STEP_SCALE)
+                else:
+                    failures.append((label, result.error + (" (also at the finer step)" if scale != 1.0 else "")))
                 continue
             wave = (result.vectors["time"], result.vectors["v(pad)"])
             try:
@@ -214,13 +219,13 @@ def _stretched(build, runs, levels, check, workers, progress, failures, what, co
                 check(key, edge, wave)
             except vt.StepTooCoarse as error:
                 if expected is None:
-                    again[key] = (make, None, tried, error.edge)
+                    again[key] = (make, None, tried, error.edge, scale)
                 else:
                     failures.append((label, f"{error}, after a run at the step of its own edge"))
                 continue
             except vt.NoEdge as error:
                 if tried + 1 < len(vt.STRETCHES):
-                    again[key] = (make, None, tried + 1, expected)
+                    again[key] = (make, None, tried + 1, expected, scale)
                 else:
                     failures.append((label, f"{error} at {vt.STRETCHES[tried]} times the stop time"))
                 continue

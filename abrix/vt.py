@@ -9,13 +9,14 @@ import numpy
 from . import rows
 from .jobs import Job, edge_window
 
-# OUT edge. An edge at 0.1 ns, before the level shifters of the control block have relaxed
-# from the operating point, failed with "timestep too small" in DM = 011 final runs at tt and ss.
-EDGE_AT = 1e-9
+EDGE_AT = 1e-9           # OUT edge, after the operating point settles
 OUT_SLEW = 10e-12        # OUT 0 to 100 %
 PILOT_STOP = 80e-9
 PILOT_STEP = 400e-12
 STEP_SLACK = 1.5         # a final run's step may exceed 1/100 of its own transition by this before it runs again
+# A few final runs of DM = 011 stop with "timestep too small" on nets of the analog mux logic
+# just after the OUT edge, while the pilot passes. Such a run is tried once more at a finer step.
+RETRY_STEP_SCALE = 0.7
 # 1/100 of the transition: in the step study at tt (reports/review_runs.md) the rising dt
 # moved by 0.4 % from its value at 1/500, at a fifth of the time points
 STEP_FRACTION = 0.01
@@ -144,7 +145,7 @@ def final_job(configuration, corner, netlist, fixture, pilot_edge, step_fraction
 
 
 def check_settled(time, wave, edge):
-    """A pilot must end within SETTLED_SHARE of the swing of the level its edge ends at."""
+    """A run must end within SETTLED_SHARE of the swing of the level its edge ends at."""
     off = unsettled(time, wave, edge)
     if off > SETTLED_SHARE:
         raise NoEdge(f"PAD ends {off * 100:.2g} % of the swing from its level, more than {SETTLED_SHARE * 100:g} %")

@@ -242,15 +242,16 @@ gives each case, its fix and its cover.
      - Not used. The final run keeps the fine step until PAD settles.
      - The run report of that sample run.
    * - S3
-     - Moving the OUT edge from 1 ns to 0.1 ns, to save the fine steps before it, made two
-       final runs of the full scope fail with "timestep too small" at the edge (DM = 011, tt,
-       SLOW = 0, fall into 50 ohm to VSSIO; ss, SLOW = 1, rise into 50 ohm to VDDIO), on nodes
-       of the level shifters in the control block, which had not relaxed from the operating
-       point.
+     - Some final runs of DM = 011 stop with "timestep too small" on nets of the analog mux
+       logic just after the OUT edge (tt, SLOW = 0, fall into 50 ohm to VSSIO, with the edge at
+       1 ns and at 0.1 ns; ss, SLOW = 1, rise into 50 ohm to VDDIO, with the edge at 0.1 ns),
+       while their pilots pass. Moving the edge back from 0.1 ns to 1 ns did not clear the
+       first.
      - medium
-     - OUT stays at 1 ns.
-     - The logs of those runs (a full run at commit b12585a with the edge at 0.1 ns, whose
-       IBIS was not written).
+     - A final run that ngspice abandons so is run once more at 0.7 of its maximum step, and
+       fails if that stops too. The OUT edge stays at 1 ns.
+     - tests/test_retry.py (one more run at the finer step, a second stop fails, another error
+       is not retried); the logs of the full runs at commits b12585a and 9d8552e.
    * - S4
      - The I-V staircase, with a breakpoint at every sample, took four to five time points a
        sample (748 s of CPU for the nine sweeps of one configuration at three corners).

@@ -214,9 +214,9 @@ the swing, whichever is later. A final run that finds no crossing or ends more t
 swing from its level is run again at twice, four and eight times its stop time before it fails.
 A final run whose longest step is more than 1.5 times 1/100 of its own transition, because the
 coarse pilot overstated the transition, is run once more with the step that its own edge gives.
-OUT switches 1 ns after the start, because the level shifters of the control block relax from the
-operating point for a while, and an edge at 0.1 ns made final runs of DM = 011 fail with
-"timestep too small".
+OUT switches 1 ns after the start. A few final runs of DM = 011 stop with "timestep too small"
+on nets of the analog mux logic just after the edge, while their pilots pass, and such a run is
+tried once more at 0.7 of its maximum step.
 
 [Ramp] dV is 60 % of the swing between the two levels and dt is the 20 % to 80 % time of the final
 run. The rising ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.

@@ -32,8 +32,9 @@ def stretched(monkeypatch, answers, first=None, check=None):
 
     monkeypatch.setattr(jobs, "run", fake_run)
 
-    def make(stretch, expected=None):
-        return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, expected or PILOT, stretch=stretch)
+    def make(stretch, expected=None, scale=1.0):
+        return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, expected or PILOT, vt.STEP_FRACTION * scale,
+                            stretch=stretch)
 
     check = check or (lambda key, edge, wave: vt.check_settled(*wave, edge))
     found = flow._stretched("build", {KEY: (make, first)}, {KEY: (PILOT.start, PILOT.end)}, check,
@@ -80,9 +81,40 @@ def test_check_that_never_passes_fails_after_the_last_stretch(monkeypatch):
 
 
 def test_failed_run_is_not_retried(monkeypatch):
-    edge, failures, seen, _ = stretched(monkeypatch, [Result(error="Error: timestep too small")])
-    assert edge is None and "timestep" in failures[0][1]
+    edge, failures, seen, _ = stretched(monkeypatch, [Result(error="Error: singular matrix")])
+    assert edge is None and "singular" in failures[0][1]
     assert len(seen) == 1
+
+
+def seen_steps(monkeypatch, answers):
+    steps, failures, costs = [], [], []
+
+    def fake_run(batch, build, workers=None, progress=True):
+        steps.append([job.values["max_step"] for job in batch])
+        return [answers.pop(0) for _ in batch]
+
+    monkeypatch.setattr(jobs, "run", fake_run)
+
+    def make(stretch, expected=None, scale=1.0):
+        return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, expected or PILOT, vt.STEP_FRACTION * scale,
+                            stretch=stretch)
+
+    found = flow._stretched("build", {KEY: (make, None)}, {KEY: (PILOT.start, PILOT.end)},
+                            lambda key, edge, wave: vt.check_settled(*wave, edge), None, False, failures, "vt", costs)
+    return found, failures, steps
+
+
+def test_timestep_too_small_runs_once_more_at_a_finer_step(monkeypatch):
+    stopped = Result(error="doAnalyses: TRAN:  Timestep too small; time = 1.01e-09")
+    found, failures, steps = seen_steps(monkeypatch, [stopped, wave(True)])
+    assert KEY in found and not failures
+    assert steps[1][0] == pytest.approx(vt.RETRY_STEP_SCALE * steps[0][0])
+
+
+def test_timestep_too_small_at_the_finer_step_fails(monkeypatch):
+    stopped = Result(error="doAnalyses: TRAN:  Timestep too small; time = 1.01e-09")
+    found, failures, steps = seen_steps(monkeypatch, [stopped, stopped])
+    assert KEY not in found and "also at the finer step" in failures[0][1] and len(steps) == 2
 
 
 def test_step_too_coarse_runs_once_more_at_the_step_of_its_own_edge(monkeypatch):
