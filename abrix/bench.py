@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, compare, flow, ibis, iv, kit
+from . import cells, compare, flow, ibis, iv, jobs, kit, zfit
 from .jobs import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,9 +48,7 @@ def fixture(header, netlist_path, configuration, corner, title, pad_source="dc 0
     ports = flow.netlist.ports(netlist_path, configuration.cell)
     return [f"* abrix iv bench: {title} of {configuration.name} at {corner.name}",
             header, f'.include "{netlist_path}"',
-            f"vvccd vccd 0 {corner.vccd}", f"vvcchib vcchib 0 {corner.vccd}",
-            *(f"v{name} {name} 0 {corner.vddio}" for name in ("vddio", "vddio_q", "vdda", "vswitch")),
-            *(f"v{name} {name} 0 0" for name in ("vssio", "vssio_q", "vssd", "vssa")),
+            *cells.supply_lines(corner),
             cells.bias_lines(configuration.cell, configuration.dm, configuration.slow, corner),
             "voe_n oe_n 0 0", "vout out 0 0", f"vpad pad 0 {pad_source}",
             cells.instance(configuration.cell, ports, configuration.dm)]
@@ -312,9 +310,9 @@ def _signoff_corner():
     return corner, header, Path(_environment("SIGNOFF_NETLIST")).resolve(), Path(_environment("SIGNOFF_DIR"))
 
 
-def _models(build, scope):
-    """The written models of every driving configuration of the scope."""
-    chosen = [configuration for configuration in cells.SCOPES[scope] if configuration.mode.output]
+def _models(build, scope, outputs=True):
+    """The written models of every driving configuration of the scope, or of every configuration."""
+    chosen = [configuration for configuration in cells.SCOPES[scope] if configuration.mode.output or not outputs]
     models = ibis.read(flow.ibis_path(build, cells.FIRST.cell))
     missing = [configuration.name for configuration in chosen if configuration.name not in models]
     if missing:
@@ -337,7 +335,7 @@ def _print_worst(figures, names):
 
 
 def iv_bench(build="build", scope="sample"):
-    """Written tables on their rows against direct DC points, and the recorded pulldown."""
+    """Written tables on their rows against direct DC points of signoff's netlist."""
     corner, header, netlist_path, folder = _signoff_corner()
     at = bench_voltages(corner, iv.PINNED["pulldown"])
     figures = {}
@@ -348,15 +346,34 @@ def iv_bench(build="build", scope="sample"):
                 volts = CLAMP_VOLTAGES if "clamp" in name else at
                 figures.setdefault(name, []).append((error_pct(table_at(model[name], corner.column, volts), direct[name]),
                                                      configuration.name))
-        if configuration == cells.FIRST:
-            reference = read_reference().get(corner.name)
-            if reference is None:
-                raise BenchError(f"the recorded reference has no rows for corner {corner.name}")
-            figures["pulldown_ref"] = [(error_pct(table_at(model["pulldown"], corner.column, reference[:, 0]), reference[:, 1]),
-                                        configuration.name)]
-    if "pulldown_ref" not in figures:
-        raise BenchError(f"the {scope} scope holds no {cells.FIRST.name}, whose pulldown is recorded")
-    _print_worst(figures, ("pulldown", "pullup", "gnd_clamp", "power_clamp", "pulldown_ref"))
+    _print_worst(figures, ("pulldown", "pullup", "gnd_clamp", "power_clamp"))
+
+
+def pulldown_ref_figure(models, corner, reference):
+    """Error of the first configuration's written [Pulldown] against the recorded pulldown, in percent."""
+    if cells.FIRST.name not in models:
+        raise BenchError(f"the written IBIS holds no {cells.FIRST.name}, whose pulldown is recorded")
+    rows = reference.get(corner.name)
+    if rows is None:
+        raise BenchError(f"the recorded reference has no rows for corner {corner.name}")
+    return error_pct(table_at(models[cells.FIRST.name]["pulldown"], corner.column, rows[:, 0]), rows[:, 1])
+
+
+def ivref_bench(build="build"):
+    """The written [Pulldown] against the recorded pulldown of the cleanly prepared kit netlist,
+    worst of the three corners.
+
+    It simulates nothing: the reference was recorded once by 'abrix bench record-ref', so a fault
+    in netlist preparation shows here while every simulating bench follows the faulty netlist.
+    signoff runs it once, and it judges every corner's column of the written file.
+    """
+    models = ibis.read(flow.ibis_path(build, cells.FIRST.cell))
+    reference = read_reference()
+    figures = [(pulldown_ref_figure(models, corner, reference), corner.name) for corner in kit.CORNERS.values()]
+    value, where = max(figures)
+    print(f"abrix: pulldown_ref worst at {where}: " + ", ".join(f"{name} {figure:.4f} %" for figure, name in figures),
+          file=sys.stderr)
+    print(f"pulldown_ref_err_pct = {value:.4f}")
 
 
 def between_bench(build="build", scope="sample"):
@@ -365,6 +382,102 @@ def between_bench(build="build", scope="sample"):
     figures = {"between_rows": [(between_rows(folder / configuration.name, header, netlist_path, configuration, corner, model),
                                  configuration.name) for configuration, model in _models(build, scope)]}
     _print_worst(figures, ("between_rows",))
+
+
+# ---------------------------------------------------------------------------
+# impedance: synthetic networks and the pad pair
+# ---------------------------------------------------------------------------
+
+ZFIT_FIGURES = ("rx_series_r", "rx_series_l", "rx_comm_r", "rx_comm_c", "tx_comm_r", "tx_comm_c",
+                "cap_series_r", "cap_series_c")
+# two ngspice at once: signoff runs the corners of the other benches beside this one
+BENCH_WORKERS = 2
+
+
+def _simulated(job_list, folder):
+    """Results of jobs simulated afresh in folder (its own cache, which signoff empties), or BenchError."""
+    results = jobs.run(job_list, build=folder, workers=BENCH_WORKERS, progress=False)
+    failed = [(job.label, result.error) for job, result in zip(job_list, results) if not result.ok]
+    if failed:
+        raise BenchError(f"{len(failed)} of {len(job_list)} AC runs failed, first {failed[0][0]}: {failed[0][1]}")
+    return results
+
+
+def zfit_figures(found_by_network):
+    """Figures of the zfit rows from the fits of every synthetic network, and sign_rule_ok.
+
+    A figure that a wrong element leaves unmeasured is not printed, so its row fails as missing.
+    """
+    figures, rule = {}, []
+    names = {network.name for network in zfit.NETWORKS}
+    if set(found_by_network) != names:
+        raise BenchError(f"the synthetic networks {', '.join(sorted(names - set(found_by_network)))} were not fitted")
+    for network in zfit.NETWORKS:
+        errors, held = zfit.recovered(network, found_by_network[network.name])
+        figures.update(errors)
+        rule.append(held)
+    return figures, int(all(rule))
+
+
+def zfit_bench():
+    """Each synthetic network of section 6.3 simulated whole through decks/ac_pair.sp and fitted."""
+    folder = Path(_environment("SIGNOFF_DIR"))
+    networks = list(zfit.NETWORKS)
+    results = _simulated([zfit.network_job(network) for network in networks], folder / "zfit")
+    found = {network.name: zfit.network_reduce(network, result) for network, result in zip(networks, results)}
+    figures, rule = zfit_figures(found)
+    for network in networks:
+        element = found[network.name].series
+        print(f"abrix: {network.name} at {zfit.SYNTHETIC_FREQUENCY / 1e9:g} GHz: series {zfit.element_record(element)}, "
+              f"common {zfit.element_record(found[network.name].common)}", file=sys.stderr)
+    for name in ZFIT_FIGURES:
+        if name in figures:
+            print(f"{name}_err_pct = {figures[name]:.6f}")
+        else:
+            print(f"abrix: {name} was not measured, because the fit chose another element", file=sys.stderr)
+    print(f"sign_rule_ok = {rule}")
+
+
+def pair_figures(configuration, column, c_comp_written, pair, differential, single):
+    """(z_series, z_comm, pseudo_diff, true_diff) errors in percent for one configuration.
+
+    pair is the fit of the method's run, differential the impedance between the pads measured
+    with them driven at +1/2 and -1/2, single the fit of one pad alone, and c_comp_written the
+    written IBIS C_comp of the configuration's column.
+    """
+    frequency = configuration.frequency
+    if pair.series[0] == "open":
+        raise BenchError(f"{configuration.name}: the pair shows no series element, so the termination was not seen")
+    z_series = zfit.error_pct(zfit.impedance(pair.series, frequency), zfit.TERMINATION)
+    z_comm = max(zfit.error_pct(pair.common[2], c_comp_written), zfit.error_pct(pair.common[1], single.common[1]))
+    pseudo = zfit.error_pct(zfit.pseudo_differential(single.common, frequency), differential)
+    true = zfit.error_pct(zfit.true_differential(pair.series, pair.common, frequency), differential)
+    return z_series, z_comm, pseudo, true
+
+
+def pair_bench(build="build", scope="sample"):
+    """Two pads in hi-Z across the termination, at signoff's corner, for every model of the scope."""
+    corner, header, netlist_path, folder = _signoff_corner()
+    chosen = _models(build, scope, outputs=False)
+    runs = []
+    for configuration, _ in chosen:
+        runs += [zfit.pair_job(configuration, corner, netlist_path, header, "single"),
+                 zfit.pair_job(configuration, corner, netlist_path, header, "differential"),
+                 zfit.pair_job(configuration, corner, netlist_path, header, "single", pads=("p",))]
+    results = _simulated(runs, folder / "pair")
+    figures = {}
+    for number, (configuration, model) in enumerate(chosen):
+        method, driven, alone = results[3 * number:3 * number + 3]
+        frequency = configuration.frequency
+        found = pair_figures(configuration, corner.column, model["c_comp"][corner.column], zfit.fit(method, frequency),
+                             zfit.differential_impedance(driven, frequency), zfit.fit(alone, frequency))
+        for name, value in zip(("z_series", "z_comm", "pseudo_diff", "true_diff"), found):
+            figures.setdefault(name, []).append((value, configuration.name))
+    for name in ("true_diff",):
+        value, where = worst_model(figures.pop(name))
+        print(f"abrix: true-differential model against the direct differential run, worst {value:.4f} % in {where}",
+              file=sys.stderr)
+    _print_worst(figures, ("z_series", "z_comm", "pseudo_diff"))
 
 
 def record_reference(build="build", path=REFERENCE):
@@ -395,11 +508,17 @@ def main(args):
     try:
         if args.name == "iv":
             iv_bench(args.build, args.scope)
+        elif args.name == "ivref":
+            ivref_bench(args.build)
         elif args.name == "between":
             between_bench(args.build, args.scope)
+        elif args.name == "zfit":
+            zfit_bench()
+        elif args.name == "pair":
+            pair_bench(args.build, args.scope)
         else:
             print(f"abrix: wrote {record_reference(args.build)}")
-    except (BenchError, flow.FlowError, ValueError, OSError) as error:
+    except (BenchError, flow.FlowError, jobs.JobError, ValueError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

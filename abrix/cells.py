@@ -149,28 +149,46 @@ def check_cell(cell):
         raise CellError(f"unknown cell {cell!r}; characterised cells are {', '.join(CELLS)}")
 
 
-def instance(cell, ports, dm):
-    """The X line of the pad under test, every port placed on a fixture node."""
+def instance(cell, ports, dm, name="xdut", pad="pad", suffix=""):
+    """The X line of the pad under test, every port placed on a fixture node.
+
+    A second pad on the same fixture takes its own instance name, PAD node and suffix, which
+    gives its open ports nodes of their own.
+    """
     check_cell(cell)
     bias, nets, open_pins = CELLS[cell]
     nodes = []
+    instance_name = name
     for port in ports:
         name = port.upper()
-        if name in nets:
+        if name == "PAD":
+            nodes.append(pad)
+        elif name in nets:
             nodes.append(nets[name])
         elif name in bias:
             nodes.append(f"b_{name.lower()}")
         elif name.startswith("DM[") and name.endswith("]"):
             nodes.append(f"b_dm{name[3:-1]}")
         elif name in open_pins:
-            nodes.append(f"open_{name.lower()}")
+            nodes.append(f"open_{name.lower()}{suffix}")
         else:
             raise CellError(f"{cell} port {port} has no place in the fixture")
-    return "xdut " + " ".join(nodes) + f" {cell}"
+    return f"{instance_name} " + " ".join(nodes) + f" {cell}"
 
 
-def bias_lines(cell, dm, slow, corner, vtrip=0):
-    """Sources for the control pins, DM[2:0] and SLOW, at the corner's supplies."""
+def supply_lines(corner):
+    """The pad's supplies at the corner, on the nodes that the fixtures name."""
+    lines = [f"vvccd    vccd     0 {corner.vccd:g}", f"vvcchib  vcchib   0 {corner.vccd:g}"]
+    lines += [f"v{name:<7} {name:<8} 0 {corner.vddio:g}" for name in ("vddio", "vddio_q", "vdda", "vswitch")]
+    lines += [f"v{name:<7} {name:<8} 0 0" for name in ("vssio", "vssio_q", "vssd", "vssa")]
+    return lines
+
+
+def bias_lines(cell, dm, slow, corner, vtrip=0, suffixes=("",)):
+    """Sources for the control pins, DM[2:0] and SLOW, at the corner's supplies.
+
+    Each suffix is that of one pad's open ports (see instance), which get a path to ground each.
+    """
     check_cell(cell)
     supplies = {"0": 0.0, "vccd": corner.vccd, "vddio": corner.vddio}
     if not re.fullmatch(r"[01]{3}", str(dm)):
@@ -186,6 +204,7 @@ def bias_lines(cell, dm, slow, corner, vtrip=0):
         level = "vccd" if dm[2 - bit] == "1" else "0"
         lines.append(f"vb_dm{bit:<15} b_dm{bit:<15} 0 {supplies[level]}")
     lines.append(f"vb_slow            slow               0 {supplies['vccd' if slow else '0']}")
-    lines += [f"ropen_{pin.lower():<14} open_{pin.lower():<14} 0 1e12" for pin in CELLS[cell][2]]
+    lines += [f"ropen_{pin.lower() + suffix:<14} open_{pin.lower() + suffix:<14} 0 1e12"
+              for suffix in suffixes for pin in CELLS[cell][2]]
     return "\n".join(lines)
 

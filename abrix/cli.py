@@ -44,6 +44,7 @@ def command_netlist(args):
 def command_sweep(args):
     # the model of an earlier run must not outlive a failed sweep
     flow.ibis_path(args.build, args.cell).unlink(missing_ok=True)
+    flow.pair_ibis_path(args.build, args.cell).unlink(missing_ok=True)
     failures = flow.sweep(args.build, _configurations(args), _corners(args), args.jobs)
     report = Path(args.build) / "run_report.md"
     lines = ["# Run report", "", f"Run: {run_name(args)}.", ""]
@@ -62,7 +63,7 @@ def command_sweep(args):
 
 def command_ibis(args):
     path = flow.write_ibis(args.build, args.cell, _configurations(args), _corners(args), flow.sweep_run_name(args.build))
-    print(f"abrix: wrote {path}")
+    print(f"abrix: wrote {path} and {flow.pair_ibis_path(args.build, args.cell)}")
 
 
 def command_report(args):
@@ -109,7 +110,7 @@ def main(argv=None):
                            ("compare", command_compare), ("report", command_report), ("run", command_run)):
         commands.add_parser(name).set_defaults(function=function)
     bench_parser = commands.add_parser("bench", help="a specification bench that signoff runs")
-    bench_parser.add_argument("name", choices=("iv", "between", "record-ref"))
+    bench_parser.add_argument("name", choices=("iv", "ivref", "between", "zfit", "pair", "record-ref"))
     bench_parser.set_defaults(function=command_bench)
     args = parser.parse_args(argv)
     jobs.set_scheduler(args.scheduler)

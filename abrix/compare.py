@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy
 from scipy.optimize import brentq
 
-from . import cells, flow, ibis, jobs, vin, vt
+from . import cells, flow, ibis, jobs, vin, vt, zfit
 
 TOLERANCE_PCT = 2.0
 CHECK_CORNER = "tt"
@@ -118,6 +118,14 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
             rise, fall = ramp_dv_by_hand(model, column, corner.vddio, configuration.mode)
             checks.append(Check(f"{configuration.name} [Ramp] dV_r", model["ramp"]["dv_rise"][column], rise, "load line of the written I-V tables"))
             checks.append(Check(f"{configuration.name} [Ramp] dV_f", model["ramp"]["dv_fall"][column], fall, "load line of the written I-V tables"))
+
+    # [R Series] of the pad pair against its termination, by hand
+    pair = ibis.read(flow.pair_ibis_path(build, cell))
+    for name in [name for name, model in pair.items() if model["model_type"] == "Series" and model["series"]]:
+        for kind, values in pair[name]["series"].items():
+            if kind == "R":
+                checks.append(Check(f"{name} [R Series]", values[column], zfit.TERMINATION,
+                                    "the termination across the pads, by hand", tolerance_pct=1.0))
 
     # second runs at one point of each kind: the first configuration, and the open-drain release edge
     second, ramps = [], []

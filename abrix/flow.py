@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import csv
+import dataclasses
 import json
 import re
 import subprocess
@@ -73,7 +74,8 @@ def sweep(build, configurations, corners, workers=None, progress=True):
             raise FlowError(f"{path} is missing: run 'abrix netlist' first")
         for corner in corners:
             plan += [("iv", configuration, corner, job) for job in iv.jobs(configuration, corner, path, iv.table_voltages(corner))]
-            plan.append(("ac", configuration, corner, zfit.c_comp_job(configuration, corner, path)))
+            plan += [("ac", configuration, corner, job) for job in zfit.jobs(configuration, corner, path)]
+    plan += [("network", network, None, zfit.network_job(network)) for network in zfit.NETWORKS]
     thresholds = sorted({(configuration.cell, configuration.vtrip) for configuration in configurations})
     for cell, vtrip in thresholds:
         plan += [("vin", (cell, vtrip), corner, vin.coarse_job(corner, netlist_path(build, cell), vtrip)) for corner in corners]
@@ -155,16 +157,33 @@ def sweep(build, configurations, corners, workers=None, progress=True):
             except ValueError as error:
                 failures.append((f"iv {configuration.name} {corner.name}", str(error)))
             try:
-                capacitance, resistance = zfit.c_comp(_select(plan, results, "ac", configuration, corner)[0])
-                _write_json(stem.with_suffix(".ccomp.json"), {"c_comp": capacitance, "r_comm": resistance,
-                                                             "frequency": configuration.frequency, "temp": corner.temp})
+                record, found = zfit.reduce(configuration, corner, _select(plan, results, "ac", configuration, corner))
+                _write_json(stem.with_suffix(".zfit.json"), record)
+                write_zfit_sweep(stem.with_suffix(".zfit.csv"), found)
             except ValueError as error:
-                failures.append((f"c_comp {configuration.name} {corner.name}", str(error)))
+                failures.append((f"zfit {configuration.name} {corner.name}", str(error)))
             measured = {fixture: run for (cfg, crn, fixture), run in final_runs.items() if cfg == configuration and crn == corner}
             if measured:
                 _write_edges(stem.with_suffix(".vt.csv"), {fixture: edge for fixture, (edge, _) in measured.items()})
                 _write_waveforms(stem.with_suffix(".waveforms.csv"),
                                  {fixture: vt.from_edge(*wave) for fixture, (_, wave) in measured.items()})
+    for (kind, network, _, _), result in zip(plan, results):
+        if kind != "network":
+            continue
+        stem = zfit_folder(build) / network.name
+        stem.parent.mkdir(parents=True, exist_ok=True)
+        for old in stem.parent.glob(f"{network.name}.*"):
+            old.unlink()
+        try:
+            found = zfit.network_reduce(network, result)
+            errors, sign_rule = zfit.recovered(network, found)
+            _write_json(stem.with_suffix(".zfit.json"), {"frequency": zfit.SYNTHETIC_FREQUENCY,
+                                                          "series": zfit.element_record(found.series),
+                                                          "common": zfit.element_record(found.common),
+                                                          "err_pct": errors, "sign_rule_ok": sign_rule})
+            write_zfit_sweep(stem.with_suffix(".zfit.csv"), found)
+        except ValueError as error:
+            failures.append((f"zfit network {network.name}", str(error)))
     for cell, vtrip in thresholds:
         for corner in corners:
             path = vin_path(build, corner, cell, vtrip)
@@ -244,7 +263,7 @@ def _write_job_costs(build, costs):
         writer.writerow(["kind", "configuration", "corner", "job", "ok", "points", "core_seconds", "peak_mb"])
         for kind, configuration, corner, label, result in costs:
             name = configuration.name if hasattr(configuration, "name") else f"vtrip{configuration[1]}"
-            writer.writerow([kind, name, corner.name, label, int(result.ok), result.points,
+            writer.writerow([kind, name, corner.name if corner else "", label, int(result.ok), result.points,
                              f"{result.core_seconds:.2f}", f"{result.peak_kb / 1024:.0f}"])
 
 
@@ -397,7 +416,46 @@ def read_json(path, what):
 
 
 def read_c_comp(path):
-    return read_json(path, "C_comp result")
+    found = read_json(path, "C_comp result")
+    if not isinstance(found, dict) or not isinstance(found.get("c_comp"), (int, float)) or not found["c_comp"] > 0:
+        raise FlowError(f"{path} holds no C_comp above zero")
+    return found
+
+
+def zfit_folder(build):
+    """Fits of the synthetic networks, which no corner bears on."""
+    return Path(build) / "tables" / "zfit"
+
+
+ZFIT_COLUMNS = ["frequency", "re_i_diff", "im_i_diff", "re_i_comm", "im_i_comm"]
+
+
+def write_zfit_sweep(path, found):
+    """The swept currents of a pair fit, with its operating frequency in the header."""
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# operating frequency {found.operating:.10g} Hz; currents for 1 V of AC on pad P, taken into the pads\n")
+        writer = csv.writer(handle)
+        writer.writerow(ZFIT_COLUMNS)
+        for row in zip(found.frequency, found.i_diff.real, found.i_diff.imag, found.i_comm.real, found.i_comm.imag):
+            writer.writerow([f"{value:.12g}" for value in row])
+
+
+def read_zfit_sweep(path):
+    """(operating frequency, frequency, I_Diff, I_Comm) of a written pair sweep."""
+    if not Path(path).exists():
+        raise FlowError(f"pair sweep {path} is missing")
+    lines = Path(path).read_text().split("\n")
+    found = re.match(r"# operating frequency (\S+) Hz", lines[0])
+    rows = [row for row in csv.reader(line for line in lines[1:] if line.strip())]
+    if not found or not rows or rows[0] != ZFIT_COLUMNS or len(rows) < 2:
+        raise FlowError(f"{path} is not a pair sweep written by abrix")
+    try:
+        data = numpy.array([[float(value) for value in row] for row in rows[1:]])
+    except ValueError:
+        raise FlowError(f"{path} holds a value that is not a number") from None
+    if data.shape[1] != len(ZFIT_COLUMNS) or not numpy.all(numpy.isfinite(data)):
+        raise FlowError(f"{path} has rows that are not {len(ZFIT_COLUMNS)} finite numbers")
+    return float(found[1]), data[:, 0], data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
 
 
 # ---------------------------------------------------------------------------
@@ -452,7 +510,7 @@ def write_ibis(build, cell, configurations, corners, run_name):
         samples = {column: iv.Column(corner, *read_iv(stems[column].with_suffix(".iv.csv")),
                                      read_sweeps(stems[column].with_suffix(".sweeps.csv")))
                    for column, corner in columns.items()}
-        c_comp = {column: read_c_comp(stems[column].with_suffix(".ccomp.json"))["c_comp"] for column in columns}
+        c_comp = {column: read_c_comp(stems[column].with_suffix(".zfit.json"))["c_comp"] for column in columns}
         thresholds = {column: read_vin(build, corner, cell, configuration.vtrip) for column, corner in columns.items()}
         ramp, waveforms, shares = None, [], {}
         if mode.output:
@@ -514,4 +572,50 @@ def write_ibis(build, cell, configurations, corners, run_name):
         file_name=ibis_path(build, cell).name, name=cell, manufacturer="SkyWater sky130 PDK (characterised by Abrix)",
         source=f"Abrix transistor-level characterisation in ngspice ({run_name})", notes=notes,
         pins=[("1", "PAD", pad_model), ("2", "VDDIO", "POWER"), ("3", "VSSIO", "GND")], models=models, selector=selector)
-    return ibis.write(component, ibis_path(build, cell))
+    path = ibis.write(component, ibis_path(build, cell))
+    write_pair_ibis(build, cell, configurations[0], columns, component)
+    return path
+
+
+def pair_ibis_path(build, cell):
+    return Path(build) / "ibis" / f"{cells.short_name(cell)}_pair.ibs"
+
+
+def series_models(build, cell, configuration, columns):
+    """Model_type Series models of the pad pair's Z_series, one for R and one for L or C as the
+    reference's Rx example writes them, from the pair fit of configuration at each corner."""
+    records = {column: read_c_comp(tables_folder(build, corner.name, cell) / f"{configuration.name}.zfit.json")
+               for column, corner in columns.items()}
+    elements = {column: zfit.element_from_record(record.get("series", {}), f"Z_series of {configuration.name} ({column})")
+                for column, record in records.items()}
+    kinds = {element[0] for element in elements.values()}
+    if len(kinds) != 1 or kinds & {"open"}:
+        raise FlowError(f"the pad pair of {configuration.name} fits {', '.join(sorted(kinds))} across the corners, "
+                        "which no Series model can write")
+    kind = kinds.pop()
+    stem = f"{cells.short_name(cell)}_pair"
+    common = dict(c_comp=dict.fromkeys(columns, 0.0), pullup=None, pulldown=None, power_clamp=None, gnd_clamp=None,
+                  ramp=None, voltage_range={column: corner.vddio for column, corner in columns.items()},
+                  temperature_range={column: corner.temp for column, corner in columns.items()})
+    note = (f"Z_series of two pads in hi-Z across {zfit.TERMINATION:g} ohm, fitted by the true-differential method "
+            f"at {configuration.frequency / 1e6:g} MHz with DM[2:0] = {configuration.dm}, SLOW = {configuration.slow}")
+    models = [ibis.Model(name=f"{stem}_r", model_type="Series", series={"R": {c: e[1] for c, e in elements.items()}},
+                         notes=[note + ": the effective parallel R."], **common)]
+    if kind in ("L", "C"):
+        models.append(ibis.Model(name=f"{stem}_{kind.lower()}", model_type="Series",
+                                 series={kind: {c: e[2] for c, e in elements.items()}},
+                                 notes=[note + f": the effective parallel {kind}."], **common))
+    return models
+
+
+def write_pair_ibis(build, cell, configuration, columns, single):
+    """The pad pair: two pads of the single file's models joined by [Series Pin Mapping]."""
+    series = series_models(build, cell, configuration, columns)
+    pad_model = single.pins[0][2]
+    component = dataclasses.replace(
+        single, file_name=pair_ibis_path(build, cell).name, name=f"{cell}_pair",
+        notes=list(single.notes) + [f"Pins 1 and 2 are two pads in hi-Z across a {zfit.TERMINATION:g} ohm termination, "
+                                    "which the Series models between them carry."],
+        pins=[("1", "PADP", pad_model), ("2", "PADN", pad_model), ("3", "VDDIO", "POWER"), ("4", "VSSIO", "GND")],
+        models=list(single.models) + series, series_pins=[("1", "2", model.name) for model in series])
+    return ibis.write(component, pair_ibis_path(build, cell))

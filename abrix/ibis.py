@@ -10,8 +10,8 @@ import textwrap
 
 import numpy
 from ibis_parser import (CommentStrNode, DictNode, EqSignStrNode, IBISError, IBISParser,
-                         MultiLineParamBlock, SpaceSignStrNode, StrNode, TableNode,
-                         TitledMultiLineParamBlock)
+                         MultiLineParamBlock, SingleLineParamBlock, SpaceSignStrNode, StrNode,
+                         TableNode, TitledMultiLineParamBlock)
 
 COLUMNS = ("typ", "min", "max")
 
@@ -33,6 +33,7 @@ MODEL_TABLES = {
     "I/O":             ("pulldown", "pullup"),
     "I/O_open_drain":  ("pulldown",),
     "I/O_open_source": ("pullup",),
+    "Series":          (),
 }
 
 # Tables each model type must not carry
@@ -41,7 +42,11 @@ MODEL_FORBIDDEN = {
     "I/O":             (),
     "I/O_open_drain":  ("pullup",),
     "I/O_open_source": ("pulldown",),
+    "Series":          ("pulldown", "pullup", "gnd_clamp", "power_clamp"),
 }
+
+# Elements of a Series model, each a keyword of its own (IBIS [R Series], [L Series], [C Series])
+SERIES_KEYWORDS = {"R": "R Series", "L": "L Series", "C": "C Series"}
 
 # IV tables, in the order they are written
 TABLE_KEYWORDS = {
@@ -124,6 +129,7 @@ class Model:
     waveforms: list = ()
     vinl: dict | None = None
     vinh: dict | None = None
+    series: dict | None = None
 
 
 @dataclasses.dataclass
@@ -139,6 +145,8 @@ class Component:
     # IBIS suggests 1.x for pre-silicon data taken from a simulation model
     file_rev: str = "1.0"
     selector: tuple | None = None
+    # (pin, pin_2, model) of each [Series Pin Mapping] row; the model must be of Model_type Series
+    series_pins: list = ()
 
 
 # ---------------------------------------------------------------------------
@@ -275,10 +283,35 @@ def _kind(model, name):
         if getattr(model, field) is not None:
             raise ValueError(f"model {name}: Model_type {model_type} must not carry "
                              f"[{TABLE_KEYWORDS[field]}]")
+    if model_type == "Series":
+        _series(model, name)
+        return
+    if model.series is not None:
+        raise ValueError(f"model {name}: only Model_type Series carries series elements")
     if model_type == "Input" and model.ramp is not None:
         raise ValueError(f"model {name}: Model_type Input must not carry [Ramp]")
     if model_type != "Input" and model.ramp is None:
         raise ValueError(f"model {name}: Model_type {model_type} needs [Ramp]")
+
+
+def _series(model, name):
+    """The elements of a Series model by kind, each with typ, min and max above zero."""
+    if model.ramp is not None or model.waveforms or model.vinl is not None or model.vinh is not None:
+        raise ValueError(f"model {name}: Model_type Series carries no [Ramp], waveforms, Vinl or Vinh")
+    if not isinstance(model.series, dict) or not model.series:
+        raise ValueError(f"model {name}: Model_type Series needs [R Series], [L Series] or [C Series]")
+    unknown = sorted(set(model.series) - set(SERIES_KEYWORDS))
+    if unknown:
+        raise ValueError(f"model {name}: series element {', '.join(map(str, unknown))} is not one of "
+                         f"{', '.join(SERIES_KEYWORDS)}")
+    found = {}
+    for kind in SERIES_KEYWORDS:
+        if kind in model.series:
+            values = _columns(model.series[kind], f"[{SERIES_KEYWORDS[kind]}] of {name}")
+            if any(value <= 0 for value in values.values()):
+                raise ValueError(f"model {name}: [{SERIES_KEYWORDS[kind]}] must be above zero in every column")
+            found[kind] = values
+    return found
 
 
 def _thresholds(model, name):
@@ -467,6 +500,12 @@ def _model_lines(model):
         _row("[Temperature Range]", map(_number, temperature_range.values()), 19),
     ]
 
+    # Series elements
+    if model.model_type == "Series":
+        for kind, values in _series(model, name).items():
+            lines += ["", _row(f"|", [f"{kind}({column})" for column in COLUMNS], 13),
+                      _row(f"[{SERIES_KEYWORDS[kind]}]", map(_number, values.values()), 13)]
+
     # IV tables
     for field, keyword in TABLE_KEYWORDS.items():
         table = getattr(model, field)
@@ -499,6 +538,31 @@ def _model_lines(model):
         for row, seconds in enumerate(time):
             cells = [_number(voltage[column][row]) for column in COLUMNS]
             lines.append(_row(_number(seconds), cells, 12, ">"))
+    return lines
+
+
+def _series_pin_lines(component, pins):
+    """[Series Pin Mapping] rows, each between two listed pins through a Series model."""
+    if not component.series_pins:
+        return []
+    kinds = {model.name: model.model_type for model in component.models}
+    lines = ["", f"{'[Series Pin Mapping]':<22}{'pin_2':<8}model_name"]
+    seen = set()
+    for entry in component.series_pins:
+        if len(entry) != 3:
+            raise ValueError(f"[Series Pin Mapping] entry {entry!r} must be (pin, pin_2, model_name)")
+        pin, pin_2, model = (str(item) for item in entry)
+        for each in (pin, pin_2):
+            if each not in pins:
+                raise ValueError(f"[Series Pin Mapping] names pin {each}, which is not in [Pin]")
+        if pin == pin_2:
+            raise ValueError(f"[Series Pin Mapping] joins pin {pin} to itself")
+        if kinds.get(model) != "Series":
+            raise ValueError(f"[Series Pin Mapping] {pin} {pin_2} names {model}, which is no model of Model_type Series")
+        if (pin, pin_2, model) in seen:
+            raise ValueError(f"[Series Pin Mapping] lists {pin} {pin_2} {model} more than once")
+        seen.add((pin, pin_2, model))
+        lines.append(f"{pin:<22}{pin_2:<8}{model}")
     return lines
 
 
@@ -572,6 +636,7 @@ def render(component):
                 and (selector is None or model != selector[0]):
             raise ValueError(f"[Pin] pin {pin} uses model {model}, which is not defined")
         lines.append(f"{pin:<8}{signal:<24}{model}")
+    lines += _series_pin_lines(component, seen)
 
     # Model selector
     if selector is not None:
@@ -617,22 +682,25 @@ def _single(block, keyword):
 
 
 class Parser(IBISParser):
-    """eda-ibis-parser that also reads [Model Spec] as a block of its [Model]."""
+    """eda-ibis-parser that also reads [Model Spec], [L Series] and [C Series] as blocks of their [Model]."""
 
-    # The parser's keyword table has no [Model Spec] and refuses the whole file, so the block
-    # is built here with the parser's own line rules for typ, min and max rows.
+    # The parser's keyword table has none of these and refuses the whole file, so each block is
+    # built here with the parser's own line rules for typ, min and max rows ([R Series] is its own).
+    EXTRA = {"Model Spec": MultiLineParamBlock, "L Series": SingleLineParamBlock, "C Series": SingleLineParamBlock}
+
     def _flush_block(self, line_number_range):
-        if self._cur_block_name != "Model Spec":
+        name = self._cur_block_name
+        if name not in self.EXTRA:
             return super()._flush_block(line_number_range)
         model = self._parent_blocks.get("Model")
         if model is None:
-            raise IBISError(f"[Model Spec] at lines {line_number_range} is outside a [Model]")
-        block = MultiLineParamBlock("Model Spec", model, line_number_range)
+            raise IBISError(f"[{name}] at lines {line_number_range} is outside a [Model]")
+        block = self.EXTRA[name](name, model, line_number_range)
         model.blocks.append(block)
         for offset, line in enumerate(self._cur_block_content):
             block._current_line_number = line_number_range[0] + offset
             if not block._process_line(line):
-                raise IBISError(f"Unexpected line '{line}' in [Model Spec] at line "
+                raise IBISError(f"Unexpected line '{line}' in [{name}] at line "
                                 f"{block._current_line_number}")
         return block
 
@@ -775,6 +843,45 @@ def _read_model(block):
     found["ramp"] = _read_ramp(_single(block, "Ramp"), model)
     found.update(_read_thresholds(block, model))
     found["waveforms"] = _read_waveforms(block, model)
+    found["series"] = _read_series(block, model)
+    return found
+
+
+def _read_series(block, model):
+    """Series elements by kind, or None for a model with none."""
+    found = {}
+    for kind, keyword in SERIES_KEYWORDS.items():
+        element = _single(block, keyword)
+        if element is None:
+            continue
+        if not isinstance(getattr(element, "value", None), DictNode):
+            raise ValueError(f"[{keyword}] of {model} needs typ, min and max")
+        found[kind] = element.value.get(as_number=True, die_on_error=True)
+    return found or None
+
+
+def read_series_pins(path):
+    """[Series Pin Mapping] rows of a written file as (pin, pin_2, model), each checked against
+    [Pin] and a Series [Model]."""
+    path = pathlib.Path(path)
+    try:
+        parser = _parse(path)
+        kinds = {block.title: _read_model(block)["model_type"] for block in parser.get_blocks("Model", quiet=True)}
+        pins = _single(parser.get_block("Component"), "Pin")
+        listed = set(pins.table.get()["[Pin]"]) if pins is not None else set()
+        mapping = _single(parser.get_block("Component"), "Series Pin Mapping")
+        if mapping is None:
+            return []
+        rows = mapping.table.get()
+        names = list(rows)
+        found = list(zip(rows[names[0]], rows[names[1]], rows[names[2]]))
+    except IBISError as error:
+        raise ValueError(f"{path}: {error.message}") from error
+    for pin, pin_2, model in found:
+        if pin not in listed or pin_2 not in listed:
+            raise ValueError(f"{path}: [Series Pin Mapping] {pin} {pin_2} names a pin not in [Pin]")
+        if kinds.get(model) != "Series":
+            raise ValueError(f"{path}: [Series Pin Mapping] {pin} {pin_2} names {model}, which is no Series model")
     return found
 
 

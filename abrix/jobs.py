@@ -69,11 +69,7 @@ class Job:
             control = control.format(**values)
         except KeyError as missing:
             raise JobError(f"deck {self.template}.sp needs a value for {missing}") from None
-        control_lines = [line.strip() for line in control.split("\n") if line.strip() and not line.strip().startswith("*")]
-        if control_lines[-2:] != [".endc", ".end"]:
-            raise JobError(f"deck {self.template}.sp must end with .endc and .end")
-        circuit_lines = circuit.split("\n") + [".end"]
-        return circuit + "\n.control\n" + control, circuit_lines, control_lines[:-2]
+        return split_deck(circuit + "\n.control\n" + control, f"deck {self.template}.sp")
 
     def included(self):
         return [self.netlist, self.models or kit.models()]
@@ -83,6 +79,43 @@ class Job:
         text = self.filled()[0]
         for role, path in (("{netlist}", self.netlist), ("{models}", self.models or kit.models())):
             text = text.replace(str(path), role)
+        return text
+
+
+def split_deck(text, where):
+    """(whole deck, circuit lines, control lines) of a filled deck whose control section ends it."""
+    if "\n.control\n" not in text:
+        raise JobError(f"{where} has no .control section")
+    circuit, control = text.split("\n.control\n", 1)
+    control_lines = [line.strip() for line in control.split("\n") if line.strip() and not line.strip().startswith("*")]
+    if control_lines[-2:] != [".endc", ".end"]:
+        raise JobError(f"{where} must end with .endc and .end")
+    return text, circuit.split("\n") + [".end"], control_lines[:-2]
+
+
+@dataclasses.dataclass
+class DeckJob:
+    """A job whose deck was filled by its own stage, for circuits that are not one pad on a fixture.
+
+    files are the included files whose contents the cache key must follow.
+    """
+    text: str
+    label: str
+    vectors: tuple
+    files: tuple = ()
+    values: dict = dataclasses.field(default_factory=dict)
+    point_limit: int = POINT_LIMIT
+
+    def filled(self):
+        return split_deck(self.text, f"deck of {self.label}")
+
+    def included(self):
+        return list(self.files)
+
+    def key_text(self):
+        text = self.text
+        for number, path in enumerate(self.files):
+            text = text.replace(str(path), f"{{file{number}}}")
         return text
 
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, flow, ibis, iv, vt
+from . import cells, flow, ibis, iv, vt, zfit
 
 TITLES = {"pulldown": "[Pulldown]", "pullup": "[Pullup]", "gnd_clamp": "[GND Clamp]", "power_clamp": "[POWER Clamp]"}
 
@@ -170,6 +170,79 @@ def _thresholds_section(build, cell, configurations, corners):
     return lines
 
 
+def _element_text(element):
+    if element[0] == "open":
+        return "none"
+    text = f"R {element[1]:.4g} ohm"
+    if element[0] == "L":
+        text += f" in parallel with L {element[2] * 1e9:.4g} nH"
+    elif element[0] == "C":
+        text += f" in parallel with C {element[2] * 1e12:.4g} pF"
+    return text
+
+
+def _zfit_found(path):
+    operating, frequency, i_diff, i_comm = flow.read_zfit_sweep(path)
+    # the fit is formed again from the written sweep, so the plot shows what the tables hold
+    return zfit.fit_sweep(frequency, -(i_diff + i_comm), i_diff, operating)
+
+
+def _impedance_section(build, cell, configurations, corners, folder, scope):
+    plots = Path(build) / "plots"
+    plots.mkdir(parents=True, exist_ok=True)
+    lines = ["", "## 5. Impedance by the true-differential method", "",
+             "V_AC drives pad P and V_DC holds pad N (decks/ac_pair.sp). I_Diff = i(V_DC) gives the series element and "
+             "I_Comm = -i(V_AC) - i(V_DC) the common-mode element, each an effective parallel pair at the operating "
+             "frequency, with L or C by the sign of Im(I_Diff) and a resistor alone where |Im(I_Diff)| is below "
+             f"{zfit.REACTANCE_FLOOR:g} of |Re(I_Diff)|. Each fit is swept from a tenth to ten times its operating "
+             "frequency in the plots.", "",
+             f"### Synthetic networks at {zfit.SYNTHETIC_FREQUENCY / 1e9:g} GHz", "",
+             "| Network | Series built | Series recovered | Common-mode built | Common-mode recovered | Worst error (%) | Sign rule |",
+             "|---|---|---|---|---|---|---|"]
+    shown = []
+    for network in zfit.NETWORKS:
+        stem = flow.zfit_folder(build) / network.name
+        record = flow.read_json(stem.with_suffix(".zfit.json"), f"fit of the synthetic network {network.name}")
+        series = zfit.element_from_record(record["series"], network.name)
+        common = zfit.element_from_record(record["common"], network.name)
+        built = "none" if network.series is None else _element_text((network.series[1], network.series[0], network.series[2]))
+        worst = max(record["err_pct"].values())
+        lines.append(f"| {network.name} | {built} | {_element_text(series)} | {_element_text(('C', *network.common))} | "
+                     f"{_element_text(common)} | {worst:.2e} | {'held' if record['sign_rule_ok'] else 'broken'} |")
+        png = (folder if scope == "sample" else plots) / f"zfit_{network.name}.png"
+        zfit.plot(_zfit_found(stem.with_suffix(".zfit.csv")), png, f"synthetic network {network.name}")
+        shown.append(png)
+    lines += ["", f"### Two pads in hi-Z across {zfit.TERMINATION:g} ohm", "",
+              "Z_comm gives C_comp and the common-mode R of the disabled pad, and the IBIS C_comp is this value. The "
+              "single pad's own run (decks/ac_pad.sp) is given beside it. The pseudo-differential column is the error "
+              "of two single-ended models with no series element (2 Z_single) against the true-differential model "
+              "(Z_series across 2 Z_comm) in the differential impedance; the pair bench compares both with a direct "
+              "differential run.", "",
+              "| Model | Corner | f (MHz) | Z_series | Z_series against 100 ohm (%) | Z_comm | Single pad | C against the single pad (%) | Pseudo-differential (%) |",
+              "|---|---|---|---|---|---|---|---|---|"]
+    for configuration in configurations:
+        for corner in corners:
+            stem = flow.tables_folder(build, corner.name, cell) / configuration.name
+            record = flow.read_c_comp(stem.with_suffix(".zfit.json"))
+            series = zfit.element_from_record(record["series"], configuration.name)
+            common = ("C", record["r_comm"], record["c_comp"])
+            single = ("C", record["single"]["r"], record["single"]["c_comp"])
+            frequency = record["frequency"]
+            against = "" if series[0] == "open" else f"{zfit.error_pct(zfit.impedance(series, frequency), zfit.TERMINATION):.2e}"
+            pseudo = zfit.error_pct(zfit.pseudo_differential(single, frequency), zfit.true_differential(series, common, frequency))
+            lines.append(f"| {configuration.name} | {corner.name} | {frequency / 1e6:g} | {_element_text(series)} | {against} | "
+                         f"{_element_text(common)} | {_element_text(single)} | "
+                         f"{zfit.error_pct(common[2], single[2]):.2e} | {pseudo:.0f} |")
+            png = plots / f"zfit_{configuration.name}_{corner.name}.png"
+            if configuration == configurations[0] and corner.name == "tt":
+                png = (folder if scope == "sample" else plots) / png.name
+                shown.append(png)
+            zfit.plot(_zfit_found(stem.with_suffix(".zfit.csv")), png, f"{configuration.name} pair at {corner.name}")
+    where = "" if scope == "sample" else "../build/plots/"
+    lines += [""] + [f"![{png.stem}]({where}{png.name})" for png in shown]
+    return lines
+
+
 def write(build, cell, configurations, corners, run_name, folder, scope="sample"):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / ("gpiov2_iv.md" if scope == "sample" else f"gpiov2_iv_{scope}.md")
@@ -206,6 +279,7 @@ def write(build, cell, configurations, corners, run_name, folder, scope="sample"
     lines += _shape_section(build, cell, configuration, corners)
     where = "" if scope == "sample" else "../build/plots/"
     lines += ["", f"![I-V tables]({where}{iv_png.name})", "", f"![V-t waveforms]({where}{vt_png.name})"]
+    lines += _impedance_section(build, cell, configurations, corners, folder, scope)
     checks = "gpiov2_checks.md" if scope == "sample" else f"gpiov2_checks_{scope}.md"
     lines += ["", f"The figures checked by hand and by second runs are in {checks}."]
     path.write_text("\n".join(lines) + "\n")

@@ -1,11 +1,38 @@
 # ---------------------------------------------------------------------------
-# zfit.py: pad admittance and C_comp
+# zfit.py: pad admittance, C_comp and the true-differential impedance fit
 # ---------------------------------------------------------------------------
+# The method is that of "True Differential IBIS model for SerDes Analog Buffer", section
+# "Flow used to create differential IBIS model": V_AC on pad P, V_DC on pad N, the series
+# element from I_Diff and the common-mode element from I_Comm, each as an effective parallel
+# pair at the operating frequency.
 
+import dataclasses
 import math
 
-from .jobs import Job
+import numpy
 
+from . import cells, kit
+from .jobs import DECKS, DeckJob, Job, JobError
+from .netlist import ports as netlist_ports
+
+REACTANCE_FLOOR = 1e-4     # |Im(I_Diff)| below this share of |Re(I_Diff)|: a resistor alone
+OPEN_SHARE = 1e-9          # |I_Diff| below this share of the current into pad P: no series element
+PER_DECADE = 20
+SPAN = 10.0                # the fit is swept from a tenth to ten times the operating frequency
+FREQUENCY_MATCH = 1e-6     # relative distance of the swept point taken as the operating frequency
+TERMINATION = 100.0        # ohms across the pad pair
+SYNTHETIC_FREQUENCY = 5e9  # the 10 Gb/s link of the reference
+VECTORS = ("frequency", "i(vac)", "i(vdc)")
+INDUCTOR_DC_OHMS = 1e-6
+
+
+class FitError(ValueError):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# single pad: C_comp by its own AC run (ac_pad.sp)
+# ---------------------------------------------------------------------------
 
 def c_comp_job(configuration, corner, netlist, frequency=None):
     """AC run of the disabled pad, biased at mid-rail."""
@@ -41,11 +68,8 @@ def c_comp(result):
 
 
 # ---------------------------------------------------------------------------
-# true-differential currents
+# true-differential currents and elements
 # ---------------------------------------------------------------------------
-
-REACTANCE_FLOOR = 1e-4
-
 
 def pair_currents(i_ac, i_dc):
     """I_Diff and I_Comm, taken into the pads, from the two sources' ngspice currents.
@@ -57,7 +81,16 @@ def pair_currents(i_ac, i_dc):
 
 
 def series_element(i_diff, volts, frequency):
-    """The series element by the sign of Im(I_Diff): ("R", R), ("L", R, L) or ("C", R, C)."""
+    """The series element by the sign of Im(I_Diff): ("R", R), ("L", R, L) or ("C", R, C).
+
+    R = V_AC / Re(I_Diff) and X = V_AC / Im(I_Diff); a negative X is an inductance -X / w, a
+    positive one the capacitance 1 / (w X). Below REACTANCE_FLOOR of Re(I_Diff) the element is a
+    resistor alone.
+    """
+    if i_diff == 0:
+        raise FitError("I_Diff is zero, so there is no series element to fit")
+    if i_diff.real < 0:
+        raise FitError(f"Re(I_Diff) = {i_diff.real:.4g} A gives a negative resistance: the current's sense is wrong")
     resistance = volts / i_diff.real if i_diff.real else math.inf
     if abs(i_diff.imag) < REACTANCE_FLOOR * abs(i_diff.real):
         return ("R", resistance)
@@ -66,3 +99,345 @@ def series_element(i_diff, volts, frequency):
     if i_diff.imag < 0:
         return ("L", resistance, -reactance / omega)
     return ("C", resistance, 1.0 / (omega * reactance))
+
+
+def pair_series(i_diff, i_pad_p, volts, frequency):
+    """series_element, or ("open",) when I_Diff is below OPEN_SHARE of the current into pad P."""
+    if abs(i_pad_p) == 0:
+        raise FitError("no current enters pad P, so the pair was not driven")
+    if abs(i_diff) <= OPEN_SHARE * abs(i_pad_p):
+        return ("open",)
+    return series_element(i_diff, volts, frequency)
+
+
+def common_element(i_comm, volts, frequency):
+    """("C", R, C) of Z_comm, which the method always takes as an effective parallel RC."""
+    if i_comm == 0:
+        raise FitError("I_Comm is zero, so there is no common-mode element to fit")
+    if i_comm.real < 0:
+        raise FitError(f"Re(I_Comm) = {i_comm.real:.4g} A gives a negative resistance: the current's sense is wrong")
+    resistance, capacitance = parallel_elements(i_comm, volts, frequency)
+    if capacitance <= 0:
+        raise FitError(f"Z_comm reads {capacitance:.4g} F at {frequency:g} Hz, which is no parallel RC")
+    return ("C", resistance, capacitance)
+
+
+@dataclasses.dataclass
+class PairFit:
+    """A swept pair run reduced at its operating frequency."""
+    operating: float
+    frequency: numpy.ndarray
+    i_diff: numpy.ndarray
+    i_comm: numpy.ndarray
+    series: tuple
+    common: tuple
+
+    def elements_at(self, index):
+        """(series, common) at one swept point, for plots; an element that does not fit is None."""
+        volts = 1.0
+        found = []
+        for fit, current in ((pair_series, (self.i_diff[index], self.i_diff[index] + self.i_comm[index])),
+                             (common_element, (self.i_comm[index],))):
+            try:
+                found.append(fit(*current, volts, self.frequency[index]))
+            except (FitError, ValueError):
+                found.append(None)
+        return tuple(found)
+
+
+def fit_sweep(frequency, i_ac, i_dc, operating, volts=1.0):
+    """The pair's elements at the operating frequency, which must be one of the swept points."""
+    frequency = numpy.real(numpy.asarray(frequency)).astype(float)
+    i_ac, i_dc = numpy.asarray(i_ac, complex), numpy.asarray(i_dc, complex)
+    if not (len(frequency) == len(i_ac) == len(i_dc)) or not len(frequency):
+        raise FitError("the swept frequencies and currents are missing or unequal in length")
+    if not (numpy.all(numpy.isfinite(frequency)) and numpy.all(numpy.isfinite(i_ac)) and numpy.all(numpy.isfinite(i_dc))):
+        raise FitError("a swept frequency or current is not finite")
+    index = int(numpy.argmin(abs(frequency - operating)))
+    if abs(frequency[index] - operating) > FREQUENCY_MATCH * operating:
+        raise FitError(f"the sweep has no point at the operating frequency {operating:g} Hz "
+                       f"(nearest {frequency[index]:g} Hz)")
+    i_diff = i_dc.copy()
+    i_comm = -i_ac - i_dc
+    series = pair_series(complex(i_diff[index]), complex(-i_ac[index]), volts, frequency[index])
+    common = common_element(complex(i_comm[index]), volts, frequency[index])
+    return PairFit(float(operating), frequency, i_diff, i_comm, series, common)
+
+
+def fit(result, operating):
+    if not result.ok:
+        raise FitError(f"AC pair run failed: {result.error}")
+    missing = [name for name in VECTORS if name not in result.vectors]
+    if missing:
+        raise FitError(f"AC pair run has no vector {', '.join(missing)}")
+    return fit_sweep(result.vectors["frequency"], result.vectors["i(vac)"], result.vectors["i(vdc)"], operating)
+
+
+def differential_impedance(result, operating):
+    """V(P) - V(N) over the current into pad P, from a run driven at +1/2 and -1/2."""
+    if not result.ok:
+        raise FitError(f"differential AC run failed: {result.error}")
+    frequency = numpy.real(result.vectors["frequency"])
+    index = int(numpy.argmin(abs(frequency - operating)))
+    if abs(frequency[index] - operating) > FREQUENCY_MATCH * operating:
+        raise FitError(f"the differential sweep has no point at {operating:g} Hz")
+    current = -complex(result.vectors["i(vac)"][index])
+    if current == 0:
+        raise FitError("no current enters pad P in the differential run")
+    return 1.0 / current
+
+
+def impedance(element, frequency):
+    """Complex impedance of an effective parallel pair; an open element is None."""
+    if element[0] == "open":
+        return None
+    admittance = 0j if element[1] == math.inf else 1.0 / element[1]
+    omega = 2 * math.pi * frequency
+    if element[0] == "L":
+        admittance += 1.0 / (1j * omega * element[2])
+    elif element[0] == "C":
+        admittance += 1j * omega * element[2]
+    return 1.0 / admittance
+
+
+def true_differential(series, common, frequency):
+    """Differential impedance of the true-differential model: Z_series across 2 Z_comm."""
+    z_common = 2 * impedance(common, frequency)
+    z_series = impedance(series, frequency)
+    return z_common if z_series is None else 1.0 / (1.0 / z_series + 1.0 / z_common)
+
+
+def pseudo_differential(single, frequency):
+    """Differential impedance of two single-ended models with no series element: 2 Z_single."""
+    return 2 * impedance(single, frequency)
+
+
+def error_pct(found, expected):
+    """Relative error in percent of a recovered value, real or complex."""
+    if expected == 0 or not numpy.isfinite(expected) or not numpy.isfinite(found):
+        raise FitError(f"no relative error of {found!r} against {expected!r}")
+    return float(abs(found - expected) / abs(expected) * 100)
+
+
+# ---------------------------------------------------------------------------
+# networks and decks
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class Network:
+    """A synthetic pair: series (R, "L" or "C", value) between the pads, or None, and a
+    common-mode (R, C) from each pad to ground."""
+    name: str
+    series: tuple | None
+    common: tuple
+
+
+# Figures of the reference's test case, section "Flow used to create differential IBIS model"
+NETWORKS = (
+    Network("rx", (220.0, "L", 9.8e-9), (80.0, 0.223e-12)),
+    Network("tx", None, (50.0, 0.500e-12)),
+    Network("cap", (150.0, "C", 0.5e-12), (50.0, 0.500e-12)),
+)
+
+
+def network_lines(network):
+    """The synthetic pair as SPICE elements between padp, padn and ground."""
+    lines = [f"* synthetic network {network.name}"]
+    if network.series is not None:
+        resistance, kind, value = network.series
+        lines.append(f"rseries  padp padn {resistance:.10g}")
+        if kind == "L":
+            # at the operating point an inductor between the two sources closes a loop of voltage
+            # sources, which ngspice cannot solve; INDUCTOR_DC_OHMS in series opens it, and it
+            # moves the fitted R by 2.3e-9 of its value and L by less at SYNTHETIC_FREQUENCY
+            lines += [f"lseries  padp lmid {value:.10g}", f"rlseries lmid padn {INDUCTOR_DC_OHMS:g}"]
+        else:
+            lines.append(f"cseries  padp padn {value:.10g}")
+    resistance, capacitance = network.common
+    for pad in ("p", "n"):
+        lines += [f"rcomm_{pad}  pad{pad} 0 {resistance:.10g}", f"ccomm_{pad}  pad{pad} 0 {capacitance:.10g}"]
+    return lines
+
+
+def pad_lines(header, netlist, configuration, corner, pads=("p", "n"), termination=TERMINATION):
+    """gpiov2 pads in hi-Z (OE_N = 1) on padp and padn, across the termination when both are there."""
+    ports = netlist_ports(netlist, configuration.cell)
+    lines = [header, f'.include "{netlist}"', "", "* supplies", *cells.supply_lines(corner), "",
+             "* mode and control pins",
+             cells.bias_lines(configuration.cell, configuration.dm, configuration.slow, corner, configuration.vtrip,
+                              suffixes=tuple(f"_{pad}" for pad in pads)),
+             f"voe_n    oe_n     0 {corner.vccd:g}", "vout     out      0 0", "", "* pads"]
+    lines += [cells.instance(configuration.cell, ports, configuration.dm, f"xpad{pad}", f"pad{pad}", f"_{pad}")
+              for pad in pads]
+    if len(pads) == 2:
+        lines.append(f"rterm    padp     padn {termination:.10g}")
+    return lines
+
+
+def kit_header(corner):
+    return f'.lib "{kit.models()}" {corner.process}\n.temp {corner.temp:g}'
+
+
+def deck(network, title, operating, v_bias=0.0, drive="single"):
+    """decks/ac_pair.sp filled: "single" is the method's excitation, "differential" drives
+    pad P at +1/2 and pad N at -1/2."""
+    path = DECKS / "ac_pair.sp"
+    if not path.exists():
+        raise JobError(f"deck template {path} is missing")
+    ac_p, ac_n, phase_n = {"single": (1.0, 0.0, 0.0), "differential": (0.5, 0.5, 180.0)}[drive]
+    values = {"title": title, "network": "\n".join(network), "v_bias": f"{v_bias:.10g}", "ac_p": f"{ac_p:g}",
+              "ac_n": f"{ac_n:g}", "phase_n": f"{phase_n:g}", "per_decade": PER_DECADE,
+              "start": f"{operating / SPAN:.10g}", "stop": f"{operating * SPAN:.10g}"}
+    try:
+        return path.read_text().format(**values)
+    except KeyError as missing:
+        raise JobError(f"deck ac_pair.sp needs a value for {missing}") from None
+
+
+def network_job(network):
+    text = deck(network_lines(network), f"synthetic network {network.name}", SYNTHETIC_FREQUENCY)
+    return DeckJob(text, f"zfit_{network.name}", VECTORS)
+
+
+def pair_job(configuration, corner, netlist, header=None, drive="single", pads=("p", "n")):
+    """The pad pair (or, with one pad, the single pad) at the configuration's frequency and mid-rail."""
+    header = header or kit_header(corner)
+    files = (netlist,) if header != kit_header(corner) else (netlist, kit.models())
+    what = "pair" if len(pads) == 2 else "single"
+    text = deck(pad_lines(header, netlist, configuration, corner, pads), f"{configuration.name} {what} at {corner.name}",
+                configuration.frequency, corner.vddio / 2, drive)
+    return DeckJob(text, f"zfit_{what}_{drive}_{configuration.name}_{corner.name}", VECTORS, files)
+
+
+# ---------------------------------------------------------------------------
+# the flow's jobs and reduction
+# ---------------------------------------------------------------------------
+
+def jobs(configuration, corner, netlist):
+    """The single pad's C_comp run and the pad pair's run, for one configuration and corner."""
+    return [c_comp_job(configuration, corner, netlist), pair_job(configuration, corner, netlist)]
+
+
+def element_record(element):
+    """An element as JSON: kind, r, and l or c."""
+    record = {"kind": element[0]}
+    if element[0] != "open":
+        record["r"] = float(element[1])
+    if element[0] in ("L", "C"):
+        record[element[0].lower()] = float(element[2])
+    return record
+
+
+def element_from_record(record, where):
+    kind = record.get("kind")
+    try:
+        if kind == "open":
+            return ("open",)
+        if kind == "R":
+            return ("R", float(record["r"]))
+        if kind in ("L", "C"):
+            return (kind, float(record["r"]), float(record[kind.lower()]))
+    except (KeyError, TypeError, ValueError):
+        pass
+    raise FitError(f"{where}: {record!r} is not an element")
+
+
+def reduce(configuration, corner, results):
+    """(record, sweep) of one configuration and corner from the results of jobs().
+
+    C_comp and the common-mode R written to IBIS are those of Z_comm; the single pad's own run
+    is kept beside them.
+    """
+    single, pair = results
+    capacitance, resistance = c_comp(single)
+    found = fit(pair, configuration.frequency)
+    record = {"c_comp": float(found.common[2]), "r_comm": float(found.common[1]), "frequency": configuration.frequency,
+              "temp": corner.temp, "series": element_record(found.series),
+              "single": {"c_comp": float(capacitance), "r": float(resistance)}}
+    return record, found
+
+
+def network_reduce(network, result):
+    return fit(result, SYNTHETIC_FREQUENCY)
+
+
+def recovered(network, found):
+    """Errors in percent of each element of a synthetic network, and whether the sign rule held.
+
+    The keys are the locked rows' figures without the "_err_pct": rx_series_r, rx_comm_c, ...
+    """
+    errors = {}
+    resistance, capacitance = network.common
+    errors[f"{network.name}_comm_r"] = error_pct(found.common[1], resistance)
+    errors[f"{network.name}_comm_c"] = error_pct(found.common[2], capacitance)
+    if network.series is None:
+        return errors, found.series == ("open",)
+    resistance, kind, value = network.series
+    if found.series[0] in ("R", "L", "C"):
+        errors[f"{network.name}_series_r"] = error_pct(found.series[1], resistance)
+    if found.series[0] == kind:
+        errors[f"{network.name}_series_{kind.lower()}"] = error_pct(found.series[2], value)
+    return errors, found.series[0] == kind
+
+
+# ---------------------------------------------------------------------------
+# plot
+# ---------------------------------------------------------------------------
+
+def _scaled(axis):
+    """A log axis for values over a decade apart, and a flat one shown within 1 % of its value."""
+    values = numpy.concatenate([line.get_ydata() for line in axis.get_lines() if len(line.get_ydata()) > 2] or [[]])
+    values = values[numpy.isfinite(values) & (values > 0)]
+    axis.ticklabel_format(axis="y", useOffset=False, style="plain") if axis.get_yscale() == "linear" else None
+    if not len(values):
+        return
+    low, high = values.min(), values.max()
+    if high > 10 * low:
+        axis.set_yscale("log")
+    elif high - low < 1e-3 * high:
+        middle = (high + low) / 2
+        axis.set_ylim(middle * 0.99, middle * 1.01)
+
+
+def plot(found, path, title):
+    """R and L or C of Z_series and Z_comm from a tenth to ten times the operating frequency."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    series, common = zip(*(found.elements_at(index) for index in range(len(found.frequency))))
+    figure, axes = plt.subplots(2, 2, figsize=(10, 6.5), sharex=True)
+    for row, (name, elements, chosen) in enumerate((("Z_series", series, found.series), ("Z_comm", common, found.common))):
+        resistance = [element[1] if element and element[0] != "open" else numpy.nan for element in elements]
+        axes[row][0].semilogx(found.frequency, resistance, color="C0")
+        axes[row][0].set_ylabel(f"{name} R (ohm)")
+        for kind, scale, unit, color in (("L", 1e9, "nH", "C1"), ("C", 1e12, "pF", "C2")):
+            values = [element[2] * scale if element and element[0] == kind else numpy.nan for element in elements]
+            if not numpy.all(numpy.isnan(values)):
+                axes[row][1].semilogx(found.frequency, values, color=color, label=f"{kind} ({unit})")
+        if chosen[0] in ("open", "R"):
+            axes[row][1].set_yticks([])
+        if chosen[0] == "open":
+            axes[row][1].text(0.5, 0.5, "no series element (I_Diff is zero)", transform=axes[row][1].transAxes, ha="center")
+        elif chosen[0] == "R":
+            axes[row][1].text(0.5, 0.5, "resistor alone: |Im(I_Diff)| below\n1e-4 of |Re(I_Diff)|",
+                              transform=axes[row][1].transAxes, ha="center")
+        else:
+            axes[row][1].plot([found.operating], [chosen[2] * (1e9 if chosen[0] == "L" else 1e12)], "ko")
+            axes[row][1].legend(fontsize=8)
+        if chosen[0] != "open":
+            axes[row][0].plot([found.operating], [chosen[1]], "ko")
+        axes[row][1].set_ylabel(f"{name} L or C")
+        for axis in axes[row]:
+            axis.axvline(found.operating, color="k", linewidth=0.6, linestyle=":")
+            axis.grid(True, alpha=0.3)
+    for axis in axes.flat:
+        _scaled(axis)
+    for axis in axes[1]:
+        axis.set_xlabel("frequency (Hz)")
+    figure.suptitle(f"{title}: effective parallel elements, operating point {found.operating:g} Hz (dots)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    return path

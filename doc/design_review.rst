@@ -50,11 +50,16 @@ built results.
      - Length fault planted in netlist preparation and caught against a recorded I-V of the
        unmodified netlist; benches read the written IBIS.
      - The ``[[fault]]`` entries ``pulldown_length_doubled`` (caught by ``iv_pulldown_ref``
-       against tests/cases/gpiov2_pulldown_ref.csv) and ``pullup_pulldown_swapped`` (caught by
+       against tests/cases/gpiov2_pulldown_ref.csv; since step 3 its figure comes from the
+       ivref bench, which simulates nothing and reads every corner's column, so that the fault
+       no longer waits for the iv bench's direct runs) and ``pullup_pulldown_swapped`` (caught by
        ``iv_pulldown``, whose bench reads build/ibis/gpiov2.ibs and simulates signoff's own
        netlist with ngspice -b), run by signoff in CI; tests/test_faults.py checks that each
-       patch applies and changes what it claims. The C_comp fault needs the pair bench (step 3,
-       ``plan:fault_c_comp_units``).
+       patch applies and changes what it claims. The ``[[fault]]`` ``c_comp_written_in_ff_as_pf``
+       (tests/faults/c_comp_ff_as_pf.patch, in the IBIS writer) is caught by ``pair_z_comm``,
+       whose pair bench simulates the pair again and reads C_comp from build/ibis/gpiov2.ibs;
+       tests/test_faults.py shows the patched writer's file reading 1000 times C_comp, and
+       tests/test_bench.py the z_comm figure of such a file over 99 %.
    * - R5
      - Rx network at 5 GHz: ``i(V_AC) - i(V_DC)`` gives -46.3 ohm and -0.016 pF; two hi-Z pads
        across 100 ohm give Im(I_Diff) = 0 exactly.
@@ -62,9 +67,14 @@ built results.
      - Currents taken into the pads, I_Comm = -i(V_AC) - i(V_DC); a resistor alone below 1e-4
        of Re(I_Diff).
      - tests/test_zfit_pair.py (Rx common mode recovered, the wrong sign shown to fail, L and C
-       picked by sign, zero reactance, 0.99e-4 and 1.01e-4 of Re in both signs);
-       tests/test_zfit.py (single-pad current into the pad, used for C_comp). The zfit bench on
-       whole synthetic networks comes with step 3.
+       picked by sign, zero reactance, 0.99e-4 and 1.01e-4 of Re in both signs, no series
+       element either side of 1e-9 of the pad current, a negative R refused as a wrong sense,
+       the fit taken at the operating point of a swept run); tests/test_zfit.py (single-pad
+       current into the pad); tests/test_zfit_deck.py (every synthetic network through
+       decks/ac_pair.sp in ngspice, a differential drive against a hand calculation, two hi-Z
+       pads across 100 ohm read as a resistor alone). The zfit bench of signoff simulates the
+       whole Rx, Tx and capacitive networks and prints the rows' figures and sign_rule_ok; the
+       pair bench gives z_series_err_pct of the two hi-Z pads at every corner.
    * - R6
      - DM = 100 with OUT = 1 and a capacitor load never crosses 50 %; the kit writes
        three_state_enable_fall and three_state_disable_rise for DM = 100.
@@ -286,3 +296,55 @@ gives each case, its fix and its cover.
      - low
      - Every configuration is swept on its own.
      - A comparison run outside the project at tt and ff.
+
+4. Review of step 3
+===================
+
+Building the true-differential fit showed the following cases, in runs of the working tree before
+commit (the zfit bench and tests/test_zfit_deck.py in ngspice, and a sample run whose tables and
+report are described in the closing note of step 3). The following table gives each case, its fix
+and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 25 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - The Rx network simulated whole does not run: its 9.8 nH between pad P and pad N closes a
+       loop of two voltage sources at the operating point, and ngspice stops with "singular
+       matrix" on the inductor's branch.
+     - medium
+     - 1 uohm in series with the inductor. At 5 GHz it moves the fitted R by 2.3e-9 of its value.
+     - The zfit bench (rx_series_r_err_pct, rx_series_l_err_pct); tests/test_zfit_deck.py.
+   * - T2
+     - The Tx network has no series element, so I_Diff is zero and X = V_AC / Im(I_Diff) has no
+       value, as for the zero reactance of R5, but for the whole current.
+     - medium
+     - No series element where |I_Diff| is below 1e-9 of the current into pad P; Tx must fit
+       none for sign_rule_ok.
+     - tests/test_zfit_pair.py (0.99 and 1.01 of the share, zero I_Diff refused by the element
+       fit); the zfit bench's sign_rule_ok.
+   * - T3
+     - i(V_AC) and i(V_DC) read in each other's place leave Z_comm as it is, because
+       -i(V_DC) - i(V_AC) is symmetric in the two, and only the series element changes, to a
+       negative R.
+     - medium
+     - A negative effective R in either element is refused as a current of the wrong sense.
+     - tests/test_zfit_pair.py (swapped currents raise; a negative R refused in both elements
+       with either sign of X).
+   * - T4
+     - With pad N held at its DC bias, pad P of the pair sees exactly the single pad's
+       admittance, and Im(I_Diff) across the termination is zero, so the pair rows cannot show a
+       physical difference between the pair and the single pad: they show the signs, the
+       separation of the two currents and the units of the written C_comp.
+     - low
+     - The pair bench also drives the pads differentially and compares the true-differential
+       model with that run, and the written C_comp is read from the IBIS file, so that a unit
+       error in the writer is caught (the fault c_comp_written_in_ff_as_pf).
+     - The pair bench; the ``[[fault]]`` entry; tests/test_bench.py (the fault's figure, the
+       figure either side of 1 % in both orders).

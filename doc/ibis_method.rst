@@ -270,8 +270,8 @@ The 80 % point of the ff rise falls inside this slow part, so the [Ramp] dt_r at
 set by the slow pair and not by the output transistors. ENABLE_VSWITCH_H does not bear on it (a
 run with it at 0 V and at VDDIO moved PAD by less than 1 mV, reports/review_runs.md).
 
-C_comp is the capacitance of the disabled pad's admittance at 50 MHz (SLOW = 0) or 10 MHz
-(SLOW = 1), with the PAD biased at VDDIO / 2 and the current taken into the pad.
+C_comp is the capacitance of Z_comm of two disabled pads at 50 MHz (SLOW = 0) or 10 MHz
+(SLOW = 1), with both PADs biased at VDDIO / 2, as section 7 gives it.
 
 4. Input thresholds
 ===================
@@ -305,9 +305,21 @@ calculation or a second run by ``abrix compare``, which writes reports/gpiov2_ch
    * - C_comp
      - a second run: current over dV/dt of a slow ramp through mid-rail
      - 3
+   * - C_comp and the common-mode R (Z_comm)
+     - the pair bench of signoff at every corner: the pair simulated again on signoff's netlist,
+       its Z_comm C against the C_comp read from the written IBIS and its R against a run of the
+       single pad
+     - 1
+   * - [R Series] of the pair file
+     - the 100 ohm termination, by hand, in ``abrix compare``; and the pair bench's Z_series
+     - 1
+   * - The fit itself (signs, elements, sign rule)
+     - the zfit bench of signoff: the synthetic networks of the reference, each simulated whole
+       through the same deck and fitting code
+     - 1
    * - [Pulldown], [Pullup]
-     - the iv bench of signoff: direct DC points at three rows a table, and the recorded
-       pulldown of the cleanly prepared netlist
+     - the iv bench of signoff: direct DC points at three rows a table; and the ivref bench,
+       which simulates nothing: the recorded pulldown of the cleanly prepared netlist
      - 2
    * - [GND Clamp], [POWER Clamp]
      - the iv bench of signoff: direct DC points of the disabled pad at the rows at -1, -2 and
@@ -340,3 +352,56 @@ the iv bench's, which is a separate bench so that a planted fault judged on rows
 the direct runs between them. An open-drain model driving high and an open-source model driving
 low are judged as a simulator forms them, from the clamps alone. The figure between_rows_err_pct is the worst error of the formed current against
 these direct currents, over the larger of the direct current and 1 mA, and must not exceed 2 %.
+
+7. Impedance by the true-differential method
+============================================
+
+The method is that of "True Differential IBIS model for SerDes Analog Buffer", section "Flow used
+to create differential IBIS model". decks/ac_pair.sp drives pad P with V_AC (1 V of AC) and holds
+pad N with V_DC, both at the same DC bias. The currents are taken as flowing into the pads.
+I_Diff is the current that leaves pad N into V_DC, which is ngspice's i(V_DC), and I_Comm is the
+current into pad P less I_Diff, which is -i(V_AC) - i(V_DC), because ngspice gives a source's
+current as flowing into its positive node. Each is turned into an effective parallel pair at the
+operating frequency: R = V_AC / Re(I) and X = V_AC / Im(I).
+
+- The series element takes L = -X / w when Im(I_Diff) is negative and C = 1 / (w X) when it is
+  positive. Where |Im(I_Diff)| is below 1e-4 of |Re(I_Diff)| it is a resistor alone, and where
+  |I_Diff| is below 1e-9 of the current into pad P there is no series element.
+- Z_comm is always an effective parallel RC. A negative R, in either element, is refused as a
+  current of the wrong sense.
+- The operating frequency is 5 GHz for the synthetic networks, 50 MHz at SLOW = 0 and 10 MHz at
+  SLOW = 1. The deck sweeps twenty points a decade from a tenth to ten times it, and the fit is
+  taken at the swept point that is the operating frequency (within 1e-6 of it), so that the
+  plots of R and L or C over the sweep mark the written point.
+
+The gpiov2 pair is two pads of the same configuration with OE_N = 1 (hi-Z), each with its own
+nodes for its open ports, across a 100 ohm termination, at PAD = VDDIO / 2. Z_comm of the pair
+gives C_comp and the common-mode R of the disabled pad, and the IBIS C_comp is this C. The
+sweep keeps the single pad's own run (decks/ac_pad.sp) beside it, and reports/gpiov2_iv.md gives
+both.
+
+The pad pair is written as build/ibis/gpiov2_pair.ibs: pins 1 and 2 (PADP and PADN) use the
+[Model Selector] of the single file with the same models, and a [Series Pin Mapping] from pin 1
+to pin 2 names a [Model] of Model_type Series with [R Series] at the three corners. Where the fit
+gives L or C as well, a second Series model between the same pins carries [L Series] or
+[C Series], as the reference's Rx example writes Rpath and Lpath. The Series models are those of
+the first configuration of the scope. A pair whose series element is of another kind at some
+corner cannot be written, and the writer stops.
+
+The synthetic networks of the architecture's section 6.3 are simulated whole: the series element
+between the pads and the common-mode element from each pad to ground. An inductor between the
+two sources closes a loop of voltage sources at the operating point, which ngspice cannot solve,
+so 1 uohm is placed in series with it. At 5 GHz that moves the fitted R by 2.3e-9 of its value.
+
+The pair bench runs at every corner on signoff's header and netlist, for every model of the scope:
+
+- the method's run, whose Z_series gives z_series_err_pct against 100 ohm (as a complex
+  impedance, so that a reactive part would count) and whose Z_comm gives z_comm_err_pct, the worse
+  of its C against the C_comp read from the written IBIS and its R against the single pad's;
+- a run with pad P at +1/2 V and pad N at -1/2 V of AC, which gives the differential impedance
+  directly;
+- a run of one pad alone.
+
+pseudo_diff_err_pct is the error of two single-ended models with no series element (2 Z_single)
+in that differential impedance, recorded with no bound. The true-differential model (Z_series
+across 2 Z_comm) is compared with the same run and printed to the bench's log.

@@ -116,13 +116,12 @@ def test_missing_reference_raises(tmp_path):
 
 
 def test_recorded_reference_has_each_corner():
-    if not bench.REFERENCE.exists():
-        pytest.skip(f"{bench.REFERENCE.name} is written by 'abrix bench record-ref', which has not been run")
+    assert bench.REFERENCE.exists(), f"{bench.REFERENCE.name} is written by 'abrix bench record-ref' and committed"
     found = bench.read_reference()
 
     assert sorted(found) == ["ff", "ss", "tt"]
     for name, rows in found.items():
-        # iv_bench looks each recorded voltage up in the written table
+        # ivref_bench looks each recorded voltage up in the written table
         numpy.testing.assert_allclose(rows[:, 0], bench.bench_voltages(kit.corner(name), iv.PINNED["pulldown"]),
                                       rtol=0, atol=1e-6)
         assert numpy.all(numpy.isfinite(rows[:, 1]))
@@ -342,3 +341,112 @@ def test_worst_model_in_either_order(values):
 def test_no_model_fails():
     with pytest.raises(bench.BenchError):
         bench.worst_model([])
+
+
+# ---------------------------------------------------------------------------
+# zfit and pair figures
+# ---------------------------------------------------------------------------
+
+import pair_tables
+from abrix import cells, zfit
+
+
+def network_fits(**changed):
+    found = {}
+    for network in zfit.NETWORKS:
+        series = None if network.series is None else (network.series[1], network.series[0], network.series[2])
+        series = changed.get(network.name, series)
+        frequencies = pair_tables.sweep(zfit.SYNTHETIC_FREQUENCY)
+        found[network.name] = zfit.fit_sweep(frequencies, *pair_tables.currents(series, network.common, frequencies),
+                                             zfit.SYNTHETIC_FREQUENCY)
+    return found
+
+
+def test_zfit_figures_of_built_networks():
+    figures, rule = bench.zfit_figures(network_fits())
+    assert rule == 1
+    assert set(bench.ZFIT_FIGURES) <= set(figures)
+    assert max(figures.values()) < 1e-6
+
+
+def test_zfit_wrong_element_leaves_its_figure_out_and_breaks_the_rule():
+    figures, rule = bench.zfit_figures(network_fits(rx=("C", 220.0, 0.5e-12)))
+    assert rule == 0 and "rx_series_l" not in figures
+
+
+def test_zfit_missing_network_raises():
+    found = network_fits()
+    del found["tx"]
+    with pytest.raises(BenchError, match="tx"):
+        bench.zfit_figures(found)
+
+
+def pair_fits(c_comp=0.6e-12, termination=100.0, single_c=None, resistance=2.7e5):
+    frequency = cells.FIRST.frequency
+    frequencies = pair_tables.sweep(frequency)
+    pair = zfit.fit_sweep(frequencies, *pair_tables.currents(("R", termination, 0.0), (resistance, c_comp), frequencies), frequency)
+    alone = zfit.fit_sweep(frequencies, *pair_tables.currents(None, (resistance, single_c or c_comp), frequencies), frequency)
+    differential = zfit.true_differential(pair.series, pair.common, frequency)
+    return pair, differential, alone
+
+
+def test_pair_figures_of_a_clean_pair():
+    pair, differential, alone = pair_fits()
+    z_series, z_comm, pseudo, true = bench.pair_figures(cells.FIRST, "typ", 0.6e-12, pair, differential, alone)
+    assert z_series < 1e-6 and z_comm < 1e-6 and true < 1e-6
+    # by hand at 50 MHz: 2 Z_comm is about 2 / (j w 0.6 pF) = -j 10.6 kohm against Z_dd near 100 ohm
+    assert 9000 < pseudo < 12000
+
+
+def test_c_comp_written_in_ff_as_pf_fails_z_comm():
+    pair, differential, alone = pair_fits()
+    assert bench.pair_figures(cells.FIRST, "typ", 0.6e-9, pair, differential, alone)[1] > 99
+
+
+@pytest.mark.parametrize("written, over", [(0.6e-12 * 1.0102, True), (0.6e-12 / 1.0102, True), (0.6e-12 * 1.0098, False)])
+def test_z_comm_just_either_side_of_one_percent_both_ways(written, over):
+    pair, differential, alone = pair_fits()
+    assert (bench.pair_figures(cells.FIRST, "typ", written, pair, differential, alone)[1] > 1.0) == over
+
+
+def test_z_comm_takes_the_worse_of_c_and_r():
+    pair, differential, alone = pair_fits()
+    _, _, single = pair_fits(resistance=2.7e5 * 1.05)
+    assert bench.pair_figures(cells.FIRST, "typ", 0.6e-12, pair, differential, single)[1] == pytest.approx(4.76, abs=0.01)
+
+
+def test_z_series_against_the_termination():
+    pair, differential, alone = pair_fits(termination=102.0)
+    assert bench.pair_figures(cells.FIRST, "typ", 0.6e-12, pair, differential, alone)[0] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_pair_without_series_element_raises():
+    _, differential, alone = pair_fits()
+    with pytest.raises(BenchError, match="termination was not seen"):
+        bench.pair_figures(cells.FIRST, "typ", 0.6e-12, alone, differential, alone)
+
+
+# ---------------------------------------------------------------------------
+# the recorded pulldown
+# ---------------------------------------------------------------------------
+
+def reference_model(scale=1.0):
+    voltage = numpy.array([0.0, 1.1, 2.2, 3.3])
+    current = {column: scale * 1e-2 * voltage for column in ("typ", "min", "max")}
+    return {cells.FIRST.name: {"pulldown": (voltage, current)}}
+
+
+REFERENCE_ROWS = {"tt": numpy.array([[1.1, 1.1e-2], [2.2, 2.2e-2], [3.3, 3.3e-2]])}
+
+
+@pytest.mark.parametrize("scale, over", [(1.0201, True), (1 / 1.0205, True), (1.0199, False)])
+def test_pulldown_ref_just_either_side_of_two_percent(scale, over):
+    figure = bench.pulldown_ref_figure(reference_model(scale), kit.corner("tt"), REFERENCE_ROWS)
+    assert (figure > 2.0) == over
+
+
+def test_pulldown_ref_without_its_model_or_corner_raises():
+    with pytest.raises(BenchError, match="holds no"):
+        bench.pulldown_ref_figure({}, kit.corner("tt"), REFERENCE_ROWS)
+    with pytest.raises(BenchError, match="no rows for corner ss"):
+        bench.pulldown_ref_figure(reference_model(), kit.corner("ss"), REFERENCE_ROWS)

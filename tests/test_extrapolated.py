@@ -8,12 +8,15 @@ from scipy.optimize import brentq
 
 from abrix import cells, flow, ibis, iv, jobs, kit, netlist, report, vt, zfit
 
+import pair_tables
+
 CELL = "sky130_fd_io__top_gpiov2"
 CONFIGURATION = cells.FIRST
 
 
 def synthetic_build(build, corners):
     """Tables for each corner as the sweep writes them, with values that differ by corner."""
+    pair_tables.write_networks(build)
     for scale, corner in enumerate(corners, 1):
         voltages = iv.table_voltages(corner)
         stem = flow.tables_folder(build, corner.name, CELL) / CONFIGURATION.name
@@ -27,7 +30,7 @@ def synthetic_build(build, corners):
         edges = {fixture: vt.Edge(0.0, 1.0, 1e-9, 1.5e-9, 2e-9 * scale) if fixture.edge == "rise"
                  else vt.Edge(1.0, 0.0, 1e-9, 1.5e-9, 3e-9 * scale) for fixture in vt.FIXTURES}
         flow._write_edges(stem.with_suffix(".vt.csv"), edges)
-        flow._write_json(stem.with_suffix(".ccomp.json"), {"c_comp": scale * 1e-13, "r_comm": 1e5, "frequency": 5e7, "temp": corner.temp})
+        pair_tables.write_pair(stem, scale * 1e-13, corner.temp)
         # each waveform runs between the levels its fixture gives on the sampled currents
         waves = {}
         for fixture in vt.FIXTURES:
@@ -66,3 +69,71 @@ def test_outside_temperatures_are_run(tmp_path):
         assert result.ok, result.error
         capacitance, _ = zfit.c_comp(result)
         assert 0.3e-12 < capacitance < 1.2e-12
+
+
+# ---------------------------------------------------------------------------
+# the pad pair's IBIS file
+# ---------------------------------------------------------------------------
+
+def test_pair_file_joins_two_pads_through_the_termination(tmp_path):
+    corners = [kit.corner("tt"), kit.corner("ss"), kit.corner("ff")]
+    build = tmp_path / "build"
+    synthetic_build(build, corners)
+    single = flow.write_ibis(build, CELL, [CONFIGURATION], corners, "test run")
+    pair = flow.pair_ibis_path(build, CELL)
+    models = ibis.read(pair)
+    assert ibis.read_series_pins(pair) == [("1", "2", "gpiov2_pair_r")]
+    assert models["gpiov2_pair_r"]["series"]["R"] == pytest.approx({"typ": 100.0, "min": 100.0, "max": 100.0})
+    # the pads' own models are those of the single file, C_comp included (scale 1, 2, 3 by corner)
+    assert models[CONFIGURATION.name]["c_comp"] == ibis.read(single)[CONFIGURATION.name]["c_comp"]
+    assert models[CONFIGURATION.name]["c_comp"]["min"] == pytest.approx(2e-13)
+
+
+def test_series_kinds_that_differ_by_corner_raise(tmp_path):
+    corners = [kit.corner("tt"), kit.corner("ss"), kit.corner("ff")]
+    build = tmp_path / "build"
+    synthetic_build(build, corners)
+    stem = flow.tables_folder(build, "ss", CELL) / CONFIGURATION.name
+    record = flow.read_c_comp(stem.with_suffix(".zfit.json"))
+    record["series"] = {"kind": "C", "r": 100.0, "c": 1e-12}
+    flow._write_json(stem.with_suffix(".zfit.json"), record)
+    with pytest.raises(flow.FlowError, match="C, R across the corners"):
+        flow.write_ibis(build, CELL, [CONFIGURATION], corners, "test run")
+
+
+def test_inductive_series_writes_an_l_model_beside_r(tmp_path):
+    corners = [kit.corner("tt"), kit.corner("ss"), kit.corner("ff")]
+    build = tmp_path / "build"
+    synthetic_build(build, corners)
+    for corner in corners:
+        stem = flow.tables_folder(build, corner.name, CELL) / CONFIGURATION.name
+        record = flow.read_c_comp(stem.with_suffix(".zfit.json"))
+        record["series"] = {"kind": "L", "r": 220.0, "l": 9.8e-9}
+        flow._write_json(stem.with_suffix(".zfit.json"), record)
+    flow.write_ibis(build, CELL, [CONFIGURATION], corners, "test run")
+    pair = flow.pair_ibis_path(build, CELL)
+    assert ibis.read_series_pins(pair) == [("1", "2", "gpiov2_pair_r"), ("1", "2", "gpiov2_pair_l")]
+    assert ibis.read(pair)["gpiov2_pair_l"]["series"]["L"]["typ"] == pytest.approx(9.8e-9)
+
+
+def test_zfit_sweep_round_trips_and_refuses_garble(tmp_path):
+    stem = tmp_path / "x"
+    found = pair_tables.write_pair(stem, 0.6e-12, 25.0)
+    operating, frequency, i_diff, i_comm = flow.read_zfit_sweep(stem.with_suffix(".zfit.csv"))
+    assert operating == found.operating and numpy.allclose(i_diff, found.i_diff, rtol=1e-10)
+    assert numpy.allclose(i_comm, found.i_comm, rtol=1e-10)
+    text = stem.with_suffix(".zfit.csv").read_text()
+    for garbled in (text.replace("# operating", "# other"), text.replace("re_i_diff", "re_i"),
+                    text.replace(text.split("\n")[3].split(",")[1], "x", 1), text.split("\n", 1)[0]):
+        stem.with_suffix(".zfit.csv").write_text(garbled)
+        with pytest.raises(flow.FlowError):
+            flow.read_zfit_sweep(stem.with_suffix(".zfit.csv"))
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.read_zfit_sweep(tmp_path / "absent.zfit.csv")
+
+
+@pytest.mark.parametrize("text", ['{"c_comp": 0}', '{"c_comp": -1e-12}', '{"r_comm": 1e5}', '[1]'])
+def test_c_comp_record_without_a_positive_c_comp_raises(tmp_path, text):
+    (tmp_path / "x.zfit.json").write_text(text)
+    with pytest.raises(flow.FlowError, match="no C_comp above zero"):
+        flow.read_c_comp(tmp_path / "x.zfit.json")

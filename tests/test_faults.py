@@ -60,3 +60,19 @@ def test_length_patch_doubles_pulldown_unit(tmp_path):
     output = run_in(copy, "from abrix import netlist; print(netlist.prepare('sky130_fd_io__top_gpiov2')[0])")
     unit = output.split(".subckt sky130_fd_io__com_pddrvr_unit_2_5", 1)[1].split(".ends", 1)[0]
     assert "l=1.2" in unit and "l=0.6" not in unit
+
+
+def test_c_comp_patch_writes_a_thousand_times_c_comp(tmp_path):
+    copy = patched_copy(tmp_path, "tests/faults/c_comp_ff_as_pf.patch")
+    output = run_in(copy, f"""
+import numpy
+from abrix import ibis
+clamp = ibis.IVTable(numpy.array([0.0, 1.0]), {{c: numpy.zeros(2) for c in ibis.COLUMNS}})
+model = ibis.Model("m", "Input", {{c: 0.6e-12 for c in ibis.COLUMNS}}, {{c: 3.3 for c in ibis.COLUMNS}},
+                   {{c: 25.0 for c in ibis.COLUMNS}}, None, None, clamp, clamp, None,
+                   vinl={{c: 1.0 for c in ibis.COLUMNS}}, vinh={{c: 2.0 for c in ibis.COLUMNS}})
+component = ibis.Component("t.ibs", "t", "m", "s", ["n"], [("1", "PAD", "m")], [model])
+path = ibis.write(component, "{tmp_path}/t.ibs")
+print(ibis.read(path)["m"]["c_comp"]["typ"])
+""")
+    assert float(output) == pytest.approx(0.6e-9)

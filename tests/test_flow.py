@@ -93,7 +93,7 @@ def test_edges_missing_raises(tmp_path):
 
 def test_c_comp_missing_raises(tmp_path):
     with pytest.raises(FlowError, match="missing"):
-        flow.read_c_comp(tmp_path / "absent.ccomp.json")
+        flow.read_c_comp(tmp_path / "absent.zfit.json")
 
 
 # ---------------------------------------------------------------------------
@@ -145,7 +145,7 @@ def stored_corners(build, edges):
         stem.with_suffix(".iv.csv").write_text(IV_HEADER + "-1,-2e-3,3e-3,-4e-3,0\n2.5,5e-3,-6e-3,0,7e-4\n")
         stem.with_suffix(".sweeps.csv").write_text(SWEEP_HEADER + SWEEP_ROWS)
         stem.with_suffix(".vt.csv").write_text(EDGE_HEADER + "".join(f"{name},0,3.3,1.1e-9,1.2e-9,1.4e-9\n" for name in edges))
-        stem.with_suffix(".ccomp.json").write_text('{"c_comp": 6e-13}\n')
+        stem.with_suffix(".zfit.json").write_text('{"c_comp": 6e-13}\n')
         flow.vin_path(build, corner, configuration.cell, configuration.vtrip).write_text('{"vinl": 1.2, "vinh": 1.9}\n')
     return configuration, list(kit.CORNERS.values())
 

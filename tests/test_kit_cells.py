@@ -50,11 +50,8 @@ def test_unknown_corner_raises():
     ("ff", "sky130_fd_io__top_gpiov2_ff_ff_n40C_1v95_5v50.lib"),
 ])
 def test_liberty_names_follow_kit(corner, name):
-    try:
-        kit.root()
-    except kit.KitError as error:
-        pytest.skip(f"the sky130 kit is not installed: {error}")
-
+    # the kit must be installed: a missing kit fails here rather than passing unseen
+    kit.root()
     assert kit.liberty(CELL, corner).name == name
 
 

@@ -44,6 +44,8 @@ def test_malformed_key_raises(key):
 # ---------------------------------------------------------------------------
 
 @pytest.mark.parametrize("key", ["gpiov2:spec:iv_pulldown", "gpiov2:arcs:x", "gpiov2:reference",
+                                 "gpiov2:spec:rx_series_l", "gpiov2:spec:tx_comm_c", "gpiov2:spec:cap_series_c",
+                                 "gpiov2:spec:sign_rule", "gpiov2:spec:pair_z_comm",
                                  "gpiov2:spec:playback"])
 def test_accuracy_row_blocks(key):
     found = [(key, "waits on the slow corner run")]

@@ -11,9 +11,8 @@ CORNER = kit.corner("tt")
 
 def test_failed_jobs_leave_no_table_and_are_listed(tmp_path, monkeypatch):
     build = tmp_path / "build"
-    netlist = flow.netlist_path(build, CONFIGURATION.cell)
-    netlist.parent.mkdir(parents=True)
-    netlist.write_text("* placeholder\n")
+    # the pair's deck is filled when it is planned, so the netlist must hold the cell's ports
+    flow.prepare_netlist(build, CONFIGURATION.cell)
     stale = flow.tables_folder(build, CORNER.name, CONFIGURATION.cell) / f"{CONFIGURATION.name}.iv.csv"
     stale.parent.mkdir(parents=True)
     stale.write_text("voltage,pulldown,pullup,gnd_clamp,power_clamp\n0,1,1,1,1\n")
@@ -22,7 +21,7 @@ def test_failed_jobs_leave_no_table_and_are_listed(tmp_path, monkeypatch):
     failures = flow.sweep(build, [CONFIGURATION], [CORNER], progress=False)
 
     names = " ".join(name for name, _ in failures)
-    assert "iv " in names and "c_comp" in names and "vt pilot" in names
+    assert "iv " in names and "zfit gpiov2" in names and "zfit network rx" in names and "vt pilot" in names
     assert not stale.exists()
     assert not list(stale.parent.glob(f"{CONFIGURATION.name}.*.csv"))
 

@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# pair_tables.py: pair fits and sweeps as the sweep writes them, from known elements
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy
+
+from abrix import flow, zfit
+
+
+def currents(series, common, frequency):
+    """ngspice's i(vac) and i(vdc) for 1 V of AC on pad P of a pair with known elements.
+
+    series is None or (kind, R, value) and common (R, C), each an effective parallel pair.
+    """
+    frequency = numpy.asarray(frequency, float)
+    omega = 2 * math.pi * frequency
+    y_common = 1 / common[0] + 1j * omega * common[1]
+    y_series = numpy.zeros_like(omega, dtype=complex)
+    if series is not None:
+        kind, resistance, value = series
+        y_series = y_series + 1 / resistance
+        if kind == "L":
+            y_series += 1 / (1j * omega * value)
+        elif kind == "C":
+            y_series += 1j * omega * value
+    i_diff = y_series
+    i_pad_p = y_common + y_series
+    return -i_pad_p, i_diff
+
+
+def sweep(operating):
+    return operating / zfit.SPAN * 10 ** (numpy.arange(2 * zfit.PER_DECADE + 1) / zfit.PER_DECADE)
+
+
+def write_pair(stem, c_comp, temp, frequency=50e6, resistance=1e5, termination=100.0, single_c=None):
+    """NAME.zfit.json and NAME.zfit.csv of a pad pair across a resistor."""
+    frequencies = sweep(frequency)
+    i_ac, i_dc = currents(("R", termination, 0.0), (resistance, c_comp), frequencies)
+    found = zfit.fit_sweep(frequencies, i_ac, i_dc, frequency)
+    record = {"c_comp": float(found.common[2]), "r_comm": float(found.common[1]), "frequency": frequency, "temp": temp,
+              "series": zfit.element_record(found.series),
+              "single": {"c_comp": single_c or c_comp, "r": resistance}}
+    flow._write_json(stem.with_suffix(".zfit.json"), record)
+    flow.write_zfit_sweep(stem.with_suffix(".zfit.csv"), found)
+    return found
+
+
+def write_networks(build):
+    """Fits of the synthetic networks, from their own elements."""
+    folder = flow.zfit_folder(build)
+    folder.mkdir(parents=True, exist_ok=True)
+    for network in zfit.NETWORKS:
+        frequencies = sweep(zfit.SYNTHETIC_FREQUENCY)
+        series = None if network.series is None else (network.series[1], network.series[0], network.series[2])
+        found = zfit.fit_sweep(frequencies, *currents(series, network.common, frequencies), zfit.SYNTHETIC_FREQUENCY)
+        errors, rule = zfit.recovered(network, found)
+        flow._write_json(folder / f"{network.name}.zfit.json", {
+            "frequency": zfit.SYNTHETIC_FREQUENCY, "series": zfit.element_record(found.series),
+            "common": zfit.element_record(found.common), "err_pct": errors, "sign_rule_ok": rule})
+        flow.write_zfit_sweep(folder / f"{network.name}.zfit.csv", found)

@@ -1,6 +1,6 @@
 # Abrix
 
-Abrix characterises the sky130_fd_io pad cells at transistor level and writes the models that signal-integrity and timing tools read. Every number in a written model comes from an ngspice run of the kit's own pad netlist with the kit's own device models. The first cell is sky130_fd_io__top_gpiov2. Its IBIS file of the full scope holds one [Model] for each drive mode at SLOW = 0 and 1 and an Input model for each VTRIP_SEL setting, under a [Model Selector], with the corners tt, ss and ff as the typ, min and max columns. What is not built yet is listed in signoff/pending.
+Abrix characterises the sky130_fd_io pad cells at transistor level and writes the models that signal-integrity and timing tools read. Every number in a written model comes from an ngspice run of the kit's own pad netlist with the kit's own device models. The first cell is sky130_fd_io__top_gpiov2. Its IBIS file of the full scope holds one [Model] for each drive mode at SLOW = 0 and 1 and an Input model for each VTRIP_SEL setting, under a [Model Selector], with the corners tt, ss and ff as the typ, min and max columns. A second file, gpiov2_pair.ibs, holds two such pads in hi-Z across a 100 ohm termination, joined by [Series Pin Mapping] through a Model_type Series model fitted by the true-differential method, and every C_comp is that of the pair's common-mode impedance (doc/ibis_method.rst, section 7). What is not built yet is listed in signoff/pending.
 
 ## 1. Commands
 
@@ -11,7 +11,7 @@ Two commands are needed on a fresh machine.
 | `make run` | Installs what is missing into .venv and characterises gpiov2 at the three corners (the main job). `SCOPE=full` characterises every configuration, and the default `SCOPE=sample` the CI sample (DM = 110 at SLOW = 0 and 1). |
 | `make test` | Installs what is missing into .venv and runs the tests. |
 
-`make run` leaves the netlist, cached runs, tables and the IBIS file under build/, and writes the short reports under reports/. The stages can also be run one at a time with `.venv/bin/python -m abrix netlist|sweep|ibis|compare|report`, and `abrix run` runs all of them. `--jobs N` sets the number of worker processes (default: one a core), and `--temp CORNER=DEGREES` runs a corner at another temperature. A temperature outside -40 C to 125 C is run and marked as extrapolated in the IBIS file and the report. `scripts/benchmark.py` times one fixed table run as one ngspice process per operating point and through Abrix's sessions, and writes reports/performance.md. `--scheduler ADDRESS` sends the jobs to a running dask.distributed scheduler instead of the local pool, and each of its workers must be started with one thread (`dask worker ADDRESS --nthreads 1`) because libngspice holds one circuit a process.
+`make run` leaves the netlist, cached runs, tables and the IBIS files under build/, and writes the short reports under reports/. The stages can also be run one at a time with `.venv/bin/python -m abrix netlist|sweep|ibis|compare|report`, and `abrix run` runs all of them. `--jobs N` sets the number of worker processes (default: one a core), and `--temp CORNER=DEGREES` runs a corner at another temperature. A temperature outside -40 C to 125 C is run and marked as extrapolated in the IBIS file and the report. `scripts/benchmark.py` times one fixed table run as one ngspice process per operating point and through Abrix's sessions, and writes reports/performance.md. `--scheduler ADDRESS` sends the jobs to a running dask.distributed scheduler instead of the local pool, and each of its workers must be started with one thread (`dask worker ADDRESS --nthreads 1`) because libngspice holds one circuit a process.
 
 ## 2. Tools the project needs
 
@@ -24,7 +24,7 @@ The following tools must be on the machine. The Python packages (numpy, scipy, p
 | python3 with venv | the package and its tests |
 | signoff | the project's sign-off |
 
-The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. Its benches are the project's commands `abrix bench iv`, `between`, `pair` (at every corner) and `zfit` (once, on the synthetic networks), which simulate signoff's netlist again and print the figures of the specification rows. It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## 3. Continuous integration
 
