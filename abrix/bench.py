@@ -438,7 +438,7 @@ def zfit_bench():
     print(f"sign_rule_ok = {rule}")
 
 
-def pair_figures(configuration, column, c_comp_written, pair, differential, single):
+def pair_figures(configuration, c_comp_written, pair, differential, single):
     """(z_series, z_comm, pseudo_diff, true_diff) errors in percent for one configuration.
 
     pair is the fit of the method's run, differential the impedance between the pads measured
@@ -469,7 +469,7 @@ def pair_bench(build="build", scope="sample"):
     for number, (configuration, model) in enumerate(chosen):
         method, driven, alone = results[3 * number:3 * number + 3]
         frequency = configuration.frequency
-        found = pair_figures(configuration, corner.column, model["c_comp"][corner.column], zfit.fit(method, frequency),
+        found = pair_figures(configuration, model["c_comp"][corner.column], zfit.fit(method, frequency),
                              zfit.differential_impedance(driven, frequency), zfit.fit(alone, frequency))
         for name, value in zip(("z_series", "z_comm", "pseudo_diff", "true_diff"), found):
             figures.setdefault(name, []).append((value, configuration.name))

@@ -5,6 +5,7 @@
 import csv
 import dataclasses
 import json
+import math
 import re
 import subprocess
 from pathlib import Path
@@ -599,8 +600,11 @@ def series_models(build, cell, configuration, columns):
                   temperature_range={column: corner.temp for column, corner in columns.items()})
     note = (f"Z_series of two pads in hi-Z across {zfit.TERMINATION:g} ohm, fitted by the true-differential method "
             f"at {configuration.frequency / 1e6:g} MHz with DM[2:0] = {configuration.dm}, SLOW = {configuration.slow}")
-    models = [ibis.Model(name=f"{stem}_r", model_type="Series", series={"R": {c: e[1] for c, e in elements.items()}},
-                         notes=[note + ": the effective parallel R."], **common)]
+    models = []
+    # a purely reactive series element has no parallel R to write (1 / Re(I_Diff) is infinite)
+    if all(math.isfinite(element[1]) for element in elements.values()):
+        models.append(ibis.Model(name=f"{stem}_r", model_type="Series", series={"R": {c: e[1] for c, e in elements.items()}},
+                                 notes=[note + ": the effective parallel R."], **common))
     if kind in ("L", "C"):
         models.append(ibis.Model(name=f"{stem}_{kind.lower()}", model_type="Series",
                                  series={kind: {c: e[2] for c, e in elements.items()}},

@@ -392,7 +392,7 @@ def pair_fits(c_comp=0.6e-12, termination=100.0, single_c=None, resistance=2.7e5
 
 def test_pair_figures_of_a_clean_pair():
     pair, differential, alone = pair_fits()
-    z_series, z_comm, pseudo, true = bench.pair_figures(cells.FIRST, "typ", 0.6e-12, pair, differential, alone)
+    z_series, z_comm, pseudo, true = bench.pair_figures(cells.FIRST, 0.6e-12, pair, differential, alone)
     assert z_series < 1e-6 and z_comm < 1e-6 and true < 1e-6
     # by hand at 50 MHz: 2 Z_comm is about 2 / (j w 0.6 pF) = -j 10.6 kohm against Z_dd near 100 ohm
     assert 9000 < pseudo < 12000
@@ -400,30 +400,30 @@ def test_pair_figures_of_a_clean_pair():
 
 def test_c_comp_written_in_ff_as_pf_fails_z_comm():
     pair, differential, alone = pair_fits()
-    assert bench.pair_figures(cells.FIRST, "typ", 0.6e-9, pair, differential, alone)[1] > 99
+    assert bench.pair_figures(cells.FIRST, 0.6e-9, pair, differential, alone)[1] > 99
 
 
 @pytest.mark.parametrize("written, over", [(0.6e-12 * 1.0102, True), (0.6e-12 / 1.0102, True), (0.6e-12 * 1.0098, False)])
 def test_z_comm_just_either_side_of_one_percent_both_ways(written, over):
     pair, differential, alone = pair_fits()
-    assert (bench.pair_figures(cells.FIRST, "typ", written, pair, differential, alone)[1] > 1.0) == over
+    assert (bench.pair_figures(cells.FIRST, written, pair, differential, alone)[1] > 1.0) == over
 
 
 def test_z_comm_takes_the_worse_of_c_and_r():
     pair, differential, alone = pair_fits()
     _, _, single = pair_fits(resistance=2.7e5 * 1.05)
-    assert bench.pair_figures(cells.FIRST, "typ", 0.6e-12, pair, differential, single)[1] == pytest.approx(4.76, abs=0.01)
+    assert bench.pair_figures(cells.FIRST, 0.6e-12, pair, differential, single)[1] == pytest.approx(4.76, abs=0.01)
 
 
 def test_z_series_against_the_termination():
     pair, differential, alone = pair_fits(termination=102.0)
-    assert bench.pair_figures(cells.FIRST, "typ", 0.6e-12, pair, differential, alone)[0] == pytest.approx(2.0, rel=1e-6)
+    assert bench.pair_figures(cells.FIRST, 0.6e-12, pair, differential, alone)[0] == pytest.approx(2.0, rel=1e-6)
 
 
 def test_pair_without_series_element_raises():
     _, differential, alone = pair_fits()
     with pytest.raises(BenchError, match="termination was not seen"):
-        bench.pair_figures(cells.FIRST, "typ", 0.6e-12, alone, differential, alone)
+        bench.pair_figures(cells.FIRST, 0.6e-12, alone, differential, alone)
 
 
 # ---------------------------------------------------------------------------

@@ -101,19 +101,25 @@ def test_series_kinds_that_differ_by_corner_raise(tmp_path):
         flow.write_ibis(build, CELL, [CONFIGURATION], corners, "test run")
 
 
-def test_inductive_series_writes_an_l_model_beside_r(tmp_path):
+@pytest.mark.parametrize("element, models", [
+    (("L", 220.0, 9.8e-9), ["gpiov2_pair_r", "gpiov2_pair_l"]),
+    # a purely reactive element has no parallel R to write
+    (("C", float("inf"), 0.5e-12), ["gpiov2_pair_c"]),
+])
+def test_reactive_series_writes_its_models(tmp_path, element, models):
     corners = [kit.corner("tt"), kit.corner("ss"), kit.corner("ff")]
     build = tmp_path / "build"
     synthetic_build(build, corners)
     for corner in corners:
         stem = flow.tables_folder(build, corner.name, CELL) / CONFIGURATION.name
         record = flow.read_c_comp(stem.with_suffix(".zfit.json"))
-        record["series"] = {"kind": "L", "r": 220.0, "l": 9.8e-9}
+        record["series"] = zfit.element_record(element)
         flow._write_json(stem.with_suffix(".zfit.json"), record)
     flow.write_ibis(build, CELL, [CONFIGURATION], corners, "test run")
     pair = flow.pair_ibis_path(build, CELL)
-    assert ibis.read_series_pins(pair) == [("1", "2", "gpiov2_pair_r"), ("1", "2", "gpiov2_pair_l")]
-    assert ibis.read(pair)["gpiov2_pair_l"]["series"]["L"]["typ"] == pytest.approx(9.8e-9)
+    assert ibis.read_series_pins(pair) == [("1", "2", model) for model in models]
+    kind = element[0]
+    assert ibis.read(pair)[models[-1]]["series"][kind]["typ"] == pytest.approx(element[2])
 
 
 def test_zfit_sweep_round_trips_and_refuses_garble(tmp_path):
