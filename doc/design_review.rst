@@ -140,7 +140,13 @@ built results.
        2,392 s of core time: pilots 845, final runs 923, I-V 459, input thresholds 158), spec
        took 591 s, and the faults were still running after 30 minutes. Pilots at 400 ps
        (800 ps at SLOW = 1), chunks sent longest first and second runs at one point of each
-       kind came after it (S5 to S7).
+       kind came after it (S5 to S7). At commit 428b2ce the same run took 55 minutes. Step 3,
+       with the pair and zfit benches and the C_comp fault: at commit 93527a5 the same run took
+       55 minutes (tests 114 s, spec 520 s, faults 1,534 s, of which the length fault's rebuild
+       of every table took 25.5 minutes beside the other two faults). The AC line of the budget
+       was 12 runs (the single pad and the pair, two configurations, three corners) using 19 s
+       of core time, and the three synthetic networks took under 0.01 s each, circuit loads
+       not counted (build/job_costs.csv of that run).
    * - R13
      - tt, DM = 110, driver disabled, PAD = VDDIO + 0.73 V: a direct DC run gives 1.23 mA and the
        current formed from the written [POWER Clamp] rows at -0.7 V and -0.8 V gives 2.11 mA
@@ -348,3 +354,15 @@ and its cover.
        error in the writer is caught (the fault c_comp_written_in_ff_as_pf).
      - The pair bench; the ``[[fault]]`` entry; tests/test_bench.py (the fault's figure, the
        figure either side of 1 % in both orders).
+   * - T5
+     - The row iv_pulldown_ref compares the written [Pulldown] with a recorded reference and
+       simulates nothing, yet it came from the iv bench, so the length fault waited 253 s for
+       that bench's direct runs at three corners (signoff runs a fault's rows one corner at a
+       time), on top of its rebuild of every table.
+     - low
+     - Its own bench, ivref, which signoff runs once (no_corners) and which reads every corner's
+       column. The architecture's table of specification rows still lists the row under the
+       iv bench.
+     - tests/test_bench.py (the figure either side of 2 % in both orders, a missing model or
+       corner); the fault pulldown_length_doubled, whose row took 4 s in a run of
+       ``signoff run --only goals,faults`` on the working tree before commit b440fcb.

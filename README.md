@@ -24,7 +24,7 @@ The following tools must be on the machine. The Python packages (numpy, scipy, p
 | python3 with venv | the package and its tests |
 | signoff | the project's sign-off |
 
-The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. Its benches are the project's commands `abrix bench iv`, `between`, `pair` (at every corner) and `zfit` (once, on the synthetic networks), which simulate signoff's netlist again and print the figures of the specification rows. It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. Its benches are the project's commands `abrix bench iv`, `between` and `pair`, which simulate signoff's netlist again at every corner, `zfit`, which simulates the synthetic networks once, and `ivref`, which compares the written [Pulldown] with the recorded one; each prints the figures of its specification rows. It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## 3. Continuous integration
 
