@@ -214,25 +214,23 @@ def _impedance_section(build, cell, configurations, corners, folder, scope):
         shown.append(png)
     lines += ["", f"### Two pads in hi-Z across {zfit.TERMINATION:g} ohm", "",
               "Z_comm gives C_comp and the common-mode R of the disabled pad, and the IBIS C_comp is this value. The "
-              "single pad's own run (decks/ac_pad.sp) is given beside it. The pseudo-differential column is the error "
-              "of two single-ended models with no series element (2 Z_single) against the true-differential model "
-              "(Z_series across 2 Z_comm) in the differential impedance; the pair bench compares both with a direct "
-              "differential run.", "",
-              "| Model | Corner | f (MHz) | Z_series | Z_series against 100 ohm (%) | Z_comm | Single pad | C against the single pad (%) | Pseudo-differential (%) |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "pseudo-differential column is the error of two single-ended models with no series element (2 Z_comm, "
+              "each pad's own admittance) against the true-differential model (Z_series across 2 Z_comm) in the "
+              "differential impedance. The pair bench of signoff compares both with a direct differential run, and "
+              "Z_comm with a run of the single pad, at every corner.", "",
+              "| Model | Corner | f (MHz) | Z_series | Z_series against 100 ohm (%) | Z_comm | Pseudo-differential (%) |",
+              "|---|---|---|---|---|---|---|"]
     for configuration in configurations:
         for corner in corners:
             stem = flow.tables_folder(build, corner.name, cell) / configuration.name
             record = flow.read_c_comp(stem.with_suffix(".zfit.json"))
             series = zfit.element_from_record(record["series"], configuration.name)
             common = ("C", record["r_comm"], record["c_comp"])
-            single = ("C", record["single"]["r"], record["single"]["c_comp"])
             frequency = record["frequency"]
             against = "" if series[0] == "open" else f"{zfit.error_pct(zfit.impedance(series, frequency), zfit.TERMINATION):.2e}"
-            pseudo = zfit.error_pct(zfit.pseudo_differential(single, frequency), zfit.true_differential(series, common, frequency))
+            pseudo = zfit.error_pct(zfit.pseudo_differential(common, frequency), zfit.true_differential(series, common, frequency))
             lines.append(f"| {configuration.name} | {corner.name} | {frequency / 1e6:g} | {_element_text(series)} | {against} | "
-                         f"{_element_text(common)} | {_element_text(single)} | "
-                         f"{zfit.error_pct(common[2], single[2]):.2e} | {pseudo:.0f} |")
+                         f"{_element_text(common)} | {pseudo:.0f} |")
             png = plots / f"zfit_{configuration.name}_{corner.name}.png"
             if configuration == configurations[0] and corner.name == "tt":
                 png = (folder if scope == "sample" else plots) / png.name

@@ -314,8 +314,11 @@ def pair_job(configuration, corner, netlist, header=None, drive="single", pads=(
 # ---------------------------------------------------------------------------
 
 def jobs(configuration, corner, netlist):
-    """The single pad's C_comp run and the pad pair's run, for one configuration and corner."""
-    return [c_comp_job(configuration, corner, netlist), pair_job(configuration, corner, netlist)]
+    """The pad pair's run, for one configuration and corner.
+
+    The single pad is not run here: the pair bench runs it beside the pair at every corner.
+    """
+    return [pair_job(configuration, corner, netlist)]
 
 
 def element_record(element):
@@ -345,15 +348,12 @@ def element_from_record(record, where):
 def reduce(configuration, corner, results):
     """(record, sweep) of one configuration and corner from the results of jobs().
 
-    C_comp and the common-mode R written to IBIS are those of Z_comm; the single pad's own run
-    is kept beside them.
+    C_comp and the common-mode R written to IBIS are those of Z_comm.
     """
-    single, pair = results
-    capacitance, resistance = c_comp(single)
+    pair, = results
     found = fit(pair, configuration.frequency)
     record = {"c_comp": float(found.common[2]), "r_comm": float(found.common[1]), "frequency": configuration.frequency,
-              "temp": corner.temp, "series": element_record(found.series),
-              "single": {"c_comp": float(capacitance), "r": float(resistance)}}
+              "temp": corner.temp, "series": element_record(found.series)}
     return record, found
 
 

@@ -27,14 +27,16 @@ vvssa    vssa     0 0
 voe_n    oe_n     0 0
 vout     out      0 0
 
-* pad
-vpad     pad      0 pwl({pwl})
+* pad: the ramp of each job is set in the control section, so that the three sweeps of a
+* configuration and corner share one loaded circuit
+vpad     pad      0 pwl(0 0 1 0)
 {instance}
 
 .save i(vpad) v(pad)
 .control
 alter voe_n dc={oe_n}
 alter vout dc={out}
+alter @vpad[pwl] = [ {pwl} ]
 tran {step} {stop} 0 {max_step}
 .endc
 .end

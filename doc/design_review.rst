@@ -366,3 +366,17 @@ and its cover.
      - tests/test_bench.py (the figure either side of 2 % in both orders, a missing model or
        corner); the fault pulldown_length_doubled, whose row took 4 s in a run of
        ``signoff run --only goals,faults`` on the working tree before commit b440fcb.
+   * - T6
+     - The CI run at commit 34ba1eb took 60 minutes on two cores, over the bound. Each load of
+       the pad costs about 10 to 15 s of one core. Its first batch loaded the pad 42 times,
+       18 of them for the I-V sweeps, whose ramps were written into the circuit, and 6 for the
+       single pad's AC run. That batch took 601 s on two cores for 817 s of simulation (its
+       build/job_costs.csv). The length fault repeats every load.
+     - medium
+     - The ramp is set in the control section (``alter @vpad[pwl]``), so the three sweeps of a
+       configuration and corner load the pad once. The sweep no longer runs the single pad,
+       which the pair bench runs at every corner.
+     - A sample sweep of the working tree with the new deck wrote I-V tables and samples byte for
+       byte equal to those of that CI run. tests/test_jobs.py (the sweeps share the circuit, and
+       every control line of the full scope's ramps fits ngspice's 1023 bytes). The CI time is
+       under R12.

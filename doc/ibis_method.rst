@@ -377,8 +377,7 @@ operating frequency: R = V_AC / Re(I) and X = V_AC / Im(I).
 The gpiov2 pair is two pads of the same configuration with OE_N = 1 (hi-Z), each with its own
 nodes for its open ports, across a 100 ohm termination, at PAD = VDDIO / 2. Z_comm of the pair
 gives C_comp and the common-mode R of the disabled pad, and the IBIS C_comp is this C. The
-sweep keeps the single pad's own run (decks/ac_pad.sp) beside it, and reports/gpiov2_iv.md gives
-both.
+sweep runs the pair alone; the pair bench runs the single pad beside it at every corner.
 
 The pad pair is written as build/ibis/gpiov2_pair.ibs: pins 1 and 2 (PADP and PADN) use the
 [Model Selector] of the single file with the same models, and a [Series Pin Mapping] from pin 1

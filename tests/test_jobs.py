@@ -108,14 +108,19 @@ def test_control_values_share_circuit(pad_netlist):
     assert first_control != second_control
 
 
-def test_staircase_is_part_of_the_circuit(pad_netlist):
-    # ngspice cuts a command at 1023 bytes, so the long PWL lives in the circuit, not in an alter
+def test_ramps_share_the_circuit_and_fit_a_command(pad_netlist):
+    # the three sweeps of a configuration and corner differ in their ramp alone, which the control
+    # section sets, so they load the pad once; ngspice cuts a command at 1023 bytes
+    from abrix import iv
+
     other = dict(IV_VALUES, pwl="0 3.3 1e-6 0")
     _, first_circuit, first_control = iv_job(pad_netlist, IV_VALUES).filled()
     _, second_circuit, second_control = iv_job(pad_netlist, other).filled()
-
-    assert first_circuit != second_circuit
-    assert all(len(line.encode()) < 1024 for line in first_control)
+    assert first_circuit == second_circuit and first_control != second_control
+    for configuration in cells.SCOPES["full"]:
+        for corner in kit.CORNERS.values():
+            for job in iv.jobs(configuration, corner, pad_netlist, iv.table_voltages(corner)):
+                assert all(len(line.encode()) < 1024 for line in job.filled()[2]), job.label
 
 
 def test_corners_differ_in_circuit(pad_netlist):
