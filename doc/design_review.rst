@@ -146,7 +146,9 @@ built results.
        of every table took 25.5 minutes beside the other two faults). The AC line of the budget
        was 12 runs (the single pad and the pair, two configurations, three corners) using 19 s
        of core time, and the three synthetic networks took under 0.01 s each, circuit loads
-       not counted (build/job_costs.csv of that run).
+       not counted (build/job_costs.csv of that run). At commit 34ba1eb the same run took 60
+       minutes (T6). At commit 87f14b1, with the fix of T6, it took 52 minutes (tests 117 s,
+       spec 514 s, faults 1,356 s, of which the length fault's rebuild took 22.5 minutes).
    * - R13
      - tt, DM = 110, driver disabled, PAD = VDDIO + 0.73 V: a direct DC run gives 1.23 mA and the
        current formed from the written [POWER Clamp] rows at -0.7 V and -0.8 V gives 2.11 mA
