@@ -438,46 +438,79 @@ def zfit_bench():
     print(f"sign_rule_ok = {rule}")
 
 
-def pair_figures(configuration, c_comp_written, pair, differential, single):
-    """(z_series, z_comm, pseudo_diff, true_diff) errors in percent for one configuration.
+PAIR_RUNS = (("single", ("p", "n")), ("differential", ("p", "n")), ("common", ("p", "n")), ("single", ("p",)))
 
-    pair is the fit of the method's run, differential the impedance between the pads measured
-    with them driven at +1/2 and -1/2, single the fit of one pad alone, and c_comp_written the
-    written IBIS C_comp of the configuration's column.
+
+def pair_figures(configuration, c_comp_written, measured):
+    """(z_series, z_comm, pseudo_diff, pseudo_comm, true_diff) errors in percent for one configuration.
+
+    measured maps each receiver state to (pair, differential, common, single): the fit of the
+    method's run, the impedances between the pads and of both pads together from runs driven at
+    +1/2 and -1/2 and at 1 V in phase, and the fit of one pad alone. c_comp_written is the written
+    IBIS C_comp of the configuration's column, which is the mean of the states' C.
     """
+    if not measured:
+        raise BenchError(f"{configuration.name}: no receiver state was measured")
     frequency = configuration.frequency
-    if pair.series[0] == "open":
-        raise BenchError(f"{configuration.name}: the pair shows no series element, so the termination was not seen")
-    z_series = zfit.error_pct(zfit.impedance(pair.series, frequency), zfit.TERMINATION)
-    z_comm = max(zfit.error_pct(pair.common[2], c_comp_written), zfit.error_pct(pair.common[1], single.common[1]))
-    pseudo = zfit.error_pct(zfit.pseudo_differential(single.common, frequency), differential)
-    true = zfit.error_pct(zfit.true_differential(pair.series, pair.common, frequency), differential)
-    return z_series, z_comm, pseudo, true
+    z_series, z_comm, pseudo_diff, pseudo_comm, true = [], [], [], [], []
+    for state, (pair, differential, common, single) in measured.items():
+        if pair.series[0] == "open":
+            raise BenchError(f"{configuration.name}, IN {state}: the pair shows no series element, so the termination was not seen")
+        z_series.append(zfit.error_pct(zfit.impedance(pair.series, frequency), zfit.TERMINATION))
+        z_comm += [zfit.error_pct(pair.common[2], single.common[2]), zfit.error_pct(pair.common[1], single.common[1])]
+        y_single = zfit.single_ended_admittance(pair.series, pair.common, frequency)
+        pseudo_diff.append(zfit.error_pct(zfit.pseudo_differential(y_single), differential))
+        pseudo_comm.append(zfit.error_pct(zfit.pseudo_common(y_single), common))
+        true.append(zfit.error_pct(zfit.true_differential(pair.series, pair.common, frequency), differential))
+    mean = sum(pair.common[2] for pair, *_ in measured.values()) / len(measured)
+    z_comm.append(zfit.error_pct(mean, c_comp_written))
+    return max(z_series), max(z_comm), max(pseudo_diff), max(pseudo_comm), max(true)
+
+
+def read_nodes(build, configuration, corner):
+    """The node sets of each receiver state that the sweep wrote for a configuration and corner."""
+    path = flow.tables_folder(build, corner.name, configuration.cell) / f"{configuration.name}.nodes.json"
+    found = flow.read_json(path, "receiver node sets")
+    if not isinstance(found, dict) or set(found) != set(zfit.STATES) or not all(
+            isinstance(nodes, dict) and nodes and all(isinstance(value, (int, float)) for value in nodes.values())
+            for nodes in found.values()):
+        raise BenchError(f"{path} does not hold node voltages for IN low and IN high")
+    return found
 
 
 def pair_bench(build="build", scope="sample"):
-    """Two pads in hi-Z across the termination, at signoff's corner, for every model of the scope."""
+    """Two pads in hi-Z across the termination, at signoff's corner, for every model of the scope,
+    in each receiver state that the written Vinl and Vinh leave at the bias."""
     corner, header, netlist_path, folder = _signoff_corner()
-    chosen = _models(build, scope, outputs=False)
-    runs = []
-    for configuration, _ in chosen:
-        runs += [zfit.pair_job(configuration, corner, netlist_path, header, "single"),
-                 zfit.pair_job(configuration, corner, netlist_path, header, "differential"),
-                 zfit.pair_job(configuration, corner, netlist_path, header, "single", pads=("p",))]
-    results = _simulated(runs, folder / "pair")
+    runs, plan = [], []
+    for configuration, model in _models(build, scope, outputs=False):
+        states = zfit.receiver_states(model["vinl"][corner.column], model["vinh"][corner.column], corner.vddio / 2)
+        nodes = read_nodes(build, configuration, corner)
+        for state in states:
+            runs += [zfit.pair_job(configuration, corner, netlist_path, state, nodes, header, drive, pads)
+                     for drive, pads in PAIR_RUNS]
+        plan.append((configuration, model, states))
+    results = iter(_simulated(runs, folder / "pair"))
     figures = {}
-    for number, (configuration, model) in enumerate(chosen):
-        method, driven, alone = results[3 * number:3 * number + 3]
+    for configuration, model, states in plan:
         frequency = configuration.frequency
-        found = pair_figures(configuration, model["c_comp"][corner.column], zfit.fit(method, frequency),
-                             zfit.differential_impedance(driven, frequency), zfit.fit(alone, frequency))
-        for name, value in zip(("z_series", "z_comm", "pseudo_diff", "true_diff"), found):
+        measured = {}
+        for state in states:
+            ran = [next(results) for _ in PAIR_RUNS]
+            for result, (_, pads) in zip(ran, PAIR_RUNS):
+                zfit.confirm_state(result, state, corner, pads)
+            method, driven, common, alone = ran
+            measured[state] = (zfit.fit(method, frequency), zfit.differential_impedance(driven, frequency),
+                               zfit.common_impedance(common, frequency), zfit.fit(alone, frequency))
+            print(f"abrix: {configuration.name} IN {state}: Z_comm {zfit.element_record(measured[state][0].common)}",
+                  file=sys.stderr)
+        found = pair_figures(configuration, model["c_comp"][corner.column], measured)
+        for name, value in zip(("z_series", "z_comm", "pseudo_diff", "pseudo_comm", "true_diff"), found):
             figures.setdefault(name, []).append((value, configuration.name))
-    for name in ("true_diff",):
-        value, where = worst_model(figures.pop(name))
-        print(f"abrix: true-differential model against the direct differential run, worst {value:.4f} % in {where}",
-              file=sys.stderr)
-    _print_worst(figures, ("z_series", "z_comm", "pseudo_diff"))
+    value, where = worst_model(figures.pop("true_diff"))
+    print(f"abrix: true-differential model against the direct differential run, worst {value:.4f} % in {where}",
+          file=sys.stderr)
+    _print_worst(figures, ("z_series", "z_comm", "pseudo_diff", "pseudo_comm"))
 
 
 def record_reference(build="build", path=REFERENCE):

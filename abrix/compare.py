@@ -82,22 +82,75 @@ def waveform_t50(time, volts):
     return vt.crossing(time, volts, middle, rising)
 
 
-def c_comp_ramp_job(configuration, corner, netlist, slope=2e7, span=0.2):
-    """Second run for C_comp: the disabled pad ramped slowly through mid-rail."""
+RAMP_SLOPE = 2e7           # V/s through mid-rail
+RAMP_SPAN = 0.2
+RAMP_APPROACH = 20e-9      # from the state's own rail to the start of the slow ramp
+RAMP_HOLD = 10e-9
+
+
+def c_comp_ramp_job(configuration, corner, netlist, state):
+    """Second run for C_comp in one receiver state: the disabled pad brought from the state's own
+    rail to near mid-rail and ramped slowly through it, away from that rail's side no further."""
     middle = corner.vddio / 2
-    low, high = middle - span / 2, middle + span / 2
-    duration = span / slope
-    pwl = f"0 {low:.6g} {duration:.6g} {low:.6g} {2 * duration:.6g} {high:.6g}"
-    values = {"oe_n": corner.vccd, "out": 0.0, "pwl": pwl, "step": duration / 200, "stop": 2 * duration,
+    start, rail, slope = ((middle - RAMP_SPAN / 2, 0.0, RAMP_SLOPE) if state == "low"
+                          else (middle + RAMP_SPAN / 2, corner.vddio, -RAMP_SLOPE))
+    duration = RAMP_SPAN / RAMP_SLOPE
+    ramp_at = RAMP_APPROACH + RAMP_HOLD
+    points = [(0.0, rail), (RAMP_APPROACH, start), (ramp_at, start), (ramp_at + duration, start + slope * duration)]
+    pwl = " ".join(f"{moment:.10g} {volts:.6g}" for moment, volts in points)
+    values = {"oe_n": corner.vccd, "out": 0.0, "pwl": pwl, "step": duration / 200, "stop": points[-1][0],
               "max_step": duration / 200}
-    return jobs.Job("iv", corner, configuration, netlist, values, ("time", "i(vpad)"),
-                    f"check_ccomp_ramp_{configuration.name}_{corner.name}"), slope, 1.5 * duration
+    job = jobs.Job("receiver", corner, configuration, netlist, values, ("time", "vpad#branch", "open_in", "open_in_h"),
+                   f"check_ccomp_ramp_{state}_{configuration.name}_{corner.name}")
+    return job, slope, ramp_at + duration / 2
 
 
-def c_comp_from_ramp(result, slope, at_time):
+def c_comp_from_ramp(result, slope, at_time, state, corner):
+    """I / (dV/dt) at at_time of a ramp run whose receiver must be in state there."""
     if not result.ok:
         raise ValueError(f"C_comp ramp run failed: {result.error}")
-    return -float(numpy.interp(at_time, result.vectors["time"], result.vectors["i(vpad)"])) / slope
+    time = result.vectors["time"]
+    levels = {pin: float(numpy.interp(at_time, time, result.vectors[f"open_{pin}"])) for pin in ("in", "in_h")}
+    zfit.check_levels(levels, state, corner, "the C_comp ramp run at mid-rail")
+    return -float(numpy.interp(at_time, time, result.vectors["vpad#branch"])) / slope
+
+
+def pseudo_checks(configuration, corner, record, results):
+    """The pseudo-differential figures of the pair bench by hand from the written elements of one
+    receiver state, against a second run of the pair in that state (method, differential, common).
+
+    The impedances are compared as well as the errors, because every error is near 100 % where the
+    termination dominates, and a factor of 2 in an impedance would hardly move it."""
+    frequency = configuration.frequency
+    state = record["measured_states"][0]
+    series = zfit.element_from_record(record["series"], configuration.name)
+    common = ("C", record["states"][state]["r"], record["states"][state]["c"])
+    y_hand = zfit.single_ended_admittance(series, common, frequency)
+    differential_hand = zfit.true_differential(series, common, frequency)
+    common_hand = zfit.true_common(common, frequency)
+    method, driven, both = results
+    for result in results:
+        zfit.confirm_state(result, state, corner, ("p", "n"))
+    pad_p, _ = zfit._currents_at(method, frequency, "pair")
+    differential = zfit.differential_impedance(driven, frequency)
+    common_run = zfit.common_impedance(both, frequency)
+    where = f"{configuration.name} pair, IN {state}, {frequency / 1e6:g} MHz"
+    second = "second run of the pair"
+    by_hand = "by hand from the written elements"
+    return [
+        Check(f"{where}: magnitude of 2 / Y_se (ohm), {by_hand}", abs(zfit.pseudo_differential(y_hand)), abs(2 / pad_p), second, 1.0),
+        Check(f"{where}: magnitude of 1 / (2 Y_se) (ohm), {by_hand}", abs(zfit.pseudo_common(y_hand)), abs(1 / (2 * pad_p)), second, 1.0),
+        Check(f"{where}: magnitude of Z_series across 2 Z_comm (ohm), {by_hand}", abs(differential_hand), abs(differential),
+              "second run driven at +1/2 and -1/2", 1.0),
+        Check(f"{where}: magnitude of Z_comm / 2 (ohm), {by_hand}", abs(common_hand), abs(common_run),
+              "second run driving both pads in phase", 1.0),
+        Check(f"{where}: pseudo_diff_err_pct, {by_hand}",
+              zfit.error_pct(zfit.pseudo_differential(y_hand), differential_hand),
+              zfit.error_pct(2 / pad_p, differential), "the bench's formula on the second runs", 1.0),
+        Check(f"{where}: pseudo_comm_err_pct, {by_hand}",
+              zfit.error_pct(zfit.pseudo_common(y_hand), common_hand),
+              zfit.error_pct(1 / (2 * pad_p), common_run), "the bench's formula on the second runs", 1.0),
+    ]
 
 
 def run(build, cell, configurations, corners, reports, scope="sample"):
@@ -128,17 +181,24 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
                                     "the termination across the pads, by hand", tolerance_pct=1.0))
 
     # second runs at one point of each kind: the first configuration, and the open-drain release edge
-    second, ramps = [], []
+    second, ramps, pairs = [], [], []
     for configuration in [item for item in configurations if item in SECOND_RUNS]:
         stem = flow.tables_folder(build, corner.name, cell) / configuration.name
         edges = flow.read_edges(stem.with_suffix(".vt.csv"))
         for fixture in vt.ramp_fixtures(configuration.mode):
             second.append((configuration, fixture, edges[fixture], vt.final_job(configuration, corner, netlist, fixture, edges[fixture],
                                                                                 step_fraction=vt.STEP_FRACTION / 2)))
-        ramps.append((configuration, *c_comp_ramp_job(configuration, corner, netlist)))
+        record = flow.read_c_comp(stem.with_suffix(".zfit.json"))
+        for state in record["measured_states"]:
+            ramps.append((configuration, state, record["states"][state]["c"], *c_comp_ramp_job(configuration, corner, netlist, state)))
+        if configuration == cells.FIRST:
+            nodes = flow.read_json(stem.with_suffix(".nodes.json"), "receiver node sets")
+            pairs.append((configuration, record, [zfit.pair_job(configuration, corner, netlist, record["measured_states"][0],
+                                                                nodes, drive=drive) for drive in ("single", "differential", "common")]))
     checked = sorted({configuration.vtrip for configuration in configurations if configuration in SECOND_RUNS})
     coarse = [(vtrip, vin.coarse_job(corner, netlist, vtrip)) for vtrip in checked]
-    results = jobs.run([job for *_, job in second] + [job for _, job, _, _ in ramps] + [job for _, job in coarse], build)
+    pair_jobs = [job for _, _, listed in pairs for job in listed]
+    results = jobs.run([job for *_, job in second] + [item[3] for item in ramps] + [job for _, job in coarse] + pair_jobs, build)
     for (configuration, fixture, edge, _), result in zip(second, results):
         label = f"{configuration.name} [Ramp] " + ("dt_r" if fixture.edge == "rise" else "dt_f")
         if not result.ok:
@@ -151,13 +211,20 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
         checks.append(Check(f"{configuration.name} waveform {fixture.name}, time to 50 %",
                             waveform_t50(table["time"], table["voltage"][column]), again.t50 - vt.EDGE_AT,
                             "second run at half the maximum step"))
-    for (configuration, _, slope, at_time), result in zip(ramps, results[len(second):]):
+    ramped = {}
+    for (configuration, state, written, _, slope, at_time), result in zip(ramps, results[len(second):]):
         try:
-            checks.append(Check(f"{configuration.name} C_comp", models[configuration.name]["c_comp"][column],
-                                c_comp_from_ramp(result, slope, at_time),
-                                "second run: I / (dV/dt) of a slow ramp at mid-rail", tolerance_pct=3.0))
+            ramped.setdefault(configuration, []).append(c_comp_from_ramp(result, slope, at_time, state, corner))
+            checks.append(Check(f"{configuration.name} C_comp, IN {state}", written, ramped[configuration][-1],
+                                f"second run: I / (dV/dt) of a slow ramp at mid-rail, reached from the IN-{state} side",
+                                tolerance_pct=3.0))
         except ValueError as error:
-            failures.append(f"{configuration.name}: {error}")
+            failures.append(f"{configuration.name} IN {state}: {error}")
+    for configuration, values in ramped.items():
+        if len(values) == len(flow.read_c_comp(flow.tables_folder(build, corner.name, cell) / f"{configuration.name}.zfit.json")
+                              ["measured_states"]):
+            checks.append(Check(f"{configuration.name} C_comp (mean of the states)", models[configuration.name]["c_comp"][column],
+                                sum(values) / len(values), "the mean of the ramp runs of the states", tolerance_pct=3.0))
     for (vtrip, _), result in zip(coarse, results[len(second) + len(ramps):]):
         model = models[next(item.name for item in configurations if item in SECOND_RUNS and item.vtrip == vtrip)]
         try:
@@ -167,6 +234,12 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
                                     f"second run: a {vin.COARSE_SEGMENT * 1e6:g} us ramp each way"))
         except ValueError as error:
             failures.append(f"VTRIP_SEL = {vtrip}: {error}")
+    done = iter(results[len(second) + len(ramps) + len(coarse):])
+    for configuration, record, listed in pairs:
+        try:
+            checks += pseudo_checks(configuration, corner, record, [next(done) for _ in listed])
+        except ValueError as error:
+            failures.append(f"{configuration.name} pseudo-differential hand calculation: {error}")
     failures += [f"{check.figure} is {check.error_pct:.2f} % from the {check.method}, over {check.tolerance_pct:g} %"
                  for check in checks if not check.passed]
     name = "gpiov2_checks.md" if scope == "sample" else f"gpiov2_checks_{scope}.md"

@@ -75,7 +75,7 @@ def sweep(build, configurations, corners, workers=None, progress=True):
             raise FlowError(f"{path} is missing: run 'abrix netlist' first")
         for corner in corners:
             plan += [("iv", configuration, corner, job) for job in iv.jobs(configuration, corner, path, iv.table_voltages(corner))]
-            plan += [("ac", configuration, corner, job) for job in zfit.jobs(configuration, corner, path)]
+            plan.append(("receiver", configuration, corner, zfit.path_job(configuration, corner, path)))
     plan += [("network", network, None, zfit.network_job(network)) for network in zfit.NETWORKS]
     thresholds = sorted({(configuration.cell, configuration.vtrip) for configuration in configurations})
     for cell, vtrip in thresholds:
@@ -124,11 +124,39 @@ def sweep(build, configurations, corners, workers=None, progress=True):
                 windowed[(place, corner)] = (coarse, vin.windowed_job(corner, netlist_path(build, place[0]), place[1], coarse))
             except ValueError as error:
                 failures.append((f"vin {cells.short_name(place[0])} VTRIP_SEL = {place[1]} {corner.name}", f"coarse run: {error}"))
-    ran = jobs.run([make(1) for make in finals.values()] + [job for _, job in windowed.values()], build, workers, progress)
+
+    # AC runs of the pad pair in each receiver state that the coarse thresholds leave at the bias
+    ac_runs = {}
+    for (kind, configuration, corner, _), result in zip(plan, results):
+        if kind != "receiver":
+            continue
+        label = f"zfit {configuration.name} {corner.name}"
+        place = ((configuration.cell, configuration.vtrip), corner)
+        try:
+            if place not in windowed:
+                raise ValueError("no input thresholds to choose the receiver states from")
+            coarse = windowed[place][0]
+            states = zfit.receiver_states(coarse.vinl, coarse.vinh, corner.vddio / 2)
+            nodes = zfit.node_sets(result, corner)
+            for state in states:
+                zfit.path_reached(nodes, state, corner)
+        except ValueError as error:
+            failures.append((label, str(error)))
+            continue
+        ac_runs[(configuration, corner)] = (states, nodes, zfit.jobs(configuration, corner, netlist_path(build, configuration.cell),
+                                                                      states, nodes))
+    ac_jobs = [job for _, _, listed in ac_runs.values() for job in listed]
+    ran = jobs.run([make(1) for make in finals.values()] + [job for _, job in windowed.values()] + ac_jobs,
+                   build, workers, progress)
     first_finals = dict(zip(finals, ran))
-    thresholds_found = dict(zip(windowed, ran[len(finals):]))
+    thresholds_found = dict(zip(windowed, ran[len(finals):len(finals) + len(windowed)]))
+    ac_results, done = {}, iter(ran[len(finals) + len(windowed):])
+    for key, (states, _, listed) in ac_runs.items():
+        ac_results[key] = [next(done) for _ in listed]
+        costs += [("ac", key[0], key[1], job.label, result) for job, result in zip(listed, ac_results[key])]
     costs += [("vt", configuration, corner, f"{fixture.name} x1", result) for (configuration, corner, fixture), result in first_finals.items()]
     costs += [("vin", place, corner, "windowed", result) for (place, corner), result in thresholds_found.items()]
+
     def final_check(key, edge, wave):
         vt.check_step(wave[0], edge)
         vt.check_settled(*wave, edge)
@@ -136,6 +164,22 @@ def sweep(build, configurations, corners, workers=None, progress=True):
     final_runs = _stretched(build, {key: (make, first_finals[key]) for key, make in finals.items()}, levels,
                             final_check, workers, progress, failures, "vt", costs)
     _write_job_costs(build, costs)
+
+    # input thresholds
+    measured_thresholds = {}
+    for cell, vtrip in thresholds:
+        for corner in corners:
+            path = vin_path(build, corner, cell, vtrip)
+            path.unlink(missing_ok=True)
+            if ((cell, vtrip), corner) not in windowed:
+                continue
+            coarse, _ = windowed[((cell, vtrip), corner)]
+            try:
+                found = vin.windowed_thresholds(thresholds_found[((cell, vtrip), corner)], corner, coarse)
+                _write_json(path, {"vinl": found.vinl, "vinh": found.vinh})
+                measured_thresholds[((cell, vtrip), corner)] = found
+            except ValueError as error:
+                failures.append((f"vin {cells.short_name(cell)} VTRIP_SEL = {vtrip} {corner.name}", str(error)))
 
     # reduce to tables
     for configuration in configurations:
@@ -157,12 +201,21 @@ def sweep(build, configurations, corners, workers=None, progress=True):
                 _write_iv(stem.with_suffix(".iv.csv"), voltages, iv.tables_from(corner, voltages, found))
             except ValueError as error:
                 failures.append((f"iv {configuration.name} {corner.name}", str(error)))
-            try:
-                record, found = zfit.reduce(configuration, corner, _select(plan, results, "ac", configuration, corner))
-                _write_json(stem.with_suffix(".zfit.json"), record)
-                write_zfit_sweep(stem.with_suffix(".zfit.csv"), found)
-            except ValueError as error:
-                failures.append((f"zfit {configuration.name} {corner.name}", str(error)))
+            if (configuration, corner) in ac_runs:
+                states, nodes, _ = ac_runs[(configuration, corner)]
+                try:
+                    final = measured_thresholds.get(((configuration.cell, configuration.vtrip), corner))
+                    if final is None:
+                        raise ValueError("no input thresholds to hold the receiver states to")
+                    if zfit.receiver_states(final.vinl, final.vinh, corner.vddio / 2) != states:
+                        raise ValueError(f"the receiver states {', '.join(states)} chosen from the coarse thresholds are not "
+                                         f"those that Vinl = {final.vinl:.4g} V and Vinh = {final.vinh:.4g} V leave at the bias")
+                    record, found = zfit.reduce(configuration, corner, states, ac_results[(configuration, corner)])
+                    _write_json(stem.with_suffix(".zfit.json"), record)
+                    _write_json(stem.with_suffix(".nodes.json"), nodes)
+                    write_zfit_sweep(stem.with_suffix(".zfit.csv"), found)
+                except ValueError as error:
+                    failures.append((f"zfit {configuration.name} {corner.name}", str(error)))
             measured = {fixture: run for (cfg, crn, fixture), run in final_runs.items() if cfg == configuration and crn == corner}
             if measured:
                 _write_edges(stem.with_suffix(".vt.csv"), {fixture: edge for fixture, (edge, _) in measured.items()})
@@ -185,18 +238,6 @@ def sweep(build, configurations, corners, workers=None, progress=True):
             write_zfit_sweep(stem.with_suffix(".zfit.csv"), found)
         except ValueError as error:
             failures.append((f"zfit network {network.name}", str(error)))
-    for cell, vtrip in thresholds:
-        for corner in corners:
-            path = vin_path(build, corner, cell, vtrip)
-            path.unlink(missing_ok=True)
-            if ((cell, vtrip), corner) not in windowed:
-                continue
-            coarse, _ = windowed[((cell, vtrip), corner)]
-            try:
-                found = vin.windowed_thresholds(thresholds_found[((cell, vtrip), corner)], corner, coarse)
-                _write_json(path, {"vinl": found.vinl, "vinh": found.vinh})
-            except ValueError as error:
-                failures.append((f"vin {cells.short_name(cell)} VTRIP_SEL = {vtrip} {corner.name}", str(error)))
     return failures
 
 
@@ -504,6 +545,9 @@ def write_ibis(build, cell, configurations, corners, run_name):
     notes.append(f"Vinl and Vinh are the PAD voltages at which IN crosses VCCHIB / 2, falling and rising, with the "
                  f"driver off and PAD ramped between 0 V and VDDIO in {vin.SEGMENT * 1e6:g} us each way, at the "
                  "VTRIP_SEL of each model. They are switching points of the simulated buffer, not guaranteed levels.")
+    notes.append("C_comp is the mean of the C of Z_comm with the receiver holding IN low and IN high at VDDIO / 2, "
+                 "each state set by node sets and confirmed from the operating point, or of the one state that the "
+                 "corner's Vinl and Vinh leave there.")
     notes.append("DM[2:0] = 000 (analog mode, input buffer off) drives nothing and receives nothing, so it has no model.")
     for configuration in configurations:
         mode = configuration.mode

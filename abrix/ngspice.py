@@ -81,6 +81,8 @@ class NgSpice:
         self.library.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
         self.library.ngGet_Vec_Info.argtypes = [ctypes.c_char_p]
         self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        self.library.ngSpice_AllVecs.argtypes = [ctypes.c_char_p]
         self.library.ngSpice_running.restype = ctypes.c_bool
         self.version = self._version()
         for setting in SETTINGS:
@@ -174,6 +176,14 @@ class NgSpice:
 
     def current_plot(self):
         return self.library.ngSpice_CurPlot().decode()
+
+    def vector_names(self):
+        """Names of every vector of the current plot."""
+        names = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot())
+        found = []
+        while names and names[len(found)]:
+            found.append(names[len(found)].decode())
+        return found
 
 
 def problems(lines):

@@ -213,13 +213,20 @@ def _impedance_section(build, cell, configurations, corners, folder, scope):
         zfit.plot(_zfit_found(stem.with_suffix(".zfit.csv")), png, f"synthetic network {network.name}")
         shown.append(png)
     lines += ["", f"### Two pads in hi-Z across {zfit.TERMINATION:g} ohm", "",
-              "Z_comm gives C_comp and the common-mode R of the disabled pad, and the IBIS C_comp is this value. The "
-              "pseudo-differential column is the error of two single-ended models with no series element (2 Z_comm, "
-              "each pad's own admittance) against the true-differential model (Z_series across 2 Z_comm) in the "
-              "differential impedance. The pair bench of signoff compares both with a direct differential run, and "
-              "Z_comm with a run of the single pad, at every corner.", "",
-              "| Model | Corner | f (MHz) | Z_series | Z_series against 100 ohm (%) | Z_comm | Pseudo-differential (%) |",
-              "|---|---|---|---|---|---|---|"]
+              "The disabled pad's receiver holds IN low or IN high at the bias, because Vinl and Vinh lie on either "
+              "side of VDDIO / 2, and Z_comm is measured in each state that the corner's thresholds leave there. Each "
+              "run sets its state with node sets from a transient that reaches the bias from that state's side, and "
+              "confirms IN and IN_H from an operating point solved with the same node sets. The IBIS C_comp is the "
+              "mean of the states' C, and the spread is their difference over that mean. Where one state exists, it "
+              "is measured once and stands for both.", "",
+              "The pseudo-differential columns are the errors of two single-ended models, each the pad's admittance "
+              "Y_se = 1 / Z_series + 1 / Z_comm with its partner held at its bias and nothing between the pads, "
+              "against the true-differential model: 2 / Y_se against Z_series across 2 Z_comm (differential), and "
+              "1 / (2 Y_se) against Z_comm / 2 (common mode). The pair bench of signoff compares both with direct "
+              "runs of the pair, and Z_comm with a run of the single pad, in each state at every corner.", "",
+              "| Model | Corner | f (MHz) | Z_series | Z_series against 100 ohm (%) | Z_comm, IN low | Z_comm, IN high | "
+              "Spread of C (%) | C_comp (pF) | Pseudo-differential, differential (%) | Pseudo-differential, common mode (%) |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for configuration in configurations:
         for corner in corners:
             stem = flow.tables_folder(build, corner.name, cell) / configuration.name
@@ -228,9 +235,19 @@ def _impedance_section(build, cell, configurations, corners, folder, scope):
             common = ("C", record["r_comm"], record["c_comp"])
             frequency = record["frequency"]
             against = "" if series[0] == "open" else f"{zfit.error_pct(zfit.impedance(series, frequency), zfit.TERMINATION):.2e}"
-            pseudo = zfit.error_pct(zfit.pseudo_differential(common, frequency), zfit.true_differential(series, common, frequency))
+            y_single = zfit.single_ended_admittance(series, common, frequency)
+            pseudo_diff = zfit.error_pct(zfit.pseudo_differential(y_single), zfit.true_differential(series, common, frequency))
+            pseudo_comm = zfit.error_pct(zfit.pseudo_common(y_single), zfit.true_common(common, frequency))
+            states = record["states"]
+            measured = record["measured_states"]
+            shown_states = []
+            for state in zfit.STATES:
+                text = _element_text(("C", states[state]["r"], states[state]["c"]))
+                shown_states.append(text if state in measured else f"{text} (IN {measured[0]} stands for it)")
+            spread = abs(states["low"]["c"] - states["high"]["c"]) / record["c_comp"] * 100
             lines.append(f"| {configuration.name} | {corner.name} | {frequency / 1e6:g} | {_element_text(series)} | {against} | "
-                         f"{_element_text(common)} | {pseudo:.0f} |")
+                         f"{shown_states[0]} | {shown_states[1]} | {spread:.2f} | {record['c_comp'] * 1e12:.4f} | "
+                         f"{pseudo_diff:.2f} | {pseudo_comm:.2f} |")
             png = plots / f"zfit_{configuration.name}_{corner.name}.png"
             if configuration == configurations[0] and corner.name == "tt":
                 png = (folder if scope == "sample" else plots) / png.name

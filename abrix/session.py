@@ -14,6 +14,7 @@ from .ngspice import SpiceError, problems
 ANALYSIS = re.compile(r"(?i)^\s*(tran|ac|dc|op|noise)\b")
 MEASURE = re.compile(r"(?i)^\s*meas\w*\s+\w+\s+(\w+)")
 VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)")
+
 MEMORY_LIMIT_KB = 3 * 1024 * 1024
 
 
@@ -57,7 +58,7 @@ class Session:
                 log += [f"> {line}"] + output
                 if bad := problems(output):
                     raise SpiceError(bad[0])
-            for name in vectors:
+            for name in self._named(vectors):
                 result.vectors[name] = numpy.array(self.spice.vector(name))
         except SpiceError as error:
             result.error = str(error)
@@ -70,6 +71,20 @@ class Session:
         if result.peak_kb > MEMORY_LIMIT_KB and not result.error:
             result.error = f"worker peak memory {result.peak_kb / 2**20:.2f} GB passed the {MEMORY_LIMIT_KB / 2**20:g} GB bound"
         return result
+
+    def _named(self, vectors):
+        """Vector names, where a name ending in * stands for every vector of the plot that starts so."""
+        patterns = [name[:-1] for name in vectors if name.endswith("*")]
+        if not patterns:
+            return list(vectors)
+        present = self.spice.vector_names()
+        found = [name for name in vectors if not name.endswith("*")]
+        for prefix in patterns:
+            matched = [name for name in present if name.startswith(prefix)]
+            if not matched:
+                raise SpiceError(f"the plot has no vector that starts with {prefix}")
+            found += matched
+        return found
 
     @staticmethod
     def _measure(line, output, result):

@@ -173,18 +173,31 @@ def fit(result, operating):
     return fit_sweep(result.vectors["frequency"], result.vectors["i(vac)"], result.vectors["i(vdc)"], operating)
 
 
-def differential_impedance(result, operating):
-    """V(P) - V(N) over the current into pad P, from a run driven at +1/2 and -1/2."""
+def _currents_at(result, operating, what):
+    """Currents into pads P and N at the operating frequency of a driven pair run."""
     if not result.ok:
-        raise FitError(f"differential AC run failed: {result.error}")
+        raise FitError(f"{what} AC run failed: {result.error}")
     frequency = numpy.real(result.vectors["frequency"])
     index = int(numpy.argmin(abs(frequency - operating)))
     if abs(frequency[index] - operating) > FREQUENCY_MATCH * operating:
-        raise FitError(f"the differential sweep has no point at {operating:g} Hz")
-    current = -complex(result.vectors["i(vac)"][index])
+        raise FitError(f"the {what} sweep has no point at {operating:g} Hz")
+    return -complex(result.vectors["i(vac)"][index]), -complex(result.vectors["i(vdc)"][index])
+
+
+def differential_impedance(result, operating):
+    """V(P) - V(N) over the current into pad P, from a run driven at +1/2 and -1/2."""
+    current, _ = _currents_at(result, operating, "differential")
     if current == 0:
         raise FitError("no current enters pad P in the differential run")
     return 1.0 / current
+
+
+def common_impedance(result, operating):
+    """V over the current into both pads, from a run that drives both at 1 V in phase."""
+    pad_p, pad_n = _currents_at(result, operating, "common-mode")
+    if pad_p + pad_n == 0:
+        raise FitError("no current enters the pads in the common-mode run")
+    return 1.0 / (pad_p + pad_n)
 
 
 def impedance(element, frequency):
@@ -207,9 +220,26 @@ def true_differential(series, common, frequency):
     return z_common if z_series is None else 1.0 / (1.0 / z_series + 1.0 / z_common)
 
 
-def pseudo_differential(single, frequency):
-    """Differential impedance of two single-ended models with no series element: 2 Z_single."""
-    return 2 * impedance(single, frequency)
+def single_ended_admittance(series, common, frequency):
+    """Y_se of one pad as a single-ended flow extracts it, its partner present and held at its bias:
+    1 / Z_series + 1 / Z_comm to ground."""
+    z_series = impedance(series, frequency)
+    return 1.0 / impedance(common, frequency) + (0j if z_series is None else 1.0 / z_series)
+
+
+def pseudo_differential(y_single):
+    """Differential impedance of two single-ended models, nothing between the pads: 2 / Y_se."""
+    return 2.0 / y_single
+
+
+def pseudo_common(y_single):
+    """Common-mode impedance of the same two models, both pads driven together: 1 / (2 Y_se)."""
+    return 1.0 / (2.0 * y_single)
+
+
+def true_common(common, frequency):
+    """Common-mode impedance of the true-differential model: Z_comm / 2."""
+    return impedance(common, frequency) / 2
 
 
 def error_pct(found, expected):
@@ -278,16 +308,24 @@ def kit_header(corner):
     return f'.lib "{kit.models()}" {corner.process}\n.temp {corner.temp:g}'
 
 
-def deck(network, title, operating, v_bias=0.0, drive="single"):
+DRIVES = {"single": (1.0, 0.0, 0.0), "differential": (0.5, 0.5, 180.0), "common": (1.0, 1.0, 0.0)}
+
+
+def deck(network, title, operating, v_bias=0.0, drive="single", probes=()):
     """decks/ac_pair.sp filled: "single" is the method's excitation, "differential" drives
-    pad P at +1/2 and pad N at -1/2."""
+    pad P at +1/2 and pad N at -1/2, and "common" both pads at 1 V in phase.
+
+    probes are node voltages saved in the AC run's own operating point (see OP_PLOT).
+    """
     path = DECKS / "ac_pair.sp"
     if not path.exists():
         raise JobError(f"deck template {path} is missing")
-    ac_p, ac_n, phase_n = {"single": (1.0, 0.0, 0.0), "differential": (0.5, 0.5, 180.0)}[drive]
+    ac_p, ac_n, phase_n = DRIVES[drive]
+    printed = " ".join(f"v({node})" for node in probes)
     values = {"title": title, "network": "\n".join(network), "v_bias": f"{v_bias:.10g}", "ac_p": f"{ac_p:g}",
               "ac_n": f"{ac_n:g}", "phase_n": f"{phase_n:g}", "per_decade": PER_DECADE,
-              "start": f"{operating / SPAN:.10g}", "stop": f"{operating * SPAN:.10g}"}
+              "start": f"{operating / SPAN:.10g}", "stop": f"{operating * SPAN:.10g}",
+              "probes": printed}
     try:
         return path.read_text().format(**values)
     except KeyError as missing:
@@ -299,26 +337,149 @@ def network_job(network):
     return DeckJob(text, f"zfit_{network.name}", VECTORS)
 
 
-def pair_job(configuration, corner, netlist, header=None, drive="single", pads=("p", "n")):
-    """The pad pair (or, with one pad, the single pad) at the configuration's frequency and mid-rail."""
+def pair_job(configuration, corner, netlist, state, nodes, header=None, drive="single", pads=("p", "n")):
+    """The pad pair (or, with one pad, the single pad) at the configuration's frequency and mid-rail,
+    each pad's receiver in state by the node sets of nodes (see node_sets)."""
     header = header or kit_header(corner)
     files = (netlist,) if header != kit_header(corner) else (netlist, kit.models())
     what = "pair" if len(pads) == 2 else "single"
-    text = deck(pad_lines(header, netlist, configuration, corner, pads), f"{configuration.name} {what} at {corner.name}",
-                configuration.frequency, corner.vddio / 2, drive)
-    return DeckJob(text, f"zfit_{what}_{drive}_{configuration.name}_{corner.name}", VECTORS, files)
+    lines = pad_lines(header, netlist, configuration, corner, pads) + ["", f"* receivers with IN {state}"]
+    lines += nodeset_lines(nodes[state], pads)
+    text = deck(lines, f"{configuration.name} {what} at {corner.name}, IN {state}", configuration.frequency,
+                corner.vddio / 2, drive, probes=receiver_probes(pads))
+    probes = tuple(f"{OP_PLOT}.{node}" for node in receiver_probes(pads))
+    return DeckJob(text, f"zfit_{what}_{drive}_{state}_{configuration.name}_{corner.name}", VECTORS + probes, files,
+                   values={"state": state, "pads": pads})
+
+
+# ---------------------------------------------------------------------------
+# receiver states
+# ---------------------------------------------------------------------------
+# The disabled pad's receiver has hysteresis, so at mid-rail it can hold IN low or IN high,
+# and the admittance differs between the two. Each AC run sets its state with node sets taken
+# from a transient that reaches the bias from the state's own side, and confirms IN and IN_H
+# from an operating point solved with the same node sets, because ngspice solves the operating
+# point afresh at the start of every ac and otherwise lands where its solver path leads.
+
+STATES = ("low", "high")
+PATH_RAMP = 20e-9          # each PAD move of the state path
+PATH_HOLD = 40e-9          # each hold, at the bias and at VDDIO
+PATH_STEP = 1e-9
+LEVEL_SHARE = 0.1          # IN and IN_H within this share of their supply of the asked rail
+# keepopinfo writes the operating point that an ac solved as a plot of its own, which is op1
+# because the session destroys every plot after each job
+OP_PLOT = "op1"
+PATH_NODES = ("xdut.*", "open_*")
+
+
+def receiver_states(vinl, vinh, bias):
+    """The receiver states that exist at the bias: both inside the hysteresis, one outside it."""
+    if not all(numpy.isfinite(value) for value in (vinl, vinh, bias)) or not vinl < vinh:
+        raise FitError(f"Vinl = {vinl!r} V and Vinh = {vinh!r} V are no hysteresis band")
+    if bias >= vinh:
+        return ("high",)
+    if bias <= vinl:
+        return ("low",)
+    return STATES
+
+
+def path_points(corner):
+    """(PWL text, time of the IN-low sample, time of the IN-high sample) of the state path."""
+    bias = corner.vddio / 2
+    points = [(0.0, 0.0), (PATH_RAMP, bias), (PATH_RAMP + PATH_HOLD, bias), (2 * PATH_RAMP + PATH_HOLD, corner.vddio),
+              (2 * PATH_RAMP + 2 * PATH_HOLD, corner.vddio), (3 * PATH_RAMP + 2 * PATH_HOLD, bias),
+              (3 * PATH_RAMP + 3 * PATH_HOLD, bias)]
+    return " ".join(f"{moment:.10g} {volts:.10g}" for moment, volts in points), points[2][0], points[-1][0]
+
+
+def path_job(configuration, corner, netlist):
+    """The single pad, driver off, brought to the bias from below and from above (decks/receiver.sp)."""
+    pwl, _, stop = path_points(corner)
+    values = {"oe_n": corner.vccd, "out": 0.0, "pwl": pwl, "step": PATH_STEP, "stop": stop, "max_step": PATH_STEP}
+    return Job("receiver", corner, configuration, netlist, values, ("time", *PATH_NODES),
+               f"receiver_{configuration.name}_{corner.name}")
+
+
+def node_sets(result, corner):
+    """Node voltages of the single pad in each state, {"low": {node: volts}, "high": {...}},
+    taken at the end of each hold of the state path."""
+    if not result.ok:
+        raise FitError(f"receiver state path failed: {result.error}")
+    time = numpy.real(result.vectors.get("time", numpy.array([])))
+    _, low, high = path_points(corner)
+    if not len(time) or time[-1] < high * (1 - 1e-9):
+        raise FitError("the receiver state path ended before its last hold")
+    found = {}
+    for state, moment in (("low", low), ("high", high)):
+        found[state] = {name: float(numpy.interp(moment, time, numpy.real(values)))
+                        for name, values in result.vectors.items() if name != "time"}
+    for state in STATES:
+        for node in ("open_in", "open_in_h"):
+            if node not in found[state]:
+                raise FitError(f"the receiver state path saved no {node}")
+    return found
+
+
+def path_reached(nodes, state, corner):
+    """FitError unless the state path's sample of state shows IN and IN_H at that state's level."""
+    check_levels({"in": nodes[state]["open_in"], "in_h": nodes[state]["open_in_h"]}, state, corner,
+                 "the state path at the bias")
+
+
+def check_levels(levels, state, corner, where):
+    """FitError unless IN and IN_H lie within LEVEL_SHARE of their supply of state's rail."""
+    if state not in STATES:
+        raise FitError(f"{state!r} is no receiver state")
+    for pin, supply in (("in", corner.vccd), ("in_h", corner.vddio)):
+        value = levels.get(pin)
+        if value is None or not numpy.isfinite(value):
+            raise FitError(f"{where}: {pin.upper()} was not read")
+        wanted = 0.0 if state == "low" else supply
+        if abs(value - wanted) > LEVEL_SHARE * supply:
+            raise FitError(f"{where}: {pin.upper()} is {value:.4g} V, not {state} as set")
+
+
+def nodeset_lines(nodes, pads):
+    """.nodeset lines of each pad of a pair deck from the single pad's node voltages."""
+    lines = []
+    for pad in pads:
+        for name, volts in sorted(nodes.items()):
+            if name.startswith("xdut."):
+                node = f"xpad{pad}." + name[len("xdut."):]
+            elif name.startswith("open_"):
+                node = f"{name}_{pad}"
+            else:
+                raise FitError(f"node {name} belongs to no pad")
+            lines.append(f".nodeset v({node})={volts:.6g}")
+    return lines
+
+
+def receiver_probes(pads):
+    return [f"open_{pin}_{pad}" for pad in pads for pin in ("in", "in_h")]
+
+
+def confirm_state(result, state, corner, pads):
+    """FitError unless every pad's IN and IN_H, read from the AC run's own operating point, are in state."""
+    if not result.ok:
+        raise FitError(f"AC run with IN {state} failed: {result.error}")
+    for pad in pads:
+        levels = {}
+        for pin in ("in", "in_h"):
+            found = result.vectors.get(f"{OP_PLOT}.open_{pin}_{pad}")
+            levels[pin] = float(numpy.real(found[0])) if found is not None and len(found) == 1 else None
+        check_levels(levels, state, corner, f"pad {pad.upper()} at the operating point of the IN-{state} run")
 
 
 # ---------------------------------------------------------------------------
 # the flow's jobs and reduction
 # ---------------------------------------------------------------------------
 
-def jobs(configuration, corner, netlist):
-    """The pad pair's run, for one configuration and corner.
+def jobs(configuration, corner, netlist, states, nodes):
+    """The pad pair's run in each receiver state, for one configuration and corner.
 
     The single pad is not run here: the pair bench runs it beside the pair at every corner.
     """
-    return [pair_job(configuration, corner, netlist)]
+    return [pair_job(configuration, corner, netlist, state, nodes) for state in states]
 
 
 def element_record(element):
@@ -345,16 +506,35 @@ def element_from_record(record, where):
     raise FitError(f"{where}: {record!r} is not an element")
 
 
-def reduce(configuration, corner, results):
-    """(record, sweep) of one configuration and corner from the results of jobs().
+def reduce(configuration, corner, states, results):
+    """(record, sweep) of one configuration and corner from the results of jobs() in states.
 
-    C_comp and the common-mode R written to IBIS are those of Z_comm.
+    Each run must show its receiver in the state it was set to. C_comp and the common-mode R
+    written to IBIS are those of Z_comm fitted to the mean of the states' currents, so C_comp is
+    the mean of the states' C. Where one state exists, it stands for both.
     """
-    pair, = results
-    found = fit(pair, configuration.frequency)
+    if len(states) != len(results) or not states:
+        raise FitError(f"{len(results)} AC runs for the receiver states {', '.join(states) or 'none'}")
+    fits = {}
+    for state, result in zip(states, results):
+        confirm_state(result, state, corner, ("p", "n"))
+        fits[state] = fit(result, configuration.frequency)
+    found = mean_fit(list(fits.values()))
+    kept = {state: {"r": float(fits[state].common[1]), "c": float(fits[state].common[2])} for state in states}
     record = {"c_comp": float(found.common[2]), "r_comm": float(found.common[1]), "frequency": configuration.frequency,
-              "temp": corner.temp, "series": element_record(found.series)}
+              "temp": corner.temp, "series": element_record(found.series), "measured_states": list(states),
+              "states": {state: kept.get(state, kept[states[0]]) for state in STATES}}
     return record, found
+
+
+def mean_fit(fits):
+    """The fit of the mean currents of several fits of one sweep."""
+    first = fits[0]
+    if any(len(found.frequency) != len(first.frequency) or numpy.any(found.frequency != first.frequency) for found in fits):
+        raise FitError("the receiver states were swept at different frequencies")
+    i_diff = numpy.mean([found.i_diff for found in fits], axis=0)
+    i_comm = numpy.mean([found.i_comm for found in fits], axis=0)
+    return fit_sweep(first.frequency, -(i_diff + i_comm), i_diff, first.operating)
 
 
 def network_reduce(network, result):

@@ -5,12 +5,17 @@
 * (ngspice's current of a source flows into its positive node).
 {network}
 
+* klu: with node sets, sparse 1.3 takes over twice as long for the same operating point;
+* keepopinfo: the operating point of the ac is kept as a plot, from which the receiver's
+* state is read
+.option klu keepopinfo
+
 * sources: the method's excitation is ac 1 on pad P and ac 0 on pad N; the
 * control section sets each job's own magnitudes and phase of pad N
 vac      padp     0 dc {v_bias} ac 1
 vdc      padn     0 dc {v_bias} ac 0
 
-.save i(vac) i(vdc)
+.save i(vac) i(vdc) {probes}
 .control
 alter @vac[acmag] = {ac_p}
 alter @vdc[acmag] = {ac_n}

@@ -271,14 +271,17 @@ set by the slow pair and not by the output transistors. ENABLE_VSWITCH_H does no
 run with it at 0 V and at VDDIO moved PAD by less than 1 mV, reports/review_runs.md).
 
 C_comp is the capacitance of Z_comm of two disabled pads at 50 MHz (SLOW = 0) or 10 MHz
-(SLOW = 1), with both PADs biased at VDDIO / 2, as section 7 gives it.
+(SLOW = 1), with both PADs biased at VDDIO / 2, as section 7 gives it. It is the mean of the
+receiver's two states at that bias (section 7).
 
 4. Input thresholds
 ===================
 
 Vinl and Vinh are measured on the pad's own input path with the input-only mode (DM = 001), the
-driver off and IB_MODE_SEL at 0. PAD is ramped from 0 V to VDDIO and back, each way in 10 us, and
-Vinh and Vinl are the PAD voltages at which IN crosses VCCHIB / 2 rising and falling. They are
+driver off and IB_MODE_SEL at 0. Vinh and Vinl are the PAD voltages at which IN crosses
+VCCHIB / 2 while PAD rises from 0 V to VDDIO and falls back, each way at the slope of a 20 us
+ramp. A coarse run (2 us each way) finds each threshold first, and the final run crosses it at
+the slow slope within 0.25 V of it and moves fast elsewhere. They are
 switching points of the simulated buffer, not levels that it guarantees. Every output model
 carries the thresholds at VTRIP_SEL = 0, which the bias holds, and the two Input models those of
 their own VTRIP_SEL. The typ value is the [Model]'s Vinl and Vinh, and all three columns are in its
@@ -302,9 +305,15 @@ calculation or a second run by ``abrix compare``, which writes reports/gpiov2_ch
    * - [Ramp] dt_r, dt_f
      - a second run at half the maximum step
      - 2
-   * - C_comp
-     - a second run: current over dV/dt of a slow ramp through mid-rail
+   * - C_comp of each receiver state, and their mean
+     - a second run in each state: current over dV/dt of a slow ramp through mid-rail, reached
+       from that state's own rail, with IN and IN_H confirmed at the measuring time
      - 3
+   * - The pseudo-differential figures (section 7)
+     - by hand from the written elements of one state at tt and 50 MHz, against second runs of
+       the pair in that state: 2 / Y_se, 1 / (2 Y_se), Z_series across 2 Z_comm, Z_comm / 2 and
+       both errors, so that a factor of 2 in an impedance shows
+     - 1
    * - C_comp and the common-mode R (Z_comm)
      - the pair bench of signoff at every corner: the pair simulated again on signoff's netlist,
        its Z_comm C against the C_comp read from the written IBIS and its R against a run of the
@@ -376,8 +385,35 @@ operating frequency: R = V_AC / Re(I) and X = V_AC / Im(I).
 
 The gpiov2 pair is two pads of the same configuration with OE_N = 1 (hi-Z), each with its own
 nodes for its open ports, across a 100 ohm termination, at PAD = VDDIO / 2. Z_comm of the pair
-gives C_comp and the common-mode R of the disabled pad, and the IBIS C_comp is this C. The
-sweep runs the pair alone; the pair bench runs the single pad beside it at every corner.
+gives C_comp and the common-mode R of the disabled pad. The sweep runs the pair alone; the pair
+bench runs the single pad beside it at every corner.
+
+The disabled pad is bistable at VDDIO / 2. Its receiver has hysteresis, and with VTRIP_SEL = 0
+Vinl and Vinh lie on either side of VDDIO / 2 at every corner, so the DC solution holds IN low or
+IN high, and which one depends on the solver's path. The two states differ in admittance. At tt
+and 50 MHz the pad reads 0.5685 pF with IN low and 0.6058 pF with IN high, and at ff, where
+VDDIO / 2 lies 40 mV under Vinh, 0.811 pF and 0.612 pF (sample run, reports/gpiov2_iv.md). Z_comm
+is therefore measured in each state that the corner's Vinl and Vinh leave at the bias, and each
+state is set on purpose:
+
+- A transient of the single pad (decks/receiver.sp), driver off, brings PAD from VSSIO up to the
+  bias and holds it there, goes on to VDDIO, and comes back down to the bias and holds it. The
+  voltage of every node of the pad at the end of each hold is the state's node set. Node sets on
+  the receiver's nodes alone do not serve at ff, because there ngspice needs gmin stepping to
+  reach any operating point of the pad, and gmin stepping ends with IN high wherever it starts.
+- Each AC run carries the node sets of its state on every pad, and keeps the operating point
+  that its ``ac`` solved (``option keepopinfo``). IN and IN_H of every pad, read from that
+  operating point, must lie within a tenth of their supply of the state's rail, or the run is
+  failed and gives no value. ngspice solves the operating point afresh at the start of every
+  ``ac``, so no earlier run or DC path carries over.
+- Where VDDIO / 2 lies outside the band (VTRIP_SEL = 1 at every corner), one state exists. It is
+  measured once and stands for both, and the report says so. The states are chosen from the
+  coarse thresholds and held to the final Vinl and Vinh before the fit is written.
+
+The IBIS C_comp is the C of Z_comm fitted to the mean of the two states' currents, which is the
+mean of their C, and the report prints both states' R and C and their spread at every corner.
+The AC deck uses the KLU solver, with which the node sets cost no more than a plain operating
+point (Sparse 1.3 took over twice as long for the same pair).
 
 The pad pair is written as build/ibis/gpiov2_pair.ibs: pins 1 and 2 (PADP and PADN) use the
 [Model Selector] of the single file with the same models, and a [Series Pin Mapping] from pin 1
@@ -392,15 +428,27 @@ between the pads and the common-mode element from each pad to ground. An inducto
 two sources closes a loop of voltage sources at the operating point, which ngspice cannot solve,
 so 1 uohm is placed in series with it. At 5 GHz that moves the fitted R by 2.3e-9 of its value.
 
-The pair bench runs at every corner on signoff's header and netlist, for every model of the scope:
+The pair bench runs at every corner on signoff's header and netlist, for every model of the
+scope, in each receiver state that the written Vinl and Vinh leave at the bias, with the node
+sets of the sweep and each run's state confirmed as above:
 
 - the method's run, whose Z_series gives z_series_err_pct against 100 ohm (as a complex
-  impedance, so that a reactive part would count) and whose Z_comm gives z_comm_err_pct, the worse
-  of its C against the C_comp read from the written IBIS and its R against the single pad's;
+  impedance, so that a reactive part would count);
 - a run with pad P at +1/2 V and pad N at -1/2 V of AC, which gives the differential impedance
   directly;
+- a run with both pads at 1 V of AC in phase, which gives the common-mode impedance directly;
 - a run of one pad alone.
 
-pseudo_diff_err_pct is the error of two single-ended models with no series element (2 Z_single)
-in that differential impedance, recorded with no bound. The true-differential model (Z_series
-across 2 Z_comm) is compared with the same run and printed to the bench's log.
+z_comm_err_pct is the worst of the mean of the states' Z_comm C against the C_comp read from the
+written IBIS, and of each state's C and R against the single pad's in the same state. With the
+mean written, one state alone would be 3 % from it at tt.
+
+The pseudo-differential model is what a single-ended flow makes of the same pair: each pad
+extracted alone, with its partner present and held at its DC bias, so that each single-ended
+model carries Y_se = 1 / Z_series + 1 / Z_comm to ground and nothing lies between the pads.
+pseudo_diff_err_pct is the error of its differential impedance 2 / Y_se against the direct
+differential run, and pseudo_comm_err_pct that of its common-mode impedance 1 / (2 Y_se)
+against the direct common-mode run, worst of the states. Both are recorded with no bound. With
+the 100 ohm termination far stiffer than Z_comm, both are close to 100 %: by hand,
+|Y_series| / |Y_series + Y_comm|. The true-differential model (Z_series across 2 Z_comm) is
+compared with the differential run and printed to the bench's log.

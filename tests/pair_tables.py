@@ -34,13 +34,15 @@ def sweep(operating):
     return operating / zfit.SPAN * 10 ** (numpy.arange(2 * zfit.PER_DECADE + 1) / zfit.PER_DECADE)
 
 
-def write_pair(stem, c_comp, temp, frequency=50e6, resistance=1e5, termination=100.0):
-    """NAME.zfit.json and NAME.zfit.csv of a pad pair across a resistor."""
+def write_pair(stem, c_comp, temp, frequency=50e6, resistance=1e5, termination=100.0, spread=0.06):
+    """NAME.zfit.json and NAME.zfit.csv of a pad pair across a resistor, its receiver states
+    spread about c_comp in C."""
     frequencies = sweep(frequency)
     i_ac, i_dc = currents(("R", termination, 0.0), (resistance, c_comp), frequencies)
     found = zfit.fit_sweep(frequencies, i_ac, i_dc, frequency)
+    states = {"low": {"r": resistance, "c": c_comp * (1 - spread / 2)}, "high": {"r": resistance, "c": c_comp * (1 + spread / 2)}}
     record = {"c_comp": float(found.common[2]), "r_comm": float(found.common[1]), "frequency": frequency, "temp": temp,
-              "series": zfit.element_record(found.series)}
+              "series": zfit.element_record(found.series), "measured_states": list(zfit.STATES), "states": states}
     flow._write_json(stem.with_suffix(".zfit.json"), record)
     flow.write_zfit_sweep(stem.with_suffix(".zfit.csv"), found)
     return found

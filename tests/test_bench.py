@@ -348,7 +348,7 @@ def test_no_model_fails():
 # ---------------------------------------------------------------------------
 
 import pair_tables
-from abrix import cells, zfit
+from abrix import cells, flow, zfit
 
 
 def network_fits(**changed):
@@ -382,48 +382,108 @@ def test_zfit_missing_network_raises():
 
 
 def pair_fits(c_comp=0.6e-12, termination=100.0, single_c=None, resistance=2.7e5):
+    """(pair, differential, common, single) of one receiver state from known elements."""
     frequency = cells.FIRST.frequency
     frequencies = pair_tables.sweep(frequency)
     pair = zfit.fit_sweep(frequencies, *pair_tables.currents(("R", termination, 0.0), (resistance, c_comp), frequencies), frequency)
     alone = zfit.fit_sweep(frequencies, *pair_tables.currents(None, (resistance, single_c or c_comp), frequencies), frequency)
     differential = zfit.true_differential(pair.series, pair.common, frequency)
-    return pair, differential, alone
+    common = zfit.true_common(pair.common, frequency)
+    return pair, differential, common, alone
+
+
+def one_state(**given):
+    return {"low": pair_fits(**given)}
 
 
 def test_pair_figures_of_a_clean_pair():
-    pair, differential, alone = pair_fits()
-    z_series, z_comm, pseudo, true = bench.pair_figures(cells.FIRST, 0.6e-12, pair, differential, alone)
+    z_series, z_comm, pseudo_diff, pseudo_comm, true = bench.pair_figures(cells.FIRST, 0.6e-12, one_state())
     assert z_series < 1e-6 and z_comm < 1e-6 and true < 1e-6
-    # by hand at 50 MHz: 2 Z_comm is about 2 / (j w 0.6 pF) = -j 10.6 kohm against Z_dd near 100 ohm
-    assert 9000 < pseudo < 12000
+    # by hand at 50 MHz: Y_series = 10 mS and Y_comm = 1 / 270 kohm + j 0.1885 mS, so both pseudo
+    # errors are |Y_series| / |Y_series + Y_comm| = 0.01 / 0.0100055 = 99.945 %
+    assert pseudo_diff == pytest.approx(99.945, abs=0.001)
+    assert pseudo_comm == pytest.approx(99.945, abs=0.001)
+
+
+def test_pseudo_figures_read_the_direct_runs():
+    # direct differential impedance halved and common-mode impedance doubled, by hand: Y_se is
+    # 10 mS + Y_comm, so 2 / Y_se is about 199.6 ohm against Z_dd / 2 = 49.99 ohm (299 %), and
+    # 1 / (2 Y_se) about 50 ohm against 2 Z_comm / 2 = 104 - j 5303 ohm at 0.6 pF (99.97 %)
+    pair, differential, common, alone = pair_fits()
+    y_series, y_comm = 0.01, 1 / 2.7e5 + 2j * math.pi * 50e6 * 0.6e-12
+    expected_diff = abs(2 / (y_series + y_comm) - differential / 2) / abs(differential / 2) * 100
+    expected_comm = abs(1 / (2 * (y_series + y_comm)) - 2 * common) / abs(2 * common) * 100
+    found = bench.pair_figures(cells.FIRST, 0.6e-12, {"low": (pair, differential / 2, common * 2, alone)})
+    assert found[2] == pytest.approx(expected_diff, rel=1e-6) and 290 < found[2] < 310
+    assert found[3] == pytest.approx(expected_comm, rel=1e-6) and 99.9 < found[3] < 100
 
 
 def test_c_comp_written_in_ff_as_pf_fails_z_comm():
-    pair, differential, alone = pair_fits()
-    assert bench.pair_figures(cells.FIRST, 0.6e-9, pair, differential, alone)[1] > 99
+    assert bench.pair_figures(cells.FIRST, 0.6e-9, one_state())[1] > 99
 
 
 @pytest.mark.parametrize("written, over", [(0.6e-12 * 1.0102, True), (0.6e-12 / 1.0102, True), (0.6e-12 * 1.0098, False)])
 def test_z_comm_just_either_side_of_one_percent_both_ways(written, over):
-    pair, differential, alone = pair_fits()
-    assert (bench.pair_figures(cells.FIRST, written, pair, differential, alone)[1] > 1.0) == over
+    assert (bench.pair_figures(cells.FIRST, written, one_state())[1] > 1.0) == over
 
 
 def test_z_comm_takes_the_worse_of_c_and_r():
-    pair, differential, alone = pair_fits()
-    _, _, single = pair_fits(resistance=2.7e5 * 1.05)
-    assert bench.pair_figures(cells.FIRST, 0.6e-12, pair, differential, single)[1] == pytest.approx(4.76, abs=0.01)
+    pair, differential, common, _ = pair_fits()
+    *_, single = pair_fits(resistance=2.7e5 * 1.05)
+    assert bench.pair_figures(cells.FIRST, 0.6e-12, {"low": (pair, differential, common, single)})[1] == pytest.approx(4.76, abs=0.01)
 
 
-def test_z_series_against_the_termination():
-    pair, differential, alone = pair_fits(termination=102.0)
-    assert bench.pair_figures(cells.FIRST, 0.6e-12, pair, differential, alone)[0] == pytest.approx(2.0, rel=1e-6)
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_z_comm_holds_the_mean_of_unequal_states_to_the_written_c_comp(order):
+    # IN low 0.568 pF and IN high 0.606 pF: the mean 0.587 pF is written, and either state alone
+    # is 3.2 % from it, so the row holds only when the bench takes the mean
+    states = {"low": pair_fits(c_comp=0.568e-12), "high": pair_fits(c_comp=0.606e-12)}
+    measured = {state: states[state] for state in order}
+    assert bench.pair_figures(cells.FIRST, 0.587e-12, measured)[1] < 1e-6
+    assert bench.pair_figures(cells.FIRST, 0.568e-12, measured)[1] == pytest.approx(3.345, abs=0.01)
+    assert bench.pair_figures(cells.FIRST, 0.606e-12, measured)[1] == pytest.approx(3.135, abs=0.01)
 
 
-def test_pair_without_series_element_raises():
-    _, differential, alone = pair_fits()
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_each_state_against_the_single_pad_takes_the_worse_state(worse):
+    # the single pad's run in one state 2 % off in C: the figure is that state's, in either order
+    measured = {}
+    for state in ("low", "high"):
+        pair, differential, common, alone = pair_fits()
+        if state == worse:
+            *_, alone = pair_fits(single_c=0.6e-12 * 1.02)
+        measured[state] = (pair, differential, common, alone)
+    assert bench.pair_figures(cells.FIRST, 0.6e-12, measured)[1] == pytest.approx(100 * 0.02 / 1.02, abs=1e-3)
+
+
+@pytest.mark.parametrize("worse", ["low", "high"])
+def test_z_series_takes_the_worse_state(worse):
+    measured = {state: pair_fits(termination=102.0 if state == worse else 101.0) for state in ("low", "high")}
+    assert bench.pair_figures(cells.FIRST, 0.6e-12, measured)[0] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_pair_without_series_element_or_state_raises():
+    _, differential, common, alone = pair_fits()
     with pytest.raises(BenchError, match="termination was not seen"):
-        bench.pair_figures(cells.FIRST, 0.6e-12, alone, differential, alone)
+        bench.pair_figures(cells.FIRST, 0.6e-12, {"low": (alone, differential, common, alone)})
+    with pytest.raises(BenchError, match="no receiver state"):
+        bench.pair_figures(cells.FIRST, 0.6e-12, {})
+
+
+def test_read_nodes_fails_on_a_missing_or_garbled_file(tmp_path):
+    configuration, corner = cells.FIRST, kit.corner("tt")
+    path = flow.tables_folder(tmp_path, corner.name, configuration.cell) / f"{configuration.name}.nodes.json"
+    with pytest.raises(flow.FlowError, match="missing"):
+        bench.read_nodes(tmp_path, configuration, corner)
+    path.parent.mkdir(parents=True)
+    path.write_text('{"low": {"xdut.a": 1.0}}')
+    with pytest.raises(BenchError, match="IN low and IN high"):
+        bench.read_nodes(tmp_path, configuration, corner)
+    path.write_text('{"low": {"xdut.a": 1.0}, "high": {"xdut.a": "x"}}')
+    with pytest.raises(BenchError, match="IN low and IN high"):
+        bench.read_nodes(tmp_path, configuration, corner)
+    path.write_text('{"low": {"xdut.a": 1.0}, "high": {"xdut.a": 0.0}}')
+    assert bench.read_nodes(tmp_path, configuration, corner)["high"] == {"xdut.a": 0.0}
 
 
 # ---------------------------------------------------------------------------

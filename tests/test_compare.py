@@ -146,3 +146,102 @@ def test_waveform_t50_by_hand(start, end, expected):
 def test_waveform_t50_of_a_flat_table_fails():
     with pytest.raises(ValueError):
         compare.waveform_t50(numpy.array([0.0, 1e-9]), numpy.array([1.0, 1.0]))
+
+
+# ---------------------------------------------------------------------------
+# C_comp by a slow ramp in each receiver state
+# ---------------------------------------------------------------------------
+
+from abrix import kit, zfit  # noqa: E402
+from abrix.session import Result  # noqa: E402
+
+TT = kit.corner("tt")
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_ramp_comes_from_the_state_s_own_rail(state):
+    job, slope, at_time = compare.c_comp_ramp_job(cells.FIRST, TT, "netlist.sp", state)
+    values = [float(word) for word in job.values["pwl"].split()]
+    times, volts = values[0::2], values[1::2]
+    assert volts[0] == (0.0 if state == "low" else TT.vddio)
+    # the slow part crosses mid-rail at at_time, moving away from the state's own rail
+    assert numpy.interp(at_time, times, volts) == pytest.approx(TT.vddio / 2)
+    assert slope == (compare.RAMP_SLOPE if state == "low" else -compare.RAMP_SLOPE)
+    assert (volts[-1] - volts[-2]) / (times[-1] - times[-2]) == pytest.approx(slope)
+
+
+def ramp_result(state, capacitance=0.6e-12, in_level=None):
+    time = numpy.linspace(0.0, 40e-9, 41)
+    slope = compare.RAMP_SLOPE if state == "low" else -compare.RAMP_SLOPE
+    # ngspice's branch current of the PAD source flows out of the pad: -C dV/dt
+    level = (0.0 if state == "low" else 1.0) if in_level is None else in_level
+    return Result(vectors={"time": time, "vpad#branch": numpy.full(41, -capacitance * slope),
+                           "open_in": numpy.full(41, level * TT.vccd), "open_in_h": numpy.full(41, level * TT.vddio)}), slope
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_c_comp_from_a_ramp_by_hand(state):
+    result, slope = ramp_result(state, 0.6e-12)
+    assert compare.c_comp_from_ramp(result, slope, 20e-9, state, TT) == pytest.approx(0.6e-12)
+
+
+@pytest.mark.parametrize("state, level", [("low", 1.0), ("high", 0.0)])
+def test_ramp_whose_receiver_left_its_state_fails(state, level):
+    result, slope = ramp_result(state, in_level=level)
+    with pytest.raises(ValueError, match=f"not {state} as set"):
+        compare.c_comp_from_ramp(result, slope, 20e-9, state, TT)
+
+
+def test_failed_ramp_fails():
+    with pytest.raises(ValueError, match="failed"):
+        compare.c_comp_from_ramp(Result(error="timestep too small"), 2e7, 1e-9, "low", TT)
+
+
+# ---------------------------------------------------------------------------
+# the pseudo-differential figures by hand
+# ---------------------------------------------------------------------------
+
+def pair_run(drive, y_series, y_comm, state="low"):
+    """ngspice's source currents of a pair with known admittances under one drive, in state."""
+    v_p, v_n = {"single": (1.0, 0.0), "differential": (0.5, -0.5), "common": (1.0, 1.0)}[drive]
+    into_p = v_p * y_comm + (v_p - v_n) * y_series
+    into_n = v_n * y_comm + (v_n - v_p) * y_series
+    vectors = {"frequency": numpy.array([50e6]), "i(vac)": numpy.array([-into_p]), "i(vdc)": numpy.array([-into_n])}
+    for pad in ("p", "n"):
+        vectors[f"op1.open_in_{pad}"] = numpy.array([0.0 if state == "low" else TT.vccd])
+        vectors[f"op1.open_in_h_{pad}"] = numpy.array([0.0 if state == "low" else TT.vddio])
+    return Result(vectors=vectors)
+
+
+def pair_record(resistance=3e5, capacitance=0.57e-12):
+    return {"measured_states": ["low", "high"], "series": {"kind": "R", "r": 100.0},
+            "states": {"low": {"r": resistance, "c": capacitance}, "high": {"r": 2e5, "c": 0.61e-12}}}
+
+
+def test_pseudo_checks_agree_with_a_pair_of_the_written_elements():
+    y_comm = 1 / 3e5 + 2j * numpy.pi * 50e6 * 0.57e-12
+    runs = [pair_run(drive, 0.01, y_comm) for drive in ("single", "differential", "common")]
+    checks = compare.pseudo_checks(cells.FIRST, TT, pair_record(), runs)
+    assert len(checks) == 6 and all(check.passed for check in checks)
+    by_name = {check.figure.split(": ")[1].split(" (")[0].split(",")[0]: check for check in checks}
+    # by hand: |2 / Y_se| = 2 / |0.0100033 + j 1.7907e-4| = 2 / 0.0100049 = 199.90 ohm, and Z_comm / 2 at 0.57 pF
+    # is near 1 / (2 * 1.7907e-4) = 2792 ohm
+    assert by_name["magnitude of 2 / Y_se"].written == pytest.approx(199.90, abs=0.01)
+    assert by_name["magnitude of Z_comm / 2"].written == pytest.approx(2792, rel=2e-3)
+
+
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_pseudo_checks_catch_a_factor_of_two_in_either_direction(factor):
+    # a pair whose common-mode admittance is off by the factor: the common-mode rows miss
+    y_comm = (1 / 3e5 + 2j * numpy.pi * 50e6 * 0.57e-12) * factor
+    runs = [pair_run(drive, 0.01, y_comm) for drive in ("single", "differential", "common")]
+    checks = compare.pseudo_checks(cells.FIRST, TT, pair_record(), runs)
+    missed = [check.figure for check in checks if not check.passed]
+    assert any("Z_comm / 2" in figure for figure in missed)
+
+
+def test_pseudo_checks_refuse_runs_in_the_other_state():
+    y_comm = 1 / 3e5 + 2j * numpy.pi * 50e6 * 0.57e-12
+    runs = [pair_run(drive, 0.01, y_comm, state="high") for drive in ("single", "differential", "common")]
+    with pytest.raises(zfit.FitError, match="not low as set"):
+        compare.pseudo_checks(cells.FIRST, TT, pair_record(), runs)

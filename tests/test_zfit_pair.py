@@ -185,13 +185,36 @@ def test_differential_impedance_of_models_by_hand():
     true = zfit.true_differential(("R", 100.0), ("C", 1e3, 1e-12), frequency)
     assert true.real == pytest.approx(95.22, abs=0.01)
     assert true.imag == pytest.approx(-1.424, abs=0.01)
-    pseudo = zfit.pseudo_differential(("C", 1e3, 1e-12), frequency)
-    assert pseudo.real == pytest.approx(1820.3, abs=0.1)
-    assert pseudo.imag == pytest.approx(-571.9, abs=0.1)
+    # the single-ended model: Y_se = 0.01 + 1e-3 + j 3.1416e-4 S, |Y_se|^2 = 1.21099e-4, so
+    # 2 / Y_se = 2 (0.011 - j 3.1416e-4) / 1.21099e-4 = 181.67 - j 5.188 ohm, and
+    # 1 / (2 Y_se) = 45.42 - j 1.297 ohm against Z_comm / 2 = 455.08 - j 142.97 ohm
+    y_single = zfit.single_ended_admittance(("R", 100.0), ("C", 1e3, 1e-12), frequency)
+    pseudo = zfit.pseudo_differential(y_single)
+    assert pseudo.real == pytest.approx(181.67, abs=0.01)
+    assert pseudo.imag == pytest.approx(-5.188, abs=0.001)
+    common = zfit.pseudo_common(y_single)
+    assert common.real == pytest.approx(45.42, abs=0.01)
+    assert common.imag == pytest.approx(-1.297, abs=0.001)
+    true_common = zfit.true_common(("C", 1e3, 1e-12), frequency)
+    assert true_common.real == pytest.approx(455.08, abs=0.01)
+    assert true_common.imag == pytest.approx(-142.97, abs=0.01)
 
 
 def test_open_series_leaves_twice_the_common_mode():
-    assert zfit.true_differential(("open",), ("C", 1e3, 1e-12), 50e6) == zfit.pseudo_differential(("C", 1e3, 1e-12), 50e6)
+    y_single = zfit.single_ended_admittance(("open",), ("C", 1e3, 1e-12), 50e6)
+    assert zfit.true_differential(("open",), ("C", 1e3, 1e-12), 50e6) == pytest.approx(zfit.pseudo_differential(y_single))
+    assert zfit.true_common(("C", 1e3, 1e-12), 50e6) == pytest.approx(zfit.pseudo_common(y_single))
+
+
+def test_common_mode_run_read_as_current_into_both_pads():
+    # both pads at 1 V in phase, each 1 mA into the pad: 500 ohm; zero current raises
+    frequencies = numpy.array([50e6])
+    both = result(frequencies, numpy.array([-1e-3 + 0j]), numpy.array([-1e-3 + 0j]))
+    assert zfit.common_impedance(both, 50e6) == pytest.approx(500.0)
+    with pytest.raises(zfit.FitError):
+        zfit.common_impedance(result(frequencies, numpy.array([1e-3 + 0j]), numpy.array([-1e-3 + 0j])), 50e6)
+    with pytest.raises(zfit.FitError, match="no point"):
+        zfit.common_impedance(both, 10e6)
 
 
 def test_differential_run_read_as_current_into_pad_p():
