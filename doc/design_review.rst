@@ -382,3 +382,167 @@ and its cover.
        byte equal to those of that CI run. tests/test_jobs.py (the sweeps share the circuit, and
        every control line of the full scope's ramps fits ngspice's 1023 bytes). The CI time is
        under R12.
+
+5. Later findings
+=================
+
+The gpiov2 IBIS models were checked against own runs that the package did not make, after the
+first configuration and again after the impedance step, and the changes to the plan that came of
+them went to two more reviewers. The following table gives each of the findings R14 to R23, its
+fix and the test or run that covers it. Figures of the sample run are those of the run at commit
+4bd5c71 (reports/gpiov2_iv.md, section 5, and reports/gpiov2_checks.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 25 33
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - tt, DM = 110, PAD = 1.65 V, 50 MHz: the disabled pad reads 0.6058 pF with IN high and
+       0.5683 pF with IN low, and nothing set or checked which state the solver found.
+     - high
+     - Z_comm in both receiver states, each set by node sets from a transient that reaches the
+       bias from that state's side and confirmed from IN and IN_H of the ac's own operating
+       point; C_comp is the mean, and the report prints both states and their spread.
+     - tests/test_receiver_states.py (a run at the other level fails, one pad at the other level
+       fails, each level just either side of a tenth of its supply, a missing operating point
+       fails, the state path's samples, the mean of unequal states in both orders, one state
+       standing for both); tests/test_zfit_deck.py (the ff states in ngspice). The sample run
+       gave IN low and IN high at 50 MHz as 0.5685 and 0.6058 pF at tt (spread 6.35 %), 0.5610
+       and 0.6018 pF at ss (7.02 %), and 0.8112 and 0.6120 pF at ff (27.99 %); the second run
+       of gpiov2_checks.md compares each state by a slow ramp from its own rail (0.121 % and
+       0.033 % at tt). The pair row in CI judges each state.
+   * - R15
+     - The recorded pseudo-differential model was two single-ended models of Z_comm alone, so
+       its error (10,401 to 52,847 %) said nothing of what a single-ended flow costs.
+     - medium
+     - Y_se = 1 / Z_series + 1 / Z_comm for each pad, its partner held at its bias; the pair
+       bench prints the differential (2 / Y_se) and common-mode (1 / (2 Y_se)) errors against
+       direct runs of the pair.
+     - The stretch rows pair_pseudo_diff and pair_pseudo_comm of the lock, run by signoff in
+       CI. gpiov2_checks.md computes both by hand from the written elements at tt and 50 MHz and
+       compares the four impedances and both errors with second runs (99.967 % each); because
+       every error is near 100 %, the impedances are compared too. tests/test_compare.py (a
+       factor of 2 in Z_comm either way fails the hand check); tests/test_zfit_pair.py and
+       tests/test_bench.py (Y_se, 2 / Y_se and 1 / (2 Y_se) by hand; the figures read the
+       direct runs).
+   * - R16
+     - The locked goal named pair.pseudo_diff_err_pct, which signoff never reports, because it
+       keys a run's figures by their specification row.
+     - medium
+     - The lock now holds the stretch rows and goals on spec.pair_pseudo_diff and
+       spec.pair_pseudo_comm. It is copied unchanged; the project's own row, goal and 'tool:'
+       row are gone.
+     - ``signoff lock`` and signoff's goals check in CI.
+   * - R17
+     - A project kit median would repeat signoff's reference check.
+     - medium
+     - The kit comparison is signoff's reference check; the project prints the histogram from
+       signoff's reference CSV.
+     - Not built yet: step 5. Listed as ``plan:kitref``.
+   * - R18
+     - The clean-clone CI of the impedance step took 52 to 55 minutes on two cores, of which the
+       planted faults took 22 to 25, most of it the length fault's rebuild of every V-t and AC
+       run that its check never reads.
+     - high
+     - Each fault's build runs only the stages that its check reads.
+     - Not built yet: the repair that follows this one. Listed as ``plan:fault_builds_scoped``.
+       The CI time of this repair is in its closing note.
+   * - R19
+     - With C_comp written as the mean (0.587 pF at tt), a pair bench that lands in one state
+       (0.606 pF) is 3.1 % off against a 1 % row.
+     - high
+     - The pair bench sets pad P's state in each run, holds the mean of the states to the written
+       C_comp and each state to the single pad's same state.
+     - tests/test_bench.py (unequal states in both orders: the mean passes and either state
+       alone is 3.1 % or 3.3 % off; the worse state against the single pad in either order); the
+       row pair_z_comm in CI (0.0028 % at ff in a run of ``signoff sim`` on the working tree).
+   * - R20
+     - An ``ac`` solves its own operating point, so a DC path or an earlier run sets nothing; at
+       ff VDDIO / 2 is 40 mV under Vinh, and at VTRIP_SEL = 1 it lies outside the band.
+     - high
+     - Node sets on every node of the pad from the state path, IN and IN_H read from the ac's
+       own operating point (``option keepopinfo``), states chosen from the corner's thresholds.
+     - tests/test_zfit_deck.py (ff: both states set and confirmed from the path and from the AC
+       runs, IN low reading more than 10 % above IN high, a low run refused as high; VTRIP_SEL = 1
+       at tt: the path reaches IN high from both sides and the low state is refused);
+       tests/test_receiver_states.py (the states left at the bias on either side of each
+       threshold).
+   * - R21
+     - A fault build scoped to the I-V sweep would feed the IBIS writer a mix of fresh and
+       stale tables.
+     - high
+     - A fault's build stops at the stage its check reads; each stage's output names its netlist
+       and the writer refuses a mix.
+     - Not built yet: the repair that follows this one. Listed as ``plan:fault_builds_scoped``.
+   * - R22
+     - Leaving out one `when` group or the disable arcs makes STA optimistic.
+     - high
+     - A miss leaves out the cell at that corner, never a `when` group or arcs.
+     - Not built yet: step 4. Listed as ``plan:liberty_writer``.
+   * - R23
+     - The writer pairs models with configurations by position, so a model left out shifts the
+       [Model Selector].
+     - medium
+     - The selector, the [Pin] model and the pair file are built from the written models.
+     - Not built yet: the repair that follows this one. Listed as ``plan:model_left_out``.
+
+6. Review of the impedance repair
+=================================
+
+Setting the receiver's state showed the following cases, in runs of the working tree before commit
+4bd5c71 (single ngspice decks of the pair and the single pad, and the sample sweep's
+build/job_costs.csv). The following table gives each case, its fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 25 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - At ff, node sets on the Schmitt trigger's nodes alone (in_b, fbk, fbk2 and the nodes to
+       out_vddio) did not hold IN low: ngspice's direct iteration fails on the pad at ff from
+       any start tried (itl1 up to 1000, rshunt, gmin), and gmin stepping ends with IN high, so
+       the runs set low and high both read 0.6120 pF. A DC sweep up from 0 V also fell back to
+       gmin stepping at every point and lost IN low near 1.9 V, below Vinh. ngspice's optran
+       ignored the node sets.
+     - high
+     - Node sets on every node of the pad, taken at the end of each hold of a transient that
+       brings PAD to the bias from each side (decks/receiver.sp, about 10 s of one core). From
+       them the direct iteration converges at ff in the IN-low state.
+     - tests/test_zfit_deck.py (the ff IN-low state in ngspice).
+   * - U2
+     - With node sets, ngspice's default Sparse 1.3 took 30 to 34 s of one core for each AC run
+       of the pair (job_costs.csv of the sample sweep), against 4 to 6 s with KLU.
+     - medium
+     - ``option klu`` in decks/ac_pair.sp. The solver moved the ff IN-low C by 0.025 %
+       (0.8110 to 0.8112 pF), where the receiver sits near its switching point; every other C
+       by less than 0.02 %.
+     - The sample run's build/job_costs.csv; the pair bench at ff took 72 s instead of 192 s in
+       ``signoff sim``.
+   * - U3
+     - The C_comp ramp of gpiov2_checks.md started at mid-rail less 0.1 V, inside the
+       hysteresis, where the state at the start was the solver's.
+     - medium
+     - A ramp from each state's own rail to the start of the slow part, IN and IN_H confirmed
+       at the measuring time.
+     - tests/test_compare.py (each ramp from its rail, a ramp whose receiver left its state
+       fails); gpiov2_checks.md.
+   * - U4
+     - doc/ibis_method.rst gave the input thresholds' ramp as 10 us each way, against the 20 us
+       slope that the runs use, and the random fault draw found no test reading back the ramp
+       time written in the IBIS [Notes] or the pair file's operating frequency.
+     - low
+     - The document corrected; tests/test_notes.py reads both figures back from the written
+       files and compares them with the slope of the windowed threshold run and with the pair
+       deck's sweep.
+     - tests/test_notes.py, which fails under either survivor (40 us for 20 us, 25 MHz for
+       50 MHz).

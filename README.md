@@ -1,6 +1,6 @@
 # Abrix
 
-Abrix characterises the sky130_fd_io pad cells at transistor level and writes the models that signal-integrity and timing tools read. Every number in a written model comes from an ngspice run of the kit's own pad netlist with the kit's own device models. The first cell is sky130_fd_io__top_gpiov2. Its IBIS file of the full scope holds one [Model] for each drive mode at SLOW = 0 and 1 and an Input model for each VTRIP_SEL setting, under a [Model Selector], with the corners tt, ss and ff as the typ, min and max columns. A second file, gpiov2_pair.ibs, holds two such pads in hi-Z across a 100 ohm termination, joined by [Series Pin Mapping] through a Model_type Series model fitted by the true-differential method, and every C_comp is that of the pair's common-mode impedance (doc/ibis_method.rst, section 7). What is not built yet is listed in signoff/pending.
+Abrix characterises the sky130_fd_io pad cells at transistor level and writes the models that signal-integrity and timing tools read. Every number in a written model comes from an ngspice run of the kit's own pad netlist with the kit's own device models. The first cell is sky130_fd_io__top_gpiov2. Its IBIS file of the full scope holds one [Model] for each drive mode at SLOW = 0 and 1 and an Input model for each VTRIP_SEL setting, under a [Model Selector], with the corners tt, ss and ff as the typ, min and max columns. A second file, gpiov2_pair.ibs, holds two such pads in hi-Z across a 100 ohm termination, joined by [Series Pin Mapping] through a Model_type Series model fitted by the true-differential method, and every C_comp is that of the pair's common-mode impedance, the mean of the receiver's IN-low and IN-high states at mid-rail, each set on purpose and confirmed (doc/ibis_method.rst, section 7). What is not built yet is listed in signoff/pending.
 
 ## 1. Commands
 
