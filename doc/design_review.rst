@@ -390,7 +390,7 @@ The gpiov2 IBIS models were checked against own runs that the package did not ma
 first configuration and again after the impedance step, and the changes to the plan that came of
 them went to two more reviewers. The following table gives each of the findings R14 to R23, its
 fix and the test or run that covers it. Figures of the sample run are those of the run at commit
-4bd5c71 (reports/gpiov2_iv.md, section 5, and reports/gpiov2_checks.md).
+1e3ddd0 (reports/gpiov2_iv.md, section 5, and reports/gpiov2_checks.md).
 
 .. list-table::
    :header-rows: 1
