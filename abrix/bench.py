@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, compare, flow, ibis, iv, jobs, kit, zfit
+from . import cells, flow, ibis, iv, jobs, kit, zfit
 from .jobs import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -204,7 +204,7 @@ def between_errors(model, column, vddio, pads, direct):
     """Error of the formed current against each direct current, over max(|direct|, 1 mA), by state."""
     errors = {}
     for state in STATES:
-        formed = numpy.array([compare.pad_current(model, column, vddio, volts, DRIVING[state]) for volts in pads])
+        formed = numpy.array([ibis.record_current(model, column, vddio, volts, DRIVING[state]) for volts in pads])
         errors[state] = abs(formed - direct[state]) / numpy.maximum(abs(direct[state]), FLOOR) * 100
     return errors
 

@@ -6,7 +6,6 @@ import dataclasses
 from pathlib import Path
 
 import numpy
-from scipy.optimize import brentq
 
 from . import cells, flow, ibis, jobs, vin, vt, zfit
 
@@ -34,42 +33,12 @@ class Check:
         return self.error_pct <= self.tolerance_pct
 
 
-def _interp(table, column, volts):
-    voltage, current = table
-    if volts < voltage[0] or volts > voltage[-1]:
-        raise ValueError(f"{volts:g} V lies outside the table ({voltage[0]:g} V to {voltage[-1]:g} V)")
-    return float(numpy.interp(volts, voltage, current[column]))
-
-
-def pad_current(model, column, vddio, volts, driving):
-    """Current into the pad of an IBIS model driving high, low or off, summed as a simulator sums the tables.
-
-    A model with no [Pullup] (open-drain) or no [Pulldown] (open-source) is released in that state.
-    """
-    if driving not in ("high", "low", "off"):
-        raise ValueError(f"driving must be high, low or off, not {driving!r}")
-    driver = 0.0
-    if driving == "high" and model["pullup"] is not None:
-        driver = _interp(model["pullup"], column, vddio - volts)
-    elif driving == "low" and model["pulldown"] is not None:
-        driver = _interp(model["pulldown"], column, volts)
-    return driver + _interp(model["gnd_clamp"], column, volts) + _interp(model["power_clamp"], column, vddio - volts)
-
-
-def load_line_level(model, column, vddio, driving, terminal_volts, r_load=50.0):
-    """Pad level where the IBIS tables meet R_load to a terminal: I_into(V) + (V - V_term) / R = 0."""
-    def balance(volts):
-        return pad_current(model, column, vddio, volts, driving) + (volts - terminal_volts) / r_load
-
-    return brentq(balance, -0.5, vddio + 0.5, xtol=1e-9)
-
-
 def ramp_dv_by_hand(model, column, vddio, mode):
     """dV of [Ramp] from the I-V tables: 60 % of each edge's swing between its load-line levels."""
     found = []
     for fixture in vt.ramp_fixtures(mode):
         terminal = 0.0 if fixture.terminal == "vssio" else vddio
-        swing = load_line_level(model, column, vddio, "high", terminal) - load_line_level(model, column, vddio, "low", terminal)
+        swing = ibis.record_level(model, column, vddio, "high", terminal) - ibis.record_level(model, column, vddio, "low", terminal)
         found.append(0.6 * abs(swing))
     return tuple(found)
 

@@ -257,42 +257,56 @@ def _stretched(build, runs, levels, check, workers, progress, failures, what, co
     abandoned with "timestep too small" once more at vt.RETRY_STEP_SCALE of its step.
     """
     found = {}
-    todo = {key: (make, first, 0, None, 1.0) for key, (make, first) in runs.items()}
+    todo = {key: _Attempt(make, first) for key, (make, first) in runs.items()}
     while todo:
-        fresh = [key for key, (_, first, _, _, _) in todo.items() if first is None]
-        batch = [todo[key][0](vt.STRETCHES[todo[key][2]], todo[key][3], todo[key][4]) for key in fresh]
+        fresh = [key for key, attempt in todo.items() if attempt.result is None]
+        batch = [todo[key].job() for key in fresh]
         ran = dict(zip(fresh, jobs.run(batch, build, workers, progress))) if batch else {}
-        costs += [(what, key[0], key[1], f"{key[2].name} x{vt.STRETCHES[todo[key][2]]}", result) for key, result in ran.items()]
+        costs += [(what, key[0], key[1], f"{key[2].name} x{vt.STRETCHES[todo[key].tried]}", result) for key, result in ran.items()]
         again = {}
-        for key, (make, first, tried, expected, scale) in todo.items():
-            result = ran.get(key, first)
+        for key, attempt in todo.items():
+            result = ran.get(key, attempt.result)
             configuration, corner, fixture = key
             label = f"{what} {configuration.name} {corner.name} {fixture.name}"
             if not result.ok:
-                if "timestep too small" in result.error.lower() and scale == 1.0:
-                    again[key] = (make, None, tried, expected, vt.RETRY_STEP_SCALE)
+                if "timestep too small" in result.error.lower() and attempt.scale == 1.0:
+                    again[key] = dataclasses.replace(attempt, result=None, scale=vt.RETRY_STEP_SCALE)
                 else:
-                    failures.append((label, result.error + (" (also at the finer step)" if scale != 1.0 else "")))
+                    failures.append((label, result.error + (" (also at the finer step)" if attempt.scale != 1.0 else "")))
                 continue
             wave = (result.vectors["time"], result.vectors["v(pad)"])
             try:
                 edge = vt.measure(*wave, fixture.edge, *levels[key])
                 check(key, edge, wave)
             except vt.StepTooCoarse as error:
-                if expected is None:
-                    again[key] = (make, None, tried, error.edge, scale)
+                if attempt.expected is None:
+                    again[key] = dataclasses.replace(attempt, result=None, expected=error.edge)
                 else:
                     failures.append((label, f"{error}, after a run at the step of its own edge"))
                 continue
             except vt.NoEdge as error:
-                if tried + 1 < len(vt.STRETCHES):
-                    again[key] = (make, None, tried + 1, expected, scale)
+                if attempt.tried + 1 < len(vt.STRETCHES):
+                    again[key] = dataclasses.replace(attempt, result=None, tried=attempt.tried + 1)
                 else:
-                    failures.append((label, f"{error} at {vt.STRETCHES[tried]} times the stop time"))
+                    failures.append((label, f"{error} at {vt.STRETCHES[attempt.tried]} times the stop time"))
                 continue
             found[key] = (edge, wave)
         todo = again
     return found
+
+
+@dataclasses.dataclass(frozen=True)
+class _Attempt:
+    """One V-t run of _stretched: its job maker, its result (None until run), the index of its
+    stretch, the edge its step comes from (None for its own pilot's) and its step scale."""
+    make: object
+    result: object = None
+    tried: int = 0
+    expected: object = None
+    scale: float = 1.0
+
+    def job(self):
+        return self.make(vt.STRETCHES[self.tried], self.expected, self.scale)
 
 
 def _write_job_costs(build, costs):
@@ -346,35 +360,42 @@ def read_iv(path):
 
 
 SWEEP_NAMES = ("enabled_low", "enabled_high", "disabled")
+SWEEP_COLUMNS = ("sweep", "pad", "current")
 
 
 def _write_sweeps(path, found):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["sweep", "pad", "current"])
+        writer.writerow(SWEEP_COLUMNS)
         for name, (pad, current) in found.items():
             writer.writerows([name, f"{volts:.6g}", f"{amps:.9e}"] for volts, amps in zip(pad, current))
 
 
-def read_sweeps(path):
-    """Pad voltage and current into the pad of each I-V sweep, by sweep name."""
+def _read_series(path, header, keys, what):
+    """Rows of (key, x, y) grouped by key, as arrays of points, from a file with that header."""
     if not Path(path).exists():
-        raise FlowError(f"I-V sweep samples {path} are missing (the sweep failed or was not run)")
+        raise FlowError(f"{what} {path} are missing (the sweep failed or was not run)")
     with open(path) as handle:
         rows = list(csv.reader(handle))
-    if not rows or rows[0] != ["sweep", "pad", "current"]:
-        raise FlowError(f"{path} does not start with the sweep header")
+    if not rows or rows[0] != list(header):
+        raise FlowError(f"{path} does not start with the {header[0]} header ({', '.join(header)})")
     found = {}
     for row in rows[1:]:
         try:
-            if len(row) != 3 or row[0] not in SWEEP_NAMES:
+            if len(row) != 3 or row[0] not in keys:
                 raise ValueError
             found.setdefault(row[0], []).append((float(row[1]), float(row[2])))
         except ValueError:
             raise FlowError(f"{path}: unreadable row {row}") from None
+    return {key: numpy.array(points) for key, points in found.items()}
+
+
+def read_sweeps(path):
+    """Pad voltage and current into the pad of each I-V sweep, by sweep name."""
+    found = _read_series(path, SWEEP_COLUMNS, SWEEP_NAMES, "I-V sweep samples")
     if "disabled" not in found or ("enabled_low" in found) != ("enabled_high" in found):
         raise FlowError(f"{path} holds the sweeps {', '.join(found) or 'none'}, not the disabled one alone or all three")
-    return {name: tuple(numpy.array(values).T) for name, values in found.items()}
+    return {name: tuple(points.T) for name, points in found.items()}
 
 
 def _write_edges(path, edges):
@@ -414,27 +435,13 @@ def _write_waveforms(path, waves):
 
 def read_waveforms(path):
     """PAD waveform of each fixture from the OUT edge on, as (time, volts), by fixture."""
-    if not Path(path).exists():
-        raise FlowError(f"V-t waveforms {path} are missing")
-    with open(path) as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0] != list(WAVEFORM_COLUMNS):
-        raise FlowError(f"{path} does not start with the waveform header")
     by_name = {fixture.name: fixture for fixture in vt.FIXTURES}
-    found = {}
-    for row in rows[1:]:
-        try:
-            if len(row) != 3 or row[0] not in by_name:
-                raise ValueError
-            found.setdefault(by_name[row[0]], []).append((float(row[1]), float(row[2])))
-        except ValueError:
-            raise FlowError(f"{path}: unreadable row {row}") from None
     waves = {}
-    for fixture, points in found.items():
-        time, wave = numpy.array(points).T
+    for name, points in _read_series(path, WAVEFORM_COLUMNS, by_name, "V-t waveforms").items():
+        time, wave = points.T
         if len(time) < 2 or numpy.any(numpy.diff(time) <= 0) or not numpy.all(numpy.isfinite(wave)):
-            raise FlowError(f"{path}: the {fixture.name} waveform is not a rising time series of numbers")
-        waves[fixture] = (time, wave)
+            raise FlowError(f"{path}: the {name} waveform is not a rising time series of numbers")
+        waves[by_name[name]] = (time, wave)
     return waves
 
 

@@ -1048,6 +1048,41 @@ def dc_level(model, column, state, r_fixture, v_fixture):
     return _settle(_state_tables(model, name, state), column, vddio, r_fixture, v_fixture, where)
 
 
+def record_current(record, column, vddio, pad, driving):
+    """Current into the pad that the tables of a model as read() gives it form at PAD voltage pad,
+    driving "low", "high" or "off". A type without the driver's table is released in that state."""
+    tables = _record_tables(record, driving)
+    pad = numpy.asarray(pad, dtype=float)
+    low, high = _span(tables, vddio, f"{column}, driving {driving}")
+    if numpy.any(~numpy.isfinite(pad)) or numpy.any((pad < low) | (pad > high)):
+        raise ValueError(f"{column}: PAD voltage {pad!r} is outside the tables' span of {low:.6g} V to {high:.6g} V")
+    return _formed(tables, column, vddio, pad)
+
+
+def record_level(record, column, vddio, driving, v_fixture, r_fixture=50.0):
+    """PAD voltage at which the tables of a model as read() gives it balance R_fixture to V_fixture."""
+    where = f"{column}, driving {driving}"
+    if not r_fixture > 0:
+        raise ValueError(f"{where}: R_fixture {r_fixture!r} must be positive")
+    return _settle(_record_tables(record, driving), column, vddio, r_fixture, _finite(v_fixture, f"{where}, V_fixture"),
+                   where)
+
+
+def _record_tables(record, driving):
+    if driving not in (*STATE_DRIVERS, "off"):
+        raise ValueError(f"driving must be {', '.join(STATE_DRIVERS)} or off, not {driving!r}")
+    fields = list(CLAMPS)
+    if driving != "off" and record.get(STATE_DRIVERS[driving]) is not None:
+        fields.insert(0, STATE_DRIVERS[driving])
+    tables = []
+    for field in fields:
+        if record.get(field) is None:
+            raise ValueError(f"the model has no [{TABLE_KEYWORDS[field]}]")
+        voltage, current = record[field]
+        tables.append((field in MIRRORED, numpy.asarray(voltage, dtype=float), current))
+    return tables
+
+
 def waveform_level_errors(model):
     """First and last point of every waveform column against the DC levels of the tables.
 

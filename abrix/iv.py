@@ -7,7 +7,7 @@ import dataclasses
 import numpy
 from scipy.interpolate import PchipInterpolator
 
-from . import kit
+from . import ibis, kit
 from .rows import PlacementError, place, shared
 from .jobs import Job
 
@@ -88,13 +88,10 @@ def sweeps(corner, voltages, mode=None):
 
 
 def written_tables(mode):
-    """The I-V tables an IBIS model of the mode carries."""
-    names = []
-    if mode.pulldown != "off":
-        names.append("pulldown")
-    if mode.pullup != "off":
-        names.append("pullup")
-    return tuple(names) + ("gnd_clamp", "power_clamp")
+    """The I-V tables an IBIS model of the mode carries: each that its Model_type allows."""
+    if mode.model_type not in ibis.MODEL_FORBIDDEN:
+        raise ValueError(f"DM = {mode.dm} has no IBIS model, so it carries no I-V table")
+    return tuple(name for name in TABLES if name not in ibis.MODEL_FORBIDDEN[mode.model_type])
 
 
 def ramp(pad):

@@ -7,7 +7,7 @@ import math
 import numpy
 import pytest
 
-from abrix import cells, compare
+from abrix import cells, compare, ibis
 from abrix.compare import Check
 
 VDDIO = 3.3
@@ -36,23 +36,34 @@ def resistive_model(pullup_ohms=PULLUP_OHMS, pulldown_ohms=PULLDOWN_OHMS):
 STEPPED = (numpy.array([-1.0, 0.0, 1.5, 4.0]), {"typ": numpy.array([3.0, -2.0, 7.0, 1.0])})
 
 
+def stepped(volts):
+    """The released pad's current where [GND Clamp] is STEPPED and [POWER Clamp] carries nothing."""
+    model = {"gnd_clamp": STEPPED, "power_clamp": table(numpy.zeros_like(VOLTAGES)), "pullup": None, "pulldown": None}
+    return ibis.record_current(model, "typ", VDDIO, volts, "off")
+
+
 def test_interp_off_grid():
-    assert compare._interp(STEPPED, "typ", 0.5) == pytest.approx(1.0, rel=1e-12)
+    assert stepped(0.5) == pytest.approx(1.0, rel=1e-12)
 
 
 def test_interp_last_interval():
-    assert compare._interp(STEPPED, "typ", 3.0) == pytest.approx(3.4, rel=1e-12)
+    assert stepped(3.0) == pytest.approx(3.4, rel=1e-12)
 
 
 def test_interp_at_end_rows():
-    assert compare._interp(STEPPED, "typ", -1.0) == 3.0
-    assert compare._interp(STEPPED, "typ", 4.0) == 1.0
+    assert stepped(-1.0) == 3.0
+    assert stepped(4.0) == 1.0
 
 
 @pytest.mark.parametrize("volts", [-1.01, 4.01])
 def test_interp_outside_table_raises(volts):
-    with pytest.raises(ValueError, match="outside the table"):
-        compare._interp(STEPPED, "typ", volts)
+    with pytest.raises(ValueError, match="outside the tables' span"):
+        stepped(volts)
+
+
+def test_driving_must_be_low_high_or_off():
+    with pytest.raises(ValueError, match="driving must be"):
+        ibis.record_current(resistive_model(), "typ", VDDIO, 1.0, "weak")
 
 
 # ---------------------------------------------------------------------------
@@ -60,13 +71,13 @@ def test_interp_outside_table_raises(volts):
 # ---------------------------------------------------------------------------
 
 def test_high_into_load_to_ground():
-    level = compare.load_line_level(resistive_model(), "typ", VDDIO, "high", 0.0)
+    level = ibis.record_level(resistive_model(), "typ", VDDIO, "high", 0.0)
 
     assert level == pytest.approx(VDDIO * 50 / 75, abs=1e-8)
 
 
 def test_low_into_load_to_vddio():
-    level = compare.load_line_level(resistive_model(), "typ", VDDIO, "low", VDDIO)
+    level = ibis.record_level(resistive_model(), "typ", VDDIO, "low", VDDIO)
 
     assert level == pytest.approx(VDDIO * 10 / 60, abs=1e-8)
 
@@ -77,7 +88,7 @@ def test_pad_current_sums_clamps():
     model["power_clamp"] = table(numpy.where(VOLTAGES < 0, VOLTAGES / 4.0, 0.0))
 
     # pad at 3.8 V: pulldown 0.38 A, power clamp at -0.5 V gives -0.125 A, ground clamp off
-    assert compare.pad_current(model, "typ", VDDIO, 3.8, "low") == pytest.approx(0.38 - 0.125, rel=1e-12)
+    assert ibis.record_current(model, "typ", VDDIO, 3.8, "low") == pytest.approx(0.38 - 0.125, rel=1e-12)
 
 
 def test_ramp_dv_by_hand():
@@ -93,8 +104,8 @@ def test_open_drain_ramp_dv_is_both_edges_into_vddio():
     model = resistive_model()
     model["pullup"] = None
     rise, fall = compare.ramp_dv_by_hand(model, "typ", VDDIO, cells.Configuration(cells.GPIOV2, "100", 0).mode)
-    low = compare.load_line_level(model, "typ", VDDIO, "low", VDDIO)
-    high = compare.load_line_level(model, "typ", VDDIO, "high", VDDIO)
+    low = ibis.record_level(model, "typ", VDDIO, "low", VDDIO)
+    high = ibis.record_level(model, "typ", VDDIO, "high", VDDIO)
 
     assert rise == pytest.approx(fall) == pytest.approx(0.6 * (high - low), abs=1e-9)
     assert high == pytest.approx(VDDIO, abs=1e-3)
