@@ -360,16 +360,27 @@ def pulldown_ref_figure(models, corner, reference):
 
 
 def ivref_bench(build="build"):
-    """The written [Pulldown] against the recorded pulldown of the cleanly prepared kit netlist,
-    worst of the three corners.
+    """The written [Pulldown] of the first configuration, as the I-V stage wrote it, against the
+    recorded pulldown of the cleanly prepared kit netlist, worst of the three corners.
 
     It simulates nothing: the reference was recorded once by 'abrix bench record-ref', so a fault
-    in netlist preparation shows here while every simulating bench follows the faulty netlist.
-    signoff runs it once, and it judges every corner's column of the written file.
+    in netlist preparation shows here while every simulating bench follows the faulty netlist. It
+    reads the I-V stage's tables, from which the [Pulldown] rows are copied, and each must come
+    from the netlist prepared now, so that a build of that stage alone is judged and no table of an
+    earlier netlist stands in. signoff runs it once, and it judges every corner's column.
     """
-    models = ibis.read(flow.ibis_path(build, cells.FIRST.cell))
+    configuration = cells.FIRST
+    digest = flow.netlist_digest(build, configuration.cell)
     reference = read_reference()
-    figures = [(pulldown_ref_figure(models, corner, reference), corner.name) for corner in kit.CORNERS.values()]
+    figures = []
+    for corner in kit.CORNERS.values():
+        stem = flow.tables_folder(build, corner.name, configuration.cell) / configuration.name
+        flow.check_stage(stem, "iv", digest)
+        voltage, tables = flow.read_iv(stem.with_suffix(".iv.csv"))
+        if "pulldown" not in tables:
+            raise BenchError(f"{stem}.iv.csv holds no pulldown table")
+        models = {configuration.name: {"pulldown": (voltage, {corner.column: tables["pulldown"]})}}
+        figures.append((pulldown_ref_figure(models, corner, reference), corner.name))
     value, where = max(figures)
     print(f"abrix: pulldown_ref worst at {where}: " + ", ".join(f"{name} {figure:.4f} %" for figure, name in figures),
           file=sys.stderr)

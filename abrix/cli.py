@@ -33,6 +33,13 @@ def _configurations(args):
     chosen = [configuration for configuration in cells.SCOPES[args.scope] if configuration.cell == args.cell]
     if not chosen:
         raise SystemExit(f"abrix: no configuration of {args.cell} is in the {args.scope} scope")
+    if args.configurations:
+        names = args.configurations.split(",")
+        unknown = [name for name in names if name not in {configuration.name for configuration in chosen}]
+        if unknown:
+            raise SystemExit(f"abrix: {', '.join(unknown)} is not a configuration of the {args.scope} scope "
+                             f"({', '.join(configuration.name for configuration in chosen)})")
+        chosen = [configuration for configuration in chosen if configuration.name in names]
     return chosen
 
 
@@ -45,9 +52,10 @@ def command_sweep(args):
     # the model of an earlier run must not outlive a failed sweep
     flow.ibis_path(args.build, args.cell).unlink(missing_ok=True)
     flow.pair_ibis_path(args.build, args.cell).unlink(missing_ok=True)
-    failures = flow.sweep(args.build, _configurations(args), _corners(args), args.jobs)
+    stages = tuple(args.stages.split(",")) if args.stages else flow.STAGES
+    failures = flow.sweep(args.build, _configurations(args), _corners(args), args.jobs, stages=stages)
     report = Path(args.build) / "run_report.md"
-    lines = ["# Run report", "", f"Run: {run_name(args)}.", ""]
+    lines = ["# Run report", "", f"Run: {run_name(args)}.", "", f"Stages: {', '.join(stages)}.", ""]
     if failures:
         lines += ["The following jobs failed and yield no value.", "", "| Job | Error |", "|---|---|"]
         lines += [f"| {name} | {error.splitlines()[0] if error else ''} |" for name, error in failures]
@@ -64,6 +72,10 @@ def command_sweep(args):
 def command_ibis(args):
     path = flow.write_ibis(args.build, args.cell, _configurations(args), _corners(args), flow.sweep_run_name(args.build))
     print(f"abrix: wrote {path} and {flow.pair_ibis_path(args.build, args.cell)}")
+    left_out = flow.left_out_path(args.build, args.cell)
+    if left_out.exists():
+        for name, misses in flow.read_json(left_out, "models left out").items():
+            print(f"abrix: LEFT OUT {name}: {'; '.join(misses)}", file=sys.stderr)
 
 
 def command_report(args):
@@ -103,12 +115,18 @@ def main(argv=None):
     parser.add_argument("--temp", action="append", metavar="CORNER=DEGREES", help="run a corner at another temperature")
     parser.add_argument("--jobs", type=int, default=None, help="worker processes (default: one a core)")
     parser.add_argument("--scope", choices=("sample", "full"), default="sample")
+    parser.add_argument("--configurations", metavar="LIST",
+                        help="comma-separated configurations of the scope to run (default: all of them)")
     parser.add_argument("--scheduler", metavar="ADDRESS",
                         help="send jobs to a dask.distributed scheduler instead of the local pool")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function in (("netlist", command_netlist), ("sweep", command_sweep), ("ibis", command_ibis),
                            ("compare", command_compare), ("report", command_report), ("run", command_run)):
-        commands.add_parser(name).set_defaults(function=function)
+        command = commands.add_parser(name)
+        command.set_defaults(function=function, stages=None)
+        if name == "sweep":
+            command.add_argument("--stages", metavar="LIST",
+                                 help=f"comma-separated stages to sweep again, of {', '.join(flow.STAGES)} (default: all)")
     bench_parser = commands.add_parser("bench", help="a specification bench that signoff runs")
     bench_parser.add_argument("name", choices=("iv", "ivref", "between", "zfit", "pair", "record-ref"))
     bench_parser.set_defaults(function=command_bench)

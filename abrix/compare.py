@@ -10,8 +10,8 @@ import numpy
 from . import cells, flow, ibis, jobs, vin, vt, zfit
 
 TOLERANCE_PCT = 2.0
-CHECK_CORNER = "tt"
-SECOND_RUNS = (cells.FIRST, cells.Configuration(cells.GPIOV2, "100", 0))
+CHECK_CORNER = vt.STEP_CHECK_CORNER
+SECOND_RUNS = vt.STEP_CHECKED
 
 
 @dataclasses.dataclass
@@ -132,6 +132,9 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
     models = ibis.read(flow.ibis_path(build, cell))
     netlist = flow.netlist_path(build, cell)
     column = corner.column
+    left_out = flow.left_out_path(build, cell)
+    left_out = flow.read_json(left_out, "models left out") if left_out.exists() else {}
+    configurations = [configuration for configuration in configurations if configuration.name not in left_out]
 
     # [Ramp] dV of every model against the load line of its written I-V tables
     for configuration in configurations:
@@ -149,14 +152,25 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
                 checks.append(Check(f"{name} [R Series]", values[column], zfit.TERMINATION,
                                     "the termination across the pads, by hand", tolerance_pct=1.0))
 
-    # second runs at one point of each kind: the first configuration, and the open-drain release edge
-    second, ramps, pairs = [], [], []
+    # second runs at one point of each kind: the first configuration, and the open-drain release edge;
+    # the step check of the sweep made the runs at half the step
+    ramps, pairs = [], []
     for configuration in [item for item in configurations if item in SECOND_RUNS]:
         stem = flow.tables_folder(build, corner.name, cell) / configuration.name
-        edges = flow.read_edges(stem.with_suffix(".vt.csv"))
+        steps = flow.read_json(stem.with_suffix(".steps.json"), "step check")
+        model = models[configuration.name]
         for fixture in vt.ramp_fixtures(configuration.mode):
-            second.append((configuration, fixture, edges[fixture], vt.final_job(configuration, corner, netlist, fixture, edges[fixture],
-                                                                                step_fraction=vt.STEP_FRACTION / 2)))
+            if fixture.name not in steps:
+                failures.append(f"{configuration.name} {fixture.name} has no step check")
+                continue
+            again = steps[fixture.name]
+            method = (f"second run at {again['step_scale'] / 2:g} of the maximum step"
+                      + (f", after {again['refinements']} finer final runs" if again["refinements"] else ""))
+            checks.append(Check(f"{configuration.name} [Ramp] " + ("dt_r" if fixture.edge == "rise" else "dt_f"),
+                                model["ramp"][f"dt_{fixture.edge}"][column], again["second"]["dt"], method))
+            table = model["waveforms"][vt.fixtures(configuration.mode).index(fixture)]
+            checks.append(Check(f"{configuration.name} waveform {fixture.name}, time to 50 %",
+                                waveform_t50(table["time"], table["voltage"][column]), again["second"]["delay"], method))
         record = flow.read_c_comp(stem.with_suffix(".zfit.json"))
         for state in record["measured_states"]:
             ramps.append((configuration, state, record["states"][state]["c"], *c_comp_ramp_job(configuration, corner, netlist, state)))
@@ -167,21 +181,9 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
     checked = sorted({configuration.vtrip for configuration in configurations if configuration in SECOND_RUNS})
     coarse = [(vtrip, vin.coarse_job(corner, netlist, vtrip)) for vtrip in checked]
     pair_jobs = [job for _, _, listed in pairs for job in listed]
-    results = jobs.run([job for *_, job in second] + [item[3] for item in ramps] + [job for _, job in coarse] + pair_jobs, build)
-    for (configuration, fixture, edge, _), result in zip(second, results):
-        label = f"{configuration.name} [Ramp] " + ("dt_r" if fixture.edge == "rise" else "dt_f")
-        if not result.ok:
-            failures.append(f"second run for {label} failed: {result.error}")
-            continue
-        again = vt.measure(result.vectors["time"], result.vectors["v(pad)"], fixture.edge, edge.start, edge.end)
-        model = models[configuration.name]
-        checks.append(Check(label, model["ramp"][f"dt_{fixture.edge}"][column], again.dt, "second run at half the maximum step"))
-        table = model["waveforms"][vt.fixtures(configuration.mode).index(fixture)]
-        checks.append(Check(f"{configuration.name} waveform {fixture.name}, time to 50 %",
-                            waveform_t50(table["time"], table["voltage"][column]), again.t50 - vt.EDGE_AT,
-                            "second run at half the maximum step"))
+    results = jobs.run([item[3] for item in ramps] + [job for _, job in coarse] + pair_jobs, build)
     ramped = {}
-    for (configuration, state, written, _, slope, at_time), result in zip(ramps, results[len(second):]):
+    for (configuration, state, written, _, slope, at_time), result in zip(ramps, results):
         try:
             ramped.setdefault(configuration, []).append(c_comp_from_ramp(result, slope, at_time, state, corner))
             checks.append(Check(f"{configuration.name} C_comp, IN {state}", written, ramped[configuration][-1],
@@ -194,7 +196,7 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
                               ["measured_states"]):
             checks.append(Check(f"{configuration.name} C_comp (mean of the states)", models[configuration.name]["c_comp"][column],
                                 sum(values) / len(values), "the mean of the ramp runs of the states", tolerance_pct=3.0))
-    for (vtrip, _), result in zip(coarse, results[len(second) + len(ramps):]):
+    for (vtrip, _), result in zip(coarse, results[len(ramps):]):
         model = models[next(item.name for item in configurations if item in SECOND_RUNS and item.vtrip == vtrip)]
         try:
             found = vin.thresholds(result, corner, segment=vin.COARSE_SEGMENT)
@@ -203,7 +205,7 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
                                     f"second run: a {vin.COARSE_SEGMENT * 1e6:g} us ramp each way"))
         except ValueError as error:
             failures.append(f"VTRIP_SEL = {vtrip}: {error}")
-    done = iter(results[len(second) + len(ramps) + len(coarse):])
+    done = iter(results[len(ramps) + len(coarse):])
     for configuration, record, listed in pairs:
         try:
             checks += pseudo_checks(configuration, corner, record, [next(done) for _ in listed])
@@ -212,11 +214,11 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
     failures += [f"{check.figure} is {check.error_pct:.2f} % from the {check.method}, over {check.tolerance_pct:g} %"
                  for check in checks if not check.passed]
     name = "gpiov2_checks.md" if scope == "sample" else f"gpiov2_checks_{scope}.md"
-    write_report(Path(reports) / name, corner, checks, failures, flow.sweep_run_name(build), flow.source_commit())
+    write_report(Path(reports) / name, corner, checks, failures, flow.sweep_run_name(build), flow.source_commit(), left_out)
     return failures
 
 
-def write_report(path, corner, checks, failures, run_name, commit):
+def write_report(path, corner, checks, failures, run_name, commit, left_out=None):
     lines = ["# gpiov2 figures checked by hand and by second runs", "",
              f"Generated by 'abrix compare' (abrix/compare.py) at commit {commit}, on the tables of the run {run_name}, "
              f"at corner {corner.name}, typ column of the written IBIS. "
@@ -226,5 +228,7 @@ def write_report(path, corner, checks, failures, run_name, commit):
         lines.append(f"| {check.figure} | {check.written:.5g} | {check.reference:.5g} | {check.error_pct:.3f} | "
                      f"{check.tolerance_pct:g} | {check.method} |")
     lines += ["", "Misses: " + ("; ".join(failures) if failures else "none.")]
+    lines += ["", "Models left out of the IBIS file: " + ("; ".join(f"{name} ({'; '.join(misses)})"
+                                                             for name, misses in (left_out or {}).items()) or "none.")]
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")

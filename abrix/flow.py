@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, ibis, iv, jobs, kit, netlist, vin, vt, zfit
+from . import cache, cells, ibis, iv, jobs, kit, netlist, vin, vt, zfit
 
 
 class FlowError(RuntimeError):
@@ -53,6 +53,70 @@ def tables_folder(build, corner, cell):
 
 
 # ---------------------------------------------------------------------------
+# stages and the netlist each output came from
+# ---------------------------------------------------------------------------
+
+STAGES = ("iv", "vin", "vt", "ac")
+# files of each stage beside a configuration's stem (vin's stem is the cell and VTRIP_SEL, see vin_path)
+STAGE_OUTPUTS = {
+    "iv":  (".iv.csv", ".sweeps.csv"),
+    "vt":  (".vt.csv", ".waveforms.csv", ".steps.json"),
+    "ac":  (".zfit.json", ".zfit.csv", ".nodes.json"),
+    "vin": (".vin.json",),
+}
+
+
+def netlist_digest(build, cell):
+    """SHA-256 of the prepared netlist that every stage simulates."""
+    path = netlist_path(build, cell)
+    if not path.exists():
+        raise FlowError(f"{path} is missing: run 'abrix netlist' first")
+    return cache.file_hash(path)
+
+
+def _stamp_path(stem, stage):
+    return Path(f"{stem}.{stage}.source.json")
+
+
+def clear_stage(stem, stage):
+    """Remove a stage's old output and its stamp, so that a failed rebuild leaves nothing stale."""
+    for suffix in STAGE_OUTPUTS[stage]:
+        Path(f"{stem}{suffix}").unlink(missing_ok=True)
+    _stamp_path(stem, stage).unlink(missing_ok=True)
+
+
+def stamp_stage(stem, stage, build, cell):
+    """Name the netlist that a stage's output at stem came from."""
+    _write_json(_stamp_path(stem, stage), {"stage": stage, "netlist": netlist_path(build, cell).name,
+                                           "sha256": netlist_digest(build, cell)})
+
+
+def check_stage(stem, stage, digest):
+    """FlowError unless the stage's output at stem came from the netlist of the given digest."""
+    path = _stamp_path(stem, stage)
+    if not path.exists():
+        raise FlowError(f"the {stage} output at {stem} names no netlist ({path.name} is missing): run 'abrix sweep' "
+                        f"for the {stage} stage")
+    found = read_json(path, "stage stamp")
+    if not isinstance(found, dict) or found.get("stage") != stage or found.get("sha256") != digest:
+        raise FlowError(f"the {stage} output at {stem} came from another netlist than the one prepared now: "
+                        f"run 'abrix sweep' for the {stage} stage, so that no model mixes the two")
+
+
+def check_stages(build, cell, configurations, corners, stages=STAGES):
+    """FlowError unless every output that a model of configurations needs came from the current netlist."""
+    digest = netlist_digest(build, cell)
+    for configuration in configurations:
+        for corner in corners:
+            stem = tables_folder(build, corner.name, cell) / configuration.name
+            for stage in stages:
+                if stage == "vin":
+                    check_stage(vin_stem(build, corner, cell, configuration.vtrip), stage, digest)
+                elif stage != "vt" or configuration.mode.output:
+                    check_stage(stem, stage, digest)
+
+
+# ---------------------------------------------------------------------------
 # netlist
 # ---------------------------------------------------------------------------
 
@@ -66,24 +130,36 @@ def prepare_netlist(build, cell, kit_name="sky130"):
 # sweep and measure
 # ---------------------------------------------------------------------------
 
-def sweep(build, configurations, corners, workers=None, progress=True):
-    """Simulate and reduce every measurement; failed jobs are returned, never given a value."""
+def sweep(build, configurations, corners, workers=None, progress=True, stages=STAGES):
+    """Simulate and reduce the measurements of the given stages; failed jobs are returned, never
+    given a value. Each stage removes its old output before it writes, and names beside it the
+    netlist that the output came from."""
+    stages = tuple(stages)
+    unknown = sorted(set(stages) - set(STAGES))
+    if unknown or not stages:
+        raise FlowError(f"no stage {', '.join(unknown) or 'given'}: the stages are {', '.join(STAGES)}")
+    if "ac" in stages and "vin" not in stages:
+        raise FlowError("the ac stage chooses the receiver states from the vin stage's thresholds, so it runs with vin")
     plan, failures = [], []
     for configuration in configurations:
         path = netlist_path(build, configuration.cell)
         if not path.exists():
             raise FlowError(f"{path} is missing: run 'abrix netlist' first")
         for corner in corners:
-            plan += [("iv", configuration, corner, job) for job in iv.jobs(configuration, corner, path, iv.table_voltages(corner))]
-            plan.append(("receiver", configuration, corner, zfit.path_job(configuration, corner, path)))
-    plan += [("network", network, None, zfit.network_job(network)) for network in zfit.NETWORKS]
+            if "iv" in stages:
+                plan += [("iv", configuration, corner, job) for job in iv.jobs(configuration, corner, path, iv.table_voltages(corner))]
+            if "ac" in stages:
+                plan.append(("receiver", configuration, corner, zfit.path_job(configuration, corner, path)))
+    if "ac" in stages:
+        plan += [("network", network, None, zfit.network_job(network)) for network in zfit.NETWORKS]
     thresholds = sorted({(configuration.cell, configuration.vtrip) for configuration in configurations})
-    for cell, vtrip in thresholds:
-        plan += [("vin", (cell, vtrip), corner, vin.coarse_job(corner, netlist_path(build, cell), vtrip)) for corner in corners]
+    if "vin" in stages:
+        for cell, vtrip in thresholds:
+            plan += [("vin", (cell, vtrip), corner, vin.coarse_job(corner, netlist_path(build, cell), vtrip)) for corner in corners]
 
     # pilots: each edge until PAD settles
     pilots = {}
-    for configuration in configurations:
+    for configuration in configurations if "vt" in stages else ():
         path = netlist_path(build, configuration.cell)
         for corner in corners:
             for fixture in vt.fixtures(configuration.mode):
@@ -96,7 +172,7 @@ def sweep(build, configurations, corners, workers=None, progress=True):
               for configuration, corner, fixture in pilots]
 
     levels = {}
-    for configuration in configurations:
+    for configuration in configurations if "vt" in stages else ():
         for corner in corners:
             chosen = {fixture: pilot_results[(configuration, corner, fixture)] for fixture in vt.fixtures(configuration.mode)}
             bad = [(fixture, result) for fixture, result in chosen.items() if not result.ok]
@@ -109,7 +185,7 @@ def sweep(build, configurations, corners, workers=None, progress=True):
 
     # final runs: each edge at the fine step until PAD settles, as long as its pilot took
     finals = {}
-    for key, (edge, wave) in settled.items():
+    for key, (edge, wave, _) in settled.items():
         configuration, corner, fixture = key
         finals[key] = lambda stretch, expected=None, scale=1.0, c=configuration, k=corner, p=netlist_path(build, configuration.cell), \
             f=fixture, e=edge, s=vt.settle_time(*wave, edge): vt.final_job(c, k, p, f, expected or e, vt.STEP_FRACTION * scale,
@@ -163,20 +239,23 @@ def sweep(build, configurations, corners, workers=None, progress=True):
 
     final_runs = _stretched(build, {key: (make, first_finals[key]) for key, make in finals.items()}, levels,
                             final_check, workers, progress, failures, "vt", costs)
+    steps = _step_checked(build, final_runs, levels, workers, progress, failures, costs)
     _write_job_costs(build, costs)
 
     # input thresholds
     measured_thresholds = {}
-    for cell, vtrip in thresholds:
+    for cell, vtrip in thresholds if "vin" in stages else ():
         for corner in corners:
-            path = vin_path(build, corner, cell, vtrip)
-            path.unlink(missing_ok=True)
+            stem = vin_stem(build, corner, cell, vtrip)
+            stem.parent.mkdir(parents=True, exist_ok=True)
+            clear_stage(stem, "vin")
             if ((cell, vtrip), corner) not in windowed:
                 continue
             coarse, _ = windowed[((cell, vtrip), corner)]
             try:
                 found = vin.windowed_thresholds(thresholds_found[((cell, vtrip), corner)], corner, coarse)
-                _write_json(path, {"vinl": found.vinl, "vinh": found.vinh})
+                _write_json(vin_path(build, corner, cell, vtrip), {"vinl": found.vinl, "vinh": found.vinh})
+                stamp_stage(stem, "vin", build, cell)
                 measured_thresholds[((cell, vtrip), corner)] = found
             except ValueError as error:
                 failures.append((f"vin {cells.short_name(cell)} VTRIP_SEL = {vtrip} {corner.name}", str(error)))
@@ -188,19 +267,22 @@ def sweep(build, configurations, corners, workers=None, progress=True):
             folder.mkdir(parents=True, exist_ok=True)
             stem = folder / configuration.name
             # a stale table from an earlier run must never stand in for a failed one
-            for old in folder.glob(f"{configuration.name}.*"):
-                old.unlink()
-            try:
-                voltages = iv.table_voltages(corner)
-                found = iv.measured(corner, voltages, _select(plan, results, "iv", configuration, corner), configuration.mode)
-                coarse = iv.coarse_spacing_error_pct(found)
-                if coarse > iv.PLACEMENT_PCT:
-                    raise ValueError(f"a coarse sample is {coarse:.3g} % off the line through its neighbours, "
-                                     f"over the {iv.PLACEMENT_PCT:g} % that the coarse spacing may cost")
-                _write_sweeps(stem.with_suffix(".sweeps.csv"), found)
-                _write_iv(stem.with_suffix(".iv.csv"), voltages, iv.tables_from(corner, voltages, found))
-            except ValueError as error:
-                failures.append((f"iv {configuration.name} {corner.name}", str(error)))
+            for stage in stages:
+                if stage != "vin":
+                    clear_stage(stem, stage)
+            if "iv" in stages:
+                try:
+                    voltages = iv.table_voltages(corner)
+                    found = iv.measured(corner, voltages, _select(plan, results, "iv", configuration, corner), configuration.mode)
+                    coarse = iv.coarse_spacing_error_pct(found)
+                    if coarse > iv.PLACEMENT_PCT:
+                        raise ValueError(f"a coarse sample is {coarse:.3g} % off the line through its neighbours, "
+                                         f"over the {iv.PLACEMENT_PCT:g} % that the coarse spacing may cost")
+                    _write_sweeps(stem.with_suffix(".sweeps.csv"), found)
+                    _write_iv(stem.with_suffix(".iv.csv"), voltages, iv.tables_from(corner, voltages, found))
+                    stamp_stage(stem, "iv", build, configuration.cell)
+                except ValueError as error:
+                    failures.append((f"iv {configuration.name} {corner.name}", str(error)))
             if (configuration, corner) in ac_runs:
                 states, nodes, _ = ac_runs[(configuration, corner)]
                 try:
@@ -214,13 +296,18 @@ def sweep(build, configurations, corners, workers=None, progress=True):
                     _write_json(stem.with_suffix(".zfit.json"), record)
                     _write_json(stem.with_suffix(".nodes.json"), nodes)
                     write_zfit_sweep(stem.with_suffix(".zfit.csv"), found)
+                    stamp_stage(stem, "ac", build, configuration.cell)
                 except ValueError as error:
                     failures.append((f"zfit {configuration.name} {corner.name}", str(error)))
             measured = {fixture: run for (cfg, crn, fixture), run in final_runs.items() if cfg == configuration and crn == corner}
             if measured:
-                _write_edges(stem.with_suffix(".vt.csv"), {fixture: edge for fixture, (edge, _) in measured.items()})
+                _write_edges(stem.with_suffix(".vt.csv"), {fixture: edge for fixture, (edge, *_) in measured.items()})
                 _write_waveforms(stem.with_suffix(".waveforms.csv"),
-                                 {fixture: vt.from_edge(*wave) for fixture, (_, wave) in measured.items()})
+                                 {fixture: vt.from_edge(*wave) for fixture, (_, wave, _) in measured.items()})
+                checked = {fixture.name: record for (cfg, crn, fixture), record in steps.items() if cfg == configuration and crn == corner}
+                if checked:
+                    _write_json(stem.with_suffix(".steps.json"), checked)
+                stamp_stage(stem, "vt", build, configuration.cell)
     for (kind, network, _, _), result in zip(plan, results):
         if kind != "network":
             continue
@@ -241,6 +328,42 @@ def sweep(build, configurations, corners, workers=None, progress=True):
     return failures
 
 
+def _step_checked(build, final_runs, levels, workers, progress, failures, costs):
+    """The step check: each final run that vt.step_checked names against a run at half its step.
+    Where the two differ by more than vt.STEP_CHECK_PCT, the finer run becomes the final and is
+    checked in turn, at most vt.STEP_REFINEMENTS times. final_runs takes the finer runs, and the
+    record of each checked run is returned."""
+    records = {}
+    todo = {key: run for key, run in final_runs.items() if vt.step_checked(*key)}
+    refinements = 0
+    while todo:
+        batch = {key: attempt.make(vt.STRETCHES[attempt.tried], attempt.expected, attempt.scale / 2)
+                 for key, (_, _, attempt) in todo.items()}
+        ran = dict(zip(batch, jobs.run(list(batch.values()), build, workers, progress)))
+        again = {}
+        for key, result in ran.items():
+            edge, _, attempt = todo[key]
+            configuration, corner, fixture = key
+            label = f"vt step check {configuration.name} {corner.name} {fixture.name}"
+            costs.append(("vt step", configuration, corner, f"{fixture.name} at {attempt.scale / 2:g} of the step", result))
+            if not result.ok:
+                failures.append((label, result.error))
+                continue
+            wave = (result.vectors["time"], result.vectors["v(pad)"])
+            try:
+                second = vt.measure(*wave, fixture.edge, *levels[key])
+                vt.check_settled(*wave, second)
+            except ValueError as error:
+                failures.append((label, f"run at half the step: {error}"))
+                continue
+            records[key] = vt.step_record(edge, second, attempt.scale, refinements)
+            if not records[key]["passed"] and refinements < vt.STEP_REFINEMENTS:
+                final_runs[key] = again[key] = (second, wave, dataclasses.replace(attempt, result=None, scale=attempt.scale / 2))
+        todo = again
+        refinements += 1
+    return records
+
+
 def _select(plan, results, kind, configuration, corner):
     return [result for item, result in zip(plan, results)
             if item[0] == kind and item[1] == configuration and item[2] == corner]
@@ -250,8 +373,9 @@ def _stretched(build, runs, levels, check, workers, progress, failures, what, co
     """Measured edges and waveforms of V-t runs, each run again at the next stretch of its stop
     time while it makes no crossing or its check asks for more, and failed after the last.
 
-    runs maps a key to (make_job(stretch, expected edge), the result at the first stretch or
-    None), levels maps it to the levels the edge runs between, and check(key, edge, (time, wave))
+    runs maps a key to (make_job(stretch, expected edge, step scale), the result at the first
+    stretch or None), levels maps it to the levels the edge runs between, and each key of the
+    result to (edge, (time, wave), the _Attempt that made it). check(key, edge, (time, wave))
     raises vt.NoEdge for a run that is too short. A run whose step came out too coarse for its own
     edge (vt.StepTooCoarse) is run once more with the step that edge gives, and one that ngspice
     abandoned with "timestep too small" once more at vt.RETRY_STEP_SCALE of its step.
@@ -290,7 +414,7 @@ def _stretched(build, runs, levels, check, workers, progress, failures, what, co
                 else:
                     failures.append((label, f"{error} at {vt.STRETCHES[attempt.tried]} times the stop time"))
                 continue
-            found[key] = (edge, wave)
+            found[key] = (edge, wave, attempt)
         todo = again
     return found
 
@@ -445,8 +569,12 @@ def read_waveforms(path):
     return waves
 
 
+def vin_stem(build, corner, cell, vtrip):
+    return tables_folder(build, corner.name, cell) / f"{cells.short_name(cell)}_vtrip{vtrip}"
+
+
 def vin_path(build, corner, cell, vtrip):
-    return tables_folder(build, corner.name, cell) / f"{cells.short_name(cell)}_vtrip{vtrip}.vin.json"
+    return Path(f"{vin_stem(build, corner, cell, vtrip)}.vin.json")
 
 
 def read_vin(build, corner, cell, vtrip):
@@ -529,12 +657,49 @@ def describe(configuration):
     return f"DM {configuration.dm} SLOW {configuration.slow}: {drivers}"
 
 
+def step_misses(build, cell, configuration):
+    """What the step check found missing in a configuration's final runs, as sentences; none
+    where the configuration was not checked or passed."""
+    path = tables_folder(build, vt.STEP_CHECK_CORNER, cell) / f"{configuration.name}.steps.json"
+    if not path.exists():
+        return []
+    found = read_json(path, "step check")
+    misses = []
+    for fixture, record in sorted(found.items()):
+        try:
+            if not record["passed"]:
+                misses.append(f"{fixture} at {vt.STEP_CHECK_CORNER}: dt {record['dt_err_pct']:.2f} % and time to 50 % "
+                              f"{record['t50_err_pct']:.2f} % from a run at half the step, after "
+                              f"{record['refinements']} finer runs (bound {vt.STEP_CHECK_PCT:g} %)")
+        except (KeyError, TypeError):
+            raise FlowError(f"{path}: unreadable record of {fixture}") from None
+    return misses
+
+
+def left_out_path(build, cell):
+    return Path(build) / "ibis" / f"{cells.short_name(cell)}.left_out.json"
+
+
 def write_ibis(build, cell, configurations, corners, run_name):
-    """One .ibs per cell; each corner fills its IBIS column (typ, min, max)."""
+    """One .ibs per cell; each corner fills its IBIS column (typ, min, max).
+
+    A configuration whose model misses a check is left out and named in the file's notes and in
+    left_out_path. The [Model Selector], the pad's [Pin] model and the pad pair's file are made
+    from the models written.
+    """
     columns = {corner.column: corner for corner in corners}
     if sorted(columns) != sorted(ibis.COLUMNS):
         raise FlowError(f"IBIS needs the typ, min and max corners; given {', '.join(corner.name for corner in corners)}")
+    # the models of an earlier write must not outlive a failed one
+    for old in (ibis_path(build, cell), pair_ibis_path(build, cell), left_out_path(build, cell)):
+        old.unlink(missing_ok=True)
     ibis_path(build, cell).parent.mkdir(parents=True, exist_ok=True)
+    check_stages(build, cell, configurations, corners)
+    left_out = {configuration.name: misses for configuration in configurations
+                if (misses := step_misses(build, cell, configuration))}
+    kept = [configuration for configuration in configurations if configuration.name not in left_out]
+    if not kept:
+        raise FlowError(f"every model misses a check, so no IBIS file is written: {json.dumps(left_out)}")
     models = []
     notes = [f"Every number was simulated by Abrix in ngspice: {run_name}.",
              "Netlist: kit schematic SPICE of the cell with the bin fixes listed in its header."]
@@ -556,7 +721,9 @@ def write_ibis(build, cell, configurations, corners, run_name):
                  "each state set by node sets and confirmed from the operating point, or of the one state that the "
                  "corner's Vinl and Vinh leave there.")
     notes.append("DM[2:0] = 000 (analog mode, input buffer off) drives nothing and receives nothing, so it has no model.")
-    for configuration in configurations:
+    for name, misses in left_out.items():
+        notes.append(f"{name} is left out, because it misses the step check: {'; '.join(misses)}.")
+    for configuration in kept:
         mode = configuration.mode
         stems = {column: tables_folder(build, corner.name, cell) / configuration.name for column, corner in columns.items()}
         samples = {column: iv.Column(corner, *read_iv(stems[column].with_suffix(".iv.csv")),
@@ -615,17 +782,21 @@ def write_ibis(build, cell, configurations, corners, run_name):
             "waveform_share": shares, "waveform_level_err_pct": levels})
         models.append(model)
 
+    # a scope of several configurations keeps its selector, even with one model left in it
     selector = None
     pad_model = models[0].name
-    if len(models) > 1:
+    if len(configurations) > 1:
         pad_model = cells.short_name(cell)
-        selector = (pad_model, [(model.name, describe(configuration)) for model, configuration in zip(models, configurations)])
+        by_name = {configuration.name: configuration for configuration in kept}
+        selector = (pad_model, [(model.name, describe(by_name[model.name])) for model in models])
     component = ibis.Component(
         file_name=ibis_path(build, cell).name, name=cell, manufacturer="SkyWater sky130 PDK (characterised by Abrix)",
         source=f"Abrix transistor-level characterisation in ngspice ({run_name})", notes=notes,
         pins=[("1", "PAD", pad_model), ("2", "VDDIO", "POWER"), ("3", "VSSIO", "GND")], models=models, selector=selector)
     path = ibis.write(component, ibis_path(build, cell))
-    write_pair_ibis(build, cell, configurations[0], columns, component)
+    write_pair_ibis(build, cell, kept[0], columns, component)
+    if left_out:
+        _write_json(left_out_path(build, cell), left_out)
     return path
 
 

@@ -6,7 +6,7 @@ import dataclasses
 
 import numpy
 
-from . import rows
+from . import cells, rows
 from .jobs import Job, edge_window
 
 EDGE_AT = 1e-9           # OUT edge, after the operating point settles
@@ -30,6 +30,14 @@ LOADS = {
 SETTLED_SHARE = 0.01     # of the swing, from the level the edge ends at
 SETTLE_MARGIN = 1.1      # on the time the pilot took to come within half of SETTLED_SHARE
 STRETCHES = (1, 2, 4, 8)  # stop times tried in turn while PAD has not settled
+
+# Step check: the [Ramp] edges of one configuration of each kind at one corner are run again at
+# half the step. Where dt or the time to 50 % moves by more than STEP_CHECK_PCT, the finer run is
+# kept and checked in turn, at most STEP_REFINEMENTS times, and a model still missing is left out.
+STEP_CHECKED = (cells.FIRST, cells.Configuration(cells.GPIOV2, "100", 0))
+STEP_CHECK_CORNER = "tt"
+STEP_CHECK_PCT = 2.0
+STEP_REFINEMENTS = 2
 
 
 @dataclasses.dataclass(frozen=True)
@@ -209,6 +217,24 @@ def levels(results_by_fixture):
 def unsettled(time, wave, edge):
     """How far the end of a run is from the level its edge ends at, as a share of the swing."""
     return abs(wave[-1] - edge.end) / abs(edge.swing)
+
+
+def step_checked(configuration, corner, fixture):
+    """Whether a final run is one that the step check runs again at half its step."""
+    return (configuration in STEP_CHECKED and corner.name == STEP_CHECK_CORNER
+            and fixture in ramp_fixtures(configuration.mode))
+
+
+def step_record(final, second, scale, refinements):
+    """A final run's edge against a run at half its step: dt and time to 50 % errors in percent,
+    the step scale of the final run kept and whether both lie within STEP_CHECK_PCT."""
+    if not second.dt > 0 or not second.delay > 0:
+        raise ValueError(f"the run at half the step has no transition or delay ({second.dt:g} s, {second.delay:g} s)")
+    dt_err = abs(final.dt - second.dt) / second.dt * 100
+    t50_err = abs(final.delay - second.delay) / second.delay * 100
+    return {"step_scale": scale, "refinements": refinements, "dt_err_pct": dt_err, "t50_err_pct": t50_err,
+            "second": {"dt": second.dt, "delay": second.delay},
+            "passed": bool(dt_err <= STEP_CHECK_PCT and t50_err <= STEP_CHECK_PCT)}
 
 
 def ramp(edges, mode):

@@ -107,6 +107,35 @@ settings.
      - I/O
      - gpiov2_dm111_slow0, gpiov2_dm111_slow1
 
+The sweep has four stages, each of which can be run alone (``abrix sweep --stages``), for some
+configurations of a scope (``--configurations``). The following table gives the files that each
+stage writes beside a configuration's name under build/tables/CORNER/CELL/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Measures
+     - Files
+   * - iv
+     - the I-V sweeps (section 2)
+     - NAME.iv.csv, NAME.sweeps.csv
+   * - vin
+     - Vinl and Vinh (section 4), once for each VTRIP_SEL
+     - gpiov2_vtripN.vin.json
+   * - vt
+     - the V-t waveforms, [Ramp] and the step check (section 3)
+     - NAME.vt.csv, NAME.waveforms.csv, NAME.steps.json
+   * - ac
+     - the receiver states and the impedance fit (section 7), with the synthetic networks
+     - NAME.zfit.json, NAME.zfit.csv, NAME.nodes.json
+
+A stage removes its old files before it writes, so that a failed run leaves nothing of an
+earlier one, and writes beside them NAME.STAGE.source.json, which names the prepared netlist and
+its SHA-256. The IBIS writer refuses any file whose stamp is missing or names another netlist
+than build/netlist/CELL.sp, so that no model mixes the tables of two netlists. The ac stage
+chooses its receiver states from the thresholds of the vin stage, so it runs with it.
+
 2. I-V tables
 =============
 
@@ -218,6 +247,13 @@ OUT switches 1 ns after the start. A few final runs of DM = 011 stop with "times
 on nets of the analog mux logic just after the edge, while their pilots pass, and such a run is
 tried once more at 0.7 of its maximum step.
 
+The step is checked at one point of each kind: the two [Ramp] edges of DM = 110 at SLOW = 0 and
+of the open-drain DM = 100 at SLOW = 0, at tt. Each final run there is run again at half its
+maximum step, with its stop time unchanged. Where its dt or its time to 50 % moves by more than
+2 %, the finer run becomes the final run and is itself checked against a run at half its step,
+at most twice. A configuration whose edge still moves by more than 2 % after that is left out of
+the IBIS file, which names it and its figures in [Notes], and it stands in signoff/pending.
+
 [Ramp] dV is 60 % of the swing between the two levels and dt is the 20 % to 80 % time of the final
 run. The rising ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.
 An open-drain mode's two ramps are both measured into 50 ohm to VDDIO and an open-source mode's
@@ -302,8 +338,8 @@ calculation or a second run by ``abrix compare``, which writes reports/gpiov2_ch
    * - [Ramp] dV_r, dV_f
      - the load line of the written I-V tables into 50 ohm
      - 2
-   * - [Ramp] dt_r, dt_f
-     - a second run at half the maximum step
+   * - [Ramp] dt_r, dt_f, and the time to 50 % of the same edges' waveform tables
+     - the step check's run at half the maximum step of the final run kept (section 3)
      - 2
    * - C_comp of each receiver state, and their mean
      - a second run in each state: current over dV/dt of a slow ramp through mid-rail, reached

@@ -61,3 +61,18 @@ def write_networks(build):
             "frequency": zfit.SYNTHETIC_FREQUENCY, "series": zfit.element_record(found.series),
             "common": zfit.element_record(found.common), "err_pct": errors, "sign_rule_ok": rule})
         flow.write_zfit_sweep(folder / f"{network.name}.zfit.csv", found)
+
+
+def stamp(build, configurations, corners, cell="sky130_fd_io__top_gpiov2"):
+    """The prepared netlist, and each stage's stamp naming it, as a sweep of every stage leaves them."""
+    from abrix import netlist
+
+    if not flow.netlist_path(build, cell).exists():
+        netlist.write(cell, build / "netlist")
+    for corner in corners:
+        for configuration in configurations:
+            stem = flow.tables_folder(build, corner.name, cell) / configuration.name
+            for stage in ("iv", "vt", "ac"):
+                flow.stamp_stage(stem, stage, build, cell)
+        for vtrip in {configuration.vtrip for configuration in configurations}:
+            flow.stamp_stage(flow.vin_stem(build, corner, cell, vtrip), "vin", build, cell)

@@ -14,12 +14,19 @@ CELL = "sky130_fd_io__top_gpiov2"
 CONFIGURATION = cells.FIRST
 
 
-def synthetic_build(build, corners):
-    """Tables for each corner as the sweep writes them, with values that differ by corner."""
+def synthetic_build(build, corners, configurations=(CONFIGURATION,)):
+    """Tables for each corner as the sweep writes them, with values that differ by corner, and
+    the stamps of a sweep of every stage."""
     pair_tables.write_networks(build)
+    for configuration in configurations:
+        _synthetic_tables(build, corners, configuration)
+    pair_tables.stamp(build, configurations, corners)
+
+
+def _synthetic_tables(build, corners, configuration):
     for scale, corner in enumerate(corners, 1):
         voltages = iv.table_voltages(corner)
-        stem = flow.tables_folder(build, corner.name, CELL) / CONFIGURATION.name
+        stem = flow.tables_folder(build, corner.name, CELL) / configuration.name
         stem.parent.mkdir(parents=True, exist_ok=True)
         shapes = {"enabled_low": lambda pad: scale * 1e-2 * pad + 1e-3 * pad ** 2,
                   "enabled_high": lambda pad: -scale * 1e-2 * (corner.vddio - pad),
@@ -30,7 +37,7 @@ def synthetic_build(build, corners):
         edges = {fixture: vt.Edge(0.0, 1.0, 1e-9, 1.5e-9, 2e-9 * scale) if fixture.edge == "rise"
                  else vt.Edge(1.0, 0.0, 1e-9, 1.5e-9, 3e-9 * scale) for fixture in vt.FIXTURES}
         flow._write_edges(stem.with_suffix(".vt.csv"), edges)
-        pair_tables.write_pair(stem, scale * 1e-13, corner.temp)
+        pair_tables.write_pair(stem, scale * 1e-13, corner.temp, configuration.frequency)
         # each waveform runs between the levels its fixture gives on the sampled currents
         waves = {}
         for fixture in vt.FIXTURES:
@@ -40,7 +47,7 @@ def synthetic_build(build, corners):
             start, end = (level["enabled_low"], level["enabled_high"])[::1 if fixture.edge == "rise" else -1]
             waves[fixture] = (numpy.linspace(0, 4e-9, 9), numpy.linspace(start, end, 9))
         flow._write_waveforms(stem.with_suffix(".waveforms.csv"), waves)
-        flow._write_json(flow.vin_path(build, corner, CELL, 0), {"vinl": 1.2, "vinh": 1.9 + 0.1 * scale})
+        flow._write_json(flow.vin_path(build, corner, CELL, configuration.vtrip), {"vinl": 1.2, "vinh": 1.9 + 0.1 * scale})
 
 
 @pytest.mark.parametrize("temp, marked", [(150, True), (-41, True), (125, False), (-40, False)])

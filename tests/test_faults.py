@@ -76,3 +76,77 @@ path = ibis.write(component, "{tmp_path}/t.ibs")
 print(ibis.read(path)["m"]["c_comp"]["typ"])
 """)
     assert float(output) == pytest.approx(0.6e-9)
+
+
+# ---------------------------------------------------------------------------
+# each fault's build on a clean copy
+# ---------------------------------------------------------------------------
+
+def clean_copy(tmp_path):
+    """The project with a clean build of the sample scope: synthetic tables of every stage, each
+    stamped with the prepared netlist, as the copy that signoff plants a fault in."""
+    from abrix import cells, kit
+
+    import test_extrapolated
+
+    copy = tmp_path / "project"
+    for name in ("abrix", "decks", "signoff", "tests/cases", "tests/faults"):
+        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
+    (copy / ".venv").symlink_to(ROOT / ".venv")
+    corners = list(kit.CORNERS.values())
+    test_extrapolated.synthetic_build(copy / "build", corners, cells.SCOPES["sample"])
+    (copy / "build" / "run_report.md").write_text("# Run report\n\nRun: 'abrix run' of the clean copy.\n")
+    return copy
+
+
+def built(copy, fault):
+    subprocess.run(["patch", "-p1", "--quiet", "-i", str(ROOT / fault["patch"])], cwd=copy, check=True)
+    done = subprocess.run(["bash", "-c", fault["build"].replace("$scope", "sample")], cwd=copy, capture_output=True,
+                          text=True)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+
+
+def printed(copy, code):
+    done = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-c", code], cwd=copy, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    return done.stdout
+
+
+def by_name(name):
+    return next(fault for fault in FAULTS if fault["name"] == name)
+
+
+def test_length_fault_build_sweeps_the_iv_stage_alone_and_ivref_reads_it(tmp_path):
+    copy = clean_copy(tmp_path)
+    built(copy, by_name("pulldown_length_doubled"))
+    done = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "abrix", "bench", "ivref"], cwd=copy,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr[-2000:]
+    figure = float(done.stdout.split("pulldown_ref_err_pct =")[1])
+    # the doubled length takes about half the pulldown's current away from the recorded one
+    assert figure > 20
+    # the stages left from the clean netlist are refused by the writer, never mixed into a model
+    done = subprocess.run([str(ROOT / ".venv" / "bin" / "python"), "-m", "abrix", "ibis"], cwd=copy, capture_output=True,
+                          text=True)
+    assert done.returncode != 0 and "came from another netlist" in done.stderr
+
+
+@pytest.mark.parametrize("name", ["pullup_pulldown_swapped", "c_comp_written_in_ff_as_pf"])
+def test_writer_fault_builds_write_ibis_from_the_copied_tables(tmp_path, name):
+    # the build writes IBIS again; the figures that the check's bench reads from it are printed
+    # here, and the bench's own runs are left to signoff
+    copy = clean_copy(tmp_path)
+    built(copy, by_name(name))
+    output = printed(copy, """
+from abrix import bench, cells, ibis, iv, kit
+models = ibis.read("build/ibis/gpiov2.ibs")
+model = models[cells.FIRST.name]
+corner = kit.corner("tt")
+rows = bench.table_at(model["pulldown"], "typ", bench.bench_voltages(corner, iv.PINNED["pulldown"]))
+print(rows[-1], model["c_comp"]["typ"])
+""")
+    pulldown, c_comp = (float(word) for word in output.split())
+    if name == "pullup_pulldown_swapped":
+        assert pulldown < 0
+    else:
+        assert c_comp == pytest.approx(1e-13 * 1000, rel=1e-3)

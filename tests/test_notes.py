@@ -7,7 +7,7 @@ import re
 
 import pytest
 
-from abrix import cells, flow, ibis, kit, netlist, vin, zfit
+from abrix import cells, flow, ibis, kit, vin, zfit
 
 from test_extrapolated import CELL, CONFIGURATION, synthetic_build
 
@@ -18,7 +18,6 @@ CORNERS = [kit.corner("tt"), kit.corner("ss"), kit.corner("ff")]
 def written(tmp_path_factory):
     build = tmp_path_factory.mktemp("notes") / "build"
     synthetic_build(build, CORNERS)
-    netlist.write(CELL, build / "netlist")
     flow.write_ibis(build, CELL, [CONFIGURATION], CORNERS, "test run")
     return build
 

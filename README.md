@@ -11,7 +11,7 @@ Two commands are needed on a fresh machine.
 | `make run` | Installs what is missing into .venv and characterises gpiov2 at the three corners (the main job). `SCOPE=full` characterises every configuration, and the default `SCOPE=sample` the CI sample (DM = 110 at SLOW = 0 and 1). |
 | `make test` | Installs what is missing into .venv and runs the tests. |
 
-`make run` leaves the netlist, cached runs, tables and the IBIS files under build/, and writes the short reports under reports/. The stages can also be run one at a time with `.venv/bin/python -m abrix netlist|sweep|ibis|compare|report`, and `abrix run` runs all of them. `--jobs N` sets the number of worker processes (default: one a core), and `--temp CORNER=DEGREES` runs a corner at another temperature. A temperature outside -40 C to 125 C is run and marked as extrapolated in the IBIS file and the report. `scripts/benchmark.py` times one fixed table run as one ngspice process per operating point and through Abrix's sessions, and writes reports/performance.md. `--scheduler ADDRESS` sends the jobs to a running dask.distributed scheduler instead of the local pool, and each of its workers must be started with one thread (`dask worker ADDRESS --nthreads 1`) because libngspice holds one circuit a process.
+`make run` leaves the netlist, cached runs, tables and the IBIS files under build/, and writes the short reports under reports/. The stages can also be run one at a time with `.venv/bin/python -m abrix netlist|sweep|ibis|compare|report`, and `abrix run` runs all of them. `abrix sweep --stages iv,vin,vt,ac` sweeps some of the measurements again, and `--configurations NAME,...` runs some configurations of the scope. Every table names the netlist it came from, and `abrix ibis` refuses tables of two netlists. A model that misses the step check of its V-t runs is left out of the IBIS file and named in its [Notes] (doc/ibis_method.rst, sections 1 and 3). `--jobs N` sets the number of worker processes (default: one a core), and `--temp CORNER=DEGREES` runs a corner at another temperature. A temperature outside -40 C to 125 C is run and marked as extrapolated in the IBIS file and the report. `scripts/benchmark.py` times one fixed table run as one ngspice process per operating point and through Abrix's sessions, and writes reports/performance.md. `--scheduler ADDRESS` sends the jobs to a running dask.distributed scheduler instead of the local pool, and each of its workers must be started with one thread (`dask worker ADDRESS --nthreads 1`) because libngspice holds one circuit a process.
 
 ## 2. Tools the project needs
 
@@ -24,7 +24,7 @@ The following tools must be on the machine. The Python packages (numpy, scipy, p
 | python3 with venv | the package and its tests |
 | signoff | the project's sign-off |
 
-The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. Its benches are the project's commands `abrix bench iv`, `between` and `pair`, which simulate signoff's netlist again at every corner, `zfit`, which simulates the synthetic networks once, and `ivref`, which compares the written [Pulldown] with the recorded one; each prints the figures of its specification rows. It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. Its benches are the project's commands `abrix bench iv`, `between` and `pair`, which simulate signoff's netlist again at every corner, `zfit`, which simulates the synthetic networks once, and `ivref`, which compares the pulldown table of the I-V stage, from which the [Pulldown] rows are copied, with the recorded one; each prints the figures of its specification rows. It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Each planted fault builds only the stages that its check reads: the IBIS writer's faults write the IBIS file again from the copied tables, and the netlist fault prepares the netlist and sweeps the I-V stage of the first configuration, whose tables the `ivref` bench reads. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## 3. Continuous integration
 
