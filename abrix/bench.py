@@ -311,8 +311,14 @@ def _signoff_corner():
 
 
 def _models(build, scope, outputs=True):
-    """The written models of every driving configuration of the scope, or of every configuration."""
-    chosen = [configuration for configuration in cells.SCOPES[scope] if configuration.mode.output or not outputs]
+    """The written models of every driving configuration of the scope, or of every configuration,
+    less those that the writer left out and named."""
+    left_out = flow.left_out_path(build, cells.FIRST.cell)
+    left_out = flow.read_json(left_out, "models left out") if left_out.exists() else {}
+    chosen = [configuration for configuration in cells.SCOPES[scope]
+              if (configuration.mode.output or not outputs) and configuration.name not in left_out]
+    for name in left_out:
+        print(f"abrix: {name} was left out of the written IBIS, so it is not judged here", file=sys.stderr)
     models = ibis.read(flow.ibis_path(build, cells.FIRST.cell))
     missing = [configuration.name for configuration in chosen if configuration.name not in models]
     if missing:

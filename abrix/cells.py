@@ -126,9 +126,10 @@ class Configuration:
 CELLS = {"sky130_fd_io__top_gpiov2": (GPIOV2_BIAS, GPIOV2_NETS, GPIOV2_OPEN)}
 GPIOV2 = "sky130_fd_io__top_gpiov2"
 
-# CI sample and release; the analog mode 000 has no IBIS model
+# CI sample and release; the analog mode 000 has no IBIS model. The sample is the least that
+# every check of CI needs, so that CI leaves room for the parts still to come.
 SCOPES = {
-    "sample": [Configuration(GPIOV2, "110", 0), Configuration(GPIOV2, "110", 1)],
+    "sample": [Configuration(GPIOV2, "110", 0)],
     "full": [Configuration(GPIOV2, dm, slow) for dm in ("100", "101", "010", "011", "110", "111") for slow in (0, 1)]
     + [Configuration(GPIOV2, "001", 0, vtrip) for vtrip in (0, 1)],
 }

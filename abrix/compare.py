@@ -100,7 +100,7 @@ def pseudo_checks(configuration, corner, record, results):
     method, driven, both = results
     for result in results:
         zfit.confirm_state(result, state, corner, ("p", "n"))
-    pad_p, _ = zfit._currents_at(method, frequency, "pair")
+    pad_p, _ = zfit.currents_at(method, frequency, "pair")
     differential = zfit.differential_impedance(driven, frequency)
     common_run = zfit.common_impedance(both, frequency)
     where = f"{configuration.name} pair, IN {state}, {frequency / 1e6:g} MHz"

@@ -173,7 +173,7 @@ def fit(result, operating):
     return fit_sweep(result.vectors["frequency"], result.vectors["i(vac)"], result.vectors["i(vdc)"], operating)
 
 
-def _currents_at(result, operating, what):
+def currents_at(result, operating, what):
     """Currents into pads P and N at the operating frequency of a driven pair run."""
     if not result.ok:
         raise FitError(f"{what} AC run failed: {result.error}")
@@ -186,7 +186,7 @@ def _currents_at(result, operating, what):
 
 def differential_impedance(result, operating):
     """V(P) - V(N) over the current into pad P, from a run driven at +1/2 and -1/2."""
-    current, _ = _currents_at(result, operating, "differential")
+    current, _ = currents_at(result, operating, "differential")
     if current == 0:
         raise FitError("no current enters pad P in the differential run")
     return 1.0 / current
@@ -194,7 +194,7 @@ def differential_impedance(result, operating):
 
 def common_impedance(result, operating):
     """V over the current into both pads, from a run that drives both at 1 V in phase."""
-    pad_p, pad_n = _currents_at(result, operating, "common-mode")
+    pad_p, pad_n = currents_at(result, operating, "common-mode")
     if pad_p + pad_n == 0:
         raise FitError("no current enters the pads in the common-mode run")
     return 1.0 / (pad_p + pad_n)

@@ -449,9 +449,15 @@ fix and the test or run that covers it. Figures of the sample run are those of t
        planted faults took 22 to 25, most of it the length fault's rebuild of every V-t and AC
        run that its check never reads.
      - high
-     - Each fault's build runs only the stages that its check reads.
-     - Not built yet: the repair that follows this one. Listed as ``plan:fault_builds_scoped``.
-       The CI time of this repair is in its closing note.
+     - Each fault's build runs only the stages that its check reads, through the commands that
+       a user runs (``abrix ibis``; ``abrix netlist`` and ``abrix sweep --stages iv`` of the first
+       configuration); the ivref bench reads the I-V stage's tables, from which the [Pulldown]
+       rows are copied.
+     - signoff's faults check in CI, and tests/test_faults.py, which runs each fault's build on a
+       clean copy of the project: the length fault's build exits 0 and the ivref bench prints its
+       figure from the fresh tables (over 20 %), and the writer faults' builds exit 0 and write the
+       figures their benches read. The CI time and its phases are in the closing note of the
+       repair that built this.
    * - R19
      - With C_comp written as the mean (0.587 pF at tt), a pair bench that lands in one state
        (0.606 pF) is 3.1 % off against a 1 % row.
@@ -476,9 +482,14 @@ fix and the test or run that covers it. Figures of the sample run are those of t
      - A fault build scoped to the I-V sweep would feed the IBIS writer a mix of fresh and
        stale tables.
      - high
-     - A fault's build stops at the stage its check reads; each stage's output names its netlist
-       and the writer refuses a mix.
-     - Not built yet: the repair that follows this one. Listed as ``plan:fault_builds_scoped``.
+     - A fault's build stops at the stage its check reads. Each stage removes its old files
+       before it writes and names beside them the netlist they came from (SHA-256), the writer
+       refuses a missing or other netlist, and the ivref bench refuses I-V tables of another
+       netlist than the one prepared now.
+     - tests/test_left_out.py (a mix refused with the I-V stage on a new netlist and the others
+       on the old, a missing stamp of each stage refused, a garbled stamp refused, a cleared stage
+       leaving the others' files); tests/test_faults.py (after the length fault's build,
+       ``abrix ibis`` in the copy stops with the named error).
    * - R22
      - Leaving out one `when` group or the disable arcs makes STA optimistic.
      - high
@@ -488,8 +499,14 @@ fix and the test or run that covers it. Figures of the sample run are those of t
      - The writer pairs models with configurations by position, so a model left out shifts the
        [Model Selector].
      - medium
-     - The selector, the [Pin] model and the pair file are built from the written models.
-     - Not built yet: the repair that follows this one. Listed as ``plan:model_left_out``.
+     - A model that misses the step check is left out and named in [Notes]. The selector, the
+       [Pin] model and the pair file are built from the models written, each description from
+       its own configuration; a scope of several configurations keeps its selector with one model
+       left; no model left stops the writer with a named error and no file.
+     - tests/test_left_out.py (a miss planted at the first of three models: the other two keep
+       their own descriptions, the pin names the selector, the pair file's pads and Series models
+       come from the second model at SLOW = 1 and 10 MHz; one model left keeps the selector;
+       none left stops the writer).
 
 6. Review of the impedance repair
 =================================
@@ -546,3 +563,40 @@ build/job_costs.csv). The following table gives each case, its fix and its cover
        deck's sweep.
      - tests/test_notes.py, which fails under either survivor (40 us for 20 us, 25 MHz for
        50 MHz).
+
+7. Review of the writer and CI repair
+=====================================
+
+Scoping the fault builds and leaving out a model that misses showed the following cases, in the
+clean-clone CI run at commit 1e3ddd0 and in ``signoff run --only faults`` on the working tree
+before commit 0adaf32. The following table gives each case, its fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 25 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - W1
+     - The reduction of the input thresholds was moved ahead of the loop that makes the tables'
+       folders, so a sweep into an empty build stopped with "No such file or directory" after
+       every simulation had run (clean-clone CI at 1e3ddd0, 41 minutes in). Sample runs into
+       the existing build had passed.
+     - high
+     - The vin stage makes its folder itself.
+     - A sample run into an empty build folder with the cache copied (every stage's files and
+       stamps written); CI, which sweeps into an empty build.
+   * - W2
+     - With the rebuild cut to the I-V stage, the faults check is still dominated by the rows
+       it judges: signoff runs them once on the clean copy and once on each fault's copy, and the
+       iv row alone took 408 s for the swap fault's copy on two cores (sample of two
+       configurations, beside a full-scope sweep on the other cores). The benches judge every
+       configuration of the sample at three corners.
+     - high
+     - The CI sample is cut to the least that every check needs, DM = 110 at SLOW = 0, as
+       design review R18 asks before a new part is added. No check of CI reads a configuration
+       at SLOW = 1; the full scope still runs both SLOW settings.
+     - The CI time and its phases in the closing note of this repair.

@@ -55,8 +55,7 @@ The drive modes are read from the kit's Verilog model of the cell, whose bufif1 
 each DM[2:0] value its pull-up and pull-down strengths (strong, pull or highz). Each mode with a
 driver is characterised at SLOW = 0 and SLOW = 1, and written as one [Model] under a [Model
 Selector] named gpiov2. The input-only mode is written once for each VTRIP_SEL setting. The
-following table gives the models of the full scope; the CI sample holds DM = 110 at both SLOW
-settings.
+following table gives the models of the full scope; the CI sample holds DM = 110 at SLOW = 0.
 
 .. list-table::
    :header-rows: 1

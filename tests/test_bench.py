@@ -510,3 +510,23 @@ def test_pulldown_ref_without_its_model_or_corner_raises():
         bench.pulldown_ref_figure({}, kit.corner("tt"), REFERENCE_ROWS)
     with pytest.raises(BenchError, match="no rows for corner ss"):
         bench.pulldown_ref_figure(reference_model(), kit.corner("ss"), REFERENCE_ROWS)
+
+
+def test_models_judged_are_the_written_ones_less_those_left_out(tmp_path, monkeypatch):
+    from test_extrapolated import synthetic_build
+
+    corners = [kit.corner("tt"), kit.corner("ss"), kit.corner("ff")]
+    configurations = [cells.Configuration(cells.GPIOV2, "110", 0), cells.Configuration(cells.GPIOV2, "110", 1)]
+    monkeypatch.setitem(cells.SCOPES, "full", configurations)
+    synthetic_build(tmp_path, corners, configurations)
+    stem = flow.tables_folder(tmp_path, "tt", cells.GPIOV2) / configurations[0].name
+    flow._write_json(stem.with_suffix(".steps.json"), {"50ohm_vddio_fall": {
+        "step_scale": 1.0, "refinements": 2, "dt_err_pct": 2.32, "t50_err_pct": 3.85,
+        "second": {"dt": 1e-9, "delay": 2e-9}, "passed": False}})
+    flow.write_ibis(tmp_path, cells.GPIOV2, configurations, corners, "test run")
+    names = [configuration.name for configuration, _ in bench._models(tmp_path, "full")]
+    assert names == [configurations[1].name]
+    # a model missing from the file with no word of it is an error
+    flow.left_out_path(tmp_path, cells.GPIOV2).unlink()
+    with pytest.raises(BenchError, match="no model"):
+        bench._models(tmp_path, "full")

@@ -70,7 +70,7 @@ def test_configuration_names(dm, slow, vtrip, name):
 
 
 def test_scopes():
-    assert [configuration.name for configuration in cells.SCOPES["sample"]] == ["gpiov2_dm110_slow0", "gpiov2_dm110_slow1"]
+    assert [configuration.name for configuration in cells.SCOPES["sample"]] == ["gpiov2_dm110_slow0"]
     full = cells.SCOPES["full"]
     assert sum(configuration.mode.output for configuration in full) == 12
     assert {configuration.dm for configuration in full} == set(PLAN) - {"000"}
