@@ -165,7 +165,8 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
                 continue
             again = steps[fixture.name]
             method = (f"second run at {again['step_scale'] / 2:g} of the maximum step"
-                      + (f", after {again['refinements']} finer final runs" if again["refinements"] else ""))
+                      + (f", after {again['refinements']} finer final run{'s' * (again['refinements'] != 1)}"
+                         if again["refinements"] else ""))
             checks.append(Check(f"{configuration.name} [Ramp] " + ("dt_r" if fixture.edge == "rise" else "dt_f"),
                                 model["ramp"][f"dt_{fixture.edge}"][column], again["second"]["dt"], method))
             table = model["waveforms"][vt.fixtures(configuration.mode).index(fixture)]
