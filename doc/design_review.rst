@@ -148,7 +148,14 @@ built results.
        of core time, and the three synthetic networks took under 0.01 s each, circuit loads
        not counted (build/job_costs.csv of that run). At commit 34ba1eb the same run took 60
        minutes (T6). At commit 87f14b1, with the fix of T6, it took 52 minutes (tests 117 s,
-       spec 514 s, faults 1,356 s, of which the length fault's rebuild took 22.5 minutes).
+       spec 514 s, faults 1,356 s, of which the length fault's rebuild took 22.5 minutes). The impedance repair's first
+       clean-clone run, at commit 1e3ddd0, stopped after 41 minutes with the fault of W1. At
+       commit 341aef2, with the fault builds scoped and the sample cut to one configuration (W2),
+       the same run took 48 minutes: installation 2.6, tests 7.4 (443 s, of which the length
+       fault's build on a clean copy and the ff receiver states take about 3 and 1 minutes), the
+       sample's build 21.6 (sweep core time 1,964 s: pilots 363, final runs 865, step check 171,
+       I-V 286, input thresholds 220, state paths 30, AC 29), spec 9.3 (555 s) and faults 7.2
+       (431 s).
    * - R13
      - tt, DM = 110, driver disabled, PAD = VDDIO + 0.73 V: a direct DC run gives 1.23 mA and the
        current formed from the written [POWER Clamp] rows at -0.7 V and -0.8 V gives 2.11 mA
@@ -599,4 +606,5 @@ before commit 0adaf32. The following table gives each case, its fix and its cove
      - The CI sample is cut to the least that every check needs, DM = 110 at SLOW = 0, as
        design review R18 asks before a new part is added. No check of CI reads a configuration
        at SLOW = 1; the full scope still runs both SLOW settings.
-     - The CI time and its phases in the closing note of this repair.
+     - The clean-clone CI at commit 341aef2 (R12): faults 431 s, spec 555 s, 48 minutes in all,
+       over the 40 minutes that the repair asked for (``plan:ci_budget_40``).
