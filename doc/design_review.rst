@@ -155,7 +155,10 @@ built results.
        fault's build on a clean copy and the ff receiver states take about 3 and 1 minutes), the
        sample's build 21.6 (sweep core time 1,964 s: pilots 363, final runs 865, step check 171,
        I-V 286, input thresholds 220, state paths 30, AC 29), spec 9.3 (555 s) and faults 7.2
-       (431 s).
+       (431 s). At commit c6de5e7, with only documents changed and nothing else running on the
+       machine, it took 41.5 minutes: installation 1.1, tests 6.7 (404 s), the sample's build
+       18.1 (sweep core time 1,567 s: pilots 240, final runs 727, step check 164, I-V 243, input
+       thresholds 147, state paths 21, AC 25), spec 8.8 (529 s) and faults 6.0 (362 s).
    * - R13
      - tt, DM = 110, driver disabled, PAD = VDDIO + 0.73 V: a direct DC run gives 1.23 mA and the
        current formed from the written [POWER Clamp] rows at -0.7 V and -0.8 V gives 2.11 mA
@@ -606,5 +609,6 @@ before commit 0adaf32. The following table gives each case, its fix and its cove
      - The CI sample is cut to the least that every check needs, DM = 110 at SLOW = 0, as
        design review R18 asks before a new part is added. No check of CI reads a configuration
        at SLOW = 1; the full scope still runs both SLOW settings.
-     - The clean-clone CI at commit 341aef2 (R12): faults 431 s, spec 555 s, 48 minutes in all,
-       over the 40 minutes that the repair asked for (``plan:ci_budget_40``).
+     - The clean-clone CI at commits 341aef2 and c6de5e7 (R12): faults 431 s and 362 s, spec
+       555 s and 529 s, 48 and 41.5 minutes in all, over the 40 minutes that the repair asked for
+       (``plan:ci_budget_40``).
