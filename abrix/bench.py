@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, flow, ibis, iv, jobs, kit, zfit
+from . import cells, flow, ibis, iv, jobs, kit, liberty, tristate, zfit
 from .jobs import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -530,6 +530,53 @@ def pair_bench(build="build", scope="sample"):
     _print_worst(figures, ("z_series", "z_comm", "pseudo_diff", "pseudo_comm"))
 
 
+def arc_bench(kind, points, build="build", scope="sample"):
+    """Delays and transitions of one kind of arc in the written Liberty, interpolated at the points
+    that points(slews, loads) gives, against direct runs of signoff's netlist with the load index
+    as the total PAD-net capacitance; error over max(5 %, 2 ps)."""
+    corner, spice_header, netlist_path, folder = _signoff_corner()
+    cell = cells.FIRST.cell
+    top = liberty.read(liberty.library_path(build, cell, corner.name))
+    kit_header = liberty.read_header(kit.liberty(cell, corner.name), cell)
+    runs, headers, plan = {}, {}, []
+    for configuration in cells.SCOPES[scope]:
+        if not configuration.mode.output:
+            continue
+        arcs = flow.read_arcs(build, cell, configuration, corner)
+        c_pad = {True: arcs.c_rise, False: arcs.c_fall}
+        timing_type = tristate.timing_type(configuration.mode, kind)
+        headers[(configuration, corner)] = kit_header
+        for arc in tristate.arcs(configuration.mode):
+            if arc.kind != kind:
+                continue
+            edge = "rise" if arc.rising else "fall"
+            delay = liberty.arc_table(top, cell, configuration, timing_type, f"cell_{edge}")
+            transition = liberty.arc_table(top, cell, configuration, timing_type, f"{edge}_transition")
+            for slew, load in points(delay[0], delay[1]):
+                key = (configuration, corner, arc, slew, load)
+                runs[key] = lambda stretch, c=configuration, a=arc, s=slew, l=load: tristate.spice_job(
+                    tristate.job(c, corner, netlist_path, a, s, l, c_pad[a.rising], kit_header, stretch), spice_header)
+                plan.append((key, delay, transition))
+    if not plan:
+        raise BenchError(f"the {scope} scope has no configuration with {kind} arcs")
+    failures = []
+    measured = flow.run_arcs(folder / kind, runs, headers, BENCH_WORKERS, False, failures, [], f"{kind} bench")
+    if failures:
+        raise BenchError(f"{len(failures)} of {len(runs)} {kind} runs failed, first {failures[0][0]}: {failures[0][1]}")
+    worst, where = 0.0, ""
+    for key, delay, transition in plan:
+        configuration, _, arc, slew, load = key
+        for name, table, direct in (("delay", delay, measured[key][0]), ("transition", transition, measured[key][1])):
+            value = tristate.interpolate(*table, slew, load) * kit_header.time_scale
+            ratio = tristate.error_ratio(value, direct)
+            print(f"abrix: {configuration.name} {arc.name} {name} at slew {slew:g}, load {load:g}: table "
+                  f"{value * 1e9:.4f} ns, direct {direct * 1e9:.4f} ns, ratio {ratio:.3f}", file=sys.stderr)
+            if ratio > worst:
+                worst, where = ratio, f"{configuration.name} {arc.name} {name} at slew {slew:g}, load {load:g}"
+    print(f"abrix: worst in {where}", file=sys.stderr)
+    print(f"worst_error_ratio = {worst:.4f}")
+
+
 def record_reference(build="build", path=REFERENCE):
     """Record the pulldown of the cleanly prepared kit netlist at each corner's bench voltages."""
     configuration = cells.FIRST
@@ -566,9 +613,13 @@ def main(args):
             zfit_bench()
         elif args.name == "pair":
             pair_bench(args.build, args.scope)
+        elif args.name == "disable":
+            arc_bench(tristate.DISABLE, tristate.unseen_points, args.build, args.scope)
+        elif args.name == "enable":
+            arc_bench(tristate.ENABLE, tristate.check_points, args.build, args.scope)
         else:
             print(f"abrix: wrote {record_reference(args.build)}")
-    except (BenchError, flow.FlowError, jobs.JobError, ValueError, OSError) as error:
+    except (BenchError, flow.FlowError, jobs.JobError, ValueError, OSError, KeyError, liberty.LibertyError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells, flow, jobs, kit, netlist
+from . import cells, flow, jobs, kit, liberty, netlist
 
 CELL = "sky130_fd_io__top_gpiov2"
 
@@ -52,8 +52,13 @@ def command_sweep(args):
     # the model of an earlier run must not outlive a failed sweep
     flow.ibis_path(args.build, args.cell).unlink(missing_ok=True)
     flow.pair_ibis_path(args.build, args.cell).unlink(missing_ok=True)
+    for corner in args.corners:
+        liberty.library_path(args.build, args.cell, corner).unlink(missing_ok=True)
     stages = tuple(args.stages.split(",")) if args.stages else flow.STAGES
-    failures = flow.sweep(args.build, _configurations(args), _corners(args), args.jobs, stages=stages)
+    from . import tristate
+
+    failures = flow.sweep(args.build, _configurations(args), _corners(args), args.jobs, stages=stages,
+                          grid=tristate.GRIDS[args.scope])
     report = Path(args.build) / "run_report.md"
     lines = ["# Run report", "", f"Run: {run_name(args)}.", "", f"Stages: {', '.join(stages)}.", ""]
     if failures:
@@ -78,11 +83,23 @@ def command_ibis(args):
             print(f"abrix: LEFT OUT {name}: {'; '.join(misses)}", file=sys.stderr)
 
 
+def command_liberty(args):
+    written, left_out = flow.write_liberty(args.build, args.cell, _configurations(args), _corners(args),
+                                           flow.sweep_run_name(args.build), args.scope)
+    for path in written:
+        print(f"abrix: wrote {path}")
+    for corner, misses in left_out.items():
+        print(f"abrix: LEFT OUT {args.cell} at {corner}: {'; '.join(misses)}", file=sys.stderr)
+
+
 def command_report(args):
     from . import report
 
     path = report.write(args.build, args.cell, _configurations(args), _corners(args), flow.sweep_run_name(args.build),
                         Path(args.reports), args.scope)
+    print(f"abrix: wrote {path}")
+    path = report.write_arcs(args.build, args.cell, _configurations(args), _corners(args), flow.sweep_run_name(args.build),
+                             Path(args.reports), args.scope)
     print(f"abrix: wrote {path}")
 
 
@@ -95,7 +112,7 @@ def command_compare(args):
 
 
 def command_run(args):
-    for step in (command_netlist, command_sweep, command_ibis, command_compare, command_report):
+    for step in (command_netlist, command_sweep, command_ibis, command_liberty, command_compare, command_report):
         step(args)
 
 
@@ -121,6 +138,7 @@ def main(argv=None):
                         help="send jobs to a dask.distributed scheduler instead of the local pool")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, function in (("netlist", command_netlist), ("sweep", command_sweep), ("ibis", command_ibis),
+                           ("liberty", command_liberty),
                            ("compare", command_compare), ("report", command_report), ("run", command_run)):
         command = commands.add_parser(name)
         command.set_defaults(function=function, stages=None)
@@ -128,7 +146,7 @@ def main(argv=None):
             command.add_argument("--stages", metavar="LIST",
                                  help=f"comma-separated stages to sweep again, of {', '.join(flow.STAGES)} (default: all)")
     bench_parser = commands.add_parser("bench", help="a specification bench that signoff runs")
-    bench_parser.add_argument("name", choices=("iv", "ivref", "between", "zfit", "pair", "record-ref"))
+    bench_parser.add_argument("name", choices=("iv", "ivref", "between", "zfit", "pair", "enable", "disable", "record-ref"))
     bench_parser.set_defaults(function=command_bench)
     args = parser.parse_args(argv)
     jobs.set_scheduler(args.scheduler)

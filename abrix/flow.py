@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cache, cells, ibis, iv, jobs, kit, netlist, vin, vt, zfit
+from . import cache, cells, ibis, iv, jobs, kit, liberty, netlist, tristate, vin, vt, zfit
 
 
 class FlowError(RuntimeError):
@@ -56,13 +56,15 @@ def tables_folder(build, corner, cell):
 # stages and the netlist each output came from
 # ---------------------------------------------------------------------------
 
-STAGES = ("iv", "vin", "vt", "ac")
+STAGES = ("iv", "vin", "vt", "ac", "arcs")
+IBIS_STAGES = ("iv", "vin", "vt", "ac")
 # files of each stage beside a configuration's stem (vin's stem is the cell and VTRIP_SEL, see vin_path)
 STAGE_OUTPUTS = {
     "iv":  (".iv.csv", ".sweeps.csv"),
     "vt":  (".vt.csv", ".waveforms.csv", ".steps.json"),
     "ac":  (".zfit.json", ".zfit.csv", ".nodes.json"),
     "vin": (".vin.json",),
+    "arcs": (".arcs.json",),
 }
 
 
@@ -130,7 +132,7 @@ def prepare_netlist(build, cell, kit_name="sky130"):
 # sweep and measure
 # ---------------------------------------------------------------------------
 
-def sweep(build, configurations, corners, workers=None, progress=True, stages=STAGES):
+def sweep(build, configurations, corners, workers=None, progress=True, stages=STAGES, grid=None):
     """Simulate and reduce the measurements of the given stages; failed jobs are returned, never
     given a value. Each stage removes its old output before it writes, and names beside it the
     netlist that the output came from."""
@@ -140,6 +142,11 @@ def sweep(build, configurations, corners, workers=None, progress=True, stages=ST
         raise FlowError(f"no stage {', '.join(unknown) or 'given'}: the stages are {', '.join(STAGES)}")
     if "ac" in stages and "vin" not in stages:
         raise FlowError("the ac stage chooses the receiver states from the vin stage's thresholds, so it runs with vin")
+    if set(stages) == {"arcs"}:
+        failures, costs = [], []
+        _arcs(build, configurations, corners, grid, workers, progress, failures, costs)
+        _write_job_costs(build, costs, "arcs")
+        return failures
     plan, failures = [], []
     for configuration in configurations:
         path = netlist_path(build, configuration.cell)
@@ -325,7 +332,171 @@ def sweep(build, configurations, corners, workers=None, progress=True, stages=ST
             write_zfit_sweep(stem.with_suffix(".zfit.csv"), found)
         except ValueError as error:
             failures.append((f"zfit network {network.name}", str(error)))
+    if "arcs" in stages:
+        arc_costs = []
+        _arcs(build, configurations, corners, grid, workers, progress, failures, arc_costs)
+        _write_job_costs(build, arc_costs, "arcs")
     return failures
+
+
+def arcs_path(build, corner_name, cell, configuration):
+    return tables_folder(build, corner_name, cell) / f"{configuration.name}.arcs.json"
+
+
+def _arcs(build, configurations, corners, grid, workers, progress, failures, costs):
+    """The arcs stage: the disable definition at one point against the kit, then the grid of
+    every arc of each output configuration with one point of each arc again at half the step.
+    A configuration and corner with any failed run or check writes no tables."""
+    slews, loads = grid or tristate.GRIDS["sample"]
+    digest = netlist_digest(build, configurations[0].cell) if configurations else None
+    plans, checks = {}, {}
+    for configuration in configurations:
+        if not configuration.mode.output:
+            continue
+        for corner in corners:
+            stem = tables_folder(build, corner.name, configuration.cell) / configuration.name
+            stem.parent.mkdir(parents=True, exist_ok=True)
+            clear_stage(stem, "arcs")
+            label = f"arcs {configuration.name} {corner.name}"
+            try:
+                check_stage(stem, "ac", digest)
+                states = read_json(stem.with_suffix(".zfit.json"), "impedance fit")["states"]
+                header = liberty.read_header(kit.liberty(configuration.cell, corner.name), configuration.cell)
+                arcs = tristate.arcs(configuration.mode)
+                c_pad = {arc: tristate.pad_capacitance(states, arc) for arc in arcs}
+            except (FlowError, KeyError, TypeError, liberty.LibertyError, kit.KitError, tristate.NoArc) as error:
+                failures.append((label, f"{type(error).__name__ if isinstance(error, KeyError) else ''}{error}"))
+                continue
+            plans[(configuration, corner)] = (stem, header, arcs, c_pad)
+            if corner not in {key[1] for key in checks}:
+                # the definition at one point: the first configuration that makes disable arcs
+                disables = [arc for arc in arcs if arc.kind == tristate.DISABLE]
+                try:
+                    top = liberty.read(header.path)
+                    kit_tables = {arc: liberty.arc_table(top, configuration.cell, configuration,
+                                                         tristate.timing_type(configuration.mode, tristate.DISABLE),
+                                                         "cell_rise" if arc.rising else "cell_fall") for arc in disables}
+                except (liberty.LibertyError, tristate.NoArc) as error:
+                    failures.append((f"arcs disable definition {corner.name}", str(error)))
+                    continue
+                checks[(configuration, corner)] = kit_tables
+    netlist = {configuration.cell: netlist_path(build, configuration.cell) for configuration in configurations}
+
+    def maker(configuration, corner, arc, slew, load, scale=1.0, tag=""):
+        stem, header, _, c_pad = plans[(configuration, corner)]
+        return lambda stretch: tristate.job(configuration, corner, netlist[configuration.cell], arc, slew, load,
+                                            c_pad[arc], header, stretch, scale, tag)
+
+    # the disable definition, before any grid
+    definition_runs = {}
+    for (configuration, corner), kit_tables in checks.items():
+        for arc, (kit_slews, kit_loads, values) in kit_tables.items():
+            for load in tristate.definition_loads(kit_loads):
+                definition_runs[(configuration, corner, arc, float(kit_slews[0]), load)] = maker(configuration, corner, arc,
+                                                                                               float(kit_slews[0]), load)
+    headers = {key: plan[1] for key, plan in plans.items()}
+    measured = run_arcs(build, definition_runs, headers, workers, progress, failures, costs, "arcs definition")
+    definitions, refused = {}, set()
+    for (configuration, corner), kit_tables in checks.items():
+        for arc, (kit_slews, kit_loads, values) in kit_tables.items():
+            points = tristate.definition_loads(kit_loads)
+            keys = [(configuration, corner, arc, float(kit_slews[0]), load) for load in points]
+            if not all(key in measured for key in keys):
+                refused.add(corner)
+                continue
+            scale = plans[(configuration, corner)][1].time_scale
+            kit_delay = {load: float(numpy.interp(load, kit_loads, values[0])) * scale for load in points}
+            record = tristate.definition_record({key[4]: measured[key][0] for key in keys}, kit_delay)
+            record.update({"configuration": configuration.name, "slew": float(kit_slews[0])})
+            definitions.setdefault(corner, {})[arc.name] = record
+            if not record["passed"]:
+                refused.add(corner)
+                failures.append((f"arcs disable definition {configuration.name} {corner.name} {arc.name}",
+                                 f"{record['delay'][0] * 1e9:.4g} ns at {points[0]:g} pF against the kit's "
+                                 f"{record['kit_delay'][0] * 1e9:.4g} ns, rising {record['ratio']:.3f} times to "
+                                 f"{points[1]:g} pF against the kit's {record['kit_ratio']:.3f}"))
+    for corner in {key[1] for key in checks} - set(definitions):
+        refused.add(corner)
+    for key in [key for key in plans if key[1] in refused]:
+        failures.append((f"arcs {key[0].name} {key[1].name}", "no grid is run where the disable definition was not confirmed"))
+        del plans[key]
+    for key in [key for key in plans if key[1] not in {corner for _, corner in checks}]:
+        del plans[key]
+
+    # the grid, and one point of each arc again at half the step
+    grid_runs = {}
+    for (configuration, corner), (stem, header, arcs, c_pad) in plans.items():
+        for arc in arcs:
+            for slew in slews:
+                for load in loads:
+                    grid_runs[(configuration, corner, arc, slew, load)] = maker(configuration, corner, arc, slew, load)
+            slew, load = tristate.step_point(slews, loads)
+            grid_runs[(configuration, corner, arc, slew, load, "half")] = maker(configuration, corner, arc, slew, load,
+                                                                               0.5, "_half")
+    measured = run_arcs(build, grid_runs, headers, workers, progress, failures, costs, "arcs")
+    for (configuration, corner), (stem, header, arcs, c_pad) in plans.items():
+        keys = [key for key in grid_runs if key[:2] == (configuration, corner)]
+        if not all(key in measured for key in keys):
+            continue
+        tables, steps = {}, {}
+        for arc in arcs:
+            delay = numpy.array([[measured[(configuration, corner, arc, slew, load)][0] for load in loads] for slew in slews])
+            transition = numpy.array([[measured[(configuration, corner, arc, slew, load)][1] for load in loads]
+                                      for slew in slews])
+            tables[arc.name] = tristate.Table(tuple(slews), tuple(loads), delay, transition).record()
+            point = tristate.step_point(slews, loads)
+            steps[arc.name] = tristate.step_record(measured[(configuration, corner, arc, *point)],
+                                                   measured[(configuration, corner, arc, *point, "half")])
+            steps[arc.name]["point"] = list(point)
+        missed = [name for name, record in steps.items() if not record["passed"]]
+        if missed:
+            failures.append((f"arcs {configuration.name} {corner.name}",
+                             "the step check moved " + ", ".join(f"{name} by {max(steps[name]['delay_err_pct'], steps[name]['transition_err_pct']):.2f} %" for name in missed)
+                             + f", over {tristate.STEP_CHECK_PCT:g} %"))
+            continue
+        kinds = {kind: sum(1 for key in keys if key[2].kind == kind) for kind in (tristate.ENABLE, tristate.DISABLE)}
+        _write_json(stem.with_suffix(".arcs.json"), {
+            "corner": corner.name, "kit_header": str(header.path.name), "time_unit": header.attributes["time_unit"],
+            "slews": list(slews), "loads": list(loads), "c_pad": {arc.name: c_pad[arc] for arc in arcs},
+            "arcs": tables, "step_check": steps, "runs": kinds, "definition": definitions.get(corner, {})})
+        stamp_stage(stem, "arcs", build, configuration.cell)
+
+
+def run_arcs(build, runs, headers, workers, progress, failures, costs, what):
+    """(delay, transition) in seconds of each arc run, each run again at the next stretch of its
+    stop time while PAD has not reached its last threshold, and failed after the last.
+
+    runs maps a key (configuration, corner, arc, slew, load, ...) to make_job(stretch), and
+    headers maps (configuration, corner) to the kit header whose thresholds measure it."""
+    measured, tried = {}, {key: 0 for key in runs}
+    todo = list(runs)
+    while todo:
+        batch = [runs[key](tristate.STRETCHES[tried[key]]) for key in todo]
+        results = jobs.run(batch, build, workers, progress)
+        again = []
+        for key, job, result in zip(todo, batch, results):
+            configuration, corner, arc = key[:3]
+            header = headers[(configuration, corner)]
+            costs.append((f"{what} {arc.kind}", configuration, corner, job.label, result))
+            label = f"{what} {configuration.name} {corner.name} {arc.name} slew {key[3]:g} load {key[4]:g}"
+            if not result.ok:
+                failures.append((label, result.error))
+                continue
+            vectors = result.vectors
+            if tristate.short_of_last_threshold(arc, corner, header, vectors["time"], vectors["v(pad)"]):
+                if tried[key] + 1 < len(tristate.STRETCHES):
+                    tried[key] += 1
+                    again.append(key)
+                else:
+                    failures.append((label, f"PAD did not reach its last threshold at {tristate.STRETCHES[tried[key]]} "
+                                            f"times the stop time"))
+                continue
+            try:
+                measured[key] = tristate.measure(arc, corner, header, vectors["time"], vectors["v(pad)"], vectors["v(oe_n)"])
+            except tristate.NoArc as error:
+                failures.append((label, str(error)))
+        todo = again
+    return measured
 
 
 def _step_checked(build, final_runs, levels, workers, progress, failures, costs):
@@ -433,12 +604,13 @@ class _Attempt:
         return self.make(vt.STRETCHES[self.tried], self.expected, self.scale)
 
 
-def _write_job_costs(build, costs):
-    """Time points, core time and peak memory of every job of the sweep, for the budgets.
+def _write_job_costs(build, costs, part=None):
+    """Time points, core time and peak memory of every job of the sweep, for the budgets, in
+    job_costs.csv (the arcs stage in job_costs.arcs.csv).
 
     A job taken from the cache carries the figures of the run that made it.
     """
-    with open(Path(build) / "job_costs.csv", "w", newline="") as handle:
+    with open(Path(build) / f"job_costs{'.' + part if part else ''}.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["kind", "configuration", "corner", "job", "ok", "points", "core_seconds", "peak_mb"])
         for kind, configuration, corner, label, result in costs:
@@ -694,7 +866,7 @@ def write_ibis(build, cell, configurations, corners, run_name):
     for old in (ibis_path(build, cell), pair_ibis_path(build, cell), left_out_path(build, cell)):
         old.unlink(missing_ok=True)
     ibis_path(build, cell).parent.mkdir(parents=True, exist_ok=True)
-    check_stages(build, cell, configurations, corners)
+    check_stages(build, cell, configurations, corners, IBIS_STAGES)
     left_out = {configuration.name: misses for configuration in configurations
                 if (misses := step_misses(build, cell, configuration))}
     kept = [configuration for configuration in configurations if configuration.name not in left_out]
@@ -845,3 +1017,66 @@ def write_pair_ibis(build, cell, configuration, columns, single):
         pins=[("1", "PADP", pad_model), ("2", "PADN", pad_model), ("3", "VDDIO", "POWER"), ("4", "VSSIO", "GND")],
         models=list(single.models) + series, series_pins=[("1", "2", model.name) for model in series])
     return ibis.write(component, pair_ibis_path(build, cell))
+
+
+# ---------------------------------------------------------------------------
+# Liberty
+# ---------------------------------------------------------------------------
+
+def liberty_left_out_path(build, cell):
+    return Path(build) / "lib" / f"{cells.short_name(cell)}.left_out.json"
+
+
+def read_arcs(build, cell, configuration, corner):
+    """liberty.CellArcs of a configuration at a corner from the arcs stage, stamp checked."""
+    stem = tables_folder(build, corner.name, cell) / configuration.name
+    check_stage(stem, "arcs", netlist_digest(build, cell))
+    record = read_json(stem.with_suffix(".arcs.json"), "arc tables")
+    try:
+        tables = {name: tristate.Table.from_record(table) for name, table in record["arcs"].items()}
+        c_pad = record["c_pad"]
+        expected = {arc.name for arc in tristate.arcs(configuration.mode)}
+        if set(tables) != expected:
+            raise FlowError(f"{stem}.arcs.json holds {', '.join(sorted(tables))}, not the arcs {', '.join(sorted(expected))}")
+        first = next(iter(tables.values()))
+        c_rise = [value for name, value in c_pad.items() if name.endswith("_rise")]
+        c_fall = [value for name, value in c_pad.items() if name.endswith("_fall")]
+        return liberty.CellArcs(configuration, first.slews, first.loads, tables,
+                                max(c_rise) if c_rise else max(c_fall), max(c_fall) if c_fall else max(c_rise))
+    except (KeyError, TypeError, ValueError, tristate.NoArc) as error:
+        raise FlowError(f"{stem}.arcs.json is garbled: {error}") from None
+
+
+def write_liberty(build, cell, configurations, corners, run_name, scope):
+    """One library per corner. A corner where any output configuration has no arc tables keeps
+    the header alone: the cell is left out there, never one configuration's groups."""
+    written, left_out = [], {}
+    outputs = [configuration for configuration in configurations if configuration.mode.output]
+    if not outputs:
+        raise FlowError("no configuration of the scope drives PAD, so there is no three-state arc to write")
+    liberty_left_out_path(build, cell).unlink(missing_ok=True)
+    for corner in corners:
+        path = liberty.library_path(build, cell, corner.name)
+        path.unlink(missing_ok=True)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        header = liberty.read_header(kit.liberty(cell, corner.name), cell)
+        found, missing = [], []
+        for configuration in outputs:
+            try:
+                found.append(read_arcs(build, cell, configuration, corner))
+            except FlowError as error:
+                missing.append(f"{configuration.name}: {error}")
+        held = ", ".join(f"DM = {configuration.dm} at SLOW = {configuration.slow}" for configuration in outputs)
+        notes = [f"Run: {run_name}.", f"Scope: {scope}. It holds the configurations {held}"
+                 + (" alone, the CI sample; the full scope holds every output configuration." if scope == "sample" else "."),
+                 liberty.disable_definition(header),
+                 "The load index is the total PAD-net capacitance, PAD's own included."]
+        if missing:
+            left_out[corner.name] = missing
+            notes += [f"The cell is left out at {corner.name}, because a configuration has no arc tables:"] + missing
+            found = []
+        path.write_text(liberty.text(cell, corner, header, found, notes))
+        written.append(path)
+    if left_out:
+        _write_json(liberty_left_out_path(build, cell), left_out)
+    return written, left_out

@@ -28,14 +28,25 @@ built results.
      - high
      - Pull resistor and threshold read from the kit header (0.1 %), checked at one point
        against the kit's disable table before any grid; disable judged apart from enable.
-     - Not built yet: the Liberty arcs (step 4). Listed as ``plan:disable_definition``.
+     - The arcs stage (``abrix sweep --stages arcs``) runs both disable edges of the first output
+       configuration at the kit's load nearest 90 pF and at its last load, at its fastest slew,
+       before any grid, and stops the corner where the delay is not within a factor of 2 of the
+       kit's or its rise to the last load is not within 0.5 of the kit's (V2). At tt, DM = 110,
+       SLOW = 0: 1.372 ns at 90.3 pF against the kit's 2.278 ns (-39.8 %) for 1 to Z, rising 1.352
+       times to 551 pF against the kit's 1.048 (reports/gpiov2_arcs.md, section 2).
+       tests/test_liberty.py reads the header at each corner and refuses a garbled one;
+       tests/test_tristate.py holds the definition's bounds just inside and just past.
    * - R2
      - ``set_load 0.5`` reads as 1.617 pF total in OpenSTA; tables indexed by external load
        read 3.95 ns against 3.37 ns (+17 %).
      - high
      - Load index is the total PAD-net capacitance; the deck places the index less the PAD
        capacitance; signoff's placement measured at one point.
-     - Not built yet: step 4. Listed as ``plan:load_index_placement``.
+     - One point three ways (V3): the deck places the index less the PAD capacitance
+       (abrix/tristate.py); OpenSTA counts set_load plus the library's PAD capacitance
+       (tests/test_sta.py, within 1e-4 pF at each corner); signoff 1.6c places the whole index
+       outside the pad, 0.57 to 0.61 pF more. Its PAD items stand in signoff/pending with a
+       'tool:' reason, and the spec row ``enable`` re-simulates the same kinds of point.
    * - R3
      - Kit OUT to PAD fall delay 1.736 ns at 0.01 ns slew and 2.248 ns at 1.5 ns (ff); an IBIS
        model has no input-slew axis.
@@ -210,8 +221,8 @@ The following table gives each case and its outcome.
        study. The arcs line is measured when the arcs exist.
      - The step study in reports/review_runs.md: the rising [Ramp] edge at tt took 2,098
        time points at 1/500 and 434 at 1/100, and its 20 % to 80 % time moved by 0.43 %
-       (1.20 % at 1/50). The CI time is in the closing note. ``plan:ci_budget_arcs`` stands
-       for the arcs.
+       (1.20 % at 1/50). The arcs line is measured in reports/gpiov2_arcs.md, section 4, and
+       under V6.
    * - 3
      - One shared PAD sweep cannot fill the VDDIO-referenced tables: the [Pullup] row at 11 V
        needs PAD = -7.7 V at tt, which the sweep never reaches.
@@ -504,7 +515,9 @@ fix and the test or run that covers it. Figures of the sample run are those of t
      - Leaving out one `when` group or the disable arcs makes STA optimistic.
      - high
      - A miss leaves out the cell at that corner, never a `when` group or arcs.
-     - Not built yet: step 4. Listed as ``plan:liberty_writer``.
+     - ``flow.write_liberty`` writes the header alone at a corner where any output configuration
+       has no arc tables, and names the corner in build/lib/gpiov2.left_out.json and the
+       library's notes; tests/test_left_out.py plants a missing table.
    * - R23
      - The writer pairs models with configurations by position, so a model left out shifts the
        [Model Selector].
@@ -612,3 +625,75 @@ before commit 0adaf32. The following table gives each case, its fix and its cove
      - The clean-clone CI at commits 341aef2 and c6de5e7 (R12): faults 431 s and 362 s, spec
        555 s and 529 s, 48 and 41.5 minutes in all, over the 40 minutes that the repair asked for
        (``plan:ci_budget_40``).
+
+8. Review of the three-state arcs
+=================================
+
+Building the arcs and reading them with signoff 1.6c showed the following cases. The runs are at
+tt on the CI sample (DM = 110, SLOW = 0) unless the case says otherwise. The following table gives
+each case, its fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 25 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - At 2 pF the disabled PAD dips 3.3 mV, exactly the 0.1 % threshold, 0.79 ns after OE_N
+       and comes back before it is released at 1.19 ns. The first crossing gave 0.79 ns at a
+       step of 5 ps and 1.19 ns at 40 ps, so the table followed the step.
+     - high
+     - The delay is the departure: the last crossing of the threshold before PAD reaches its
+       first slew threshold, which a glitch that comes back does not make.
+     - tests/test_tristate.py (a glitch through the threshold is not counted); the step check
+       of each arc at the least load and fastest slew (reports/gpiov2_arcs.md, section 3).
+   * - V2
+     - With the header's definition the disable delay rises 1.30 (0 to Z) and 1.35 (1 to Z)
+       times from 90.3 pF to 551 pF; the kit's table rises 1.03 and 1.05 times. A bound of 0.1
+       on the rise refused the header's own definition.
+     - medium
+     - The definition is held to the kit within a factor of 2 at the nearer load, and its rise
+       within 0.5 of the kit's; a 10 % threshold misses both by far.
+     - tests/test_tristate.py; reports/gpiov2_arcs.md, section 2.
+   * - V3
+     - signoff's arcs check places the whole load index outside the pad. Its enable fall
+       transition at the index 5 pF read 1,044 ps against the table's 988.7 ps (-5.3 %).
+     - high
+     - The PAD items stand in signoff/pending with a 'tool:' reason; the ``enable`` bench
+       re-simulates the bends, a grid point and a point between with the index as the total.
+     - Spec row ``enable`` at every corner.
+   * - V4
+     - signoff's reference check reports N/A for gpiov2 at every corner ("the kit ships none
+       of its cells at tt, 1.8 V, 25 C"), so no kit median is printed, also with the library
+       named as the kit names it.
+     - medium
+     - None in step 4; ``plan:kitref`` stands for the kit comparison of step 5.
+     - ``signoff run --only reference`` on the tt library.
+   * - V5
+     - A three_state of OE_N alone says that PAD follows OUT in the modes that have no driver
+       (DM = 000, 001) and in the open-drain and open-source modes at the level they cannot
+       drive, which signoff's logic check sweeps.
+     - high
+     - three_state is made from the kit's drive modes: OE_N, each mode with no driver, DM = 100
+       with OUT high and DM = 101 with OUT low.
+     - tests/test_liberty.py; signoff's liberty check (0 arcs against the function) and logic
+       check in CI.
+   * - V6
+     - signoff's arcs check took 1,210 s at tt for the sample's four enable tables (20 runs of
+       its own), and its logic check ran over 35 minutes of one core at tt. Three corners of
+       these alone exceed 60 minutes on two cores.
+     - high
+     - None that the project can make: the checks are signoff's. The CI time is measured and
+       listed as ``plan:ci_budget_60``.
+     - The clean-clone CI run named in R12.
+   * - V7
+     - The disable delay is not linear in input slew: at 80 pF it is 1.606 ns at 1.0 ns slew,
+       while the table's rows at 0.5 ns and 1.5 ns give 1.680 ns between them (ratio 0.915 of
+       the bound).
+     - medium
+     - None in the sample's fixed grid; the full grid has six slews.
+     - Spec row ``disable`` at every corner.

@@ -72,7 +72,7 @@ def stamp(build, configurations, corners, cell="sky130_fd_io__top_gpiov2"):
     for corner in corners:
         for configuration in configurations:
             stem = flow.tables_folder(build, corner.name, cell) / configuration.name
-            for stage in ("iv", "vt", "ac"):
+            for stage in ("iv", "vt", "ac") + (("arcs",) if configuration.mode.output else ()):
                 flow.stamp_stage(stem, stage, build, cell)
         for vtrip in {configuration.vtrip for configuration in configurations}:
             flow.stamp_stage(flow.vin_stem(build, corner, cell, vtrip), "vin", build, cell)

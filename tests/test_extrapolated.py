@@ -6,7 +6,7 @@ import numpy
 import pytest
 from scipy.optimize import brentq
 
-from abrix import cells, flow, ibis, iv, jobs, kit, netlist, report, vt, zfit
+from abrix import cells, flow, ibis, iv, jobs, kit, netlist, report, tristate, vt, zfit
 
 import pair_tables
 
@@ -48,6 +48,22 @@ def _synthetic_tables(build, corners, configuration):
             waves[fixture] = (numpy.linspace(0, 4e-9, 9), numpy.linspace(start, end, 9))
         flow._write_waveforms(stem.with_suffix(".waveforms.csv"), waves)
         flow._write_json(flow.vin_path(build, corner, CELL, configuration.vtrip), {"vinl": 1.2, "vinh": 1.9 + 0.1 * scale})
+        if configuration.mode.output:
+            flow._write_json(stem.with_suffix(".arcs.json"), synthetic_arcs(configuration, scale))
+
+
+def synthetic_arcs(configuration, scale, slews=(0.01, 0.5, 1.5), loads=(2.0, 5.0, 12.0, 30.0, 60.0, 100.0)):
+    """An arcs stage record whose every table value differs: delay and transition grow with slew,
+    load, the arc's place and the corner's scale."""
+    grid_slews, grid_loads = numpy.meshgrid(slews, loads, indexing="ij")
+    arcs = {}
+    for place, arc in enumerate(tristate.arcs(configuration.mode), 1):
+        delay = (1 + 0.1 * place + 0.2 * grid_slews + 0.08 * grid_loads + 0.001 * grid_loads ** 1.5) * scale * 1e-9
+        transition = (0.3 + 0.05 * place + 0.01 * grid_slews + 0.09 * grid_loads) * scale * 1e-9
+        arcs[arc.name] = {"slews": list(slews), "loads": list(loads), "delay": delay.tolist(), "transition": transition.tolist()}
+    c_pad = {arc.name: (0.55 if arc.rising else 0.6) * 1e-12 * (1 + 0.01 * scale) for arc in tristate.arcs(configuration.mode)}
+    return {"slews": list(slews), "loads": list(loads), "arcs": arcs, "c_pad": c_pad, "step_check": {}, "definition": {},
+            "runs": {}}
 
 
 @pytest.mark.parametrize("temp, marked", [(150, True), (-41, True), (125, False), (-40, False)])

@@ -150,3 +150,22 @@ print(rows[-1], model["c_comp"]["typ"])
         assert pulldown < 0
     else:
         assert c_comp == pytest.approx(1e-13 * 1000, rel=1e-3)
+
+
+def test_sense_fault_build_writes_liberty_from_the_copied_tables(tmp_path):
+    # the build writes Liberty again; the senses it gives OE_N are printed here, and OpenSTA's and
+    # signoff's reading of them is left to signoff's liberty check
+    copy = clean_copy(tmp_path)
+    built(copy, by_name("oe_n_sense_inverted"))
+    output = printed(copy, """
+from abrix import cells, kit, liberty
+cell = cells.FIRST.cell
+for corner in kit.CORNERS:
+    top = liberty.read(liberty.library_path("build", cell, corner))
+    for group in liberty.timing_groups(top, cell):
+        print(corner, group.attributes["timing_type"], group.attributes["timing_sense"])
+""")
+    senses = [line.split() for line in output.strip().split("\n")]
+    assert len(senses) == 6
+    assert all(sense == ("positive_unate" if kind.startswith("three_state_enable") else "negative_unate")
+               for _, kind, sense in senses)

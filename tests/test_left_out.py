@@ -116,7 +116,7 @@ def test_the_writer_refuses_tables_of_another_netlist(three):
     assert not flow.ibis_path(three, CELL).exists()
 
 
-@pytest.mark.parametrize("stage", flow.STAGES)
+@pytest.mark.parametrize("stage", flow.IBIS_STAGES)
 def test_the_writer_refuses_a_stage_that_names_no_netlist(three, stage):
     corner = CORNERS[1]
     stem = (flow.vin_stem(three, corner, CELL, 0) if stage == "vin"
@@ -214,3 +214,50 @@ def test_finer_final_runs_where_the_step_check_misses(monkeypatch, dts, refineme
     # the final run kept is the finest that was checked against a finer one
     assert final_runs[key][2].scale == 1.0 / 2 ** min(refinements, vt.STEP_REFINEMENTS)
     assert final_runs[key][0].dt == pytest.approx(dts[final_runs[key][2].scale], rel=1e-3)
+
+
+# ---------------------------------------------------------------------------
+# Liberty: the cell is left out at a corner, never one configuration's groups
+# ---------------------------------------------------------------------------
+
+def test_every_corner_holds_every_configuration(three):
+    from abrix import liberty
+
+    written, left_out = flow.write_liberty(three, CELL, THREE, CORNERS, "test run", "full")
+    assert not left_out and len(written) == 3
+    for path in written:
+        groups = liberty.timing_groups(liberty.read(path), CELL)
+        assert {group.attributes["when"] for group in groups} == {liberty.when(configuration) for configuration in THREE}
+
+
+def test_a_missing_table_leaves_the_cell_out_at_its_corner_alone(three):
+    from abrix import liberty
+
+    (flow.tables_folder(three, "ss", CELL) / f"{THREE[2].name}.arcs.json").unlink()
+    written, left_out = flow.write_liberty(three, CELL, THREE, CORNERS, "test run", "full")
+    assert list(left_out) == ["ss"] and THREE[2].name in left_out["ss"][0]
+    assert flow.read_json(flow.liberty_left_out_path(three, CELL), "cells left out") == left_out
+    for path in written:
+        top = liberty.read(path)
+        if "_ss" in path.name:
+            # the header alone: no cell, so no configuration of DM = 110 stands without DM = 111
+            assert not top.find("cell")
+            assert "left out at ss" in path.read_text()
+        else:
+            assert len(liberty.timing_groups(top, CELL)) == 6
+
+
+def test_tables_of_another_netlist_are_refused(three):
+    stem = flow.tables_folder(three, "tt", CELL) / THREE[0].name
+    flow._stamp_path(stem, "arcs").write_text('{"stage": "arcs", "sha256": "0"}\n')
+    _, left_out = flow.write_liberty(three, CELL, THREE, CORNERS, "test run", "full")
+    assert list(left_out) == ["tt"] and "another netlist" in left_out["tt"][0]
+
+
+def test_a_garbled_arc_record_is_refused(three):
+    stem = flow.tables_folder(three, "ff", CELL) / THREE[1].name
+    record = flow.read_json(stem.with_suffix(".arcs.json"), "arcs")
+    del record["arcs"]["enable_fall"]
+    flow._write_json(stem.with_suffix(".arcs.json"), record)
+    with pytest.raises(FlowError, match="not the arcs"):
+        flow.read_arcs(three, CELL, THREE[1], CORNERS[2])

@@ -1,0 +1,129 @@
+=====================================
+gpiov2 Liberty: three-state arcs
+=====================================
+
+1. Library
+==========
+
+One library is written for each corner, build/lib/CORNER/sky130_fd_io__top_gpiov2_CORNER.lib,
+named ``abrix_sky130_fd_io__top_gpiov2_CORNER``. Its header is read by code from the kit's Liberty
+for the same cell and corner (abrix/liberty.py, ``read_header``): units, thresholds, slew derate,
+voltage_map, operating conditions, the pull resistances and the z-state threshold. The cell holds
+pg_pin groups for every supply, the inputs OE_N, OUT, SLOW and the bus DM, each with its related
+power and ground pins, and PAD.
+
+The following table gives the attributes of PAD.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Attribute
+     - Value
+   * - direction
+     - inout
+   * - function
+     - OUT
+   * - three_state
+     - OE_N, or a drive mode with no driver (DM = 000, 001), or DM = 100 with OUT high, or
+       DM = 101 with OUT low, made from the kit's drive modes
+   * - rise_capacitance
+     - C of Z_comm in the receiver state IN low, the largest of the configurations held
+   * - fall_capacitance
+     - C of Z_comm in the receiver state IN high, the largest of the configurations held
+   * - capacitance
+     - the mean of the two, the IBIS C_comp
+   * - timing
+     - one three_state_enable and one three_state_disable group per configuration, with
+       ``related_pin : "OE_N"``, ``when`` over DM and SLOW, and the single-edge types for the
+       open-drain and open-source modes
+
+The CI sample's library holds DM = 110 at SLOW = 0 alone and says so in its notes. The full scope
+holds every output configuration. Where any configuration has no arc tables at a corner, the
+library of that corner holds the header alone and names the reason, because a library without its
+slowest mode or its disable arcs would make STA optimistic.
+
+2. Measurement
+==============
+
+The deck is decks/tristate.sp. OE_N moves by a straight ramp whose slew thresholds span the
+table's input slew times the derate. OUT holds the level that PAD is driven to.
+
+The load index is the total PAD-net capacitance, as OpenSTA counts it (set_load plus the PAD pin
+capacitance). The deck's capacitor is the index less the PAD capacitance of the receiver state
+from which PAD moves.
+
+An enable arc (OE_N falling) starts with PAD held at the other rail through a switch that opens at
+the OE_N edge, and has no pull resistor. The delay runs from OE_N at the input threshold to PAD at
+the output threshold, and the transition between the slew thresholds.
+
+A disable arc (OE_N rising) has the kit header's pull resistor to the opposite rail: 1 kohm to
+VDDIO for 0 to Z (cell_rise), 1 kohm to VSSIO for 1 to Z (cell_fall). The delay runs from OE_N at
+the input threshold to the departure of PAD from its driven level by the z-state threshold (0.1 %
+of VDDIO): the last crossing of that level before PAD reaches its first slew threshold, so that a
+glitch that comes back is not counted. The transition is the time between the slew thresholds of
+that move, which the pull resistor and the total load set.
+
+An enable run stops 6 ns plus 0.16 ns a pF after the OE_N ramp, at a maximum step of 1 % of that
+time within 20 ps and 200 ps. A disable run stops 4 ns plus 1.8 RC after the ramp, at 4 % of RC
+within 20 ps and 4 ns. A run that stops before PAD reaches its last threshold is run again at
+twice, four and eight times the stop time.
+
+3. Checks before and within the grid
+====================================
+
+Before any grid is run, both disable edges of the first output configuration are run at the kit's
+load nearest 90 pF and at its last load, at the kit's fastest slew. The delay must lie within a
+factor of 2 of the kit's disable table at the nearer load, and its rise to the last load within 0.5
+of the kit's rise. A corner that misses runs no grid.
+
+One point of each arc, the fastest slew into the least load, is run again at half the step. A move
+of more than 2 % in delay or transition fails the configuration at that corner.
+
+4. Grids
+========
+
+The following table gives the grids.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 40 45
+
+   * - Scope
+     - Input slews (ns)
+     - Total loads (pF)
+   * - sample
+     - 0.01, 0.5, 1.5
+     - 2, 5, 12, 30, 60, 100
+   * - full
+     - 0.01, 0.1, 0.3, 0.6, 1.0, 1.5
+     - 2, 5, 12, 30, 60, 100, 220, 500
+
+The sample's columns sit closely at small loads, where the intrinsic delay and the PAD capacitance
+weigh most, and wider where delay and transition are near linear in load.
+
+5. Verification
+===============
+
+signoff's liberty check reads each library with OpenSTA and Yosys and compares pins, conditions and
+senses. Its arcs check simulates the enable tables; it places the whole index outside the pad, so
+its PAD items stand in signoff/pending with a 'tool:' reason. The following project benches print
+a spec row at every corner, each the worst error over max(5 %, 2 ps) against direct runs of
+signoff's netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Bench
+     - Points
+   * - enable
+     - the fastest slew at every load column inside the grid, the middle slew at the middle load,
+       and one point between grid points in both axes
+   * - disable
+     - the middle of the first slew interval with the middle of a middle load interval, and the
+       middle of the last interval in both axes
+
+tests/test_sta.py reads every written library with OpenSTA with no warning, checks the total
+PAD-net capacitance and an interpolated enable delay against OpenSTA, and maps a small design with
+a bidirectional port (core logic on sky130_fd_sc_hd, the pad from the written library) with Yosys.
