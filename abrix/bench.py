@@ -554,8 +554,9 @@ def arc_bench(kind, points, build="build", scope="sample"):
             transition = liberty.arc_table(top, cell, configuration, timing_type, f"{edge}_transition")
             for slew, load in points(delay[0], delay[1]):
                 key = (configuration, corner, arc, slew, load)
-                runs[key] = lambda stretch, c=configuration, a=arc, s=slew, l=load: tristate.spice_job(
-                    tristate.job(c, corner, netlist_path, a, s, l, c_pad[a.rising], kit_header, stretch), spice_header)
+                runs[key] = lambda stretch, part, c=configuration, a=arc, s=slew, l=load: tristate.spice_job(
+                    tristate.job(c, corner, netlist_path, a, s, l, c_pad[a.rising], kit_header, stretch, part=part),
+                    spice_header)
                 plan.append((key, delay, transition))
     if not plan:
         raise BenchError(f"the {scope} scope has no configuration with {kind} arcs")

@@ -384,37 +384,35 @@ def _arcs(build, configurations, corners, grid, workers, progress, failures, cos
 
     def maker(configuration, corner, arc, slew, load, scale=1.0, tag=""):
         stem, header, _, c_pad = plans[(configuration, corner)]
-        return lambda stretch: tristate.job(configuration, corner, netlist[configuration.cell], arc, slew, load,
-                                            c_pad[arc], header, stretch, scale, tag)
+        return lambda stretch, part: tristate.job(configuration, corner, netlist[configuration.cell], arc, slew, load,
+                                                  c_pad[arc], header, stretch, scale, tag, part)
 
     # the disable definition, before any grid
-    definition_runs = {}
+    definition_runs, kit_delays = {}, {}
     for (configuration, corner), kit_tables in checks.items():
-        for arc, (kit_slews, kit_loads, values) in kit_tables.items():
-            for load in tristate.definition_loads(kit_loads):
-                definition_runs[(configuration, corner, arc, float(kit_slews[0]), load)] = maker(configuration, corner, arc,
-                                                                                               float(kit_slews[0]), load)
+        scale = plans[(configuration, corner)][1].time_scale
+        for arc, kit_table in kit_tables.items():
+            slew, kit_delays[(configuration, corner, arc)] = tristate.kit_definition(kit_table, scale)
+            for load in kit_delays[(configuration, corner, arc)]:
+                definition_runs[(configuration, corner, arc, slew, load)] = maker(configuration, corner, arc, slew, load)
     headers = {key: plan[1] for key, plan in plans.items()}
     measured = run_arcs(build, definition_runs, headers, workers, progress, failures, costs, "arcs definition")
     definitions, refused = {}, set()
-    for (configuration, corner), kit_tables in checks.items():
-        for arc, (kit_slews, kit_loads, values) in kit_tables.items():
-            points = tristate.definition_loads(kit_loads)
-            keys = [(configuration, corner, arc, float(kit_slews[0]), load) for load in points]
-            if not all(key in measured for key in keys):
-                refused.add(corner)
-                continue
-            scale = plans[(configuration, corner)][1].time_scale
-            kit_delay = {load: float(numpy.interp(load, kit_loads, values[0])) * scale for load in points}
-            record = tristate.definition_record({key[4]: measured[key][0] for key in keys}, kit_delay)
-            record.update({"configuration": configuration.name, "slew": float(kit_slews[0])})
-            definitions.setdefault(corner, {})[arc.name] = record
-            if not record["passed"]:
-                refused.add(corner)
-                failures.append((f"arcs disable definition {configuration.name} {corner.name} {arc.name}",
-                                 f"{record['delay'][0] * 1e9:.4g} ns at {points[0]:g} pF against the kit's "
-                                 f"{record['kit_delay'][0] * 1e9:.4g} ns, rising {record['ratio']:.3f} times to "
-                                 f"{points[1]:g} pF against the kit's {record['kit_ratio']:.3f}"))
+    for (configuration, corner, arc), kit_delay in kit_delays.items():
+        keys = [key for key in definition_runs if key[:3] == (configuration, corner, arc)]
+        if not all(key in measured for key in keys):
+            refused.add(corner)
+            continue
+        record = tristate.definition_record({key[4]: measured[key][0] for key in keys}, kit_delay)
+        record.update({"configuration": configuration.name, "slew": keys[0][3]})
+        definitions.setdefault(corner, {})[arc.name] = record
+        if not record["passed"]:
+            refused.add(corner)
+            near, last = record["loads_pf"]
+            failures.append((f"arcs disable definition {configuration.name} {corner.name} {arc.name}",
+                             f"{record['delay'][0] * 1e9:.4g} ns at {near:g} pF against the kit's "
+                             f"{record['kit_delay'][0] * 1e9:.4g} ns, rising {record['ratio']:.3f} times to "
+                             f"{last:g} pF against the kit's {record['kit_ratio']:.3f}"))
     for corner in {key[1] for key in checks} - set(definitions):
         refused.add(corner)
     for key in [key for key in plans if key[1] in refused]:
@@ -426,32 +424,18 @@ def _arcs(build, configurations, corners, grid, workers, progress, failures, cos
     # the grid, and one point of each arc again at half the step
     grid_runs = {}
     for (configuration, corner), (stem, header, arcs, c_pad) in plans.items():
-        for arc in arcs:
-            for slew in slews:
-                for load in loads:
-                    grid_runs[(configuration, corner, arc, slew, load)] = maker(configuration, corner, arc, slew, load)
-            slew, load = tristate.step_point(slews, loads)
-            grid_runs[(configuration, corner, arc, slew, load, "half")] = maker(configuration, corner, arc, slew, load,
-                                                                               0.5, "_half")
+        for arc, slew, load, scale, tag in tristate.grid_points(arcs, slews, loads):
+            grid_runs[(configuration, corner, arc, slew, load, tag)] = maker(configuration, corner, arc, slew, load,
+                                                                            scale, f"_{tag}" if tag else "")
     measured = run_arcs(build, grid_runs, headers, workers, progress, failures, costs, "arcs")
     for (configuration, corner), (stem, header, arcs, c_pad) in plans.items():
         keys = [key for key in grid_runs if key[:2] == (configuration, corner)]
         if not all(key in measured for key in keys):
             continue
-        tables, steps = {}, {}
-        for arc in arcs:
-            delay = numpy.array([[measured[(configuration, corner, arc, slew, load)][0] for load in loads] for slew in slews])
-            transition = numpy.array([[measured[(configuration, corner, arc, slew, load)][1] for load in loads]
-                                      for slew in slews])
-            tables[arc.name] = tristate.Table(tuple(slews), tuple(loads), delay, transition).record()
-            point = tristate.step_point(slews, loads)
-            steps[arc.name] = tristate.step_record(measured[(configuration, corner, arc, *point)],
-                                                   measured[(configuration, corner, arc, *point, "half")])
-            steps[arc.name]["point"] = list(point)
-        missed = [name for name, record in steps.items() if not record["passed"]]
+        tables, steps, missed = tristate.reduce(arcs, slews, loads, {key[2:]: measured[key] for key in keys})
         if missed:
             failures.append((f"arcs {configuration.name} {corner.name}",
-                             "the step check moved " + ", ".join(f"{name} by {max(steps[name]['delay_err_pct'], steps[name]['transition_err_pct']):.2f} %" for name in missed)
+                             "the step check moved " + ", ".join(f"{name} by {error:.2f} %" for name, error in missed.items())
                              + f", over {tristate.STEP_CHECK_PCT:g} %"))
             continue
         kinds = {kind: sum(1 for key in keys if key[2].kind == kind) for kind in (tristate.ENABLE, tristate.DISABLE)}
@@ -463,39 +447,50 @@ def _arcs(build, configurations, corners, grid, workers, progress, failures, cos
 
 
 def run_arcs(build, runs, headers, workers, progress, failures, costs, what):
-    """(delay, transition) in seconds of each arc run, each run again at the next stretch of its
-    stop time while PAD has not reached its last threshold, and failed after the last.
+    """(delay, transition) in seconds of each arc point, each run again at the next stretch of its
+    stop time while PAD has not reached the last level it needs, and failed after the last.
 
-    runs maps a key (configuration, corner, arc, slew, load, ...) to make_job(stretch), and
-    headers maps (configuration, corner) to the kit header whose thresholds measure it."""
-    measured, tried = {}, {key: 0 for key in runs}
-    todo = list(runs)
+    runs maps a key (configuration, corner, arc, slew, load, ...) to make_job(stretch, part), one
+    job for each of tristate.parts(arc), and headers maps (configuration, corner) to the kit
+    header whose thresholds measure it."""
+    found, tried = {}, {}
+    todo = [(key, part) for key in runs for part in tristate.parts(key[2])]
+    for item in todo:
+        tried[item] = 0
     while todo:
-        batch = [runs[key](tristate.STRETCHES[tried[key]]) for key in todo]
+        batch = [runs[key](tristate.STRETCHES[tried[(key, part)]], part) for key, part in todo]
         results = jobs.run(batch, build, workers, progress)
         again = []
-        for key, job, result in zip(todo, batch, results):
+        for (key, part), job, result in zip(todo, batch, results):
             configuration, corner, arc = key[:3]
             header = headers[(configuration, corner)]
             costs.append((f"{what} {arc.kind}", configuration, corner, job.label, result))
-            label = f"{what} {configuration.name} {corner.name} {arc.name} slew {key[3]:g} load {key[4]:g}"
+            label = f"{what} {configuration.name} {corner.name} {arc.name} {part or 'run'} slew {key[3]:g} load {key[4]:g}"
             if not result.ok:
                 failures.append((label, result.error))
                 continue
             vectors = result.vectors
-            if tristate.short_of_last_threshold(arc, corner, header, vectors["time"], vectors["v(pad)"]):
-                if tried[key] + 1 < len(tristate.STRETCHES):
-                    tried[key] += 1
-                    again.append(key)
+            if tristate.short_of_last_threshold(arc, corner, header, vectors["time"], vectors["v(pad)"], part):
+                if tried[(key, part)] + 1 < len(tristate.STRETCHES):
+                    tried[(key, part)] += 1
+                    again.append((key, part))
                 else:
-                    failures.append((label, f"PAD did not reach its last threshold at {tristate.STRETCHES[tried[key]]} "
-                                            f"times the stop time"))
+                    failures.append((label, f"PAD did not reach the last level it needs at "
+                                            f"{tristate.STRETCHES[tried[(key, part)]]} times the stop time"))
                 continue
             try:
-                measured[key] = tristate.measure(arc, corner, header, vectors["time"], vectors["v(pad)"], vectors["v(oe_n)"])
+                found[(key, part)] = tristate.measure(arc, corner, header, vectors["time"], vectors["v(pad)"],
+                                                      vectors["v(oe_n)"], part)
             except tristate.NoArc as error:
                 failures.append((label, str(error)))
         todo = again
+    measured = {}
+    for key in runs:
+        values = [found.get((key, part)) for part in tristate.parts(key[2])]
+        if all(value is not None for value in values):
+            delay = next(value[0] for value in values if value[0] is not None)
+            transition = next(value[1] for value in values if value[1] is not None)
+            measured[key] = (delay, transition)
     return measured
 
 

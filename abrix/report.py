@@ -392,13 +392,17 @@ def write_arcs(build, cell, configurations, corners, run_name, folder, scope="sa
                                  f"{error:+.1f} | {check['ratio']:.3f} | {check['kit_ratio']:.3f} | "
                                  f"{'yes' if check['passed'] else 'no'} |")
     lines += ["", "## 3. Step check", "",
-              f"One point of each arc (the fastest slew into the least load) is run again at half the step. The bound is "
-              f"{tristate.STEP_CHECK_PCT:g} % on delay and transition.", "",
-              "| Configuration | Corner | Arc | Delay (%) | Transition (%) | Passed |", "|---|---|---|---|---|---|"]
+              f"Two points of each arc (the fastest slew into the least load, and the slowest slew into the middle load) "
+              f"are run again at half the step. The bound is {tristate.STEP_CHECK_PCT:g} % on delay and transition.", "",
+              "| Configuration | Corner | Arc | Slew (ns) | Load (pF) | Delay (%) | Transition (%) | Passed |",
+              "|---|---|---|---|---|---|---|---|"]
     for (configuration, corner), record in records.items():
-        for name, check in record["step_check"].items():
-            lines.append(f"| {configuration.name} | {corner.name} | {name} | {check['delay_err_pct']:.3f} | "
-                         f"{check['transition_err_pct']:.3f} | {'yes' if check['passed'] else 'no'} |")
+        for name, checks in record["step_check"].items():
+            for check in checks:
+                slew, load = check["point"]
+                lines.append(f"| {configuration.name} | {corner.name} | {name} | {slew:g} | {load:g} | "
+                             f"{check['delay_err_pct']:.3f} | {check['transition_err_pct']:.3f} | "
+                             f"{'yes' if check['passed'] else 'no'} |")
     costs = _arc_costs(build)
     lines += ["", "## 4. Runs", "", "Enable and disable runs are counted apart. The figures are those of the runs that "
               "made the tables; a run taken from the cache counts with the figures of the run that made it.", "",

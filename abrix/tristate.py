@@ -31,8 +31,10 @@ GRIDS = {"sample": (SAMPLE_SLEWS, SAMPLE_LOADS), "full": (FULL_SLEWS, FULL_LOADS
 
 # time step rules. An enable run stops a while after its expected 80 % point and is stretched
 # where PAD has not reached it; its maximum step is a share of its length within fixed bounds.
-# A disable run follows PAD through the pull resistor to its last slew threshold, about 1.6 RC
-# after the release, at a step of a share of that RC.
+# A disable point takes two runs. The delay run stops soon after the release at a fine step,
+# because PAD leaves its driven level by only the z-state threshold, and a coarse step there
+# moved the delay by up to 7 % at tt. The transition run follows PAD through the pull resistor
+# to its last slew threshold, about 1.6 RC after the release, at a step of a share of that RC.
 ENABLE_STOP_BASE = 6e-9          # after the end of the OE_N ramp, before the load's share
 ENABLE_STOP_PER_PF = 0.16e-9     # stop time added for each pF of total load
 ENABLE_STEP_SHARE = 0.01
@@ -41,6 +43,9 @@ DISABLE_STOP_BASE = 4e-9         # to the z-state threshold, after the end of th
 DISABLE_STOP_RC = 1.8            # RC of the pull resistor and the total load, to the last slew threshold
 DISABLE_STEP_RC = 0.04
 DISABLE_STEP_BOUNDS = (20e-12, 4e-9)
+DELAY_WINDOW = 3e-9              # a disable delay run, after the end of the OE_N ramp
+DELAY_STEP = 40e-12
+DEPARTED = 2.0                   # PAD at the end of a delay run, in z-state thresholds from its driven level
 STRETCHES = (1, 2, 4, 8)         # stop times tried in turn while PAD has not reached its last threshold
 
 ENABLE, DISABLE = "enable", "disable"
@@ -107,25 +112,35 @@ def ramp_time(slew, header):
     return slew * header.time_scale * header.slew_derate / header.slew_span
 
 
-def window(arc, slew, load, header, stretch=1):
+def parts(arc):
+    """The runs of one point: one for an enable arc, a delay run and a transition run for a
+    disable arc."""
+    return ("",) if arc.kind == ENABLE else ("delay", "transition")
+
+
+def window(arc, slew, load, header, stretch=1, part=""):
     """(stop time, maximum step) of a run, from the edge and the load in pF."""
     start = EDGE_AT + ramp_time(slew, header)
     if arc.kind == ENABLE:
         length = ENABLE_STOP_BASE + ENABLE_STOP_PER_PF * load
         low, high = ENABLE_STEP_BOUNDS
         return start + length * stretch, min(high, max(low, ENABLE_STEP_SHARE * length))
+    if part not in parts(arc):
+        raise NoArc(f"a disable point has no {part!r} run")
+    if part == "delay":
+        return start + DELAY_WINDOW * stretch, DELAY_STEP
     rc = header.pull_resistance(arc.rising) * load * header.capacitance_scale
     low, high = DISABLE_STEP_BOUNDS
     return start + (DISABLE_STOP_BASE + DISABLE_STOP_RC * rc) * stretch, min(high, max(low, DISABLE_STEP_RC * rc))
 
 
-def job(configuration, corner, netlist, arc, slew, load, c_pad, header, stretch=1, step_scale=1.0, tag=""):
+def job(configuration, corner, netlist, arc, slew, load, c_pad, header, stretch=1, step_scale=1.0, tag="", part=""):
     """One transistor-level run of an arc at input slew (ns) and total load (pF)."""
     if load * header.capacitance_scale <= c_pad:
         raise NoArc(f"the total load {load:g} pF is not above the PAD's own capacitance {c_pad * 1e12:.4g} pF")
     high_in, high_pad = corner.vccd, corner.vddio
     ramp = ramp_time(slew, header)
-    stop, step = window(arc, slew, load, header, stretch)
+    stop, step = window(arc, slew, load, header, stretch, part)
     step *= step_scale
     if arc.kind == ENABLE:
         values = {"oe_from": high_in, "oe_to": 0.0, "out": high_in if arc.rising else 0.0,
@@ -136,7 +151,7 @@ def job(configuration, corner, netlist, arc, slew, load, c_pad, header, stretch=
                   "v_hold": 0.0, "hold": 0.0}
     values.update({"edge_at": EDGE_AT, "edge_end": EDGE_AT + ramp, "hold_end": EDGE_AT + HOLD_RELEASE,
                    "c_deck": load * header.capacitance_scale - c_pad, "step": step, "stop": stop, "max_step": step})
-    label = f"arc_{configuration.name}_{corner.name}_{arc.name}_s{slew:g}_c{load:g}{tag}"
+    label = f"arc_{configuration.name}_{corner.name}_{arc.name}_s{slew:g}_c{load:g}{'_' + part if part else ''}{tag}"
     return Job("tristate", corner, configuration, netlist, values, ("time", "v(pad)", "v(oe_n)"), label)
 
 
@@ -182,8 +197,7 @@ def departure(time, wave, level, rising, after, before):
     return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
 
 
-def measure(arc, corner, header, time, pad, oe_n):
-    """(delay, transition) in seconds of one run by the header's thresholds."""
+def _vectors(time, pad, oe_n):
     try:
         time, pad, oe_n = (numpy.asarray(vector, dtype=float) for vector in (time, pad, oe_n))
     except (TypeError, ValueError):
@@ -191,37 +205,62 @@ def measure(arc, corner, header, time, pad, oe_n):
     if (any(vector.ndim != 1 for vector in (time, pad, oe_n)) or len(time) < 3 or not len(time) == len(pad) == len(oe_n)
             or not all(numpy.all(numpy.isfinite(vector)) for vector in (time, pad, oe_n))):
         raise NoArc("waveform is empty, ragged or not finite")
-    oe_rising = arc.kind == DISABLE
-    t_in = crossing(time, oe_n, header.input_threshold(oe_rising) * corner.vccd, oe_rising, 0.0)
+    return time, pad, oe_n
+
+
+def _driven(arc, corner, header, time, pad):
+    """PAD's driven level before a disable edge, which must lie short of the first slew threshold."""
+    driven = float(numpy.interp(EDGE_AT, time, pad))
+    lower, upper = header.slew_thresholds(arc.rising)
+    if arc.rising and driven > lower * corner.vddio or not arc.rising and driven < upper * corner.vddio:
+        raise NoArc(f"the driven level {driven:.4g} V lies past the first slew threshold")
+    return driven
+
+
+def measure(arc, corner, header, time, pad, oe_n, part=""):
+    """(delay, transition) in seconds of one run by the header's thresholds; a disable delay run
+    gives (delay, None) and a disable transition run (None, transition)."""
+    time, pad, oe_n = _vectors(time, pad, oe_n)
     swing = corner.vddio
     lower, upper = header.slew_thresholds(arc.rising)
+    if arc.kind == ENABLE or part == "transition":
+        if arc.kind == DISABLE:
+            _driven(arc, corner, header, time, pad)
+        low, high = (crossing(time, pad, share * swing, arc.rising, EDGE_AT) for share in (lower, upper))
+        transition = abs(high - low) / header.slew_derate
+        if arc.kind == DISABLE:
+            return None, transition
+    oe_rising = arc.kind == DISABLE
+    t_in = crossing(time, oe_n, header.input_threshold(oe_rising) * corner.vccd, oe_rising, 0.0)
     if arc.kind == ENABLE:
         t_out = crossing(time, pad, header.output_threshold(arc.rising) * swing, arc.rising, EDGE_AT)
-        low, high = (crossing(time, pad, share * swing, arc.rising, EDGE_AT) for share in (lower, upper))
-    else:
-        driven = float(numpy.interp(EDGE_AT, time, pad))
-        levels = [share * swing for share in (lower, upper)]
-        if arc.rising and driven > levels[0] or not arc.rising and driven < levels[1]:
-            raise NoArc(f"the driven level {driven:.4g} V lies past the first slew threshold")
-        low, high = (crossing(time, pad, level, arc.rising, EDGE_AT) for level in levels)
-        # the move away from the driven level towards the pull's rail, from which PAD goes on
-        # to the first slew threshold without coming back
+    elif part == "delay":
+        # the move away from the driven level towards the pull's rail, from which PAD goes on to
+        # DEPARTED thresholds by the end of the run without coming back
+        driven = _driven(arc, corner, header, time, pad)
         step = header.zstate_share * swing
-        t_out = departure(time, pad, driven + step if arc.rising else driven - step, arc.rising, EDGE_AT,
-                          low if arc.rising else high)
+        if not (pad[-1] - driven if arc.rising else driven - pad[-1]) >= DEPARTED * step:
+            raise NoArc(f"PAD is not {DEPARTED:g} z-state thresholds from its driven level by the end of the run")
+        t_out = departure(time, pad, driven + step if arc.rising else driven - step, arc.rising, EDGE_AT, time[-1])
+    else:
+        raise NoArc(f"a disable point has no {part!r} run")
     delay = t_out - t_in
-    transition = abs(high - low) / header.slew_derate
     if not delay > 0:
         raise NoArc(f"PAD crossed before OE_N did ({delay * 1e12:.3g} ps)")
-    return delay, transition
+    return (delay, transition) if arc.kind == ENABLE else (delay, None)
 
 
-def short_of_last_threshold(arc, corner, header, time, pad):
-    """Whether a run stopped before PAD reached the last threshold that the measurement needs."""
+def short_of_last_threshold(arc, corner, header, time, pad, part=""):
+    """Whether a run stopped before PAD reached the last level that the measurement needs."""
+    pad = numpy.asarray(pad, dtype=float)
+    time = numpy.asarray(time, dtype=float)
+    if part == "delay":
+        driven = float(numpy.interp(EDGE_AT, time, pad))
+        step = DEPARTED * header.zstate_share * corner.vddio
+        return not (pad[-1] - driven >= step if arc.rising else driven - pad[-1] >= step)
     lower, upper = header.slew_thresholds(arc.rising)
     last = (upper if arc.rising else lower) * corner.vddio
-    pad = numpy.asarray(pad, dtype=float)
-    after = numpy.asarray(time) > EDGE_AT
+    after = time > EDGE_AT
     return not numpy.any(pad[after] >= last) if arc.rising else not numpy.any(pad[after] <= last)
 
 
@@ -332,6 +371,13 @@ def step_point(slews, loads):
     return min(slews), min(loads)
 
 
+def step_points(slews, loads):
+    """The grid points that the step check runs again: step_point, and the slowest slew into the
+    middle load, where the OE_N ramp is longest."""
+    ordered = sorted(loads)
+    return [step_point(slews, loads), (max(slews), ordered[len(ordered) // 2])]
+
+
 def step_record(final, second):
     """(delay, transition) of a grid run against a run at half the step, errors in percent."""
     errors = [abs(a - b) / b * 100 for a, b in zip(final, second)]
@@ -364,3 +410,45 @@ def check_points(slews, loads):
     points.append((slews[middle], loads[len(loads) // 2]))
     points.append(((slews[middle - 1] + slews[middle]) / 2, (loads[-3] + loads[-2]) / 2))
     return points
+
+
+# ---------------------------------------------------------------------------
+# grid runs and their reduction
+# ---------------------------------------------------------------------------
+
+HALF = "half"
+
+
+def grid_points(arcs, slews, loads):
+    """(arc, slew, load, step scale, tag) of every grid run, and of each arc's run at half the
+    step at step_point."""
+    points = [(arc, slew, load, 1.0, "") for arc in arcs for slew in slews for load in loads]
+    return points + [(arc, slew, load, 0.5, HALF) for arc in arcs for slew, load in step_points(slews, loads)]
+
+
+def reduce(arcs, slews, loads, measured):
+    """(tables, step checks, arcs that missed the step check) from measured, which maps
+    (arc, slew, load, tag) to (delay, transition) in seconds. Each arc's step check is a list of
+    one record for each of step_points."""
+    tables, steps = {}, {}
+    for arc in arcs:
+        delay = numpy.array([[measured[(arc, slew, load, "")][0] for load in loads] for slew in slews])
+        transition = numpy.array([[measured[(arc, slew, load, "")][1] for load in loads] for slew in slews])
+        tables[arc.name] = Table(tuple(slews), tuple(loads), delay, transition).record()
+        steps[arc.name] = []
+        for point in step_points(slews, loads):
+            record = step_record(measured[(arc, *point, "")], measured[(arc, *point, HALF)])
+            record["point"] = list(point)
+            steps[arc.name].append(record)
+    missed = {name: max(max(record["delay_err_pct"], record["transition_err_pct"]) for record in records)
+              for name, records in steps.items() if not all(record["passed"] for record in records)}
+    return tables, steps, missed
+
+
+def kit_definition(kit_table, time_scale):
+    """(slew, {load: kit delay in seconds}) of the definition check from the kit's disable table
+    (slews, loads, values in the library's units): its fastest slew at definition_loads."""
+    slews, loads, values = kit_table
+    row = int(numpy.argmin(slews))
+    return float(slews[row]), {load: float(values[row][list(loads).index(load)]) * time_scale
+                               for load in definition_loads(loads)}

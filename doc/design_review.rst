@@ -645,12 +645,18 @@ each case, its fix and its cover.
    * - V1
      - At 2 pF the disabled PAD dips 3.3 mV, exactly the 0.1 % threshold, 0.79 ns after OE_N
        and comes back before it is released at 1.19 ns. The first crossing gave 0.79 ns at a
-       step of 5 ps and 1.19 ns at 40 ps, so the table followed the step.
+       step of 5 ps and 1.19 ns at 40 ps, so the table followed the step. With one run a point
+       at a step of 4 % of RC, the delays at 0.5 ns and 1.5 ns slew and 5 to 30 pF moved by up to
+       7.4 % against a run at 2 %, and the table was not monotonic in slew, while the step check
+       at the least load passed.
      - high
-     - The delay is the departure: the last crossing of the threshold before PAD reaches its
-       first slew threshold, which a glitch that comes back does not make.
-     - tests/test_tristate.py (a glitch through the threshold is not counted); the step check
-       of each arc at the least load and fastest slew (reports/gpiov2_arcs.md, section 3).
+     - The delay is the departure: the last crossing of the threshold, by the end of a short
+       delay run at a 40 ps step, with PAD two thresholds away at its end. The transition comes
+       from a second run that follows the RC. The step check runs two points of each arc, the
+       second at the slowest slew into the middle load.
+     - tests/test_tristate.py (a glitch through the threshold is not counted, a delay run that
+       ends short of two thresholds); the step check at both points of each arc
+       (reports/gpiov2_arcs.md, section 3).
    * - V2
      - With the header's definition the disable delay rises 1.30 (0 to Z) and 1.35 (1 to Z)
        times from 90.3 pF to 551 pF; the kit's table rises 1.03 and 1.05 times. A bound of 0.1
@@ -691,9 +697,9 @@ each case, its fix and its cover.
        listed as ``plan:ci_budget_60``.
      - The clean-clone CI run named in R12.
    * - V7
-     - The disable delay is not linear in input slew: at 80 pF it is 1.606 ns at 1.0 ns slew,
-       while the table's rows at 0.5 ns and 1.5 ns give 1.680 ns between them (ratio 0.915 of
-       the bound).
+     - With the single disable run of V1, the disable delay at 80 pF read 1.606 ns at 1.0 ns
+       slew against 1.680 ns between the table's rows at 0.5 ns and 1.5 ns (ratio 0.915 of the
+       disable bench's bound).
      - medium
-     - None in the sample's fixed grid; the full grid has six slews.
+     - The fine delay run of V1; the tables are then monotonic in slew and load at tt.
      - Spec row ``disable`` at every corner.

@@ -58,16 +58,19 @@ the OE_N edge, and has no pull resistor. The delay runs from OE_N at the input t
 the output threshold, and the transition between the slew thresholds.
 
 A disable arc (OE_N rising) has the kit header's pull resistor to the opposite rail: 1 kohm to
-VDDIO for 0 to Z (cell_rise), 1 kohm to VSSIO for 1 to Z (cell_fall). The delay runs from OE_N at
-the input threshold to the departure of PAD from its driven level by the z-state threshold (0.1 %
-of VDDIO): the last crossing of that level before PAD reaches its first slew threshold, so that a
-glitch that comes back is not counted. The transition is the time between the slew thresholds of
-that move, which the pull resistor and the total load set.
+VDDIO for 0 to Z (cell_rise), 1 kohm to VSSIO for 1 to Z (cell_fall). Each point takes two runs.
+The delay run measures from OE_N at the input threshold to the departure of PAD from its driven
+level by the z-state threshold (0.1 % of VDDIO): the last crossing of that level before the end of
+the run, by which PAD must be two thresholds away, so that a glitch that comes back is not counted.
+The transition run gives the time between the slew thresholds of the move towards the pull's rail,
+which the pull resistor and the total load set.
 
 An enable run stops 6 ns plus 0.16 ns a pF after the OE_N ramp, at a maximum step of 1 % of that
-time within 20 ps and 200 ps. A disable run stops 4 ns plus 1.8 RC after the ramp, at 4 % of RC
-within 20 ps and 4 ns. A run that stops before PAD reaches its last threshold is run again at
-twice, four and eight times the stop time.
+time within 20 ps and 200 ps. A disable delay run stops 3 ns after the ramp at a step of 40 ps,
+because PAD moves by only 3.3 mV at tt and a coarse step moved the delay by up to 7 %. A disable
+transition run stops 4 ns plus 1.8 RC after the ramp, at 4 % of RC within 20 ps and 4 ns. A run
+that stops before PAD reaches the last level it needs is run again at twice, four and eight times
+the stop time.
 
 3. Checks before and within the grid
 ====================================
@@ -77,7 +80,8 @@ load nearest 90 pF and at its last load, at the kit's fastest slew. The delay mu
 factor of 2 of the kit's disable table at the nearer load, and its rise to the last load within 0.5
 of the kit's rise. A corner that misses runs no grid.
 
-One point of each arc, the fastest slew into the least load, is run again at half the step. A move
+Two points of each arc, the fastest slew into the least load and the slowest slew into the middle
+load, are run again at half the step. A move
 of more than 2 % in delay or transition fails the configuration at that corner.
 
 4. Grids

@@ -137,14 +137,14 @@ def test_enable_window(header):
 def test_disable_window_of_each_pull(split_header, arc, rc):
     start = tristate.EDGE_AT + 0.5 * NS / 0.6
 
-    stop, step = tristate.window(arc, 0.5, 12.0, split_header)
+    stop, step = tristate.window(arc, 0.5, 12.0, split_header, part="transition")
     assert stop == pytest.approx(start + 4 * NS + 1.8 * rc, rel=1e-12)
     assert step == pytest.approx(0.04 * rc, rel=1e-12)
 
 
 @pytest.mark.parametrize("load, step", [(0.4, 20 * PS), (200.0, 4 * NS)])
 def test_disable_step_bounds(header, load, step):
-    assert tristate.window(DISABLE_RISE, 0.01, load, header)[1] == step
+    assert tristate.window(DISABLE_RISE, 0.01, load, header, part="transition")[1] == step
 
 
 # enable runs hold PAD at the rail it leaves; disable runs pull it towards the opposite rail
@@ -158,18 +158,19 @@ JOB_VALUES = {
 
 @pytest.mark.parametrize("arc", [ENABLE_RISE, ENABLE_FALL, DISABLE_RISE, DISABLE_FALL], ids=lambda arc: arc.name)
 def test_job_values(split_header, pad_netlist, arc):
-    job = tristate.job(cells.FIRST, TT, pad_netlist, arc, 0.5, 12.0, 1.1 * PF, split_header)
+    part = tristate.parts(arc)[-1]
+    job = tristate.job(cells.FIRST, TT, pad_netlist, arc, 0.5, 12.0, 1.1 * PF, split_header, part=part)
 
     for name, value in JOB_VALUES[arc.name].items():
         assert job.values[name] == pytest.approx(value, rel=1e-12), name
     assert job.values["edge_at"] == tristate.EDGE_AT
     assert job.values["edge_end"] - job.values["edge_at"] == pytest.approx(0.5 * NS / 0.6, rel=1e-9)
     assert job.values["c_deck"] == pytest.approx(12 * PF - 1.1 * PF, rel=1e-12)
-    assert job.label == f"arc_{cells.FIRST.name}_tt_{arc.name}_s0.5_c12"
+    assert job.label == f"arc_{cells.FIRST.name}_tt_{arc.name}_s0.5_c12" + (f"_{part}" if part else "")
 
 
 def test_job_deck_text(split_header, pad_netlist):
-    job = tristate.job(cells.FIRST, TT, pad_netlist, DISABLE_FALL, 0.5, 12.0, 1.1 * PF, split_header)
+    job = tristate.job(cells.FIRST, TT, pad_netlist, DISABLE_FALL, 0.5, 12.0, 1.1 * PF, split_header, part="delay")
     control = job.filled()[2]
 
     assert "alter @voe_n[pwl] = [ 0 0 1e-09 0 1.833333333e-09 1.8 ]" in control
@@ -279,7 +280,7 @@ def test_measure_disable_rise(header):
     delay = 1.4 * NS + 1.0 * NS * 3.3 / 5.0 - T_IN
     transition = 1 * NS * math.log(4)
 
-    found = tristate.measure(DISABLE_RISE, TT, header, GRID, pad, oe_n(False))
+    found = disable_measured(DISABLE_RISE, header, pad)
     assert found == pytest.approx((delay, transition), rel=1e-4)
     assert found == pytest.approx((0.96 * NS, 1.386294 * NS), rel=1e-4)
 
@@ -293,7 +294,7 @@ def test_measure_disable_fall(header):
     delay = 1.5 * NS + 1.0 * NS * 3.3 / 4.0 - T_IN
     transition = 2 * NS * math.log(4)
 
-    found = tristate.measure(DISABLE_FALL, TT, header, GRID, pad, oe_n(False))
+    found = disable_measured(DISABLE_FALL, header, pad)
     assert found == pytest.approx((delay, transition), rel=1e-4)
     assert found == pytest.approx((1.225 * NS, 2.772589 * NS), rel=1e-4)
 
@@ -304,15 +305,48 @@ def test_measure_disable_without_departure(header):
     pad = pwl(points)
 
     delay = 2.4 * NS + 0.1 * NS * 0.0003 / 0.947 - T_IN
-    found = tristate.measure(DISABLE_RISE, TT, header, GRID, pad, oe_n(False))
-    assert found[0] == pytest.approx(delay, rel=1e-6)
+    found = tristate.measure(DISABLE_RISE, TT, header, GRID, pad, oe_n(False), "delay")
+    assert found[0] == pytest.approx(delay, rel=1e-6) and found[1] is None
+
+
+def disable_measured(arc, header, pad):
+    """(delay, transition) of a disable point from its delay run and its transition run, here
+    the same wave."""
+    delay, none = tristate.measure(arc, TT, header, GRID, pad, oe_n(False), "delay")
+    other, transition = tristate.measure(arc, TT, header, GRID, pad, oe_n(False), "transition")
+    assert none is None and other is None
+    return delay, transition
+
+
+@pytest.mark.parametrize("moved, short", [(0.0065, True), (0.0067, False)])
+def test_delay_run_must_end_two_thresholds_away(header, moved, short):
+    # 2 z-state thresholds at tt are 6.6 mV
+    pad = pwl([(0, 0.05), (1.4, 0.05), (2.4, 0.05 + moved), (9.0, 0.05 + moved)])
+    assert tristate.short_of_last_threshold(DISABLE_RISE, TT, header, GRID, pad, "delay") is short
+    if short:
+        with pytest.raises(NoArc, match="z-state thresholds"):
+            tristate.measure(DISABLE_RISE, TT, header, GRID, pad, oe_n(False), "delay")
+    else:
+        delay, _ = tristate.measure(DISABLE_RISE, TT, header, GRID, pad, oe_n(False), "delay")
+        assert delay == pytest.approx(1.4 * NS + 1.0 * NS * 3.3 / (moved * 1e3) - T_IN, rel=1e-6)
+
+
+def test_a_disable_point_has_a_delay_and_a_transition_run(header):
+    assert tristate.parts(DISABLE_RISE) == ("delay", "transition") and tristate.parts(ENABLE_RISE) == ("",)
+    stop, step = tristate.window(DISABLE_RISE, 0.5, 100.0, header, part="delay")
+    assert (stop, step) == pytest.approx((tristate.EDGE_AT + 0.5 * NS / 0.6 + 3 * NS, 40 * PS), rel=1e-12)
+    with pytest.raises(NoArc):
+        tristate.window(DISABLE_RISE, 0.5, 100.0, header)
+    with pytest.raises(NoArc):
+        tristate.measure(DISABLE_RISE, TT, header, GRID, pwl([(0, 0.05), (9.0, 0.05)]), oe_n(False))
 
 
 def test_measure_driven_past_first_threshold(header):
     pad = released([(0, 0.7), (2.0, 0.7)], 2.0, 3.3, 1 * NS)
 
-    with pytest.raises(NoArc, match="driven level"):
-        tristate.measure(DISABLE_RISE, TT, header, GRID, pad, oe_n(False))
+    for part in ("delay", "transition"):
+        with pytest.raises(NoArc, match="driven level"):
+            tristate.measure(DISABLE_RISE, TT, header, GRID, pad, oe_n(False), part)
 
 
 def test_measure_pad_before_oe_n(header):
