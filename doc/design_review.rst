@@ -170,6 +170,14 @@ built results.
        machine, it took 41.5 minutes: installation 1.1, tests 6.7 (404 s), the sample's build
        18.1 (sweep core time 1,567 s: pilots 240, final runs 727, step check 164, I-V 243, input
        thresholds 147, state paths 21, AC 25), spec 8.8 (529 s) and faults 6.0 (362 s).
+       Step 4, with the arcs: at commit 68bbe46 the clean clone on eight cores
+       (``taskset -c 0-7``) took 79 minutes: tests 322 s, the sample's build 1,321 s (IBIS
+       sweep core time 1,415 s; arcs core time 2,373 s, of which enable 120 runs 881 s, disable
+       240 runs 1,356 s and the definition 25 runs 136 s), and signoff 3,472 s (logic 3,375 s,
+       arcs 2,255 s, spec 371 s, faults 95 s). It ended SIGNOFF FAIL on signoff's logic check
+       (V8). From those core times two cores would take about three hours; a two-core run at
+       8615ca1 was stopped after its tests (589 s), because its logic check would have timed
+       out before ``patience`` was set. Listed as ``plan:ci_budget_60``.
    * - R13
      - tt, DM = 110, driver disabled, PAD = VDDIO + 0.73 V: a direct DC run gives 1.23 mA and the
        current formed from the written [POWER Clamp] rows at -0.7 V and -0.8 V gives 2.11 mA
@@ -666,12 +674,18 @@ each case, its fix and its cover.
        within 0.5 of the kit's; a 10 % threshold misses both by far.
      - tests/test_tristate.py; reports/gpiov2_arcs.md, section 2.
    * - V3
-     - signoff's arcs check places the whole load index outside the pad. Its enable fall
-       transition at the index 5 pF read 1,044 ps against the table's 988.7 ps (-5.3 %).
+     - signoff's arcs check places the whole load index outside the pad. In CI at commit
+       68bbe46, six of its 60 items missed by 5.0 % to 7.2 %: at tt the enable fall transition
+       at the index 5 pF read 1,044 ps against the table's 988.7 ps, and at ff the enable rise
+       delay at 2 pF 1,547 ps against 1,435 ps. The project's deck with the whole index placed
+       outside the pad gives each of the six within 1.4 % of signoff's run.
      - high
-     - The PAD items stand in signoff/pending with a 'tool:' reason; the ``enable`` bench
-       re-simulates the bends, a grid point and a point between with the index as the total.
-     - Spec row ``enable`` at every corner.
+     - The PAD items stand in signoff/pending with a 'tool:' reason that gives the six
+       differences; the ``enable`` bench re-simulates the bends, a grid point and a point
+       between with the index as the total.
+     - Spec row ``enable`` at every corner (worst 0.398 of its bound at ss, CI at 68bbe46). Its
+       points do not include the 2 pF column, where two of signoff's six items lie; the table at
+       those points is the grid's own run.
    * - V4
      - signoff's reference check reports N/A for gpiov2 at every corner ("the kit ships none
        of its cells at tt, 1.8 V, 25 C"), so no kit median is printed, also with the library
@@ -690,11 +704,13 @@ each case, its fix and its cover.
        check in CI.
    * - V6
      - signoff's arcs check took 1,210 s at tt for the sample's four enable tables (20 runs of
-       its own), and its logic check ran over 35 minutes of one core at tt. Three corners of
-       these alone exceed 60 minutes on two cores.
+       its own), and its logic run of the whole pad lasts 4 us of simulated time at tt and
+       5.3 us at ss, and did not finish within the default time-out of 30 minutes. With
+       ``patience = 3`` it
+       took 3,375 s at each corner in parallel (CI at 68bbe46), the arcs check 2,255 s.
      - high
-     - None that the project can make: the checks are signoff's. The CI time is measured and
-       listed as ``plan:ci_budget_60``.
+     - ``patience = 3`` in signoff/gpiov2.toml. The checks are signoff's; the CI time is
+       measured and listed as ``plan:ci_budget_60``.
      - The clean-clone CI run named in R12.
    * - V7
      - With the single disable run of V1, the disable delay at 80 pF read 1.606 ns at 1.0 ns
@@ -703,3 +719,14 @@ each case, its fix and its cover.
      - medium
      - The fine delay run of V1; the tables are then monotonic in slew and load at tt.
      - Spec row ``disable`` at every corner.
+   * - V8
+     - signoff's logic check found 112 of 199 steps different at tt and ss and 119 at ff. In the
+       steps where the library says z, PAD reads mid-rail at the end of the vector time taken
+       from the Liberty (11.4 ns at tt): 1.735 V and 1.172 V under its pull to each rail, DM =
+       000. A DC run of the same state with a 36.1 kohm pull puts PAD at 3.300 V and 0.000 V, so
+       PAD floats but its own 0.57 to 0.81 pF makes the pull's RC longer than the step.
+     - high
+     - Not fixed: signoff's ``step_ns`` long enough for the pad has not been run, because the
+       logic run at signoff's own step took 56 minutes of one core a corner. Listed in
+       signoff/pending as ``gpiov2:logic:sky130_fd_io__top_gpiov2/*/liberty/PAD``.
+     - CI at 68bbe46 (SIGNOFF FAIL on logic); the DC run of DM = 000.

@@ -110,7 +110,9 @@ weigh most, and wider where delay and transition are near linear in load.
 ===============
 
 signoff's liberty check reads each library with OpenSTA and Yosys and compares pins, conditions and
-senses. Its arcs check simulates the enable tables; it places the whole index outside the pad, so
+senses. Its logic check fails in the z steps, where PAD's own capacitance and signoff's pull have
+an RC longer than the vector time that signoff takes from the Liberty; this stands in
+signoff/pending. Its arcs check simulates the enable tables; it places the whole index outside the pad, so
 its PAD items stand in signoff/pending with a 'tool:' reason. The following project benches print
 a spec row at every corner, each the worst error over max(5 %, 2 ps) against direct runs of
 signoff's netlist.

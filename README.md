@@ -29,4 +29,4 @@ The project's sign-off is the machine's `signoff` command, configured in signoff
 
 ## 3. Continuous integration
 
-.ci/run installs what is missing, runs `make test`, builds the CI sample afresh with `make run`, runs `signoff run signoff/gpiov2.toml` whole and prints signoff/pending. It fails when signoff fails, and when an accuracy row stands on the pending list without a reason that starts with 'tool:'.
+.ci/run installs what is missing, runs `make test`, builds the CI sample afresh with `make run`, reads every library it wrote with OpenSTA and Yosys, runs `signoff run signoff/gpiov2.toml` whole and prints signoff/pending. signoff's logic run of the whole pad takes about an hour of one core at each corner, so the configuration sets `patience = 3`, and CI does not fit in 60 minutes on two cores (signoff/pending, `plan:ci_budget_60`). It fails when signoff fails, and when an accuracy row stands on the pending list without a reason that starts with 'tool:'.
