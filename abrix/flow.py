@@ -339,10 +339,6 @@ def sweep(build, configurations, corners, workers=None, progress=True, stages=ST
     return failures
 
 
-def arcs_path(build, corner_name, cell, configuration):
-    return tables_folder(build, corner_name, cell) / f"{configuration.name}.arcs.json"
-
-
 def _arcs(build, configurations, corners, grid, workers, progress, failures, costs):
     """The arcs stage: the disable definition at one point against the kit, then the grid of
     every arc of each output configuration with one point of each arc again at half the step.
@@ -438,11 +434,11 @@ def _arcs(build, configurations, corners, grid, workers, progress, failures, cos
                              "the step check moved " + ", ".join(f"{name} by {error:.2f} %" for name, error in missed.items())
                              + f", over {tristate.STEP_CHECK_PCT:g} %"))
             continue
-        kinds = {kind: sum(1 for key in keys if key[2].kind == kind) for kind in (tristate.ENABLE, tristate.DISABLE)}
+        points = {kind: sum(1 for key in keys if key[2].kind == kind) for kind in (tristate.ENABLE, tristate.DISABLE)}
         _write_json(stem.with_suffix(".arcs.json"), {
             "corner": corner.name, "kit_header": str(header.path.name), "time_unit": header.attributes["time_unit"],
             "slews": list(slews), "loads": list(loads), "c_pad": {arc.name: c_pad[arc] for arc in arcs},
-            "arcs": tables, "step_check": steps, "runs": kinds, "definition": definitions.get(corner, {})})
+            "arcs": tables, "step_check": steps, "points": points, "definition": definitions.get(corner, {})})
         stamp_stage(stem, "arcs", build, configuration.cell)
 
 

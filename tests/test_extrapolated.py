@@ -63,7 +63,7 @@ def synthetic_arcs(configuration, scale, slews=(0.01, 0.5, 1.5), loads=(2.0, 5.0
         arcs[arc.name] = {"slews": list(slews), "loads": list(loads), "delay": delay.tolist(), "transition": transition.tolist()}
     c_pad = {arc.name: (0.55 if arc.rising else 0.6) * 1e-12 * (1 + 0.01 * scale) for arc in tristate.arcs(configuration.mode)}
     return {"slews": list(slews), "loads": list(loads), "arcs": arcs, "c_pad": c_pad, "step_check": {}, "definition": {},
-            "runs": {}}
+            "points": {}}
 
 
 @pytest.mark.parametrize("temp, marked", [(150, True), (-41, True), (125, False), (-40, False)])
