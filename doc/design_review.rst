@@ -32,8 +32,8 @@ built results.
        configuration at the kit's load nearest 90 pF and at its last load, at its fastest slew,
        before any grid, and stops the corner where the delay is not within a factor of 2 of the
        kit's or its rise to the last load is not within 0.5 of the kit's (V2). At tt, DM = 110,
-       SLOW = 0: 1.372 ns at 90.3 pF against the kit's 2.278 ns (-39.8 %) for 1 to Z, rising 1.352
-       times to 551 pF against the kit's 1.048 (reports/gpiov2_arcs.md, section 2).
+       SLOW = 0: 1.368 ns at 90.3 pF against the kit's 2.278 ns (-40.0 %) for 1 to Z, rising 1.352
+       times to 551 pF against the kit's 1.048 (reports/gpiov2_arcs.md, CI at 68bbe46).
        tests/test_liberty.py reads the header at each corner and refuses a garbled one;
        tests/test_tristate.py holds the definition's bounds just inside and just past.
    * - R2
