@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, flow, ibis, iv, jobs, kit, liberty, tristate, zfit
+from . import cells, flow, ibis, iv, jobs, kit, liberty, tristate, zfit, zstate
 from .jobs import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -578,6 +578,47 @@ def arc_bench(kind, points, build="build", scope="sample"):
     print(f"worst_error_ratio = {worst:.4f}")
 
 
+def float_bench(build="build", scope="sample"):
+    """The float check of abrix/zstate.py at signoff's corner: for every input vector that the
+    written library's three_state calls z, at the SLOW levels of the scope's driving
+    configurations, PAD's distance from the rail of a pull to each supply at the end of its
+    window, in % of the VDDIO swing."""
+    corner, spice_header, netlist_path, folder = _signoff_corner()
+    configuration = cells.FIRST
+    cell = configuration.cell
+    path = liberty.library_path(build, cell, corner.name)
+    top = liberty.read(path)
+    pad = top.one("cell", cell).one("pin", "PAD")
+    three_state = pad.attribute("three_state")
+    c_pad = max(pad.number("rise_capacitance"), pad.number("fall_capacitance")) * liberty.capacitance_unit(top, path)
+    slows = sorted({configuration.slow for configuration in cells.SCOPES[scope] if configuration.mode.output})
+    chosen = zstate.z_vectors(three_state, slows)
+    print(f"abrix: {len(chosen)} of {len(zstate.vectors())} input vectors are z in {path} at SLOW "
+          f"{', '.join(map(str, slows))} (the {scope} scope's); pull "
+          f"{zstate.PULL_OHMS / 1e3:g} kohm, window {zstate.window(c_pad) * 1e9:.4g} ns "
+          f"({zstate.WINDOW_RC:g} RC of the written {c_pad * 1e12:.4g} pF)", file=sys.stderr)
+    batch = [tristate.spice_job(zstate.job(corner, configuration, netlist_path, vector, c_pad), spice_header)
+             for vector in chosen]
+    results = jobs.run(batch, folder, BENCH_WORKERS, False)
+    figures = {}
+    for vector, result in zip(chosen, results):
+        name = zstate.vector_name(vector)
+        if not result.ok:
+            raise BenchError(f"the float run of {name} failed: {result.error}")
+        try:
+            up, down = zstate.measure(result.vectors["time"], result.vectors["v(pad)"], corner.vddio, c_pad)
+        except zstate.ZStateError as error:
+            raise BenchError(f"{name}: {error}") from None
+        print(f"abrix: {name}: {up:.4f} % from VDDIO, {down:.4f} % from VSSIO; effective "
+              f"{zstate.effective_capacitance(up, c_pad) * 1e12:.4g} and "
+              f"{zstate.effective_capacitance(down, c_pad, 100 - up) * 1e12:.4g} pF", file=sys.stderr)
+        figures[f"{name} pulled up"] = up
+        figures[f"{name} pulled down"] = down
+    value, where = zstate.worst(figures)
+    print(f"abrix: worst in {where}", file=sys.stderr)
+    print(f"worst_pct = {value:.4f}")
+
+
 def record_reference(build="build", path=REFERENCE):
     """Record the pulldown of the cleanly prepared kit netlist at each corner's bench voltages."""
     configuration = cells.FIRST
@@ -616,11 +657,13 @@ def main(args):
             pair_bench(args.build, args.scope)
         elif args.name == "disable":
             arc_bench(tristate.DISABLE, tristate.unseen_points, args.build, args.scope)
+        elif args.name == "float":
+            float_bench(args.build, args.scope)
         elif args.name == "enable":
             arc_bench(tristate.ENABLE, tristate.check_points, args.build, args.scope)
         else:
             print(f"abrix: wrote {record_reference(args.build)}")
-    except (BenchError, flow.FlowError, jobs.JobError, ValueError, OSError, KeyError, liberty.LibertyError) as error:
+    except (BenchError, flow.FlowError, jobs.JobError, zstate.ZStateError, ValueError, OSError, KeyError, liberty.LibertyError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

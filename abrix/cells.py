@@ -185,10 +185,11 @@ def supply_lines(corner):
     return lines
 
 
-def bias_lines(cell, dm, slow, corner, vtrip=0, suffixes=("",)):
+def bias_lines(cell, dm, slow, corner, vtrip=0, suffixes=("",), mode_pins=True):
     """Sources for the control pins, DM[2:0] and SLOW, at the corner's supplies.
 
     Each suffix is that of one pad's open ports (see instance), which get a path to ground each.
+    With mode_pins False, DM[2:0] and SLOW are left to the deck, which moves them.
     """
     check_cell(cell)
     supplies = {"0": 0.0, "vccd": corner.vccd, "vddio": corner.vddio}
@@ -201,10 +202,11 @@ def bias_lines(cell, dm, slow, corner, vtrip=0, suffixes=("",)):
     lines = []
     for pin, level in bias.items():
         lines.append(f"vb_{pin.lower():<16} b_{pin.lower():<16} 0 {supplies[level]}")
-    for bit in range(3):
-        level = "vccd" if dm[2 - bit] == "1" else "0"
-        lines.append(f"vb_dm{bit:<15} b_dm{bit:<15} 0 {supplies[level]}")
-    lines.append(f"vb_slow            slow               0 {supplies['vccd' if slow else '0']}")
+    if mode_pins:
+        for bit in range(3):
+            level = "vccd" if dm[2 - bit] == "1" else "0"
+            lines.append(f"vb_dm{bit:<15} b_dm{bit:<15} 0 {supplies[level]}")
+        lines.append(f"vb_slow            slow               0 {supplies['vccd' if slow else '0']}")
     lines += [f"ropen_{pin.lower() + suffix:<14} open_{pin.lower() + suffix:<14} 0 1e12"
               for suffix in suffixes for pin in CELLS[cell][2]]
     return "\n".join(lines)

@@ -207,6 +207,26 @@ def _scale(text, what, kind):
     return _SCALE[found[1].lower()]
 
 
+def _capacitance(size, unit, where):
+    if _KIND.get(str(unit).lower()) != "f":
+        raise LibertyError(f"{where}: capacitive_load_unit {unit!r} is not a unit of capacitance this writer knows")
+    return size * _SCALE[unit.lower()]
+
+
+def _load_unit(top, where):
+    """(size, unit) of a library's capacitive_load_unit."""
+    try:
+        size, unit = top.complex["capacitive_load_unit"][0]
+        return float(size), unit
+    except (KeyError, ValueError, IndexError):
+        raise LibertyError(f"{where}: capacitive_load_unit is missing or garbled") from None
+
+
+def capacitance_unit(top, where="the library"):
+    """Farads of one capacitance unit of a parsed library."""
+    return _capacitance(*_load_unit(top, where), where)
+
+
 @dataclasses.dataclass
 class KitHeader:
     """The header of the kit's Liberty for one cell and corner."""
@@ -241,10 +261,7 @@ class KitHeader:
 
     @property
     def capacitance_scale(self):
-        size, unit = self.capacitive_load_unit
-        if _KIND.get(unit.lower()) != "f":
-            raise LibertyError(f"{self.path}: capacitive_load_unit {unit!r} is not a unit of capacitance this writer knows")
-        return size * _SCALE[unit.lower()]
+        return _capacitance(*self.capacitive_load_unit, self.path)
 
     def pull_resistance(self, rising):
         """The disable run's pull resistor in ohms: to VDDIO for a 0 to Z edge, to VSSIO for 1 to Z."""
@@ -304,11 +321,7 @@ def read_header(path, cell):
     undefined = [name for name in DEFINED if name not in defined]
     if undefined:
         raise LibertyError(f"{path}: {', '.join(undefined)} is used but not defined")
-    try:
-        size, unit = top.complex["capacitive_load_unit"][0]
-        capacitive_load_unit = (float(size), unit)
-    except (KeyError, ValueError, IndexError):
-        raise LibertyError(f"{path}: capacitive_load_unit is missing or garbled") from None
+    capacitive_load_unit = _load_unit(top, path)
     voltage_map = []
     for args in top.complex.get("voltage_map", []):
         try:

@@ -9,7 +9,7 @@ from pathlib import Path
 # Accuracy gates of signoff's keys; none may stand on the list unless signoff itself is at fault.
 # Parts not built yet stand under the project's own key plan:, which signoff passes over.
 ACCURACY = re.compile(r"^(?!plan:)[\w*-]+:((arcs|reference)(:|$)|"
-                      r"spec:(iv_|enable|disable|kitref|paths|playback|rx_|tx_|cap_|sign_rule|pair_))")
+                      r"spec:(iv_|enable|disable|float|kitref|paths|playback|rx_|tx_|cap_|sign_rule|pair_))")
 
 
 class PendingError(ValueError):

@@ -720,13 +720,40 @@ each case, its fix and its cover.
      - The fine delay run of V1; the tables are then monotonic in slew and load at tt.
      - Spec row ``disable`` at every corner.
    * - V8
-     - signoff's logic check found 112 of 199 steps different at tt and ss and 119 at ff. In the
-       steps where the library says z, PAD reads mid-rail at the end of the vector time taken
-       from the Liberty (11.4 ns at tt): 1.735 V and 1.172 V under its pull to each rail, DM =
-       000. A DC run of the same state with a 36.1 kohm pull puts PAD at 3.300 V and 0.000 V, so
-       PAD floats but its own 0.57 to 0.81 pF makes the pull's RC longer than the step.
+     - signoff's logic check found 112 of 199 steps different at tt and ss and 119 at ff (CI at
+       68bbe46). In every step where the library says z, PAD reads mid-rail at the end of the
+       vector: 1.735 V and 1.172 V at tt after its pull to each rail, DM = 000. signoff's pull
+       conductance times its vector time is 0.352 pF at every corner, the same at its own
+       vector time (12.7 ns at tt) and at ``step_ns = 150``, and each pull lasts about 0.7 of
+       the vector. PAD can then come within 10 % of a rail only if its own capacitance is below
+       about 0.11 pF, whatever the step. In signoff's own waveform at tt PAD moved from 0.933 V
+       to 1.735 V in the 9.0 ns pull-up, an RC of 21.7 ns, 0.60 pF.
      - high
-     - Not fixed: signoff's ``step_ns`` long enough for the pad has not been run, because the
-       logic run at signoff's own step took 56 minutes of one core a corner. Listed in
-       signoff/pending as ``gpiov2:logic:sky130_fd_io__top_gpiov2/*/liberty/PAD``.
-     - CI at 68bbe46 (SIGNOFF FAIL on logic); the DC run of DM = 000.
+     - A 'tool:' row in signoff/pending, and the float bench (abrix/zstate.py) stands in. It
+       pulls PAD through 50 kohm, weaker than signoff's pull at every corner, for 4 RC of the
+       written PAD capacitance in each direction, after a driven start that sets the level
+       shifters and is confirmed against the pull.
+     - Spec row ``float`` (at most 10 %) at every corner; tests/test_zstate.py; the decks of
+       signoff's logic runs at its own step and at 150 ns.
+   * - V9
+     - The seven other steps at ff (119 against 112) are driven ones. OUT moves PAD in DM = 010,
+       011 and 111, and PAD comes within 10 % of the rail about 7.1 ns after the edge, after the
+       6.92 ns at which signoff looks. signoff takes the vector time from the Liberty's tables,
+       which hold the OE_N arcs alone, so the OUT to PAD settling is not in it.
+     - medium
+     - ``step_ns = 15`` in signoff/gpiov2.toml, twice the settling that signoff's own waveform
+       shows. The OUT to PAD arcs stand in signoff/pending as ``plan:out_to_pad_arcs``.
+     - signoff's logic check with ``step_ns = 15`` (STEP15_RESULT).
+   * - V10
+     - The float bench's runs give a second, large-signal estimate of PAD's own capacitance, the
+       C of a pure RC through 50 kohm that ends where PAD does. Pulled up it is 0.63 to 0.64 pF
+       at every corner, against the written rise_capacitance of 0.5685, 0.5610 and 0.8112 pF at
+       tt, ss and ff; pulled down it is 0.53 to 0.57 pF, against the fall_capacitance of 0.6058,
+       0.6018 and 0.6120 pF. The written values are the Z_comm fit at the receiver's bias, so the
+       deck of an arc at the 2 pF column holds up to about 0.07 pF more than its index at tt.
+     - low
+     - Not changed: the written capacitances follow the architecture's definition (Z_comm at the
+       receiver state). Its effect on the 2 pF column has not been measured apart, and the
+       enable bench has no point in that column.
+     - The effective capacitances that ``abrix bench float`` printed at the three corners with
+       signoff's headers, on the tree of the commit that adds the bench.

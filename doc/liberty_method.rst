@@ -110,9 +110,7 @@ weigh most, and wider where delay and transition are near linear in load.
 ===============
 
 signoff's liberty check reads each library with OpenSTA and Yosys and compares pins, conditions and
-senses. Its logic check fails in the z steps, where PAD's own capacitance and signoff's pull have
-an RC longer than the vector time that signoff takes from the Liberty; this stands in
-signoff/pending. Its arcs check simulates the enable tables; it places the whole index outside the pad, so
+senses. Its arcs check simulates the enable tables. It places the whole index outside the pad, so
 its PAD items stand in signoff/pending with a 'tool:' reason. The following project benches print
 a spec row at every corner, each the worst error over max(5 %, 2 ps) against direct runs of
 signoff's netlist.
@@ -133,3 +131,22 @@ signoff's netlist.
 tests/test_sta.py reads every written library with OpenSTA with no warning, checks the total
 PAD-net capacitance and an interpolated enable delay against OpenSTA, and maps a small design with
 a bidirectional port (core logic on sky130_fd_sc_hd, the pad from the written library) with Yosys.
+
+signoff's logic check drives every input vector and, where the library says z, pulls PAD to each
+rail in turn. Its pull conductance times its vector time is 0.352 pF at every corner and at any
+``step_ns``, and each pull lasts about 0.7 of the vector time. PAD can then come within 10 % of
+the rail only if its own capacitance is below about 0.11 pF, and the pad's is 0.57 to 0.81 pF, so
+every z step fails. The item stands in signoff/pending with a 'tool:' reason, and the float bench
+stands in for it.
+
+The float bench (abrix/zstate.py, decks/float.sp) runs each input vector that the written
+three_state calls z, at the SLOW levels of the scope. The pad first drives PAD low with OE_N low
+and DM = 110, which sets its level shifters through a transition, and the start is confirmed
+before the vector is judged. The inputs then step to the vector, and PAD is pulled through 50 kohm
+to VDDIO and then to VSSIO. This pull is weaker than signoff's at every corner, so a leak is seen
+at least as well. Each window lasts 4 RC of the pull and the larger written PAD capacitance. The
+figure ``worst_pct`` is PAD's largest distance from the pull's rail at the end of a window, in %
+of the VDDIO swing, with the logic check's band of 10 % as its bound (spec row ``float``).
+
+The bench also prints, for each window, the capacitance that a pure RC would need to end where
+PAD does. It is a second, large-signal estimate of PAD's own capacitance beside the Z_comm fit.

@@ -25,8 +25,8 @@ The following tools must be on the machine. The Python packages (numpy, scipy, p
 | signoff | the project's sign-off |
 | OpenSTA (sta) and Yosys | the tests that read every written Liberty and map a design with a bidirectional port (sta/) |
 
-The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. Its benches are the project's commands `abrix bench iv`, `between`, `pair`, `enable` and `disable`, which simulate signoff's netlist again at every corner, `zfit`, which simulates the synthetic networks once, and `ivref`, which compares the pulldown table of the I-V stage, from which the [Pulldown] rows are copied, with the recorded one; each prints the figures of its specification rows. It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Each planted fault builds only the stages that its check reads: the IBIS writer's faults write the IBIS file again from the copied tables, the Liberty writer's fault writes the libraries again from the copied arc tables, and the netlist fault prepares the netlist and sweeps the I-V stage of the first configuration, whose tables the `ivref` bench reads. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. Its benches are the project's commands `abrix bench iv`, `between`, `pair`, `enable`, `disable` and `float`, which simulate signoff's netlist again at every corner, `zfit`, which simulates the synthetic networks once, and `ivref`, which compares the pulldown table of the I-V stage, from which the [Pulldown] rows are copied, with the recorded one; each prints the figures of its specification rows. It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Each planted fault builds only the stages that its check reads: the IBIS writer's faults write the IBIS file again from the copied tables, the Liberty writer's fault writes the libraries again from the copied arc tables, and the netlist fault prepares the netlist and sweeps the I-V stage of the first configuration, whose tables the `ivref` bench reads. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## 3. Continuous integration
 
-.ci/run installs what is missing, runs `make test`, builds the CI sample afresh with `make run`, reads every library it wrote with OpenSTA and Yosys, runs `signoff run signoff/gpiov2.toml` whole and prints signoff/pending. signoff's logic run of the whole pad takes about an hour of one core at each corner, so the configuration sets `patience = 3`, and CI does not fit in 60 minutes on two cores (signoff/pending, `plan:ci_budget_60`). It fails when signoff fails, and when an accuracy row stands on the pending list without a reason that starts with 'tool:'.
+.ci/run installs what is missing, runs `make test`, builds the CI sample afresh with `make run`, reads every library it wrote with OpenSTA and Yosys, runs `signoff run signoff/gpiov2.toml` whole and prints signoff/pending. signoff's logic run of the whole pad takes about an hour of one core at each corner, so the configuration sets `patience = 6` for the two cores of CI, and CI does not fit in 60 minutes on two cores (signoff/pending, `plan:ci_budget_60`). The logic check's z steps stand in signoff/pending with a 'tool:' reason, and the `float` bench stands in for them (doc/liberty_method.rst, section 5). It fails when signoff fails, and when an accuracy row stands on the pending list without a reason that starts with 'tool:'.
