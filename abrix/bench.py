@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, flow, ibis, iv, jobs, kit, liberty, tristate, zfit, zstate
+from . import cells, flow, ibis, iv, jobs, kit, liberty, paths, tristate, zfit, zstate
 from .jobs import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -619,6 +619,79 @@ def float_bench(build="build", scope="sample"):
     print(f"worst_pct = {value:.4f}")
 
 
+def paths_bench(build="build", scope="sample"):
+    """Clock to PAD arrivals of sta/pad_path.v in OpenSTA, with the written Liberty and the kit's
+    standard cell Liberty, against ngspice runs of the same path with the kit's standard cell
+    SPICE and signoff's netlist, at each board capacitance of paths.BOARD_LOADS; error in percent
+    of ngspice's arrival. The SDF that OpenSTA writes is compared with the written tables."""
+    corner, spice_header, netlist_path, folder = _signoff_corner()
+    cell = cells.FIRST.cell
+    library = liberty.library_path(build, cell, corner.name)
+    top = liberty.read(library)
+    if not top.find("cell", cell):
+        raise BenchError(f"{library} holds no {cell}: the Liberty writer left the cell out at {corner.name}, "
+                         f"as its notes say")
+    kit_header = liberty.read_header(kit.liberty(cell, corner.name), cell)
+    cell_library = kit.cell_liberty(corner.name)
+    thresholds = paths.cell_thresholds(cell_library)
+    slew = paths.clock_slew()
+    time_unit = liberty.time_unit(top, library)
+
+    # OpenSTA, and the runs of each path
+    timed, batch, plan = {}, [], []
+    for configuration in cells.SCOPES[scope]:
+        if not configuration.mode.output:
+            continue
+        timed[configuration] = paths.run_sta(library, cell_library, configuration, paths.BOARD_LOADS,
+                                             folder / "sta" / configuration.name)
+        for arc in tristate.arcs(configuration.mode):
+            for board in paths.BOARD_LOADS:
+                job = paths.job(configuration, corner, netlist_path, arc, board, kit_header, thresholds,
+                                kit.cell_spice(), slew)
+                batch.append(tristate.spice_job(job, spice_header))
+                plan.append((configuration, arc, board, job.values["edge_at"]))
+    if not plan:
+        raise BenchError(f"the {scope} scope has no driving configuration")
+    results = jobs.run(batch, folder / "paths", BENCH_WORKERS, False)
+
+    # arrivals
+    errors = {}
+    for (configuration, arc, board, start), result in zip(plan, results):
+        where = f"{configuration.name} {arc.name} at {board:g} pF"
+        if not result.ok:
+            raise BenchError(f"the path run of {where} failed: {result.error}")
+        try:
+            spice, spice_oe_n = paths.measure(arc, corner, kit_header, thresholds, start, result.vectors)
+        except paths.PathError as error:
+            raise BenchError(f"{where}: {error}") from None
+        found = timed[configuration]
+        sta, sta_oe_n, _ = (value * found.time_scale for value in found.arrivals[(board, arc.name)])
+        errors[where] = paths.error_pct(sta, spice)
+        print(f"abrix: {where}: clock to PAD OpenSTA {sta * 1e9:.4f} ns, ngspice {spice * 1e9:.4f} ns "
+              f"({errors[where]:+.2f} %); clock to OE_N OpenSTA {sta_oe_n * 1e9:.4f} ns, ngspice "
+              f"{spice_oe_n * 1e9:.4f} ns", file=sys.stderr)
+
+    # SDF
+    sdf = {}
+    for configuration, found in timed.items():
+        enable = next(arc for arc in tristate.arcs(configuration.mode) if arc.kind == tristate.ENABLE)
+        for board in paths.BOARD_LOADS:
+            slew_at = found.arrivals[(board, enable.name)][2] * found.time_scale / time_unit
+            for edge, error in paths.sdf_errors(found.sdf[board], top, cell, configuration, board, slew_at).items():
+                sdf[f"{configuration.name} enable {edge} at {board:g} pF"] = error
+                print(f"abrix: {configuration.name} SDF at {board:g} pF, OE_N slew {slew_at:.4g}: IOPATH OE_N PAD "
+                      f"{edge} against the written enable table {error:+.4f} %", file=sys.stderr)
+            print(f"abrix: {configuration.name} SDF at {board:g} pF read back, OE_N to PAD arc sets left unannotated: "
+                  f"{len(found.unannotated.get(board, []))}", file=sys.stderr)
+    value, where = paths.worst(sdf)
+    print(f"abrix: SDF worst {value:+.4f} % in {where} (tests/test_paths.py holds it to {paths.SDF_PCT:g} %)",
+          file=sys.stderr)
+
+    value, where = paths.worst(errors)
+    print(f"abrix: worst in {where}", file=sys.stderr)
+    print(f"path_worst_err_pct = {abs(value):.4f}")
+
+
 def record_reference(build="build", path=REFERENCE):
     """Record the pulldown of the cleanly prepared kit netlist at each corner's bench voltages."""
     configuration = cells.FIRST
@@ -661,9 +734,11 @@ def main(args):
             float_bench(args.build, args.scope)
         elif args.name == "enable":
             arc_bench(tristate.ENABLE, tristate.check_points, args.build, args.scope)
+        elif args.name == "paths":
+            paths_bench(args.build, args.scope)
         else:
             print(f"abrix: wrote {record_reference(args.build)}")
-    except (BenchError, flow.FlowError, jobs.JobError, zstate.ZStateError, ValueError, OSError, KeyError, liberty.LibertyError) as error:
+    except (BenchError, flow.FlowError, jobs.JobError, paths.PathError, zstate.ZStateError, ValueError, OSError, KeyError, liberty.LibertyError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

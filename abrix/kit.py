@@ -73,6 +73,17 @@ def liberty(cell, corner_name, kit="sky130"):
     return _existing(root(kit) / f"libs.ref/sky130_fd_io/lib/{cell}_{tag}.lib")
 
 
+def cell_liberty(corner_name, kit="sky130", library="sky130_fd_sc_hd"):
+    """The standard cell Liberty at a corner's process, temperature and VCCD."""
+    found = CORNERS[corner_name]
+    return _existing(root(kit) / f"libs.ref/{library}/lib/{library}__{found.process}_{_temp_tag(found.temp)}_"
+                                 f"{_volt_tag(found.vccd)}.lib")
+
+
+def cell_spice(kit="sky130", library="sky130_fd_sc_hd"):
+    return _existing(root(kit) / f"libs.ref/{library}/spice/{library}.spice")
+
+
 def _temp_tag(temp):
     return f"n{-temp:02.0f}C" if temp < 0 else f"{temp:03.0f}C"
 

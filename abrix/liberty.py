@@ -227,6 +227,13 @@ def capacitance_unit(top, where="the library"):
     return _capacitance(*_load_unit(top, where), where)
 
 
+def time_unit(top, where="the library"):
+    """Seconds of one time unit of a parsed library."""
+    if "time_unit" not in top.attributes:
+        raise LibertyError(f"{where}: time_unit is missing")
+    return _scale(top.attributes["time_unit"], f"{where}: time_unit", "s")
+
+
 @dataclasses.dataclass
 class KitHeader:
     """The header of the kit's Liberty for one cell and corner."""
