@@ -757,3 +757,69 @@ each case, its fix and its cover.
        enable bench has no point in that column.
      - The effective capacitances that ``abrix bench float`` printed at the three corners with
        signoff's headers, on the tree of the commit that adds the bench.
+
+9. Review of the whole paths
+============================
+
+Building the paths bench and the SDF check showed the following cases, in runs of the bench on
+the working tree outside signoff at tt, ss and ff (CI sample, the libraries in build/lib, signoff's
+model lines and netlist) and in OpenSTA 3.1 runs of sta/pad_path.tcl. The following table gives
+each case, its fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 25 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - ss: OpenSTA's arrival is 10.2 % to 11.9 % later than ngspice on every disable path and
+       5.2 % and 5.4 % on the enable paths at 8 pF, so path_worst_err_pct is 11.88 % against a row of
+       10 %. The flip-flop's clock to Q is 625 ps in the kit's Liberty and 310 to 325 ps in the
+       kit's SPICE, which holds no parasitic capacitance and no diffusion areas. From OE_N to
+       PAD the two agree within 2.5 %.
+     - high
+     - None in this step. The miss is kept, and the row fails at ss until the standard cells
+       are simulated with their parasitics (for example from the kit's layout) or the row is
+       redefined.
+     - The paths bench at ss (doc/liberty_method.rst, section 6).
+   * - P2
+     - OpenSTA's SDF gives the pad one ``IOPATH OE_N PAD`` entry with the enable rise and fall
+       delays and no disable entry. read_sdf takes it back with no message and leaves both of
+       the pad's three-state arc sets unannotated.
+     - medium
+     - None in the project: it is OpenSTA's writer and reader. The SDF entries are checked
+       against the written enable tables, and the unannotated arcs are printed.
+     - tests/test_paths.py (entries within 1 % off the grid in both axes at each corner, no
+       disable entry, annotated arrivals equal to the computed ones, the two unannotated arc
+       sets).
+   * - P3
+     - With the disable run's hold opened 13 ns before the measured edge, PAD at 80 pF (tt,
+       1 to Z) still moved 0.97 mV in the last 2 ns, three times the 0.33 mV that the drift
+       check allows, and the departure would have been early.
+     - medium
+     - PAD is given 5 ns plus 0.3 ns a pF after the hold opens, and a run whose PAD moved more
+       than 10 % of the z-state threshold in the 2 ns before the edge fails.
+     - tests/test_paths.py (a drift just inside and just past the bound); the bench at three
+       corners.
+   * - P4
+     - A DM and SLOW that no group's ``when`` matches leave every OE_N to PAD arc disabled by
+       constant, and OpenSTA times the path to the flip-flop alone without a message.
+     - medium
+     - sta/pad_path.tcl stops with an error when no OE_N to PAD path exists.
+     - tests/test_paths.py (DM = 011 and SLOW = 1 on a library of DM = 110 at SLOW = 0).
+   * - P5
+     - OpenSTA times both PAD edges of the enable and disable arcs at either OUT level, because
+       the groups' ``when`` holds DM and SLOW alone.
+     - low
+     - The script ties OUT to the level that PAD is driven to for each edge, as the deck does.
+     - tests/test_paths.py (every edge at every load).
+   * - P6
+     - The written OE_N pin has no capacitance, so the buffer drives nothing in OpenSTA (73 and
+       92 ps at tt) while in ngspice it drives the pad's OE_N input (97 to 110 ps).
+     - low
+     - None: the buffer is 13 to 24 ps later in ngspice at tt, within the row.
+     - The bench's clock to OE_N figures.

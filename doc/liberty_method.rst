@@ -150,3 +150,91 @@ of the VDDIO swing, with the logic check's band of 10 % as its bound (spec row `
 
 The bench also prints, for each window, the capacitance that a pure RC would need to end where
 PAD does. It is a second, large-signal estimate of PAD's own capacitance beside the Z_comm fit.
+
+6. Whole paths and SDF
+======================
+
+The design in sta/ (pad_path.v, pad_path.sdc and pad_path.tcl) is a sky130_fd_sc_hd__dfxtp_1
+whose Q drives OE_N of the pad through a sky130_fd_sc_hd__buf_2. DM and SLOW are held by case
+analysis to one written configuration, and OUT is tied to the level that PAD is driven to. The
+clock has a transition of 0.1 ns, which the ngspice deck reads from pad_path.sdc. OpenSTA reads the
+written library and the kit's sky130_fd_sc_hd Liberty of the same process, temperature and VCCD.
+The script stops with an error when no OE_N to PAD group of the library has the configuration's
+``when``, because OpenSTA would otherwise disable every such arc by constant without a message.
+OpenSTA also times the disable arcs, which report_edges lists as ``^ -> 0Z`` and ``^ -> 1Z``, so
+a path from the clock through OE_N rising ends at PAD with the disable delay. The script prints the arrival at PAD and at the pad's OE_N, and the OE_N slew, of all four edges at
+each board capacitance.
+
+The following table gives the board capacitances. Each is set with set_load on PAD, and OpenSTA
+adds PAD's pin capacitance, as the load index of section 1 requires. The ngspice deck places the
+board capacitance alone, because the pad netlist holds PAD's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Board capacitance (pF)
+     - Total PAD-net load (pF)
+     - Place in the sample grid
+   * - 8
+     - 8.57 to 8.61
+     - second load interval
+   * - 80
+     - 80.57 to 80.61
+     - last load interval
+   * - 150
+     - 150.57 to 150.61
+     - past the last load, extrapolated
+
+The paths bench (``abrix bench paths``, abrix/paths.py, decks/path.sp) simulates the same path
+in ngspice with the kit's SPICE of the two standard cells on VCCD and signoff's pad netlist. The
+first clock edge loads the flip-flop with the level that OE_N starts from, and the measured edge
+loads the other. Q and OE_N must lie within 10 % of VCCD of the starting level before the measured
+edge and of the other level at the end of the run. The arrival is taken from the clock at 50 % of
+VCCD to PAD at the library's output threshold for an enable edge, and to the departure from the
+driven level (section 2) for a disable edge. An enable run holds PAD at the other rail until the
+measured edge. A disable run has the kit header's pull resistor, and PAD is held at OUT's rail
+until the first edge has enabled the driver. It is then given 5 ns plus 0.3 ns a pF to settle,
+and the run fails if PAD moved more than 10 % of the z-state threshold in the 2 ns before the
+measured edge. The figure ``path_worst_err_pct`` is the largest of |OpenSTA - ngspice| / ngspice
+over the four edges at the three board capacitances.
+
+The following table gives a run of the bench on the CI sample (DM = 110, SLOW = 0) with the
+libraries in build/lib, outside signoff, with signoff's model lines and netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Corner
+     - path_worst_err_pct
+     - Worst path
+     - Clock to OE_N, OpenSTA and ngspice
+   * - tt
+     - 3.19 %
+     - disable fall at 150 pF
+     - 0.386 to 0.397 ns, 0.297 to 0.308 ns
+   * - ss
+     - 11.88 %
+     - disable fall at 8 pF
+     - 0.765 ns, 0.456 to 0.469 ns
+   * - ff
+     - 3.99 %
+     - enable rise at 150 pF
+     - 0.246 to 0.256 ns, 0.217 to 0.232 ns
+
+OpenSTA is later than ngspice on every path at tt and ss, and the difference lies in the
+flip-flop. The kit's SPICE of sky130_fd_sc_hd holds neither parasitic capacitances nor diffusion
+areas, and its dfxtp_1 gives a clock to Q delay of 310 to 325 ps at ss against 625 ps in the kit's
+Liberty. From OE_N to PAD the two agree within 2.5 % at tt and ss, and within 3.7 % at ff, where
+the largest difference is the extrapolated 150 pF. The miss at ss is kept, and the path row fails
+there.
+
+OpenSTA's write_sdf gives the pad one entry, ``IOPATH OE_N PAD`` with the enable rise and fall
+delays. The disable arcs are not written. read_sdf reads the file back with no message, but
+leaves both of the pad's three-state arc sets unannotated (report_annotated_delay), so OpenSTA
+goes on timing them from the library. A tool that takes the pad's delays from the SDF therefore
+gets no disable delay. tests/test_paths.py compares the entries with the written enable tables,
+interpolated at the OE_N slew and the total load, at points off the grid in both axes (within
+1 %), and the bench prints the same comparison for the written libraries (below 0.0001 % at each
+corner of the run above).

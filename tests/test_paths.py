@@ -656,9 +656,15 @@ def test_departure_end_just_inside_and_past(header, thresholds, end, passes):
             paths.measure(DISABLE_RISE, TT, header, thresholds, 16 * NS, vectors)
 
 
-def test_driven_level_past_first_threshold_fails(header, thresholds):
-    with pytest.raises(PathError, match="first slew threshold"):
-        paths.measure(DISABLE_RISE, TT, header, thresholds, 16 * NS, disable_vectors(True, 16.0, driven=0.8))
+@pytest.mark.parametrize("driven, passes", [(0.659, True), (0.661, False)])
+def test_driven_level_just_inside_and_past_first_threshold(header, thresholds, driven, passes):
+    # the first slew threshold of a rise is 20 % of 3.3 V
+    vectors = disable_vectors(True, 16.0, driven=driven)
+    if passes:
+        paths.measure(DISABLE_RISE, TT, header, thresholds, 16 * NS, vectors)
+    else:
+        with pytest.raises(PathError, match="first slew threshold"):
+            paths.measure(DISABLE_RISE, TT, header, thresholds, 16 * NS, vectors)
 
 
 def test_run_ending_before_edge_fails(header, thresholds):
