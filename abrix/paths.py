@@ -14,7 +14,7 @@ import numpy
 
 from . import liberty, tristate
 from .jobs import Job
-from .tristate import DISABLE, ENABLE
+from .tristate import ENABLE
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "sta" / "pad_path.tcl"
@@ -44,6 +44,7 @@ DRIFT_WINDOW = 2e-9              # PAD's drift is read over this time before the
 DRIFT_SHARE = 0.1                # of the z-state threshold
 STATE_SHARE = 0.1                # Q and OE_N within this share of VCCD from their rail
 
+VECTORS = ("time", "v(pad)", "v(oe_n)", "v(q)", "v(clock)")
 STA_SECONDS = 300
 SDF_PCT = 1.0
 
@@ -165,9 +166,6 @@ def job(configuration, corner, netlist, arc, board, header, thresholds, cell_spi
     values.update({"step": step / 2, "max_step": step})
     label = f"path_{configuration.name}_{corner.name}_{arc.name}_c{board:g}"
     return Job("path", corner, configuration, netlist, values, VECTORS, label)
-
-
-VECTORS = ("time", "v(pad)", "v(oe_n)", "v(q)", "v(clock)")
 
 
 def _vectors(vectors):

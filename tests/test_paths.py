@@ -2,9 +2,6 @@
 # test_paths.py: flip-flop to PAD paths, SDF and table lookup
 # ---------------------------------------------------------------------------
 
-import dataclasses
-import os
-import subprocess
 from pathlib import Path
 
 import numpy
