@@ -743,7 +743,8 @@ each case, its fix and its cover.
      - medium
      - ``step_ns = 15`` in signoff/gpiov2.toml, twice the settling that signoff's own waveform
        shows. The OUT to PAD arcs stand in signoff/pending as ``plan:out_to_pad_arcs``.
-     - signoff's logic check with ``step_ns = 15`` (STEP15_RESULT).
+     - signoff's logic check alone with ``step_ns = 15`` on the tree of 7fca637: 112 of 199
+       steps differ at every corner, the 112 z steps, after 3,760 s.
    * - V10
      - The float bench's runs give a second, large-signal estimate of PAD's own capacitance, the
        C of a pure RC through 50 kohm that ends where PAD does. Pulled up it is 0.63 to 0.64 pF
