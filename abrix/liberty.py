@@ -543,11 +543,31 @@ def _pin_head(name, header, direction):
     return lines
 
 
-def _cell_lines(cell, header, cell_arcs, index_loads):
-    unit = header.capacitance_scale
-    # one PAD capacitance for the cell: the largest of its configurations', each state apart
+def pad_capacitance(cell_arcs):
+    """(rise, fall, mean) PAD capacitance of the cell in farads: the largest of its
+    configurations', each receiver state apart."""
+    if not cell_arcs:
+        raise LibertyError("no configuration gives a PAD capacitance")
     c_rise = max(arcs.c_rise for arcs in cell_arcs)
     c_fall = max(arcs.c_fall for arcs in cell_arcs)
+    return c_rise, c_fall, (c_rise + c_fall) / 2
+
+
+def kit_pad_capacitance(path, cell):
+    """PAD's capacitance in farads in a kit library: (rise, fall, capacitance), where the kit
+    gives no rise or fall capacitance its capacitance stands for both."""
+    top = read(path)
+    pad = top.one("cell", cell).one("pin", "PAD")
+    unit = capacitance_unit(top, path)
+    both = pad.number("capacitance") * unit
+    rise = pad.number("rise_capacitance") * unit if "rise_capacitance" in pad.attributes else both
+    fall = pad.number("fall_capacitance") * unit if "fall_capacitance" in pad.attributes else both
+    return rise, fall, both
+
+
+def _cell_lines(cell, header, cell_arcs, index_loads):
+    unit = header.capacitance_scale
+    c_rise, c_fall, c_mean = pad_capacitance(cell_arcs)
     lines = [f'\tcell ("{cell}") {{', "\t\tpad_cell : true;", "\t\tdont_touch : true;", "\t\tdont_use : true;",
              f"\t\tarea : {_number(header.area)};"]
     for name, voltage, pg_type in header.pg_pins:
@@ -560,7 +580,7 @@ def _cell_lines(cell, header, cell_arcs, index_loads):
     lines.append("\t\t}")
     lines += ['\t\tpin ("PAD") {'] + _pin_head("PAD", header, "inout")
     lines += ['\t\t\tfunction : "OUT";', f'\t\t\tthree_state : "{three_state(cell)}";', "\t\t\tis_pad : true;",
-              f"\t\t\tcapacitance : {_number((c_rise + c_fall) / 2 / unit)};",
+              f"\t\t\tcapacitance : {_number(c_mean / unit)};",
               f"\t\t\trise_capacitance : {_number(c_rise / unit)};",
               f"\t\t\tfall_capacitance : {_number(c_fall / unit)};"]
     for arcs in cell_arcs:

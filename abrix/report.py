@@ -409,16 +409,22 @@ def write_arcs(build, cell, configurations, corners, run_name, folder, scope="sa
               "| Kind | Runs | Time points | Core time (s) |", "|---|---|---|---|"]
     lines += [f"| {kind} | {runs} | {points} | {seconds:.0f} |" for kind, (runs, points, seconds) in sorted(costs.items())]
     lines += ["", "## 5. PAD capacitance", "", "The PAD capacitance is C of Z_comm of the disabled pad in each receiver state, "
-              "at the configuration's operating frequency.", "",
-              "| Corner | rise_capacitance, IN low (pF) | fall_capacitance, IN high (pF) | capacitance (pF) |", "|---|---|---|---|"]
+              "at the configuration's operating frequency. The following table sets it beside the kit library's PAD "
+              "capacitance at the same corner. The kit's value comes from its own characterisation, which may have "
+              "included the bond pad's metal and the wiring of the ESD structures from the layout, while the schematic "
+              "netlist simulated here holds only the devices.", "",
+              "| Corner | rise_capacitance, IN low (pF) | fall_capacitance, IN high (pF) | capacitance (pF) | Kit (pF) | "
+              "Difference (%) |", "|---|---|---|---|---|---|"]
     for corner in corners:
+        kit_c = liberty.kit_pad_capacitance(flow.kit.liberty(cell, corner.name), cell)[2]
         try:
             found = [flow.read_arcs(build, cell, configuration, corner) for configuration in outputs]
         except flow.FlowError:
-            lines.append(f"| {corner.name} | left out | left out | left out |")
+            lines.append(f"| {corner.name} | left out | left out | left out | {kit_c * 1e12:.4f} | |")
             continue
-        rise, fall = max(arcs.c_rise for arcs in found), max(arcs.c_fall for arcs in found)
-        lines.append(f"| {corner.name} | {rise * 1e12:.4f} | {fall * 1e12:.4f} | {(rise + fall) / 2 * 1e12:.4f} |")
+        rise, fall, mean = liberty.pad_capacitance(found)
+        lines.append(f"| {corner.name} | {rise * 1e12:.4f} | {fall * 1e12:.4f} | {mean * 1e12:.4f} | "
+                     f"{kit_c * 1e12:.4f} | {(mean - kit_c) / kit_c * 100:+.1f} |")
     if left_out:
         lines += ["", "## 6. Left out", "", "The cell is left out of the library at the corners below."]
         lines += [f"- {corner}: {'; '.join(misses)}" for corner, misses in left_out.items()]

@@ -482,3 +482,61 @@ def test_text_refuses_other_grid(headers):
 
     with pytest.raises(LibertyError, match="another grid"):
         written(headers, [BOTH[0], other])
+
+
+# ---------------------------------------------------------------------------
+# PAD capacitance against the kit
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [BOTH, BOTH[::-1]], ids=["first", "open drain first"])
+def test_pad_capacitance_largest_of_each_state(order):
+    assert liberty.pad_capacitance(order) == pytest.approx((1.2 * PF, 1.3 * PF, 1.25 * PF), rel=1e-12)
+
+
+def test_pad_capacitance_needs_a_configuration():
+    with pytest.raises(LibertyError, match="no configuration"):
+        liberty.pad_capacitance([])
+
+
+def test_kit_pad_capacitance_from_the_file():
+    """The kit's tt library gives PAD 'capacitance : 1.117215' in pF and no rise or fall value."""
+    text = kit.liberty(CELL, "tt").read_text()
+    assert "capacitance : 1.117215;" in text
+
+    assert liberty.kit_pad_capacitance(kit.liberty(CELL, "tt"), CELL) == pytest.approx((1.117215 * PF,) * 3, rel=1e-9)
+
+
+PAD_LIBRARY = """library (small) {
+	capacitive_load_unit (1.000000, "ff");
+	cell ("pad") {
+		pin (PAD) {
+			capacitance : 600;
+			rise_capacitance : 550;
+			fall_capacitance : 650;
+		}
+	}
+}
+"""
+
+
+def test_kit_pad_capacitance_rise_fall_and_unit(tmp_path):
+    path = tmp_path / "small.lib"
+    path.write_text(PAD_LIBRARY)
+
+    assert liberty.kit_pad_capacitance(path, "pad") == pytest.approx((550e-15, 650e-15, 600e-15), rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("\t\t\tcapacitance : 600;\n", "", "no capacitance"),
+    ("capacitance : 600", "capacitance : wide", "not a number"),
+    ('(1.000000, "ff")', '(1.000000, "kohm")', "not a unit of capacitance"),
+    ('\tcapacitive_load_unit (1.000000, "ff");\n', "", "missing or garbled"),
+    ("pin (PAD)", "pin (PAD_A)", "pin"),
+])
+def test_kit_pad_capacitance_garbled(tmp_path, old, new, message):
+    path = tmp_path / "small.lib"
+    assert old in PAD_LIBRARY
+    path.write_text(PAD_LIBRARY.replace(old, new))
+
+    with pytest.raises(LibertyError, match=message):
+        liberty.kit_pad_capacitance(path, "pad")
