@@ -621,8 +621,8 @@ def float_bench(build="build", scope="sample"):
 
 def paths_bench(build="build", scope="sample"):
     """Clock to PAD arrivals of sta/pad_path.v in OpenSTA, with the written Liberty and the kit's
-    standard cell Liberty, against ngspice runs of the same path with the kit's standard cell
-    SPICE and signoff's netlist, at each board capacitance of paths.BOARD_LOADS; error in percent
+    standard cell Liberty, against ngspice runs of the same path with the standard cells extracted
+    from the kit's layout (abrix netlist) and signoff's netlist, at each board capacitance of paths.BOARD_LOADS; error in percent
     of ngspice's arrival. The SDF that OpenSTA writes is compared with the written tables."""
     corner, spice_header, netlist_path, folder = _signoff_corner()
     cell = cells.FIRST.cell
@@ -633,6 +633,9 @@ def paths_bench(build="build", scope="sample"):
                          f"as its notes say")
     kit_header = liberty.read_header(kit.liberty(cell, corner.name), cell)
     cell_library = kit.cell_liberty(corner.name)
+    cell_spice = flow.path_cells_path(build)
+    if not cell_spice.exists():
+        raise BenchError(f"{cell_spice} is missing: 'abrix netlist' extracts the path cells")
     thresholds = paths.cell_thresholds(cell_library)
     slew = paths.clock_slew()
     time_unit = liberty.time_unit(top, library)
@@ -647,7 +650,7 @@ def paths_bench(build="build", scope="sample"):
         for arc in tristate.arcs(configuration.mode):
             for board in paths.BOARD_LOADS:
                 job = paths.job(configuration, corner, netlist_path, arc, board, kit_header, thresholds,
-                                kit.cell_spice(), slew)
+                                cell_spice, slew)
                 batch.append(tristate.spice_job(job, spice_header))
                 plan.append((configuration, arc, board, job.values["edge_at"]))
     if not plan:

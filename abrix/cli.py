@@ -45,7 +45,8 @@ def _configurations(args):
 
 def command_netlist(args):
     path, applied = flow.prepare_netlist(args.build, args.cell, args.kit)
-    print(f"abrix: wrote {path} with {len(applied)} bin fix{'es' * (len(applied) != 1)}")
+    print(f"abrix: wrote {path} with {len(applied)} bin fix{'es' * (len(applied) != 1)}, and "
+          f"{flow.path_cells_path(args.build)}")
 
 
 def command_sweep(args):

@@ -123,9 +123,15 @@ def check_stages(build, cell, configurations, corners, stages=STAGES):
 # ---------------------------------------------------------------------------
 
 def prepare_netlist(build, cell, kit_name="sky130"):
+    """The pad's netlist with its bin fixes, and the path cells extracted from the kit's layout."""
     cells.check_cell(cell)
     path, applied = netlist.write(cell, Path(build) / "netlist", kit_name)
+    netlist.extract_cells(Path(build) / "netlist", kit_name)
     return path, applied
+
+
+def path_cells_path(build):
+    return Path(build).resolve() / "netlist" / netlist.PATH_CELLS_FILE
 
 
 # ---------------------------------------------------------------------------

@@ -156,3 +156,76 @@ def ports(path, cell, seen=()):
             except NetlistError:
                 continue
     raise NetlistError(f"{path} has no .subckt {cell}")
+
+
+# ---------------------------------------------------------------------------
+# standard cells of the timed paths
+# ---------------------------------------------------------------------------
+
+# The kit's standard cell SPICE has no diffusion areas and no wiring capacitance, while its Liberty
+# was characterised with both: at ss the flip-flop's clock to Q was 310 to 325 ps in that SPICE
+# against 625 ps in the Liberty. The path cells are therefore extracted from the kit's layout.
+PATH_CELLS = ("sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__buf_2")
+PATH_CELLS_FILE = "sky130_fd_sc_hd_path_cells.spice"
+MAGIC_SCRIPT = """foreach cell {{{cells}}} {{
+  load $cell
+  select top cell
+  extract do local
+  extract all
+  ext2spice cthresh 0
+  ext2spice subcircuit top on
+  ext2spice scale off
+  ext2spice format ngspice
+  ext2spice $cell
+}}
+quit -noprompt
+"""
+
+
+def extract_cells(out_folder, kit_name="sky130", cells=PATH_CELLS, library="sky130_fd_sc_hd"):
+    """SPICE of standard cells extracted by Magic from the kit's layout, with diffusion areas and
+    parasitic capacitance, in one file whose ports follow the kit's SPICE."""
+    import shutil
+    import subprocess
+    import tempfile
+
+    magic = shutil.which("magic")
+    if not magic:
+        raise NetlistError("Magic is not on PATH; the path cells are extracted with it")
+    rcfile = kit.root(kit_name) / "libs.tech" / "magic" / f"{kit.root(kit_name).name}.magicrc"
+    layouts = kit.root(kit_name) / "libs.ref" / library / "mag"
+    reference = parse(kit.cell_spice(kit_name, library).read_text(errors="replace"), library)
+    if not rcfile.exists():
+        raise NetlistError(f"the kit has no Magic start-up file {rcfile}")
+    parts = []
+    with tempfile.TemporaryDirectory(prefix="abrix_magic_") as folder:
+        folder = Path(folder)
+        for cell in cells:
+            layout = layouts / f"{cell}.mag"
+            if not layout.exists():
+                raise NetlistError(f"the kit has no layout {layout}")
+            shutil.copy(layout, folder)
+        (folder / "extract.tcl").write_text(MAGIC_SCRIPT.format(cells=" ".join(cells)))
+        done = subprocess.run([magic, "-dnull", "-noconsole", "-rcfile", str(rcfile), "extract.tcl"], cwd=folder,
+                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        for cell in cells:
+            path = folder / f"{cell}.spice"
+            if done.returncode != 0 or not path.exists():
+                raise NetlistError(f"Magic did not extract {cell} (exit {done.returncode}): "
+                                   f"{(done.stdout + done.stderr).strip()[-300:]}")
+            text = path.read_text()
+            found = parse(text, path).get(cell.lower())
+            kit_cell = reference.get(cell.lower())
+            if found is None or kit_cell is None:
+                raise NetlistError(f"{cell} is missing from Magic's netlist or from the kit's SPICE")
+            if [port.lower() for port in found.ports] != [port.lower() for port in kit_cell.ports]:
+                raise NetlistError(f"{cell}: Magic's ports {found.ports} differ from the kit's {kit_cell.ports}")
+            if not re.search(r"(?im)^x\S+.*\bad=", text) or not re.search(r"(?im)^c\S+\s", text):
+                raise NetlistError(f"{cell}: Magic's netlist has no diffusion areas or no capacitance")
+            parts.append(text.strip())
+    header = [f"* {', '.join(cells)}: extracted by abrix.netlist (abrix netlist) with Magic from {layouts}",
+              "* Generated file: diffusion areas and parasitic capacitance of the layout, ports as the kit's SPICE"]
+    path = Path(out_folder) / PATH_CELLS_FILE
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(header + [""] + parts) + "\n")
+    return path

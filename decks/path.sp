@@ -1,6 +1,6 @@
 * abrix whole path: {cell} at corner {corner}
-* A sky130_fd_sc_hd__dfxtp_1 drives OE_N through a sky130_fd_sc_hd__buf_2, both from the kit's
-* SPICE on VCCD. The first clock edge loads the flip-flop with the level that OE_N starts from,
+* A sky130_fd_sc_hd__dfxtp_1 drives OE_N through a sky130_fd_sc_hd__buf_2, both extracted from
+* the kit's layout with their parasitic capacitance, on VCCD. The first clock edge loads the flip-flop with the level that OE_N starts from,
 * and the measured edge loads the other one. OUT holds the level that PAD is driven to. The
 * capacitor is the board capacitance alone, because the pad netlist holds PAD's own. An enable
 * run holds PAD at the other rail through a switch that opens at the measured clock edge. A

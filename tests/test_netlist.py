@@ -119,3 +119,46 @@ def test_hierarchy_lists_children_first(subcircuits):
 
 def test_hierarchy_top_case_insensitive(subcircuits):
     assert netlist.hierarchy(subcircuits, "FAKE_TOP")[-1].name == "fake_top"
+
+
+# ---------------------------------------------------------------------------
+# path cells extracted from the kit's layout
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    return netlist.extract_cells(tmp_path_factory.mktemp("cells")).read_text()
+
+
+def test_extracted_cells_keep_the_kit_ports(extracted):
+    found = netlist.parse(extracted)
+    reference = netlist.parse(kit.cell_spice().read_text(errors="replace"))
+    for cell in netlist.PATH_CELLS:
+        assert found[cell].ports == reference[cell].ports
+
+
+def test_extracted_cells_hold_diffusion_and_capacitance(extracted):
+    flop = netlist.parse(extracted)["sky130_fd_sc_hd__dfxtp_1"]
+    devices = [line for line in flop.lines if line.lower().startswith("x")]
+    capacitors = [line for line in flop.lines if line.lower().startswith("c")]
+    assert devices and all(" ad=" in line and " ps=" in line for line in devices)
+    assert len(capacitors) > 20
+
+
+def test_extract_without_magic(tmp_path, monkeypatch):
+    monkeypatch.setattr("shutil.which", lambda name: None)
+    with pytest.raises(NetlistError, match="Magic is not on PATH"):
+        netlist.extract_cells(tmp_path)
+
+
+def test_extract_missing_layout(tmp_path):
+    with pytest.raises(NetlistError, match="no layout"):
+        netlist.extract_cells(tmp_path, cells=("sky130_fd_sc_hd__nocell_1",))
+
+
+def test_extract_refuses_other_port_order(tmp_path, monkeypatch):
+    fake = tmp_path / "cells.spice"
+    fake.write_text(".subckt sky130_fd_sc_hd__buf_2 X A VGND VNB VPB VPWR\n.ends\n")
+    monkeypatch.setattr(kit, "cell_spice", lambda *args: fake)
+    with pytest.raises(NetlistError, match="ports"):
+        netlist.extract_cells(tmp_path / "out", cells=("sky130_fd_sc_hd__buf_2",))
