@@ -400,14 +400,14 @@ def unseen_points(slews, loads):
 
 
 def check_points(slews, loads):
-    """The kinds of point that signoff's arcs check tries, for the project's own re-simulation:
-    the fastest slew at every load column inside the grid (where a table bends), a grid point at
-    the middle slew, and one point between grid points in both axes."""
+    """The points that signoff's arcs check tries, for the project's own re-simulation: the
+    fastest slew at every load column (its bends), the middle slew at every load column (its grid
+    point, whose load differs by corner), and one point between grid points in both axes."""
     if len(slews) < 2 or len(loads) < 3:
         raise NoArc("a grid of fewer than two slews or three loads has no bend or point between")
     middle = len(slews) // 2
-    points = [(slews[0], load) for load in loads[1:-1]]
-    points.append((slews[middle], loads[len(loads) // 2]))
+    points = [(slews[0], load) for load in loads]
+    points += [(slews[middle], load) for load in loads]
     points.append(((slews[middle - 1] + slews[middle]) / 2, (loads[-3] + loads[-2]) / 2))
     return points
 

@@ -122,8 +122,8 @@ signoff's netlist.
    * - Bench
      - Points
    * - enable
-     - the fastest slew at every load column inside the grid, the middle slew at the middle load,
-       and one point between grid points in both axes
+     - the fastest and the middle slew at every load column, and one point between grid points
+       in both axes
    * - disable
      - the middle of the first slew interval with the middle of a middle load interval, and the
        middle of the last interval in both axes

@@ -108,11 +108,13 @@ def test_failed_runs_fail_the_bench(built, monkeypatch):
 
 
 def test_check_points_are_bends_a_grid_point_and_one_between():
+    """signoff's items that missed at 68bbe46 lie at (0.01, 2), (0.01, 5), (0.01, 12) and (0.5, 2)."""
     slews, loads = (0.01, 0.5, 1.5), (2.0, 5.0, 12.0, 30.0, 60.0, 100.0)
     points = tristate.check_points(slews, loads)
-    assert points[:4] == [(0.01, 5.0), (0.01, 12.0), (0.01, 30.0), (0.01, 60.0)]
-    assert points[4] == (0.5, 30.0)
-    slew, load = points[5]
+    assert points[:6] == [(0.01, load) for load in loads]
+    assert points[6:12] == [(0.5, load) for load in loads]
+    assert {(0.01, 2.0), (0.01, 5.0), (0.01, 12.0), (0.5, 2.0)} <= set(points)
+    slew, load = points[12]
     assert slew not in slews and load not in loads
     with pytest.raises(tristate.NoArc):
         tristate.check_points((0.01, 0.5), (2.0, 5.0))
