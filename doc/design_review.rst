@@ -758,3 +758,15 @@ each case, its fix and its cover.
        enable bench has no point in that column.
      - The effective capacitances that ``abrix bench float`` printed at the three corners with
        signoff's headers, on the tree of the commit that adds the bench.
+   * - V11
+     - signoff's arcs items that missed in CI at 68bbe46 lie at (0.01 ns, 2 pF), (0.01 ns, 5 pF),
+       (0.01 ns, 12 pF) and (0.5 ns, 2 pF). signoff takes its grid point at the middle slew and
+       at a load that differs by corner (2 pF at ss, 30 and 60 pF at tt, 30 and 100 pF at ff).
+       The enable bench that stands in for those items ran the fastest slew at the inner load
+       columns and the middle slew at 30 pF alone, so it held none of the 2 pF points.
+     - high
+     - The enable bench runs the fastest and the middle slew at every load column, and the point
+       between. Its worst ratio at ss stayed 0.398 (the point between), and every grid point
+       reproduced its table within 0.001 of the bound.
+     - Spec row ``enable`` at every corner; tests/test_arc_bench.py; ``abrix bench enable`` at
+       ss on the build of the CI run at 68bbe46.
