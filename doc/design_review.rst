@@ -789,16 +789,17 @@ each case, its fix and its cover.
      - Fix
      - Test or run
    * - P1
-     - ss: OpenSTA's arrival is 10.2 % to 11.9 % later than ngspice on every disable path and
-       5.2 % and 5.4 % on the enable paths at 8 pF, so path_worst_err_pct is 11.88 % against a row of
-       10 %. The flip-flop's clock to Q is 625 ps in the kit's Liberty and 310 to 325 ps in the
-       kit's SPICE, which holds no parasitic capacitance and no diffusion areas. From OE_N to
-       PAD the two agree within 2.5 %.
+     - ss: OpenSTA's arrival was 10.2 % to 11.9 % later than ngspice on every disable path and
+       5.2 % and 5.4 % on the enable paths at 8 pF, so path_worst_err_pct was 11.88 % against a
+       row of 10 %. The flip-flop's clock to Q is 625 ps in the kit's Liberty and 310 to 325 ps
+       in the kit's SPICE, which holds no parasitic capacitance and no diffusion areas. From OE_N
+       to PAD the two agree within 2.5 %.
      - high
-     - None in this step. The miss is kept, and the row fails at ss until the standard cells
-       are simulated with their parasitics (for example from the kit's layout) or the row is
-       redefined.
-     - The paths bench at ss (doc/liberty_method.rst, section 6).
+     - The path cells are extracted by ``abrix netlist`` with Magic from the kit's layout, with
+       diffusion areas and every parasitic capacitance, and the bench simulates them. The worst
+       became 4.83 %, 2.73 % and 9.31 % at tt, ss and ff.
+     - Spec row ``paths`` at every corner; tests/test_netlist.py (ports, diffusion areas
+       and capacitance of the extracted cells, Magic missing, a layout missing).
    * - P2
      - OpenSTA's SDF gives the pad one ``IOPATH OE_N PAD`` entry with the enable rise and fall
        delays and no disable entry. read_sdf takes it back with no message and leaves both of

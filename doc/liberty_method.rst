@@ -187,7 +187,10 @@ board capacitance alone, because the pad netlist holds PAD's own.
      - past the last load, extrapolated
 
 The paths bench (``abrix bench paths``, abrix/paths.py, decks/path.sp) simulates the same path
-in ngspice with the kit's SPICE of the two standard cells on VCCD and signoff's pad netlist. The
+in ngspice with the two standard cells on VCCD and signoff's pad netlist. The cells are extracted
+by ``abrix netlist`` with Magic from the kit's layout, with diffusion areas and parasitic
+capacitance, because the kit's SPICE of sky130_fd_sc_hd holds neither while its Liberty was
+characterised with both. The
 first clock edge loads the flip-flop with the level that OE_N starts from, and the measured edge
 loads the other. Q and OE_N must lie within 10 % of VCCD of the starting level before the measured
 edge and of the other level at the end of the run. The arrival is taken from the clock at 50 % of
@@ -200,7 +203,8 @@ measured edge. The figure ``path_worst_err_pct`` is the largest of |OpenSTA - ng
 over the four edges at the three board capacitances.
 
 The following table gives a run of the bench on the CI sample (DM = 110, SLOW = 0) with the
-libraries in build/lib, outside signoff, with signoff's model lines and netlist.
+libraries in build/lib, outside signoff, with signoff's model lines and netlist, and the path
+cells extracted as above.
 
 .. list-table::
    :header-rows: 1
@@ -211,24 +215,22 @@ libraries in build/lib, outside signoff, with signoff's model lines and netlist.
      - Worst path
      - Clock to OE_N, OpenSTA and ngspice
    * - tt
-     - 3.19 %
-     - disable fall at 150 pF
-     - 0.386 to 0.397 ns, 0.297 to 0.308 ns
-   * - ss
-     - 11.88 %
+     - 4.83 %
      - disable fall at 8 pF
-     - 0.765 ns, 0.456 to 0.469 ns
+     - 0.386 to 0.397 ns, 0.436 to 0.466 ns
+   * - ss
+     - 2.73 %
+     - enable fall at 150 pF
+     - 0.765 ns, 0.693 to 0.749 ns
    * - ff
-     - 3.99 %
-     - enable rise at 150 pF
-     - 0.246 to 0.256 ns, 0.217 to 0.232 ns
+     - 9.31 %
+     - disable fall at 8 pF
+     - 0.246 to 0.256 ns, 0.323 to 0.365 ns
 
-OpenSTA is later than ngspice on every path at tt and ss, and the difference lies in the
-flip-flop. The kit's SPICE of sky130_fd_sc_hd holds neither parasitic capacitances nor diffusion
-areas, and its dfxtp_1 gives a clock to Q delay of 310 to 325 ps at ss against 625 ps in the kit's
-Liberty. From OE_N to PAD the two agree within 2.5 % at tt and ss, and within 3.7 % at ff, where
-the largest difference is the extrapolated 150 pF. The miss at ss is kept, and the path row fails
-there.
+The differences lie mostly in the flip-flop. With the kit's SPICE of the cells the same runs gave
+3.19 %, 11.88 % and 3.99 %, and the flip-flop's clock to Q at ss was 310 to 325 ps against 625 ps in
+the kit's Liberty. With the extracted cells ngspice is slower than the kit's Liberty at tt and ff
+and faster at ss. The smallest margin to the row of 10 % is at ff.
 
 OpenSTA's write_sdf gives the pad one entry, ``IOPATH OE_N PAD`` with the enable rise and fall
 delays. The disable arcs are not written. read_sdf reads the file back with no message, but

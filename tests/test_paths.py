@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy
 import pytest
 
-from abrix import bench, cells, jobs, kit, liberty, netlist, paths, tristate
+from abrix import bench, cells, flow, jobs, kit, liberty, netlist, paths, tristate
+from abrix.bench import BenchError
 from abrix.paths import PathError
 from abrix.session import Result
 from abrix.tristate import DISABLE, ENABLE, Arc
@@ -731,6 +732,7 @@ def bench_build(tmp_path, monkeypatch, pad_netlist):
     tool("sta")
     build = tmp_path / "build"
     write_library(build, "tt")
+    netlist.extract_cells(build / "netlist")
     folder = tmp_path / "signoff"
     folder.mkdir()
     model_header = tmp_path / "header.sp"
@@ -772,6 +774,12 @@ def printed(capsys):
     lines = [line for line in output.out.splitlines() if line.startswith("path_worst_err_pct =")]
     assert len(lines) == 1, output.out
     return float(lines[0].split("=")[1]), output.err
+
+
+def test_bench_needs_the_path_cells(bench_build):
+    flow.path_cells_path(bench_build).unlink()
+    with pytest.raises(BenchError, match="path cells"):
+        bench.paths_bench(bench_build)
 
 
 def test_bench_exact_runs_give_zero(bench_build, monkeypatch, capsys):
