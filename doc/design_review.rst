@@ -709,7 +709,8 @@ each case, its fix and its cover.
        ``patience = 3`` it
        took 3,375 s at each corner in parallel (CI at 68bbe46), the arcs check 2,255 s.
      - high
-     - ``patience = 3`` in signoff/gpiov2.toml. The checks are signoff's; the CI time is
+     - ``patience = 3`` in signoff/gpiov2.toml, and 6 since the logic run takes 3,760 s a corner
+       with ``step_ns = 15`` and CI has two cores. The checks are signoff's; the CI time is
        measured and listed as ``plan:ci_budget_60``.
      - The clean-clone CI run named in R12.
    * - V7
