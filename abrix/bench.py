@@ -695,6 +695,40 @@ def paths_bench(build="build", scope="sample"):
     print(f"path_worst_err_pct = {abs(value):.4f}")
 
 
+def kitref_bench(build="build", scope="sample", reports="reports"):
+    """The worst enable kit median of the corners whose written library holds the cell, each read
+    afresh with the kit's; the corners left out are listed with the median that left them out,
+    and the arcs report is written again with the histogram."""
+    from . import kitref, report
+
+    cell = cells.FIRST.cell
+    results = kitref.corner_results(build, cell, list(kit.CORNERS), lambda corner: kit.liberty(cell, corner))
+    medians = {}
+    for corner, (comparison, fresh) in results.items():
+        if comparison.kit_absent:
+            print(f"abrix: {corner}: not compared, {'; '.join(comparison.unpaired)}", file=sys.stderr)
+            continue
+        enable, disable = comparison.median("enable"), comparison.median("disable")
+        if enable is None:
+            raise BenchError(f"no written enable entry at {corner} lies inside the kit's index range")
+        state = "written" if fresh else "left out (the writer's comparison)"
+        print(f"abrix: {corner} {state}: enable median {enable:.2f} % of {len(comparison.errors('enable'))} entries, "
+              f"disable median {'none' if disable is None else f'{disable:.2f} %'} of {len(comparison.errors('disable'))}",
+              file=sys.stderr)
+        for name in comparison.unpaired:
+            print(f"abrix: {corner}: not compared, {name}", file=sys.stderr)
+        if fresh:
+            medians[corner] = enable
+    if not medians:
+        raise BenchError("no written library holds the cell, so no kit median is judged")
+    path = report.write_arcs(build, cell, cells.SCOPES[scope], list(kit.CORNERS.values()), flow.sweep_run_name(build),
+                             Path(reports), scope)
+    print(f"abrix: histogram written into {path}", file=sys.stderr)
+    value, where = kitref.worst(medians)
+    print(f"abrix: worst kit median at {where} of the written corners {', '.join(medians)}", file=sys.stderr)
+    print(f"kit_median_pct = {value:.4f}")
+
+
 def record_reference(build="build", path=REFERENCE):
     """Record the pulldown of the cleanly prepared kit netlist at each corner's bench voltages."""
     configuration = cells.FIRST
@@ -739,9 +773,12 @@ def main(args):
             arc_bench(tristate.ENABLE, tristate.check_points, args.build, args.scope)
         elif args.name == "paths":
             paths_bench(args.build, args.scope)
+        elif args.name == "kitref":
+            kitref_bench(args.build, args.scope, args.reports)
         else:
             print(f"abrix: wrote {record_reference(args.build)}")
-    except (BenchError, flow.FlowError, jobs.JobError, paths.PathError, zstate.ZStateError, ValueError, OSError, KeyError, liberty.LibertyError) as error:
+    except (BenchError, flow.FlowError, jobs.JobError, paths.PathError, zstate.ZStateError, ValueError, OSError, KeyError,
+            liberty.LibertyError, kit.KitError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cache, cells, ibis, iv, jobs, kit, liberty, netlist, tristate, vin, vt, zfit
+from . import cache, cells, ibis, iv, jobs, kit, kitref, liberty, netlist, tristate, vin, vt, zfit
 
 
 class FlowError(RuntimeError):
@@ -1045,13 +1045,16 @@ def read_arcs(build, cell, configuration, corner):
 
 
 def write_liberty(build, cell, configurations, corners, run_name, scope):
-    """One library per corner. A corner where any output configuration has no arc tables keeps
-    the header alone: the cell is left out there, never one configuration's groups."""
+    """One library per corner. A corner where any output configuration has no arc tables, or
+    whose kit median misses its bound, keeps the header alone: the cell is left out there, never
+    one configuration's groups."""
     written, left_out = [], {}
     outputs = [configuration for configuration in configurations if configuration.mode.output]
     if not outputs:
         raise FlowError("no configuration of the scope drives PAD, so there is no three-state arc to write")
     liberty_left_out_path(build, cell).unlink(missing_ok=True)
+    kitref.record_path(build, cell).unlink(missing_ok=True)
+    compared = {}
     for corner in corners:
         path = liberty.library_path(build, cell, corner.name)
         path.unlink(missing_ok=True)
@@ -1072,8 +1075,29 @@ def write_liberty(build, cell, configurations, corners, run_name, scope):
             left_out[corner.name] = missing
             notes += [f"The cell is left out at {corner.name}, because a configuration has no arc tables:"] + missing
             found = []
-        path.write_text(liberty.text(cell, corner, header, found, notes))
+        text = liberty.text(cell, corner, header, found, notes)
+
+        # the kit comparison, which leaves out the cell at a corner whose median misses
+        if found:
+            try:
+                kit_file = kit.liberty(cell, corner.name)
+            except kit.KitError:
+                kit_file = None
+            try:
+                kit_library = kitref.read(kit_file) if kit_file else None
+                comparison = kitref.compare(kitref.parse(text, path), kit_library, cell, str(path), str(kit_file))
+            except kitref.KitrefError as error:
+                raise FlowError(f"kit comparison at {corner.name}: {error}") from None
+            compared[corner.name] = comparison.record()
+            median = comparison.median("enable")
+            if median is not None and not kitref.passes(median):
+                miss = (f"its kit median of enable delays and transitions is {median:.2f} %, over the "
+                        f"{kitref.BOUND_PCT[kitref.NETLIST]:g} % bound of a {kitref.NETLIST} netlist")
+                left_out[corner.name] = [miss]
+                text = liberty.text(cell, corner, header, [], notes + [f"The cell is left out at {corner.name}, because {miss}."])
+        path.write_text(text)
         written.append(path)
     if left_out:
         _write_json(liberty_left_out_path(build, cell), left_out)
+    _write_json(kitref.record_path(build, cell), compared)
     return written, left_out

@@ -345,6 +345,71 @@ def _arc_plot(record, png, title):
     plt.close(figure)
 
 
+def _kitref_plot(results, png):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from . import kitref
+
+    figure, axes = plt.subplots(1, 2, figsize=(10, 3.6), sharey=True)
+    labels = kitref.bin_labels()
+    positions = numpy.arange(len(labels))
+    width = 0.8 / max(len(results), 1)
+    for axis, kind in zip(axes, kitref.KINDS):
+        for offset, (corner, (comparison, _)) in enumerate(results.items()):
+            axis.bar(positions + offset * width, kitref.histogram(comparison.errors(kind)), width, label=corner)
+        axis.set_title(f"{kind} entries against the kit")
+        axis.set_xticks(positions[::2], [labels[index] for index in range(0, len(labels), 2)], rotation=60, fontsize=6)
+        axis.set_xlabel("error (%)")
+        axis.grid(True, axis="y", alpha=0.3)
+        axis.legend(fontsize=7)
+    axes[0].set_ylabel("entries")
+    figure.tight_layout()
+    figure.savefig(png, dpi=80)
+    plt.close(figure)
+
+
+def _kitref_section(build, cell, corners, folder, scope):
+    """The kit comparison: each corner's enable and disable medians and the histogram of the
+    signed errors."""
+    from . import kitref
+
+    results = kitref.corner_results(build, cell, [corner.name for corner in corners],
+                                    lambda name: flow.kit.liberty(cell, name))
+    bound = kitref.BOUND_PCT[kitref.NETLIST]
+    lines = ["", "## 6. Kit comparison", "",
+             "Every written delay and transition entry whose slew and total load lie inside the kit's index range is "
+             "set against the kit's table of the same arc, interpolated bilinearly there. Arcs are paired by related "
+             "pin, timing type and the DM and SLOW levels of their `when`. The median of the absolute relative errors "
+             f"of the enable entries is bound to {bound:g} % on this {kitref.NETLIST} netlist, and a corner that misses "
+             "is left out of the written library. Disable entries are compared and gate nothing. A corner that is "
+             "left out is given with the comparison that the writer made before it left the cell out.", "",
+             "| Corner | Library | Enable entries | Enable median (%) | Disable entries | Disable median (%) | "
+             "Not compared |", "|---|---|---|---|---|---|---|"]
+    for corner, (comparison, fresh) in results.items():
+        if comparison.kit_absent:
+            lines.append(f"| {corner} | no kit library | | | | | {'; '.join(comparison.unpaired)} |")
+            continue
+        medians = [comparison.median(kind) for kind in kitref.KINDS]
+        lines.append(f"| {corner} | {'holds the cell' if fresh else 'cell left out'} | "
+                     + " | ".join(f"{len(comparison.errors(kind))} | {'' if median is None else f'{median:.2f}'}"
+                                  for kind, median in zip(kitref.KINDS, medians))
+                     + f" | {'; '.join(comparison.unpaired) or 'none'} |")
+    for kind in kitref.KINDS:
+        lines += ["", f"The following table counts the signed errors of the {kind} entries, written less kit over kit, "
+                      f"in {kitref.BIN_PCT:g} % bins.", "",
+                  "| Error (%) | " + " | ".join(results) + " |", "|---|" + "---|" * len(results)]
+        counts = {corner: kitref.histogram(comparison.errors(kind)) for corner, (comparison, _) in results.items()}
+        for index, label in enumerate(kitref.bin_labels()):
+            lines.append(f"| {label} | " + " | ".join(str(counts[corner][index]) for corner in results) + " |")
+    png = (folder if scope == "sample" else Path(build) / "plots") / "kitref_histogram.png"
+    png.parent.mkdir(parents=True, exist_ok=True)
+    _kitref_plot(results, png)
+    lines += ["", f"![kit comparison]({'' if scope == 'sample' else '../build/plots/'}{png.name})"]
+    return lines
+
+
 def write_arcs(build, cell, configurations, corners, run_name, folder, scope="sample"):
     """The arcs report: disable definition, its check against the kit, the grid, the step check,
     the runs counted by kind and the tables of the first configuration."""
@@ -425,13 +490,14 @@ def write_arcs(build, cell, configurations, corners, run_name, folder, scope="sa
         rise, fall, mean = liberty.pad_capacitance(found)
         lines.append(f"| {corner.name} | {rise * 1e12:.4f} | {fall * 1e12:.4f} | {mean * 1e12:.4f} | "
                      f"{kit_c * 1e12:.4f} | {(mean - kit_c) / kit_c * 100:+.1f} |")
+    lines += _kitref_section(build, cell, corners, folder, scope)
     if left_out:
-        lines += ["", "## 6. Left out", "", "The cell is left out of the library at the corners below."]
+        lines += ["", "## 7. Left out", "", "The cell is left out of the library at the corners below."]
         lines += [f"- {corner}: {'; '.join(misses)}" for corner, misses in left_out.items()]
     first = next(((configuration, corner) for (configuration, corner) in records if corner.name == "tt"), None)
     if first:
         record = records[first]
-        lines += ["", f"## {7 if left_out else 6}. Tables of {first[0].name} at tt", "",
+        lines += ["", f"## {8 if left_out else 7}. Tables of {first[0].name} at tt", "",
                   "Each table gives delay and transition in ns; rows are input slews and columns total loads in pF."]
         for name, table in record["arcs"].items():
             lines += ["", f"{name}:", "", "| Slew (ns) | " + " | ".join(f"{load:g}" for load in table["loads"]) + " |",

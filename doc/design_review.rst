@@ -838,3 +838,78 @@ each case, its fix and its cover.
      - low
      - None: the buffer is 13 to 24 ps later in ngspice at tt, within the row.
      - The bench's clock to OE_N figures.
+
+10. Fourth review
+=================
+
+The fourth review read the Liberty arcs, the whole paths and the SDF, and ran the project as CI
+does on a clean clone at da21372, with a kit comparison built as signoff's reference check is
+built and own transients at points between the grid's rows and columns. One reviewer then worked
+the changed plan through. The following table gives the findings that the kit comparison step
+answers. R27 and R30 to R32 belong to the extracted netlist and the playback and are answered
+there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 25 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R24
+     - signoff's reference check reports N/A at every corner, "the kit ships none of its cells",
+       although the kit ships gpiov2 tables at tt, ss and ff: it searches only the standard-cell
+       libraries. No kit median gates the library, and the histogram does not exist.
+     - high
+     - abrix/kitref.py compares every written enable entry inside the kit's index range with the
+       kit's table, as that check is built. The Liberty writer runs it and leaves out the cell
+       at a corner whose median passes 25 %. The ``kitref`` bench prints the worst median of the
+       written corners and writes the histogram. ``gpiov2:reference`` is a 'tool:' row.
+     - Spec row ``kitref``; tests/test_kitref.py (a median either side of the bound at the
+       writer, the worst corner in both orders, an arc with no twin, a missing and a garbled kit
+       library, the interpolation off the grid in both axes and in the last interval, one entry
+       worked out by hand from the committed sample and the kit's file). On the sample build at
+       da21372 the enable medians were 20.20 % (tt), 27.70 % (ss) and 14.06 % (ff), so ss is
+       left out (doc/liberty_method.rst, section 7).
+   * - R25
+     - The pending list said that CI cannot fit 60 minutes, from a logic run timed on a shared
+       machine. On a clean clone with nothing else running CI took 37 minutes at da21372.
+     - medium
+     - ``plan:ci_budget_60`` goes. CI is timed on a clean clone with nothing else running, and
+       no corner, vector or configuration is dropped from signoff's run.
+     - The phases that .ci/run prints, given in each closing note.
+   * - R26
+     - OE_N, OUT, DM and SLOW carry no capacitance, so OpenSTA gives the gate that drives OE_N
+       no load (case P6). The float bench judged the z vectors alone, while the pending row that
+       it stands in for covers the driven steps of signoff's logic item too.
+     - medium
+     - Every written input pin carries its capacitance by charge over swing (doc/liberty_method.rst).
+       The float bench judges every input vector: PAD follows its pull where the written
+       three_state says z and holds the written function's level against the pull elsewhere.
+     - signoff's arcs check of the pin capacitances; the second simulation of one pin in the
+       arcs report; tests/test_zstate.py (planted three_state cases that misplace a mode).
+   * - R28
+     - With ss left out, 'tool:' rows over signoff's arcs and logic items that match every
+       corner would cover ss's items once ss came back, while no stand-in ran there. The pending
+       check passed any row whose reason starts with 'tool:', a project bench's row included.
+     - high
+     - 'tool:' rows stand only under signoff's arcs, logic and reference checks, each naming a
+       corner whose library holds the cell. The stand-in rows name exactly those corners. The
+       pending check fails when either differs from the written libraries, when a project
+       bench's row stands whatever its reason, and when a left-out corner has no present row.
+     - tests/test_pending.py (a corner back in the libraries and not in the rows, the reverse,
+       a wildcard corner, a stand-in on other corners, a project bench row with a 'tool:'
+       reason, a left-out corner without its row); .ci/run runs the check on the build.
+   * - R29
+     - gpio_ovtv2 has no kit Liberty, so a comparison that fails on a missing kit file or a
+       missing twin would stop its writer. Paired by timing_sense, the OE_N sense fault's arcs
+       would find no twin and its build would fail, which signoff counts as no catch.
+     - high
+     - A missing kit library or a missing twin is named and not compared; only a kit library
+       that cannot be read fails. Arcs are paired by related pin, timing type and the DM and
+       SLOW levels of ``when``.
+     - tests/test_kitref.py (no kit file, no twin, a twin of the other sense);
+       tests/test_faults.py (the sense fault's build writes the cell at every corner);
+       signoff's faults check in CI.

@@ -240,3 +240,71 @@ gets no disable delay. tests/test_paths.py compares the entries with the written
 interpolated at the OE_N slew and the total load, at points off the grid in both axes (within
 1 %), and the bench prints the same comparison for the written libraries (below 0.0001 % at each
 corner of the run above).
+
+7. Kit comparison
+=================
+
+signoff's reference check looks for shipped tables only in the kit's standard-cell libraries, so
+it reports N/A for the pad at every corner although the kit ships gpiov2 tables at tt, ss and ff.
+abrix/kitref.py makes the comparison as that check is built, so that its median means the same,
+and reads both libraries with liberty-parser. Each written three-state arc from OE_N is paired
+with the kit's arc of the same related pin, the same timing type (the ``_rise`` and ``_fall`` forms
+counted as one) and the same DM and SLOW levels in its ``when``. Arcs are never paired by
+timing_sense, because a wrong sense is left to signoff's liberty check. Every written delay and
+transition entry whose slew and total load lie inside the kit's index range is set against the
+kit's table of the same name, interpolated bilinearly there, and the corner's kit median is the
+median of the absolute relative errors of its enable entries. Disable entries are compared and
+printed apart, and gate nothing, because their definitions vary. A kit table written as a scalar
+(the kit's disable transitions) is named and not compared.
+
+The Liberty writer runs the comparison on the text that it is about to write. Where the enable
+median lies above the bound of the netlist, 25 % on the kit's schematic netlist and 10 % on an
+extracted one, the library of that corner is written with its header alone and names the median,
+and the corner stands in signoff/pending as ``gpiov2:liberty:sky130_fd_io__top_gpiov2/CORNER/present``.
+A corner with no kit library, or an arc with no twin in it, is not compared and is named in the
+report. A kit library that exists and cannot be read stops the writer.
+
+The ``kitref`` bench runs once. It reads every written library and the kit's again, prints the
+worst enable median of the corners whose library holds the cell as ``kit_median_pct`` (spec row
+``kitref``, at most 25 %), lists the corners left out with the median that the writer found there,
+and writes the arcs report again with the histogram of the signed errors of each corner in 5 %
+bins from -50 % to +50 %, enable and disable apart.
+
+The following table gives the medians of the CI sample (DM = 110 at SLOW = 0, 72 enable and 36
+disable entries a corner) of the build at da21372 with the writer of this section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Corner
+     - Enable median
+     - Disable median
+     - Library
+   * - tt
+     - 20.20 %
+     - 38.03 %
+     - holds the cell
+   * - ss
+     - 27.70 %
+     - 46.36 %
+     - cell left out
+   * - ff
+     - 14.06 %
+     - 27.12 %
+     - holds the cell
+
+Every enable entry at tt and ss is faster than the kit's. At ff the entries spread from 25 % under
+to 30 % over the kit's. The schematic netlist has no wiring and no pad metal, and its PAD
+capacitance is about half the kit's, which points the same way. The extracted netlist of the plan
+is the way back for ss.
+
+Because the ss library holds no cell, signoff's liberty check at ss fails two items: the cell's
+``present`` item, which the pending row above covers, and its OpenSTA item, which counts a library
+with no cell as a complaint although OpenSTA reads it with no warning. The second stands in
+signoff/pending with a 'tool:' reason while ss is left out. The stand-in rows of signoff's items of
+the cell (``enable``, ``disable``, ``float`` and ``paths``) and the 'tool:' rows over its arcs and
+logic items name tt and ff, the corners whose library holds the cell. The project's pending check
+(abrix/pending.py, run by .ci/run) fails when either differs from the written libraries, when a row
+of a project bench stands on the list whatever its reason, and when a corner is left out with no
+``present`` row.

@@ -49,17 +49,34 @@ def _synthetic_tables(build, corners, configuration):
         flow._write_waveforms(stem.with_suffix(".waveforms.csv"), waves)
         flow._write_json(flow.vin_path(build, corner, CELL, configuration.vtrip), {"vinl": 1.2, "vinh": 1.9 + 0.1 * scale})
         if configuration.mode.output:
-            flow._write_json(stem.with_suffix(".arcs.json"), synthetic_arcs(configuration, scale))
+            flow._write_json(stem.with_suffix(".arcs.json"), synthetic_arcs(configuration, scale, corner.name))
 
 
-def synthetic_arcs(configuration, scale, slews=(0.01, 0.5, 1.5), loads=(2.0, 5.0, 12.0, 30.0, 60.0, 100.0)):
+def kit_enable(configuration, corner_name, arc, slews, loads):
+    """(delay, transition) in ns of the kit's enable tables of an arc at the grid's points."""
+    from abrix import liberty
+
+    top = liberty.read(kit.liberty(CELL, corner_name))
+    kind = tristate.timing_type(configuration.mode, tristate.ENABLE)
+    edge = "rise" if arc.rising else "fall"
+    return [numpy.array([[tristate.interpolate(*liberty.arc_table(top, CELL, configuration, kind, name), slew, load)
+                          for load in loads] for slew in slews]) for name in (f"cell_{edge}", f"{edge}_transition")]
+
+
+def synthetic_arcs(configuration, scale, corner_name=None, slews=(0.01, 0.5, 1.5), loads=(2.0, 5.0, 12.0, 30.0, 60.0, 100.0),
+                   kit_factor=None):
     """An arcs stage record whose every table value differs: delay and transition grow with slew,
-    load, the arc's place and the corner's scale."""
+    load, the arc's place and the corner's scale. With a corner, the enable tables are the kit's
+    at that corner times kit_factor (by default 0.9 less a hundredth for each place of the arc),
+    so that the writer's kit comparison keeps the cell."""
     grid_slews, grid_loads = numpy.meshgrid(slews, loads, indexing="ij")
     arcs = {}
     for place, arc in enumerate(tristate.arcs(configuration.mode), 1):
         delay = (1 + 0.1 * place + 0.2 * grid_slews + 0.08 * grid_loads + 0.001 * grid_loads ** 1.5) * scale * 1e-9
         transition = (0.3 + 0.05 * place + 0.01 * grid_slews + 0.09 * grid_loads) * scale * 1e-9
+        if corner_name is not None and arc.kind == tristate.ENABLE:
+            factor = kit_factor if kit_factor is not None else 0.9 - 0.01 * place
+            delay, transition = (values * factor * 1e-9 for values in kit_enable(configuration, corner_name, arc, slews, loads))
         arcs[arc.name] = {"slews": list(slews), "loads": list(loads), "delay": delay.tolist(), "transition": transition.tolist()}
     c_pad = {arc.name: (0.55 if arc.rising else 0.6) * 1e-12 * (1 + 0.01 * scale) for arc in tristate.arcs(configuration.mode)}
     return {"slews": list(slews), "loads": list(loads), "arcs": arcs, "c_pad": c_pad, "step_check": {}, "definition": {},
