@@ -579,42 +579,58 @@ def arc_bench(kind, points, build="build", scope="sample"):
 
 
 def float_bench(build="build", scope="sample"):
-    """The float check of abrix/zstate.py at signoff's corner: for every input vector that the
-    written library's three_state calls z, at the SLOW levels of the scope's driving
-    configurations, PAD's distance from the rail of a pull to each supply at the end of its
-    window, in % of the VDDIO swing."""
+    """The float check of abrix/zstate.py at signoff's corner, over every input vector at the SLOW
+    levels of the scope's driving configurations: where the written library's three_state calls
+    PAD z, its distance from the rail of a pull to each supply at the end of the window; elsewhere
+    its distance from the level that the written function gives. Both in % of the VDDIO swing."""
     corner, spice_header, netlist_path, folder = _signoff_corner()
     configuration = cells.FIRST
     cell = configuration.cell
     path = liberty.library_path(build, cell, corner.name)
     top = liberty.read(path)
     pad = top.one("cell", cell).one("pin", "PAD")
-    three_state = pad.attribute("three_state")
+    three_state, function = pad.attribute("three_state"), pad.attribute("function")
     c_pad = max(pad.number("rise_capacitance"), pad.number("fall_capacitance")) * liberty.capacitance_unit(top, path)
     slows = sorted({configuration.slow for configuration in cells.SCOPES[scope] if configuration.mode.output})
-    chosen = zstate.z_vectors(three_state, slows)
-    print(f"abrix: {len(chosen)} of {len(zstate.vectors())} input vectors are z in {path} at SLOW "
-          f"{', '.join(map(str, slows))} (the {scope} scope's); pull "
+    planned = zstate.plan(three_state, function, slows)
+    driven = sum(level is not None for _, level in planned)
+    print(f"abrix: {len(planned) - driven} z and {driven} driven input vectors in {path} at SLOW "
+          f"{', '.join(map(str, slows))} (the {scope} scope's), function {function}; pull "
           f"{zstate.PULL_OHMS / 1e3:g} kohm, window {zstate.window(c_pad) * 1e9:.4g} ns "
           f"({zstate.WINDOW_RC:g} RC of the written {c_pad * 1e12:.4g} pF)", file=sys.stderr)
+
+    # runs
     batch = [tristate.spice_job(zstate.job(corner, configuration, netlist_path, vector, c_pad), spice_header)
-             for vector in chosen]
+             for vector, _ in planned]
     results = jobs.run(batch, folder, BENCH_WORKERS, False)
-    figures = {}
-    for vector, result in zip(chosen, results):
-        name = zstate.vector_name(vector)
+    runs = {}
+    for (vector, _), result in zip(planned, results):
         if not result.ok:
-            raise BenchError(f"the float run of {name} failed: {result.error}")
-        try:
-            up, down = zstate.measure(result.vectors["time"], result.vectors["v(pad)"], corner.vddio, c_pad)
-        except zstate.ZStateError as error:
-            raise BenchError(f"{name}: {error}") from None
-        print(f"abrix: {name}: {up:.4f} % from VDDIO, {down:.4f} % from VSSIO; effective "
-              f"{zstate.effective_capacitance(up, c_pad) * 1e12:.4g} and "
-              f"{zstate.effective_capacitance(down, c_pad, 100 - up) * 1e12:.4g} pF", file=sys.stderr)
-        figures[f"{name} pulled up"] = up
-        figures[f"{name} pulled down"] = down
-    value, where = zstate.worst(figures)
+            raise BenchError(f"the float run of {zstate.vector_name(vector)} failed: {result.error}")
+        runs[zstate.vector_name(vector)] = (result.vectors["time"], result.vectors["v(pad)"])
+
+    # figures
+    z_figures, driven_figures = zstate.judge(planned, runs, corner.vddio, c_pad)
+    for vector, level in planned:
+        name = zstate.vector_name(vector)
+        figures = z_figures if level is None else driven_figures
+        up, down = figures[f"{name} pulled up"], figures[f"{name} pulled down"]
+        if level is None:
+            print(f"abrix: {name} z: {up:.4f} % from VDDIO, {down:.4f} % from VSSIO; effective "
+                  f"{zstate.effective_capacitance(up, c_pad) * 1e12:.4g} and "
+                  f"{zstate.effective_capacitance(down, c_pad, 100 - up) * 1e12:.4g} pF", file=sys.stderr)
+        else:
+            rail = "VDDIO" if level else "VSSIO"
+            print(f"abrix: {name} drives {rail}: {up:.4f} % from it pulled up, {down:.4f} % pulled down; "
+                  f"driver {zstate.driver_resistance(down if level else up) / 1e3:.4g} kohm against the "
+                  f"pull", file=sys.stderr)
+    for kind, figures in (("z", z_figures), ("driven", driven_figures)):
+        if figures:
+            worst, name = zstate.worst(figures)
+            print(f"abrix: {kind} worst {worst:.4f} % in {name}", file=sys.stderr)
+        else:
+            print(f"abrix: no {kind} vector", file=sys.stderr)
+    value, where = zstate.worst({**z_figures, **driven_figures})
     print(f"abrix: worst in {where}", file=sys.stderr)
     print(f"worst_pct = {value:.4f}")
 

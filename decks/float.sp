@@ -1,9 +1,9 @@
 * abrix float check: {cell} at corner {corner}
 * The pad starts driving low (OE_N low, DM = 110, OUT low) against the pull to VDDIO, so that its
 * level shifters take their state through a transition and not from the operating point. At
-* switch_at the inputs step to a vector that the library's three_state calls z, and PAD is pulled
-* through r_pull to VDDIO for one window, then to VSSIO for another. PAD floats if it follows
-* the pull to each rail.
+* switch_at the inputs step to one input vector, and PAD is pulled through r_pull to VDDIO for one
+* window, then to VSSIO for another. Where the library's three_state calls the vector z, PAD must
+* follow the pull to each rail, and elsewhere it must hold the level of the library's function.
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temp}
@@ -23,7 +23,7 @@ vvssa    vssa     0 0
 * control pins that select no mode
 {controls}
 
-* mode and driver inputs, the driven start and then the z vector, set per job
+* mode and driver inputs, the driven start and then the vector, set per job
 voe_n    oe_n     0 pwl(0 0 1 0)
 vout     out      0 pwl(0 0 1 0)
 vslow    slow     0 0

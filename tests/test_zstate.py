@@ -3,16 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import math
-from pathlib import Path
+import re
 
 import numpy
 import pytest
 
-from abrix import cells, kit, liberty, zstate
+from abrix import bench, cells, jobs, kit, liberty, netlist, zstate
 from abrix.zstate import ZStateError
 
 TT = kit.corner("tt")
-NETLIST = Path(__file__).resolve().parent.parent / "build" / "netlist" / f"{cells.GPIOV2}.sp"
 
 PF = 1e-12
 C_PAD = 1.0 * PF
@@ -230,7 +229,7 @@ def test_worst_not_finite(figures):
 
 
 def test_worst_of_nothing():
-    with pytest.raises(ZStateError):
+    with pytest.raises(ZStateError, match="no vector"):
         zstate.worst({})
 
 
@@ -258,10 +257,15 @@ def test_times():
 # job deck
 # ---------------------------------------------------------------------------
 
-def filled(vector):
-    if not NETLIST.exists():
-        pytest.skip(f"{NETLIST} is missing")
-    return zstate.job(TT, cells.FIRST, NETLIST, vector, C_PAD).filled()
+@pytest.fixture(scope="module")
+def pad_netlist(tmp_path_factory):
+    path, _ = netlist.write(cells.GPIOV2, tmp_path_factory.mktemp("netlist"))
+    return path
+
+
+@pytest.fixture
+def filled(pad_netlist):
+    return lambda vector: zstate.job(TT, cells.FIRST, pad_netlist, vector, C_PAD).filled()
 
 
 def pwl(start, level):
@@ -270,7 +274,7 @@ def pwl(start, level):
 
 # DM[2] differs from DM[0] in each vector, so a crossed bit shows
 @pytest.mark.parametrize("bits", ["101001", "010100"])
-def test_job_deck(bits):
+def test_job_deck(bits, filled):
     vector = dict(zip(zstate.INPUTS, (bit == "1" for bit in bits)))
     level = {pin: TT.vccd * vector[pin] for pin in zstate.INPUTS}
     _, circuit, control = filled(vector)
@@ -290,7 +294,7 @@ def test_job_deck(bits):
     assert not [name for name in sources if name.startswith(("vb_dm", "vb_slow"))]
 
 
-def test_driven_start_pull_opposes_drive():
+def test_driven_start_pull_opposes_drive(filled):
     """A pad that does not drive low at the start is pulled away from VSSIO, so the start check sees it."""
     vector = dict(zip(zstate.INPUTS, (True, False, False, True, True, False)))
     _, _, control = filled(vector)
@@ -298,3 +302,278 @@ def test_driven_start_pull_opposes_drive():
     points = [float(word) for word in line.split("= [")[1].split("]")[0].split()]
 
     assert points[1] == pytest.approx(VDDIO)
+
+
+# ---------------------------------------------------------------------------
+# every input vector, z and driven
+# ---------------------------------------------------------------------------
+
+def test_plan_of_the_written_library(three_state):
+    planned = zstate.plan(three_state, "OUT", (0,))
+    driven = [(vector, level) for vector, level in planned if level is not None]
+
+    assert len(planned) == 32 and len(driven) == 10
+    assert [vector for vector, level in planned if level is None] == zstate.z_vectors(three_state, (0,))
+    assert all(level is vector["OUT"] for vector, level in driven)
+    assert sorted((dm(vector), int(vector["OUT"])) for vector, _ in driven) == [
+        ("010", 0), ("010", 1), ("011", 0), ("011", 1), ("100", 0),
+        ("101", 1), ("110", 0), ("110", 1), ("111", 0), ("111", 1)]
+
+
+@pytest.mark.parametrize("function, pin, inverted", [("OUT", "OUT", False), ("!OUT", "OUT", True), ("DM[0]", "DM[0]", False)])
+def test_plan_takes_the_level_from_the_function(three_state, function, pin, inverted):
+    for vector, level in zstate.plan(three_state, function, (0, 1)):
+        if level is not None:
+            assert level is (vector[pin] != inverted)
+
+
+@pytest.mark.parametrize("function", ["OUTX", "OUT &", "", "(OUT"])
+def test_plan_refuses_garbled_function(three_state, function):
+    with pytest.raises(ZStateError):
+        zstate.plan(three_state, function, (0,))
+
+
+@pytest.mark.parametrize("slows", [(), (2,)])
+def test_plan_refuses_slow(three_state, slows):
+    with pytest.raises(ZStateError, match="SLOW levels"):
+        zstate.plan(three_state, "OUT", slows)
+
+
+# ---------------------------------------------------------------------------
+# driven measurement on synthetic runs
+# ---------------------------------------------------------------------------
+
+STRONG_OHMS = 50.0
+WEAK_OHMS = 4.8e3
+
+
+def divider_pct(r_driver):
+    return 100 * r_driver / (r_driver + zstate.PULL_OHMS)
+
+
+def held(r_driver, level, c_pad=C_PAD, vddio=VDDIO):
+    """PAD of a driver of r_driver ohms to level (volts), none for an infinite one, against the
+    pull of the deck, from a start held at VSSIO; each window settles toward its divider."""
+    start, up_end, down_end = zstate.times(C_PAD)
+    switched = start + zstate.SWITCH_TIME
+    down_at = up_end + zstate.SWITCH_TIME
+    time = numpy.union1d(numpy.linspace(0.0, down_end, 4001), [start, switched, up_end, down_at])
+
+    def settled(pull):
+        conductance = 1 / r_driver + 1 / zstate.PULL_OHMS
+        return (level / r_driver + pull / zstate.PULL_OHMS) / conductance, c_pad / conductance
+
+    up_level, up_tau = settled(vddio)
+    down_level, down_tau = settled(0.0)
+    top = up_level * (1 - math.exp(-(down_at - switched) / up_tau))
+    rise = up_level * (1 - numpy.exp(-numpy.maximum(time - switched, 0) / up_tau))
+    fall = down_level + (top - down_level) * numpy.exp(-numpy.maximum(time - down_at, 0) / down_tau)
+    return time, numpy.where(time < switched, 0.0, numpy.where(time < down_at, rise, fall))
+
+
+@pytest.mark.parametrize("level", [False, True])
+def test_measure_driven_against_each_pull(level):
+    up, down = zstate.measure(*held(WEAK_OHMS, VDDIO * level), VDDIO, C_PAD, level)
+    against, toward = (down, up) if level else (up, down)
+
+    assert against == pytest.approx(divider_pct(WEAK_OHMS), rel=1e-6)
+    assert toward == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("level", [False, True])
+@pytest.mark.parametrize("pct, past", [(10.05, True), (9.95, False)])
+def test_measure_driven_at_band(level, pct, past):
+    r_driver = zstate.PULL_OHMS * pct / (100 - pct)
+    found = max(zstate.measure(*held(r_driver, VDDIO * level), VDDIO, C_PAD, level))
+
+    assert found == pytest.approx(pct, rel=1e-6)
+    assert (found > zstate.BAND_PCT) is past
+
+
+def test_measure_driven_at_the_wrong_level():
+    up, down = zstate.measure(*held(STRONG_OHMS, 0.0), VDDIO, C_PAD, True)
+
+    assert up > 99 and down > 99
+
+
+@pytest.mark.parametrize("level", ["1", 1.0, 2])
+def test_measure_refuses_level(level):
+    with pytest.raises(ZStateError, match="logic level"):
+        zstate.measure(*held(STRONG_OHMS, VDDIO), VDDIO, C_PAD, level)
+
+
+def test_measure_driven_not_finite():
+    time, wave = held(WEAK_OHMS, VDDIO)
+    wave[-3] = numpy.inf
+
+    with pytest.raises(ZStateError, match="not finite"):
+        zstate.measure(time, wave, VDDIO, C_PAD, True)
+
+
+@pytest.mark.parametrize("pct", [divider_pct(WEAK_OHMS), 50.0, 0.02])
+def test_driver_resistance_inverts_the_divider(pct):
+    assert divider_pct(zstate.driver_resistance(pct)) == pytest.approx(pct, rel=1e-12)
+
+
+@pytest.mark.parametrize("pct", [0.0, 100.0, -1.0, math.nan])
+def test_driver_resistance_undefined(pct):
+    assert math.isnan(zstate.driver_resistance(pct))
+
+
+# ---------------------------------------------------------------------------
+# judgement of every vector, and planted three_state and function
+# ---------------------------------------------------------------------------
+
+DM000 = " | (!DM[2] & !DM[1] & !DM[0])"
+DM110 = " | (DM[2] & DM[1] & !DM[0])"
+
+
+def driver_ohms(vector, weak=WEAK_OHMS):
+    """The ideal pad's driver in a vector: the kit's drive mode, none with OE_N high."""
+    mode = cells.kit_drive_modes(cells.GPIOV2)[dm(vector)]
+    strength = "off" if vector["OE_N"] else mode.pullup if vector["OUT"] else mode.pulldown
+    return {"strong": STRONG_OHMS, "weak": weak, "off": math.inf}[strength]
+
+
+def ideal_runs(slows=(0,)):
+    return {zstate.vector_name(vector): held(driver_ohms(vector), VDDIO * vector["OUT"])
+            for vector in zstate.vectors() if int(vector["SLOW"]) in slows}
+
+
+@pytest.fixture(scope="module")
+def runs():
+    return ideal_runs()
+
+
+def judged(three_state, function, runs):
+    z_figures, driven_figures = zstate.judge(zstate.plan(three_state, function, (0,)), runs, VDDIO, C_PAD)
+    return z_figures, driven_figures, zstate.worst({**z_figures, **driven_figures})
+
+
+def test_ideal_pad_passes(three_state, runs):
+    z_figures, driven_figures, (value, where) = judged(three_state, "OUT", runs)
+
+    assert len(z_figures) == 44 and len(driven_figures) == 20
+    assert zstate.worst(z_figures)[0] == pytest.approx(100 * math.exp(-zstate.WINDOW_RC), rel=1e-3)
+    assert value == pytest.approx(divider_pct(WEAK_OHMS), rel=1e-6)
+    assert value < zstate.BAND_PCT
+    assert "OE_N=0" in where and ("DM[1]=1 DM[0]=0" in where or "DM[1]=1 DM[0]=1" in where)
+
+
+def test_planted_three_state_without_dm000_fails(three_state, runs):
+    assert DM000 in three_state
+    _, driven_figures, (value, where) = judged(three_state.replace(DM000, ""), "OUT", runs)
+
+    assert len(driven_figures) == 24
+    assert value > zstate.BAND_PCT
+    assert where.startswith("OE_N=0") and "DM[2]=0 DM[1]=0 DM[0]=0" in where
+
+
+def test_planted_three_state_with_dm110_fails(three_state, runs):
+    assert DM110 not in three_state
+    z_figures, _, (value, where) = judged(three_state + DM110, "OUT", runs)
+
+    assert len(z_figures) == 48
+    assert value > zstate.BAND_PCT
+    assert where.startswith("OE_N=0") and "DM[2]=1 DM[1]=1 DM[0]=0" in where
+
+
+def test_planted_function_inverted_fails(three_state, runs):
+    _, _, (value, _) = judged(three_state, "!OUT", runs)
+
+    assert value > 99
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_judge_worst_driven_in_either_order(order):
+    vectors = [vector for vector in zstate.vectors() if not vector["OE_N"] and not vector["SLOW"]
+               and vector["OUT"] and dm(vector) in ("010", "111")]
+    r_drivers = (3e3, 5e3)
+    planned = [(vectors[index], True) for index in order]
+    runs = {zstate.vector_name(vector): held(r_driver, VDDIO) for vector, r_driver in zip(vectors, r_drivers)}
+    _, driven_figures = zstate.judge(planned, runs, VDDIO, C_PAD)
+
+    assert zstate.worst(driven_figures) == (pytest.approx(divider_pct(5e3), rel=1e-6),
+                                            f"{zstate.vector_name(vectors[1])} pulled down")
+
+
+def test_judge_missing_run(three_state, runs):
+    kept = dict(runs)
+    del kept[next(iter(kept))]
+
+    with pytest.raises(ZStateError, match="has no run"):
+        judged(three_state, "OUT", kept)
+
+
+def test_judge_names_the_vector_of_a_bad_run(three_state, runs):
+    broken = dict(runs)
+    name = next(name for name in broken if "DM[2]=1 DM[1]=1 DM[0]=0" in name and name.startswith("OE_N=0 OUT=1"))
+    time, wave = broken[name]
+    broken[name] = (time, wave + 0.5)
+
+    with pytest.raises(ZStateError, match=f"{re.escape(name)}: the driven start"):
+        judged(three_state, "OUT", broken)
+
+
+# ---------------------------------------------------------------------------
+# runs of the pad at tt: a z vector and a weak driven one (about 15 s)
+# ---------------------------------------------------------------------------
+
+WEAK_HIGH = dict(zip(zstate.INPUTS, (False, True, False, False, True, False)))     # DM = 010
+FLOATING = dict(zip(zstate.INPUTS, (False, False, False, False, False, False)))   # DM = 000
+DM010 = " | (!DM[2] & DM[1] & !DM[0])"
+C_RUN = 0.6058e-12            # the sample library's PAD capacitance at tt
+
+
+@pytest.fixture(scope="module")
+def pad_runs(pad_netlist, tmp_path_factory):
+    batch = [zstate.job(TT, cells.FIRST, pad_netlist, vector, C_RUN) for vector in (FLOATING, WEAK_HIGH)]
+    results = jobs.run(batch, tmp_path_factory.mktemp("float"), 2, False)
+    for result in results:
+        assert result.ok, result.error
+    return {zstate.vector_name(vector): (result.vectors["time"], result.vectors["v(pad)"])
+            for vector, result in zip((FLOATING, WEAK_HIGH), results)}
+
+
+def judged_pad(three_state, pad_runs):
+    planned = [(vector, level) for vector, level in zstate.plan(three_state, "OUT", (0,))
+               if zstate.vector_name(vector) in pad_runs]
+    z_figures, driven_figures = zstate.judge(planned, pad_runs, TT.vddio, C_RUN)
+    return z_figures, driven_figures, zstate.worst({**z_figures, **driven_figures})
+
+
+def test_pad_runs_pass_as_written(three_state, pad_runs):
+    z_figures, driven_figures, (value, _) = judged_pad(three_state, pad_runs)
+
+    assert len(z_figures) == 2 and len(driven_figures) == 2
+    assert value < zstate.BAND_PCT
+
+
+def test_pad_runs_fail_without_dm000(three_state, pad_runs):
+    _, _, (value, where) = judged_pad(three_state.replace(DM000, ""), pad_runs)
+
+    assert value > 90 and where == f"{zstate.vector_name(FLOATING)} pulled up"
+
+
+def test_pad_runs_fail_with_dm010_called_z(three_state, pad_runs):
+    assert DM010 not in three_state
+    _, _, (value, where) = judged_pad(three_state + DM010, pad_runs)
+
+    assert value > 85 and where == f"{zstate.vector_name(WEAK_HIGH)} pulled down"
+
+
+def test_weak_pullup_against_the_divider_of_its_dc_resistance(three_state, pad_runs, pad_netlist, tmp_path):
+    """The level that DM = 010 holds against the pull to VSSIO, against the divider of the weak
+    pullup's resistance from one DC point at the band's edge (tt: 4.784 kohm, 8.732 %)."""
+    _, driven_figures, _ = judged_pad(three_state, pad_runs)
+    held_pct = driven_figures[f"{zstate.vector_name(WEAK_HIGH)} pulled down"]
+
+    pad = 0.9 * TT.vddio
+    header = f'.lib "{kit.models()}" {TT.process}\n.temp {TT.temp:g}'
+    configuration = cells.Configuration(cells.GPIOV2, "010", 0)
+    current = bench.run_points(tmp_path, header, pad_netlist, configuration, TT, [(0.0, TT.vccd, pad)])[0]
+    r_pullup = (TT.vddio - pad) / -current
+
+    assert 4e3 < r_pullup < 6e3
+    assert held_pct == pytest.approx(divider_pct(r_pullup), rel=5e-3)
+    assert zstate.driver_resistance(held_pct) == pytest.approx(r_pullup, rel=5e-3)
