@@ -136,20 +136,91 @@ signoff's logic check drives every input vector and, where the library says z, p
 rail in turn. Its pull conductance times its vector time is 0.352 pF at every corner and at any
 ``step_ns``, and each pull lasts about 0.7 of the vector time. PAD can then come within 10 % of
 the rail only if its own capacitance is below about 0.11 pF, and the pad's is 0.57 to 0.81 pF, so
-every z step fails. The item stands in signoff/pending with a 'tool:' reason, and the float bench
-stands in for it.
+every z step fails. The item stands in signoff/pending whole with a 'tool:' reason, and the float
+bench stands in for it, driven steps included.
 
-The float bench (abrix/zstate.py, decks/float.sp) runs each input vector that the written
-three_state calls z, at the SLOW levels of the scope. The pad first drives PAD low with OE_N low
-and DM = 110, which sets its level shifters through a transition, and the start is confirmed
-before the vector is judged. The inputs then step to the vector, and PAD is pulled through 50 kohm
-to VDDIO and then to VSSIO. This pull is weaker than signoff's at every corner, so a leak is seen
-at least as well. Each window lasts 4 RC of the pull and the larger written PAD capacitance. The
-figure ``worst_pct`` is PAD's largest distance from the pull's rail at the end of a window, in %
-of the VDDIO swing, with the logic check's band of 10 % as its bound (spec row ``float``).
+The float bench (abrix/zstate.py, decks/float.sp) runs every input vector of the written inputs
+(OE_N, OUT, SLOW and DM[2:0]) at the SLOW levels of the scope, 32 vectors in the sample. The pad
+first drives PAD low with OE_N low and DM = 110, which sets its level shifters through a
+transition, and the start is confirmed before the vector is judged. The inputs then step to the
+vector, and PAD is pulled through 50 kohm to VDDIO and then to VSSIO. Each window lasts 4 RC of
+the pull and the larger written PAD capacitance. This pull is weaker than signoff's at every
+corner, so a leak is seen at least as well.
 
-The bench also prints, for each window, the capacitance that a pure RC would need to end where
+Where the written three_state is true (22 vectors in the sample), the figure is PAD's distance
+from the pull's rail at the end of each window. In every other vector (10) it is PAD's distance
+from the level that the written function gives. Because the pull goes to each rail in turn, one
+window of every driven vector pulls against its level. A driver of resistance R holds PAD
+R / (R + 50 kohm) of the swing from its level, so the band admits up to 5.56 kohm. Both kinds of
+figure are in % of the VDDIO swing, and ``worst_pct``, the worst of both, is held to the logic
+check's band of 10 % (spec row ``float``). One run is made for each vector.
+
+The following table gives the figures of the bench with signoff's headers (``signoff sim``) on
+the tree of commit 5cb6c3f. Every z figure lies within 2.4 % and every strong driver within
+0.1 % of its level, so the weak drivers of DM = 010, 011 and 111 bind.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 22 23 23
+
+   * - Corner
+     - z worst
+     - Driven worst
+     - Weak pullup, OUT high
+     - Weak pulldown, OUT low
+   * - tt
+     - 2.328 % (DM = 101, OUT low, pulled up)
+     - 8.732 % (DM = 111, pulled down)
+     - 8.732 % (DM = 010 and 111)
+     - 8.641 and 8.644 % (DM = 011 and 111)
+   * - ss
+     - 2.378 % (DM = 101, OUT low, pulled up)
+     - 9.607 % (DM = 111, pulled down)
+     - 9.607 % (DM = 010 and 111)
+     - 9.496 and 9.498 % (DM = 011 and 111)
+   * - ff
+     - 0.620 % (DM = 101, OUT low, pulled up)
+     - 8.007 % (DM = 010, pulled down)
+     - 8.007 % (DM = 010 and 111)
+     - 7.959 and 7.953 % (DM = 011 and 111)
+
+The weak pullup was compared at each corner with the divider of its DC resistance. One ngspice
+operating point of DM = 010 with OUT high and PAD held at 90 % of VDDIO gives the resistance from
+the current out of PAD. The following table lists the result, and tests/test_zstate.py repeats
+the tt point to 0.5 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Corner
+     - Current out of PAD
+     - Resistance
+     - Divider
+     - Bench
+   * - tt
+     - 68.98 uA at 2.970 V
+     - 4.784 kohm
+     - 8.7325 %
+     - 8.7324 %
+   * - ss
+     - 56.45 uA at 2.700 V
+     - 5.314 kohm
+     - 9.6070 %
+     - 9.6071 %
+   * - ff
+     - 126.38 uA at 4.950 V
+     - 4.352 kohm
+     - 8.0072 %
+     - 8.0072 %
+
+Note that the ss figure is 0.39 % of the swing inside the band, because the weak pullup there
+is 5.31 kohm against the 5.56 kohm that the band admits.
+
+The bench also prints, for each z window, the capacitance that a pure RC would need to end where
 PAD does. It is a second, large-signal estimate of PAD's own capacitance beside the Z_comm fit.
+For each driven vector it prints the driver resistance that the divider gives for the window
+that pulls against the level.
 
 6. Whole paths and SDF
 ======================

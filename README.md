@@ -29,4 +29,4 @@ The project's sign-off is the machine's `signoff` command, configured in signoff
 
 ## 3. Continuous integration
 
-.ci/run installs what is missing, runs `make test`, builds the CI sample afresh with `make run`, reads every library it wrote with OpenSTA and Yosys, runs `signoff run signoff/gpiov2.toml` whole and prints signoff/pending. signoff's logic run of the whole pad takes about an hour of one core at each corner, so the configuration sets `patience = 6` for the two cores of CI, and CI does not fit in 60 minutes on two cores (signoff/pending, `plan:ci_budget_60`). The logic check's z steps stand in signoff/pending with a 'tool:' reason, and the `float` bench stands in for them (doc/liberty_method.rst, section 5). It fails when signoff fails, and when an accuracy row stands on the pending list without a reason that starts with 'tool:'.
+.ci/run installs what is missing, runs `make test`, builds the CI sample afresh with `make run`, reads every library it wrote with OpenSTA and Yosys, runs `signoff run signoff/gpiov2.toml` whole and prints signoff/pending. signoff's logic run of the whole pad takes about an hour of one core at each corner, so the configuration sets `patience = 6` for the two cores of CI, and CI does not fit in 60 minutes on two cores (signoff/pending, `plan:ci_budget_60`). The logic check's PAD item stands in signoff/pending with a 'tool:' reason, and the `float` bench, which judges every input vector, z and driven, stands in for it (doc/liberty_method.rst, section 5). It fails when signoff fails, and when an accuracy row stands on the pending list without a reason that starts with 'tool:'.
