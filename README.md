@@ -29,4 +29,4 @@ The project's sign-off is the machine's `signoff` command, configured in signoff
 
 ## 3. Continuous integration
 
-.ci/run installs what is missing, runs `make test`, builds the CI sample afresh with `make run`, reads every library it wrote with OpenSTA and Yosys, runs `signoff run signoff/gpiov2.toml` whole and prints signoff/pending. CI is timed on a clean clone with nothing else running, and prints its phases. The logic check's z steps stand in signoff/pending with a 'tool:' reason, and the `float` bench stands in for them (doc/liberty_method.rst, section 5). It fails when signoff fails, and when the pending check (abrix/pending.py) finds a row that may not stand: a row of a project bench, whatever its reason, an accuracy row without a reason that starts with 'tool:', a 'tool:' row outside signoff's arcs, logic and reference checks, 'tool:' rows or stand-in rows whose corners differ from those at which the written libraries hold the cell, or a corner left out with no `present` row.
+.ci/run installs what is missing, runs `make test`, builds the CI sample afresh with `make run`, reads every library it wrote with OpenSTA and Yosys, runs `signoff run signoff/gpiov2.toml` whole and prints signoff/pending. CI is timed on a clean clone with nothing else running, and prints its phases. The logic check's PAD item stands in signoff/pending with a 'tool:' reason, and the `float` bench, which judges every input vector, z and driven, stands in for it (doc/liberty_method.rst, section 5). It fails when signoff fails, and when the pending check (abrix/pending.py) finds a row that may not stand: a row of a project bench, whatever its reason, an accuracy row without a reason that starts with 'tool:', a 'tool:' row outside signoff's arcs, logic and reference checks, 'tool:' rows or stand-in rows whose corners differ from those at which the written libraries hold the cell, or a corner left out with no `present` row.
