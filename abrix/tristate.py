@@ -402,13 +402,19 @@ def unseen_points(slews, loads):
 def check_points(slews, loads):
     """The points that signoff's arcs check tries, for the project's own re-simulation: the
     fastest slew at every load column (its bends), the middle slew at every load column (its grid
-    point, whose load differs by corner), and one point between grid points in both axes."""
+    point, whose load differs by corner), and points between grid points in both axes. These are
+    the middle of the first slew interval with the middle of every load interval, and the middle
+    of the slew interval below the middle slew with the middle of the last load interval but one."""
     if len(slews) < 2 or len(loads) < 3:
         raise NoArc("a grid of fewer than two slews or three loads has no bend or point between")
     middle = len(slews) // 2
     points = [(slews[0], load) for load in loads]
     points += [(slews[middle], load) for load in loads]
-    points.append(((slews[middle - 1] + slews[middle]) / 2, (loads[-3] + loads[-2]) / 2))
+    fastest = (slews[0] + slews[1]) / 2
+    points += [(fastest, (low + high) / 2) for low, high in zip(loads[:-1], loads[1:])]
+    inner = ((slews[middle - 1] + slews[middle]) / 2, (loads[-3] + loads[-2]) / 2)
+    if inner not in points:
+        points.append(inner)
     return points
 
 

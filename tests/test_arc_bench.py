@@ -107,17 +107,53 @@ def test_failed_runs_fail_the_bench(built, monkeypatch):
         bench.arc_bench(tristate.ENABLE, tristate.check_points, built)
 
 
-def test_check_points_are_bends_a_grid_point_and_one_between():
+def test_check_points_are_bends_grid_points_and_points_between():
     """signoff's items that missed at 68bbe46 lie at (0.01, 2), (0.01, 5), (0.01, 12) and (0.5, 2)."""
     slews, loads = (0.01, 0.5, 1.5), (2.0, 5.0, 12.0, 30.0, 60.0, 100.0)
     points = tristate.check_points(slews, loads)
     assert points[:6] == [(0.01, load) for load in loads]
     assert points[6:12] == [(0.5, load) for load in loads]
     assert {(0.01, 2.0), (0.01, 5.0), (0.01, 12.0), (0.5, 2.0)} <= set(points)
-    slew, load = points[12]
-    assert slew not in slews and load not in loads
-    with pytest.raises(tristate.NoArc):
-        tristate.check_points((0.01, 0.5), (2.0, 5.0))
+    # one point in every load interval at the fastest slew interval; the point between below the
+    # middle slew is (0.255, 45) on this grid, which is one of them
+    assert points[12:] == [(0.255, 3.5), (0.255, 8.5), (0.255, 21.0), (0.255, 45.0), (0.255, 80.0)]
+    assert all(slew not in slews and load not in loads for slew, load in points[12:])
+
+
+@pytest.mark.parametrize("slews, loads", [((0.01,), (2.0, 5.0, 12.0)), ((0.01, 0.5), (2.0, 5.0))])
+def test_check_points_of_too_small_a_grid_fail(slews, loads):
+    with pytest.raises(tristate.NoArc, match="no bend or point between"):
+        tristate.check_points(slews, loads)
+
+
+def test_bench_runs_every_point_between(built, monkeypatch, capsys):
+    seen = set()
+
+    def exact(key, name):
+        seen.add((key[2].name, key[3], key[4]))
+        return 1.0
+
+    fake_runs(built, monkeypatch, exact)
+    bench.arc_bench(tristate.ENABLE, tristate.check_points, built)
+    slews, loads = table_values(built, tristate.Arc(tristate.ENABLE, "rise"))[0][:2]
+    fastest = (slews[0] + slews[1]) / 2
+    for name in ("enable_rise", "enable_fall"):
+        for low, high in zip(loads[:-1], loads[1:]):
+            assert (name, fastest, (low + high) / 2) in seen
+    assert worst_printed(capsys)[0] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("first", [True, False])
+def test_worst_point_between_in_either_order(built, monkeypatch, capsys, first):
+    # the first and the last point between read 5 % and 2.5 % over the direct run, in either order
+    points = tristate.check_points((0.01, 0.5, 1.5), (2.0, 5.0, 12.0, 30.0, 60.0, 100.0))[12:]
+    worse, better = (points[0], points[-1]) if first else (points[-1], points[0])
+    scales = {worse: 1 / 1.05, better: 1 / 1.025}
+    fake_runs(built, monkeypatch, lambda key, name: scales.get((key[3], key[4]), 1.0) if name == "transition" else 1.0)
+    bench.arc_bench(tristate.ENABLE, tristate.check_points, built)
+    worst, told = worst_printed(capsys)
+    assert worst == pytest.approx(1.0, rel=1e-3)
+    assert f"transition at slew {worse[0]:g}, load {worse[1]:g}" in told.split("worst in")[1]
 
 
 def test_unseen_points_lie_off_the_grid_and_in_the_last_interval():

@@ -193,7 +193,36 @@ def ramp_result(state, capacitance=0.6e-12, in_level=None):
 @pytest.mark.parametrize("state", ["low", "high"])
 def test_c_comp_from_a_ramp_by_hand(state):
     result, slope = ramp_result(state, 0.6e-12)
-    assert compare.c_comp_from_ramp(result, slope, 20e-9, state, TT) == pytest.approx(0.6e-12)
+    assert compare.c_comp_from_ramp(result, slope, 20e-9, state, TT) == pytest.approx(0.6e-12, abs=0)
+
+
+def network_current(pwl, time, c_pad, c_branch, tau):
+    """Current into a pad of c_pad beside a series RC branch (c_branch, time constant tau) driven
+    by a PWL source: the branch's response to each change of slope, summed."""
+    values = [float(word) for word in pwl.split()]
+    corners, volts = numpy.array(values[0::2]), numpy.array(values[1::2])
+    slopes = numpy.diff(volts) / numpy.diff(corners)
+    changes = numpy.diff(numpy.concatenate(([0.0], slopes)))
+    segment = numpy.clip(numpy.searchsorted(corners, time, side="right") - 1, 0, len(slopes) - 1)
+    current = c_pad * slopes[segment]
+    for at, change in zip(corners[:-1], changes):
+        after = time > at
+        current[after] += c_branch * change * (1 - numpy.exp(-(time[after] - at) / tau))
+    return current
+
+
+@pytest.mark.parametrize("state", ["low", "high"])
+def test_ramp_figure_of_a_pad_with_a_slow_branch(state):
+    # 0.5 pF beside 0.1 pF through a 5 ns RC. The approach of 1.55 V in 20 ns leaves a share in
+    # the branch at the measuring time, 15 ns after it ends. By hand, with slope ratio 3.875:
+    # 0.5 + 0.1 * (3.875 * (e^-3 - e^-7) + 1 - e^-1) = 0.58215 pF
+    job, slope, at_time = compare.c_comp_ramp_job(cells.FIRST, TT, "netlist.sp", state)
+    time = numpy.arange(0.0, job.values["stop"] + job.values["step"] / 2, job.values["step"])
+    current = network_current(job.values["pwl"], time, 0.5e-12, 0.1e-12, 5e-9)
+    level = 0.0 if state == "low" else 1.0
+    result = Result(vectors={"time": time, "vpad#branch": -current, "open_in": numpy.full_like(time, level * TT.vccd),
+                             "open_in_h": numpy.full_like(time, level * TT.vddio)})
+    assert compare.c_comp_from_ramp(result, slope, at_time, state, TT) == pytest.approx(0.58215e-12, rel=1e-4, abs=0)
 
 
 @pytest.mark.parametrize("state, level", [("low", 1.0), ("high", 0.0)])

@@ -644,6 +644,14 @@ def test_settling_just_inside_and_past(header, thresholds, drift, passes):
             paths.measure(DISABLE_RISE, TT, header, thresholds, 16 * NS, vectors)
 
 
+@pytest.mark.parametrize("rising, arc", [(True, DISABLE_RISE), (False, DISABLE_FALL)])
+def test_unsettled_drift_is_printed_in_millivolts(header, thresholds, rising, arc):
+    # PAD 1.2 mV short of its driven level 2 ns before the edge, against a bound of 0.33 mV
+    vectors = disable_vectors(rising, 16.0, drift=0.0012)
+    with pytest.raises(PathError, match=r"PAD moved 1\.2 mV in the 2 ns before the measured edge"):
+        paths.measure(arc, TT, header, thresholds, 16 * NS, vectors)
+
+
 @pytest.mark.parametrize("end, passes", [(0.05 + 2 * 0.0033 + 1e-5, True), (0.05 + 2 * 0.0033 - 1e-5, False)])
 def test_departure_end_just_inside_and_past(header, thresholds, end, passes):
     vectors = disable_vectors(True, 16.0, creep=0.005, end=end)

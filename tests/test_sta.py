@@ -261,12 +261,10 @@ def test_yosys_fails_on_garbled_library(tmp_path, old, new, expected):
 # ---------------------------------------------------------------------------
 
 def test_build_libraries_read():
-    # .ci/run runs this test again after the build with ABRIX_BUILT_LIBERTY=1, where no library fails
+    # 'make test' deselects this test, because it runs before the build; .ci/run runs it after
     libraries = sorted(BUILD_LIB.rglob("*.lib"))
     if not libraries:
-        if os.environ.get("ABRIX_BUILT_LIBERTY"):
-            pytest.fail(f"no Liberty under {BUILD_LIB}, though the build was asked to write them")
-        pytest.skip(f"no Liberty under {BUILD_LIB}: 'abrix liberty' has not been run in this tree")
+        pytest.fail(f"no Liberty under {BUILD_LIB}: run 'abrix liberty' before this test")
     for path in libraries:
         assert_clean_read(path)
         assert_yosys_read(path)

@@ -498,6 +498,33 @@ def test_error_ratio_refuses_direct(direct):
 
 
 # ---------------------------------------------------------------------------
+# points of the enable bench
+# ---------------------------------------------------------------------------
+
+def test_check_points_of_the_full_grid():
+    points = tristate.check_points(tristate.FULL_SLEWS, tristate.FULL_LOADS)
+    loads = tristate.FULL_LOADS
+    assert points[:8] == [(0.01, load) for load in loads]
+    assert points[8:16] == [(0.6, load) for load in loads]
+    assert points[16:23] == [(0.055, (low + high) / 2) for low, high in zip(loads[:-1], loads[1:])]
+    # below the middle slew and in the last load interval but one
+    assert len(points) == 24 and points[23] == pytest.approx((0.45, 160.0), rel=1e-12)
+
+
+def test_check_points_of_the_least_grid():
+    # two slews and three loads: the point below the middle slew is the first point between
+    points = tristate.check_points((0.1, 0.3), (4.0, 10.0, 40.0))
+    assert points == [(0.1, 4.0), (0.1, 10.0), (0.1, 40.0), (0.3, 4.0), (0.3, 10.0), (0.3, 40.0),
+                      (0.2, 7.0), (0.2, 25.0)]
+
+
+@pytest.mark.parametrize("slews, loads", [((0.1,), (4.0, 10.0, 40.0)), ((0.1, 0.3), (4.0, 10.0)), ((), ())])
+def test_check_points_refuse_a_small_grid(slews, loads):
+    with pytest.raises(NoArc, match="fewer than two slews or three loads"):
+        tristate.check_points(slews, loads)
+
+
+# ---------------------------------------------------------------------------
 # disable definition
 # ---------------------------------------------------------------------------
 

@@ -9,7 +9,7 @@ Two commands are needed on a fresh machine.
 | Command | What it does |
 |---|---|
 | `make run` | Installs what is missing into .venv and characterises gpiov2 at the three corners (the main job). `SCOPE=full` characterises every configuration, and the default `SCOPE=sample` the CI sample (DM = 110 at SLOW = 0). |
-| `make test` | Installs what is missing into .venv and runs the tests. |
+| `make test` | Installs what is missing into .venv and runs the tests, less tests/test_sta.py::test_build_libraries_read, which reads the libraries of a build and is run by .ci/run after it. |
 
 `make run` leaves the netlist, cached runs, tables, the IBIS files and the Liberty under build/, and writes the short reports under reports/. The stages can also be run one at a time with `.venv/bin/python -m abrix netlist|sweep|ibis|liberty|compare|report`, and `abrix run` runs all of them. `abrix sweep --stages iv,vin,vt,ac,arcs` sweeps some of the measurements again (the arcs stage reads the PAD capacitance of the ac stage), and `--configurations NAME,...` runs some configurations of the scope. Every table names the netlist it came from, and `abrix ibis` refuses tables of two netlists. A model that misses the step check of its V-t runs is left out of the IBIS file and named in its [Notes] (doc/ibis_method.rst, sections 1 and 3). `--jobs N` sets the number of worker processes (default: one a core), and `--temp CORNER=DEGREES` runs a corner at another temperature. A temperature outside -40 C to 125 C is run and marked as extrapolated in the IBIS file and the report. `scripts/benchmark.py` times one fixed table run as one ngspice process per operating point and through Abrix's sessions, and writes reports/performance.md. `--scheduler ADDRESS` sends the jobs to a running dask.distributed scheduler instead of the local pool, and each of its workers must be started with one thread (`dask worker ADDRESS --nthreads 1`) because libngspice holds one circuit a process.
 
