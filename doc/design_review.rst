@@ -771,6 +771,18 @@ each case, its fix and its cover.
        reproduced its table within 0.001 of the bound.
      - Spec row ``enable`` at every corner; tests/test_arc_bench.py; ``abrix bench enable`` at
        ss on the build of the CI run at 68bbe46.
+   * - V12
+     - With a point between in every load interval at the fastest slew interval, the enable fall
+       transition at 0.255 ns and 21 pF missed: 1.513 of the bound at tt (table 2.455 ns, direct
+       2.656 ns) and 1.603 at ss, 0.987 at ff. The transition bends between the 12 and 30 pF
+       columns.
+     - high
+     - The enable bench keeps those points, and the CI sample grid has a column at 20 pF. The
+       worst ratio is then 0.762, 0.819 and 0.708 at tt, ss and ff (the enable rise transition
+       at 8.5 pF), and the disable bench gives 0.191, 0.163 and 0.335.
+     - Spec row ``enable`` at every corner; tests/test_arc_bench.py and tests/test_tristate.py;
+       ``signoff sim signoff/gpiov2.toml enable`` at tt, ss and ff at 6313de6 (six columns) and
+       68302a1 (seven columns).
 
 9. Review of the whole paths
 ============================

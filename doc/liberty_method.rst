@@ -98,13 +98,16 @@ The following table gives the grids.
      - Total loads (pF)
    * - sample
      - 0.01, 0.5, 1.5
-     - 2, 5, 12, 30, 60, 100
+     - 2, 5, 12, 20, 30, 60, 100
    * - full
      - 0.01, 0.1, 0.3, 0.6, 1.0, 1.5
      - 2, 5, 12, 30, 60, 100, 220, 500
 
 The sample's columns sit closely at small loads, where the intrinsic delay and the PAD capacitance
-weigh most, and wider where delay and transition are near linear in load.
+weigh most, and wider where delay and transition are near linear in load. The column at 20 pF was
+added because the enable fall transition bends between 12 and 30 pF, where the enable bench's point
+between missed (section 5). It adds 18 arc runs a corner (6 enable, 12 disable), 54 in all and
+about 120 core seconds, so the CI sample's arc runs go from 360 to 414.
 
 5. Verification
 ===============
@@ -122,11 +125,97 @@ signoff's netlist.
    * - Bench
      - Points
    * - enable
-     - the fastest and the middle slew at every load column, and one point between grid points
-       in both axes
+     - the fastest and the middle slew at every load column, the middle of the first slew
+       interval with the middle of every load interval, and the middle of the slew interval below
+       the middle slew with the middle of the last load interval but one
    * - disable
      - the middle of the first slew interval with the middle of a middle load interval, and the
        middle of the last interval in both axes
+
+The enable bench was run with ``signoff sim signoff/gpiov2.toml enable --corner CORNER`` at tt, ss
+and ff, on the CI sample (DM = 110, SLOW = 0). Every grid point reproduced its table (ratio 0.000).
+On the six-column grid, at commit 6313de6 with the libraries of the run at da21372, the enable
+fall transition at 0.255 ns and 21 pF missed at tt (table 2.455 ns, direct 2.656 ns, ratio 1.513)
+and at ss (1.603), and reached 0.987 at ff. Every other point between stayed at or below 0.819.
+
+The following table gives the points between on the grid with the 20 pF column, at commit 68302a1
+with the libraries of the sweep at that commit. Each entry is the ratio of the delay, then that of
+the transition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 20 20 20
+
+   * - Slew, load (ns, pF)
+     - Arc
+     - tt
+     - ss
+     - ff
+   * - 0.255, 3.5
+     - enable rise
+     - 0.275, 0.554
+     - 0.589, 0.649
+     - 0.601, 0.127
+   * - 0.255, 3.5
+     - enable fall
+     - 0.136, 0.041
+     - 0.386, 0.240
+     - 0.360, 0.261
+   * - 0.255, 8.5
+     - enable rise
+     - 0.022, 0.762
+     - 0.221, 0.819
+     - 0.093, 0.708
+   * - 0.255, 8.5
+     - enable fall
+     - 0.060, 0.405
+     - 0.114, 0.610
+     - 0.159, 0.202
+   * - 0.255, 16
+     - enable rise
+     - 0.100, 0.137
+     - 0.084, 0.103
+     - 0.016, 0.059
+   * - 0.255, 16
+     - enable fall
+     - 0.044, 0.641
+     - 0.061, 0.587
+     - 0.099, 0.459
+   * - 0.255, 25
+     - enable rise
+     - 0.132, 0.035
+     - 0.055, 0.055
+     - 0.077, 0.089
+   * - 0.255, 25
+     - enable fall
+     - 0.041, 0.240
+     - 0.173, 0.293
+     - 0.019, 0.076
+   * - 0.255, 45
+     - enable rise
+     - 0.070, 0.087
+     - 0.090, 0.031
+     - 0.194, 0.324
+   * - 0.255, 45
+     - enable fall
+     - 0.184, 0.104
+     - 0.398, 0.334
+     - 0.226, 0.097
+   * - 0.255, 80
+     - enable rise
+     - 0.010, 0.270
+     - 0.115, 0.056
+     - 0.171, 0.203
+   * - 0.255, 80
+     - enable fall
+     - 0.053, 0.216
+     - 0.214, 0.284
+     - 0.001, 0.043
+
+The worst_error_ratio is 0.762, 0.819 and 0.708 at tt, ss and ff, each the enable rise transition
+at 0.255 ns and 8.5 pF, where the table lies 3.8 %, 4.1 % and 3.5 % above the direct run. The
+point below the middle slew falls on 0.255 ns and 45 pF on this grid. The disable bench on the
+same libraries gave 0.191, 0.163 and 0.335.
 
 tests/test_sta.py reads every written library with OpenSTA with no warning, checks the total
 PAD-net capacitance and an interpolated enable delay against OpenSTA, and maps a small design with
