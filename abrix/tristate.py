@@ -22,8 +22,10 @@ HOLD_RELEASE = 10e-12     # the enable hold switch opens over this time from the
 # CI sample grid, fixed in advance (design review W2): input slews in ns, total PAD-net loads in pF.
 # The load columns sit where the full grid bends: closely at small loads, where the intrinsic
 # delay and the PAD capacitance weigh most, and wider where delay and transition are near linear.
+# The column at 20 pF was added because the enable fall transition bends between 12 and 30 pF, and
+# the enable bench's point between at 21 pF missed there by 1.51 and 1.60 of the bound at tt and ss.
 SAMPLE_SLEWS = (0.01, 0.5, 1.5)
-SAMPLE_LOADS = (2.0, 5.0, 12.0, 30.0, 60.0, 100.0)
+SAMPLE_LOADS = (2.0, 5.0, 12.0, 20.0, 30.0, 60.0, 100.0)
 # Full grid of the architecture, section "Three-state arcs": six slews by eight loads
 FULL_SLEWS = (0.01, 0.1, 0.3, 0.6, 1.0, 1.5)
 FULL_LOADS = (2.0, 5.0, 12.0, 30.0, 60.0, 100.0, 220.0, 500.0)
@@ -402,13 +404,19 @@ def unseen_points(slews, loads):
 def check_points(slews, loads):
     """The points that signoff's arcs check tries, for the project's own re-simulation: the
     fastest slew at every load column (its bends), the middle slew at every load column (its grid
-    point, whose load differs by corner), and one point between grid points in both axes."""
+    point, whose load differs by corner), and points between grid points in both axes. These are
+    the middle of the first slew interval with the middle of every load interval, and the middle
+    of the slew interval below the middle slew with the middle of the last load interval but one."""
     if len(slews) < 2 or len(loads) < 3:
         raise NoArc("a grid of fewer than two slews or three loads has no bend or point between")
     middle = len(slews) // 2
     points = [(slews[0], load) for load in loads]
     points += [(slews[middle], load) for load in loads]
-    points.append(((slews[middle - 1] + slews[middle]) / 2, (loads[-3] + loads[-2]) / 2))
+    fastest = (slews[0] + slews[1]) / 2
+    points += [(fastest, (low + high) / 2) for low, high in zip(loads[:-1], loads[1:])]
+    inner = ((slews[middle - 1] + slews[middle]) / 2, (loads[-3] + loads[-2]) / 2)
+    if inner not in points:
+        points.append(inner)
     return points
 
 
