@@ -126,7 +126,7 @@ def test_pair_file_joins_two_pads_through_the_termination(tmp_path):
     assert models["gpiov2_pair_r"]["series"]["R"] == pytest.approx({"typ": 100.0, "min": 100.0, "max": 100.0})
     # the pads' own models are those of the single file, C_comp included (scale 1, 2, 3 by corner)
     assert models[CONFIGURATION.name]["c_comp"] == ibis.read(single)[CONFIGURATION.name]["c_comp"]
-    assert models[CONFIGURATION.name]["c_comp"]["min"] == pytest.approx(2e-13)
+    assert models[CONFIGURATION.name]["c_comp"]["min"] == pytest.approx(2e-13, abs=0)
 
 
 def test_series_kinds_that_differ_by_corner_raise(tmp_path):

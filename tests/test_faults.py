@@ -149,7 +149,7 @@ print(rows[-1], model["c_comp"]["typ"])
     if name == "pullup_pulldown_swapped":
         assert pulldown < 0
     else:
-        assert c_comp == pytest.approx(1e-13 * 1000, rel=1e-3)
+        assert c_comp == pytest.approx(1e-13 * 1000, rel=1e-3, abs=0)
 
 
 def test_sense_fault_build_writes_liberty_from_the_copied_tables(tmp_path):

@@ -40,8 +40,8 @@ def test_rx_example_round_trips(tmp_path):
     read = ibis.read(path)
     assert read["rpath"]["model_type"] == "Series"
     assert read["rpath"]["series"] == {"R": columns(220.0, 210.0, 230.0)}
-    assert read["lpath"]["series"]["L"]["min"] == pytest.approx(9.7e-9)
-    assert read["cpath"]["series"]["C"]["max"] == pytest.approx(0.6e-12)
+    assert read["lpath"]["series"]["L"]["min"] == pytest.approx(9.7e-9, abs=0)
+    assert read["cpath"]["series"]["C"]["max"] == pytest.approx(0.6e-12, abs=0)
     assert read["pad"]["series"] is None
     assert ibis.read_series_pins(path) == [("1", "2", "rpath"), ("1", "2", "lpath"), ("1", "2", "cpath")]
 

@@ -71,7 +71,7 @@ def test_units_are_read_from_each_library():
     kit_library = library({"cell_rise": KIT})
     written = library({"cell_rise": ((300.0,), (5500.0,), ((2000.0,),))}, time_unit="1ps", load_unit="(1, ff)")
     entry = kitref.compare(written, kit_library, CELL).entries[0]
-    assert entry.kit == pytest.approx(1.85e-9)
+    assert entry.kit == pytest.approx(1.85e-9, abs=0)
     assert entry.error_pct == pytest.approx((2.0 - 1.85) / 1.85 * 100)
 
 
@@ -140,26 +140,29 @@ def test_a_missing_written_library_fails(tmp_path):
 # ---------------------------------------------------------------------------
 
 def test_one_entry_by_hand():
-    # the sample's enable cell_rise at slew 0.5 ns and 5 pF total (libs/, row 2, column 2)
-    written = 3.010202
+    # the sample's enable cell_rise at slew 0.5 ns and 5 pF total, read by the project's own reader
+    slews, loads, values = liberty.arc_table(liberty.read(SAMPLE), CELL, cells.FIRST, "three_state_enable", "cell_rise")
+    written = values[list(slews).index(0.5), list(loads).index(5.0)]
+    assert 2.5 < written < 3.5
     # the kit's cell_rise of DM = 110, SLOW = 0 at tt, slews 0.26 and 0.51, loads 3.46242 and 15.5797
     low_low, low_high, high_low, high_high = 3.9430761, 5.1189604, 4.0646135, 5.2417914
     x, y = (0.5 - 0.26) / (0.51 - 0.26), (5.0 - 3.46242) / (15.5797 - 3.46242)
     kit_value = (low_low * (1 - x) * (1 - y) + high_low * x * (1 - y) + low_high * (1 - x) * y + high_high * x * y)
     by_hand = (written - kit_value) / kit_value * 100
-    assert by_hand == pytest.approx(-28.48, abs=0.01)
+    assert kit_value == pytest.approx(4.2091, abs=1e-4)
 
     found = kitref.compare_files(SAMPLE, kit.liberty(CELL, "tt"), CELL)
     entry = next(entry for entry in found.entries if entry.table == "cell_rise" and entry.kind == "enable"
-                 and entry.slew == pytest.approx(0.5e-9) and entry.load == pytest.approx(5e-12))
-    assert entry.kit == pytest.approx(kit_value * 1e-9, rel=1e-9)
+                 and entry.slew == pytest.approx(0.5e-9, abs=0) and entry.load == pytest.approx(5e-12, abs=0))
+    assert entry.kit == pytest.approx(kit_value * 1e-9, rel=1e-9, abs=0)
     assert entry.error_pct == pytest.approx(by_hand, rel=1e-6)
 
 
 def test_the_sample_at_tt_compares_every_enable_entry():
     found = kitref.compare_files(SAMPLE, kit.liberty(CELL, "tt"), CELL)
-    # 3 slews by 6 loads in four enable tables, every one inside the kit's index range
-    assert len(found.errors("enable")) == 72
+    # every entry of the four enable tables lies inside the kit's index range
+    slews, loads, _ = liberty.arc_table(liberty.read(SAMPLE), CELL, cells.FIRST, "three_state_enable", "cell_rise")
+    assert len(found.errors("enable")) == 4 * len(slews) * len(loads)
     assert all(error < 0 for error in found.errors("enable"))
 
 

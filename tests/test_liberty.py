@@ -523,7 +523,7 @@ def test_kit_pad_capacitance_rise_fall_and_unit(tmp_path):
     path = tmp_path / "small.lib"
     path.write_text(PAD_LIBRARY)
 
-    assert liberty.kit_pad_capacitance(path, "pad") == pytest.approx((550e-15, 650e-15, 600e-15), rel=1e-12)
+    assert liberty.kit_pad_capacitance(path, "pad") == pytest.approx((550e-15, 650e-15, 600e-15), rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("old, new, message", [

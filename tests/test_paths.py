@@ -461,7 +461,7 @@ def test_clock_slew_garbled(tmp_path, text, expected):
 
 def test_clock_ramp_spans_the_slew_thresholds(thresholds):
     # 0.1 ns between 20 % and 80 % is a full ramp of 0.1 / 0.6 ns
-    assert paths.clock_ramp(0.1, thresholds) == pytest.approx(0.1 / 0.6 * NS, rel=1e-12)
+    assert paths.clock_ramp(0.1, thresholds) == pytest.approx(0.1 / 0.6 * NS, rel=1e-12, abs=0)
 
 
 # ---------------------------------------------------------------------------
@@ -483,7 +483,7 @@ def test_job_values(header, thresholds, pad_netlist, arc, out, hold, data):
     values = job.values
     assert values["out"] == out and values["v_hold"] == hold and (values["data_from"], values["data_to"]) == data
     # the capacitor is the board capacitance, without PAD's own
-    assert values["c_board"] == pytest.approx(80 * PF, rel=1e-12)
+    assert values["c_board"] == pytest.approx(80 * PF, rel=1e-12, abs=0)
     assert values["first_end"] - values["first_at"] == pytest.approx(0.1 / 0.6 * NS)
     assert values["edge_end"] - values["edge_at"] == pytest.approx(0.1 / 0.6 * NS)
     assert values["first_end"] < values["fall_at"] < values["data_at"] < values["edge_at"]

@@ -173,20 +173,20 @@ def test_c_comp_is_the_mean_of_unequal_states_in_either_order(states):
     given = {"low": (0.568e-12, 2.5e5), "high": (0.606e-12, 3.5e5)}
     results = [state_run(state, *given[state]) for state in states]
     record, found = zfit.reduce(cells.FIRST, TT, states, results)
-    assert record["c_comp"] == pytest.approx(0.587e-12, rel=1e-9)
+    assert record["c_comp"] == pytest.approx(0.587e-12, rel=1e-9, abs=0)
     assert record["r_comm"] == pytest.approx(1 / ((1 / 2.5e5 + 1 / 3.5e5) / 2), rel=1e-9)
-    assert record["states"]["low"]["c"] == pytest.approx(0.568e-12, rel=1e-9)
+    assert record["states"]["low"]["c"] == pytest.approx(0.568e-12, rel=1e-9, abs=0)
     assert record["states"]["high"]["r"] == pytest.approx(3.5e5, rel=1e-9)
     assert record["measured_states"] == list(states)
     assert record["series"] == {"kind": "R", "r": pytest.approx(100.0)}
-    assert found.common[2] == pytest.approx(0.587e-12, rel=1e-9)
+    assert found.common[2] == pytest.approx(0.587e-12, rel=1e-9, abs=0)
 
 
 def test_one_state_stands_for_both():
     record, _ = zfit.reduce(cells.FIRST, TT, ("high",), [state_run("high", 0.606e-12)])
     assert record["measured_states"] == ["high"]
     assert record["states"]["low"] == record["states"]["high"]
-    assert record["c_comp"] == pytest.approx(0.606e-12, rel=1e-9)
+    assert record["c_comp"] == pytest.approx(0.606e-12, rel=1e-9, abs=0)
 
 
 def test_a_state_run_at_the_other_level_gives_no_value():

@@ -174,7 +174,7 @@ def test_sta_check_fails_on_garbled_library(tmp_path, old, new, expected):
 @pytest.mark.parametrize("corner_name", CORNERS)
 def test_load_index_is_total_pad_net_capacitance(tmp_path, corner_name, load, slew):
     path, header, (arcs,) = write_library(tmp_path, corner_name)
-    assert header.capacitance_scale == pytest.approx(1e-12) and header.time_scale == pytest.approx(1e-9)
+    assert header.capacitance_scale == pytest.approx(1e-12, abs=0) and header.time_scale == pytest.approx(1e-9, abs=0)
     found = load_index(path, load, slew)
 
     totals = (load + C_RISE / 1e-12, load + C_FALL / 1e-12)

@@ -164,8 +164,8 @@ def test_job_values(split_header, pad_netlist, arc):
     for name, value in JOB_VALUES[arc.name].items():
         assert job.values[name] == pytest.approx(value, rel=1e-12), name
     assert job.values["edge_at"] == tristate.EDGE_AT
-    assert job.values["edge_end"] - job.values["edge_at"] == pytest.approx(0.5 * NS / 0.6, rel=1e-9)
-    assert job.values["c_deck"] == pytest.approx(12 * PF - 1.1 * PF, rel=1e-12)
+    assert job.values["edge_end"] - job.values["edge_at"] == pytest.approx(0.5 * NS / 0.6, rel=1e-9, abs=0)
+    assert job.values["c_deck"] == pytest.approx(12 * PF - 1.1 * PF, rel=1e-12, abs=0)
     assert job.label == f"arc_{cells.FIRST.name}_tt_{arc.name}_s0.5_c12" + (f"_{part}" if part else "")
 
 
