@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cache, cells, ibis, iv, jobs, kit, liberty, netlist, tristate, vin, vt, zfit
+from . import cache, cells, ibis, iv, jobs, kit, liberty, netlist, pincap, tristate, vin, vt, zfit
 
 
 class FlowError(RuntimeError):
@@ -56,8 +56,10 @@ def tables_folder(build, corner, cell):
 # stages and the netlist each output came from
 # ---------------------------------------------------------------------------
 
-STAGES = ("iv", "vin", "vt", "ac", "arcs")
+STAGES = ("iv", "vin", "vt", "ac", "arcs", "pincap")
 IBIS_STAGES = ("iv", "vin", "vt", "ac")
+# stages that run after the others and read none of this sweep's outputs
+LATE_STAGES = ("arcs", "pincap")
 # files of each stage beside a configuration's stem (vin's stem is the cell and VTRIP_SEL, see vin_path)
 STAGE_OUTPUTS = {
     "iv":  (".iv.csv", ".sweeps.csv"),
@@ -65,6 +67,7 @@ STAGE_OUTPUTS = {
     "ac":  (".zfit.json", ".zfit.csv", ".nodes.json"),
     "vin": (".vin.json",),
     "arcs": (".arcs.json",),
+    "pincap": (".pincap.json",),
 }
 
 
@@ -148,10 +151,9 @@ def sweep(build, configurations, corners, workers=None, progress=True, stages=ST
         raise FlowError(f"no stage {', '.join(unknown) or 'given'}: the stages are {', '.join(STAGES)}")
     if "ac" in stages and "vin" not in stages:
         raise FlowError("the ac stage chooses the receiver states from the vin stage's thresholds, so it runs with vin")
-    if set(stages) == {"arcs"}:
-        failures, costs = [], []
-        _arcs(build, configurations, corners, grid, workers, progress, failures, costs)
-        _write_job_costs(build, costs, "arcs")
+    if not set(stages) - set(LATE_STAGES):
+        failures = []
+        _late_stages(build, configurations, corners, stages, grid, workers, progress, failures)
         return failures
     plan, failures = [], []
     for configuration in configurations:
@@ -338,11 +340,20 @@ def sweep(build, configurations, corners, workers=None, progress=True, stages=ST
             write_zfit_sweep(stem.with_suffix(".zfit.csv"), found)
         except ValueError as error:
             failures.append((f"zfit network {network.name}", str(error)))
-    if "arcs" in stages:
-        arc_costs = []
-        _arcs(build, configurations, corners, grid, workers, progress, failures, arc_costs)
-        _write_job_costs(build, arc_costs, "arcs")
+    _late_stages(build, configurations, corners, stages, grid, workers, progress, failures)
     return failures
+
+
+def _late_stages(build, configurations, corners, stages, grid, workers, progress, failures):
+    """The arcs and pin capacitance stages, each with its own job cost file."""
+    if "arcs" in stages:
+        costs = []
+        _arcs(build, configurations, corners, grid, workers, progress, failures, costs)
+        _write_job_costs(build, costs, "arcs")
+    if "pincap" in stages:
+        costs = []
+        _pincap(build, configurations, corners, workers, progress, failures, costs)
+        _write_job_costs(build, costs, "pincap")
 
 
 def _arcs(build, configurations, corners, grid, workers, progress, failures, costs):
@@ -446,6 +457,92 @@ def _arcs(build, configurations, corners, grid, workers, progress, failures, cos
             "slews": list(slews), "loads": list(loads), "c_pad": {arc.name: c_pad[arc] for arc in arcs},
             "arcs": tables, "step_check": steps, "points": points, "definition": definitions.get(corner, {})})
         stamp_stage(stem, "arcs", build, configuration.cell)
+
+
+def pincap_stem(build, cell, corner):
+    """The input pin capacitances of a cell at a corner, beside the arc tables of the configuration
+    they were measured in."""
+    return tables_folder(build, corner.name, cell) / pincap.CONFIGURATION.name
+
+
+def _pincap(build, configurations, corners, workers, progress, failures, costs):
+    """The pin capacitance stage: one run of each written input at each corner of every cell with
+    an output configuration, and the RC check at one pin and corner. A corner with any failed run
+    or a missed check writes no figures."""
+    plans, batch = {}, []
+    for cell in sorted({configuration.cell for configuration in configurations if configuration.mode.output}):
+        if pincap.CONFIGURATION.cell != cell:
+            failures.append((f"pincap {cells.short_name(cell)}", f"the pin capacitance is measured in "
+                                                                  f"{pincap.CONFIGURATION.name}, not a configuration of {cell}"))
+            continue
+        path = netlist_path(build, cell)
+        for corner in corners:
+            stem = pincap_stem(build, cell, corner)
+            stem.parent.mkdir(parents=True, exist_ok=True)
+            clear_stage(stem, "pincap")
+            runs = [(pin, None) for pin in pincap.PINS]
+            if corner.name == pincap.CHECK_CORNER:
+                runs.append((pincap.CHECK_PIN, pincap.R_SERIES))
+            try:
+                header = liberty.read_header(kit.liberty(cell, corner.name), cell)
+                swings = {pin: pincap.swing(header, corner, pin) for pin in pincap.PINS}
+                made = [pincap.job(corner, path, pin, swings[pin], series=series) for pin, series in runs]
+            except (liberty.LibertyError, kit.KitError, pincap.NoCapacitance) as error:
+                failures.append((f"pincap {cells.short_name(cell)} {corner.name}", str(error)))
+                continue
+            plans[(cell, corner)] = (stem, header, swings, list(zip(runs, made)))
+            batch += made
+    results = dict(zip(map(id, batch), jobs.run(batch, build, workers, progress))) if batch else {}
+    for (cell, corner), (stem, header, swings, runs) in plans.items():
+        found, check, failed = {}, None, False
+        for (pin, series), job in runs:
+            result = results[id(job)]
+            label = f"pincap {cells.short_name(cell)} {corner.name} {pin}" + (" RC check" if series else "")
+            costs.append(("pincap check" if series else "pincap", pincap.CONFIGURATION, corner, job.label, result))
+            try:
+                if not result.ok:
+                    raise pincap.NoCapacitance(result.error)
+                time, pad, volts, current = (result.vectors[name] for name in job.vectors)
+                if not series:
+                    found[pin] = pincap.measure(pin, time, volts, current, pad, swings[pin], corner.vddio)
+                    continue
+                if pin not in found:
+                    raise pincap.NoCapacitance(f"{pin} has no charge over swing to check")
+                check = pincap.check_record(found[pin], pincap.rc_measure(pin, time, volts, swings[pin], series), pin,
+                                            corner.name, series)
+                if not check["passed"]:
+                    raise pincap.NoCapacitance(
+                        f"charge over swing {found[pin][0] * 1e15:.4g} and {found[pin][1] * 1e15:.4g} fF (rise, fall) "
+                        f"against {check['rc'][0] * 1e15:.4g} and {check['rc'][1] * 1e15:.4g} fF through "
+                        f"{series / 1e3:g} kohm, over {pincap.CHECK_PCT:g} %")
+            except (pincap.NoCapacitance, KeyError) as error:
+                failures.append((label, f"{type(error).__name__ if isinstance(error, KeyError) else ''}{error}"))
+                failed = True
+        if failed:
+            continue
+        _write_json(stem.with_suffix(".pincap.json"), {
+            "corner": corner.name, "configuration": pincap.CONFIGURATION.name, "kit_header": header.path.name,
+            "pins": {pin: {"rise": rise, "fall": fall, "swing": swings[pin], "related_power_pin": header.pin_supplies[pin][0]}
+                     for pin, (rise, fall) in found.items()},
+            "check": check})
+        stamp_stage(stem, "pincap", build, cell)
+
+
+def read_pin_capacitance(build, cell, corner):
+    """{pin: (rise, fall)} in farads of every written input at a corner, stamp checked."""
+    stem = pincap_stem(build, cell, corner)
+    check_stage(stem, "pincap", netlist_digest(build, cell))
+    record = read_json(stem.with_suffix(".pincap.json"), "input pin capacitances")
+    try:
+        if record["corner"] != corner.name:
+            raise ValueError(f"it holds corner {record['corner']!r}")
+        found = {pin: (record["pins"][pin]["rise"], record["pins"][pin]["fall"]) for pin in pincap.PINS}
+        for rise, fall in found.values():
+            pincap.written(rise, fall)
+    except (KeyError, TypeError, ValueError) as error:
+        raise FlowError(f"{stem}.pincap.json is garbled: {type(error).__name__ if isinstance(error, KeyError) else ''}"
+                        f"{error}") from None
+    return found
 
 
 def run_arcs(build, runs, headers, workers, progress, failures, costs, what):
@@ -1045,10 +1142,13 @@ def read_arcs(build, cell, configuration, corner):
 
 
 def write_liberty(build, cell, configurations, corners, run_name, scope):
-    """One library per corner. A corner where any output configuration has no arc tables keeps
-    the header alone: the cell is left out there, never one configuration's groups."""
+    """One library per corner. A corner where any output configuration has no arc tables, or the
+    inputs have no capacitance, keeps the header alone: the cell is left out there, never one
+    configuration's groups or one pin's capacitance."""
     written, left_out = [], {}
-    outputs = [configuration for configuration in configurations if configuration.mode.output]
+    # the input pins are measured in pincap.CONFIGURATION, whose groups come first
+    outputs = sorted((configuration for configuration in configurations if configuration.mode.output),
+                     key=lambda configuration: configuration != pincap.CONFIGURATION)
     if not outputs:
         raise FlowError("no configuration of the scope drives PAD, so there is no three-state arc to write")
     liberty_left_out_path(build, cell).unlink(missing_ok=True)
@@ -1057,22 +1157,28 @@ def write_liberty(build, cell, configurations, corners, run_name, scope):
         path.unlink(missing_ok=True)
         path.parent.mkdir(parents=True, exist_ok=True)
         header = liberty.read_header(kit.liberty(cell, corner.name), cell)
-        found, missing = [], []
+        found, missing, pins = [], [], None
         for configuration in outputs:
             try:
                 found.append(read_arcs(build, cell, configuration, corner))
             except FlowError as error:
                 missing.append(f"{configuration.name}: {error}")
+        try:
+            pins = read_pin_capacitance(build, cell, corner)
+        except FlowError as error:
+            missing.append(f"input pin capacitance: {error}")
         held = ", ".join(f"DM = {configuration.dm} at SLOW = {configuration.slow}" for configuration in outputs)
         notes = [f"Run: {run_name}.", f"Scope: {scope}. It holds the configurations {held}"
                  + (" alone, the CI sample; the full scope holds every output configuration." if scope == "sample" else "."),
                  liberty.disable_definition(header),
-                 "The load index is the total PAD-net capacitance, PAD's own included."]
+                 "The load index is the total PAD-net capacitance, PAD's own included.",
+                 pincap.method(pincap.CONFIGURATION)]
         if missing:
             left_out[corner.name] = missing
-            notes += [f"The cell is left out at {corner.name}, because a configuration has no arc tables:"] + missing
-            found = []
-        path.write_text(liberty.text(cell, corner, header, found, notes))
+            notes += [f"The cell is left out at {corner.name}, because a configuration has no arc tables or the "
+                      "inputs have no capacitance:"] + missing
+            found, pins = [], None
+        path.write_text(liberty.text(cell, corner, header, found, notes, pins))
         written.append(path)
     if left_out:
         _write_json(liberty_left_out_path(build, cell), left_out)

@@ -1,12 +1,12 @@
 # ---------------------------------------------------------------------------
-# pair_tables.py: pair fits and sweeps as the sweep writes them, from known elements
+# pair_tables.py: stage records as the sweep writes them, from known values
 # ---------------------------------------------------------------------------
 
 import math
 
 import numpy
 
-from abrix import flow, zfit
+from abrix import flow, pincap, zfit
 
 
 def currents(series, common, frequency):
@@ -63,6 +63,25 @@ def write_networks(build):
         flow.write_zfit_sweep(folder / f"{network.name}.zfit.csv", found)
 
 
+def pin_capacitances(scale=1.0):
+    """{pin: (rise, fall)} in farads, every value its own: OE_N and SLOW differ by more than the
+    split, the others by less."""
+    spreads = {"OE_N": 0.08, "OUT": 0.02, "DM[2]": 0.01, "DM[1]": -0.03, "DM[0]": 0.049, "SLOW": -0.07}
+    return {pin: (scale * (9 + number) * 1e-15 * (1 + spread), scale * (9 + number) * 1e-15)
+            for number, (pin, spread) in enumerate(spreads.items())}
+
+
+def write_pincap(build, corner, scale=1.0, cell="sky130_fd_io__top_gpiov2"):
+    """The pin capacitance stage's record of a corner, unstamped."""
+    stem = flow.pincap_stem(build, cell, corner)
+    stem.parent.mkdir(parents=True, exist_ok=True)
+    pins = {pin: {"rise": rise, "fall": fall, "swing": corner.vccd, "related_power_pin": "VCCD"}
+            for pin, (rise, fall) in pin_capacitances(scale).items()}
+    flow._write_json(stem.with_suffix(".pincap.json"), {"corner": corner.name, "configuration": pincap.CONFIGURATION.name,
+                                                        "kit_header": "", "pins": pins, "check": None})
+    return stem
+
+
 def stamp(build, configurations, corners, cell="sky130_fd_io__top_gpiov2"):
     """The prepared netlist, and each stage's stamp naming it, as a sweep of every stage leaves them."""
     from abrix import netlist
@@ -74,5 +93,7 @@ def stamp(build, configurations, corners, cell="sky130_fd_io__top_gpiov2"):
             stem = flow.tables_folder(build, corner.name, cell) / configuration.name
             for stage in ("iv", "vt", "ac") + (("arcs",) if configuration.mode.output else ()):
                 flow.stamp_stage(stem, stage, build, cell)
+        if any(configuration.mode.output for configuration in configurations):
+            flow.stamp_stage(flow.pincap_stem(build, cell, corner), "pincap", build, cell)
         for vtrip in {configuration.vtrip for configuration in configurations}:
             flow.stamp_stage(flow.vin_stem(build, corner, cell, vtrip), "vin", build, cell)

@@ -50,6 +50,7 @@ def _synthetic_tables(build, corners, configuration):
         flow._write_json(flow.vin_path(build, corner, CELL, configuration.vtrip), {"vinl": 1.2, "vinh": 1.9 + 0.1 * scale})
         if configuration.mode.output:
             flow._write_json(stem.with_suffix(".arcs.json"), synthetic_arcs(configuration, scale))
+            pair_tables.write_pincap(build, corner, scale)
 
 
 def synthetic_arcs(configuration, scale, slews=(0.01, 0.5, 1.5), loads=(2.0, 5.0, 12.0, 30.0, 60.0, 100.0)):

@@ -13,6 +13,8 @@ from abrix import cells, kit, liberty, tristate
 from abrix.cells import Configuration
 from abrix.liberty import CellArcs, LibertyError
 
+import pair_tables
+
 CELL = cells.GPIOV2
 NS = 1e-9
 PF = 1e-12
@@ -381,8 +383,11 @@ BOTH = [cell_arcs(cells.FIRST, 1.1 * PF, 1.3 * PF), cell_arcs(OPEN_DRAIN, 1.2 * 
 NOTES = ["Run: unit test.", "", "Scope: two configurations."]
 
 
-def written(headers, cell_arcs_list):
-    return liberty.text(CELL, kit.corner("tt"), headers["tt"], cell_arcs_list, NOTES)
+INPUT_PINS = pair_tables.pin_capacitances()
+
+
+def written(headers, cell_arcs_list, pins=INPUT_PINS, header=None):
+    return liberty.text(CELL, kit.corner("tt"), header or headers["tt"], cell_arcs_list, NOTES, pins)
 
 
 def groups_by_type(top, configuration):
@@ -482,6 +487,81 @@ def test_text_refuses_other_grid(headers):
 
     with pytest.raises(LibertyError, match="another grid"):
         written(headers, [BOTH[0], other])
+
+
+# ---------------------------------------------------------------------------
+# input pin capacitance
+# ---------------------------------------------------------------------------
+
+def input_pins(text):
+    return liberty.cell_pins(liberty.parse(text).one("cell", CELL))
+
+
+def test_text_input_capacitance(headers):
+    """OE_N's rise is 8 % over its fall and SLOW's fall 7.5 % over its rise, so both are split;
+    DM[0]'s 4.9 % and DM[1]'s 3.1 % are not."""
+    pins = input_pins(written(headers, BOTH))
+
+    for name, (rise, fall) in INPUT_PINS.items():
+        pin = pins[name]
+        assert pin.attributes["direction"] == "input"
+        assert pin.number("capacitance") == pytest.approx((rise + fall) / 2 / PF, rel=1e-6), name
+        split = name in ("OE_N", "SLOW")
+        assert ("rise_capacitance" in pin.attributes) == split, name
+        assert ("fall_capacitance" in pin.attributes) == split, name
+        if split:
+            assert pin.number("rise_capacitance") == pytest.approx(rise / PF, rel=1e-6)
+            assert pin.number("fall_capacitance") == pytest.approx(fall / PF, rel=1e-6)
+    # 9.72 fF rise and 9 fF fall, in pF
+    assert pins["OE_N"].attributes["capacitance"] == "0.00936"
+
+
+def test_text_input_capacitance_in_the_library_unit(headers):
+    header = dataclasses.replace(headers["tt"], capacitive_load_unit=(1.0, "ff"))
+    pins = input_pins(written(headers, BOTH, header=header))
+
+    assert pins["OUT"].number("capacitance") == pytest.approx(sum(INPUT_PINS["OUT"]) / 2 / 1e-15, rel=1e-6)
+    assert pins["SLOW"].number("fall_capacitance") == pytest.approx(INPUT_PINS["SLOW"][1] / 1e-15, rel=1e-6)
+
+
+@pytest.mark.parametrize("pin", list(INPUT_PINS))
+def test_text_refuses_a_pin_without_capacitance(headers, pin):
+    pins = {name: value for name, value in INPUT_PINS.items() if name != pin}
+
+    with pytest.raises(LibertyError, match=re.escape(f"input pin {pin} has no measured capacitance")):
+        written(headers, BOTH, pins)
+
+
+def test_text_refuses_no_capacitances(headers):
+    with pytest.raises(LibertyError, match="no measured capacitance"):
+        written(headers, BOTH, None)
+
+
+@pytest.mark.parametrize("value", [(0.0, 9e-15), (9e-15, -1e-15), (9e-15, float("nan")), ("9e-15", 9e-15), (9e-15,)])
+def test_text_refuses_a_garbled_capacitance(headers, value):
+    with pytest.raises(LibertyError, match="input pin DM\\[1\\]"):
+        written(headers, BOTH, {**INPUT_PINS, "DM[1]": value})
+
+
+def test_text_without_arcs_needs_no_capacitance(headers):
+    assert liberty.parse(written(headers, [], None)).find("cell") == []
+
+
+@pytest.mark.parametrize("corner, name, expected", [
+    ("tt", "OE_N", (0.025205, 0.024019, 0.024898)),
+    ("ss", "DM[1]", (0.004598, 0.004384, 0.004491)),
+    ("ff", "SLOW", (0.014331, 0.014156, 0.014243)),
+])
+def test_kit_pin_capacitance_from_the_file(corner, name, expected):
+    """Figures as the kit's libraries write them, in pF; DM[1] is a bit of the bus DM."""
+    found = liberty.kit_pin_capacitance(kit.liberty(CELL, corner), CELL, name)
+
+    assert found == pytest.approx(tuple(value * PF for value in expected), rel=1e-9)
+
+
+def test_kit_pin_capacitance_of_a_missing_pin():
+    with pytest.raises(LibertyError, match="no pin DM\\[3\\]"):
+        liberty.kit_pin_capacitance(kit.liberty(CELL, "tt"), CELL, "DM[3]")
 
 
 # ---------------------------------------------------------------------------

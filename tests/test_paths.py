@@ -15,6 +15,8 @@ from abrix.tristate import DISABLE, ENABLE, Arc
 
 from test_sta import messages, sta, tool
 
+import pair_tables
+
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "netlist"
 CELL = cells.GPIOV2
@@ -31,9 +33,10 @@ ARCS = (ENABLE_RISE, ENABLE_FALL, DISABLE_RISE, DISABLE_FALL)
 NS = 1e-9
 PF = 1e-12
 
-# synthetic grid: the buffer's OE_N slew (about 0.015 ns to 0.03 ns) falls well inside the first
-# slew interval, and the board capacitances plus PAD's own fall between loads or past the last
-SLEWS = (0.004, 0.04, 0.4, 1.5)                  # ns
+# synthetic grid: the buffer's OE_N slew into OE_N's own capacitance (about 0.024 ns to 0.12 ns
+# over the corners) falls well inside the first slew interval, and the board capacitances plus
+# PAD's own fall between loads or past the last
+SLEWS = (0.004, 0.15, 0.5, 1.5)                  # ns
 LOADS = (2.0, 5.0, 12.0, 30.0, 60.0, 100.0)      # pF, total PAD-net load
 C_RISE = 0.57e-12
 C_FALL = 0.61e-12
@@ -66,7 +69,8 @@ def write_library(folder, corner_name, with_cell=True):
     cell_arcs = [liberty.CellArcs(FIRST, SLEWS, LOADS, synthetic_tables(corner_name), C_RISE, C_FALL)] if with_cell else []
     path = liberty.library_path(folder, CELL, corner_name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.text(CELL, corner, header, cell_arcs, ["Synthetic tables for the path checks."]))
+    path.write_text(liberty.text(CELL, corner, header, cell_arcs, ["Synthetic tables for the path checks."],
+                                 pair_tables.pin_capacitances(CORNER_SCALE[corner_name])))
     return path
 
 

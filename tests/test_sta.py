@@ -14,6 +14,8 @@ import pytest
 
 from abrix import cells, kit, liberty, tristate
 
+import pair_tables
+
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPTS = ROOT / "sta"
 BUILD_LIB = ROOT / "build" / "lib"
@@ -63,7 +65,8 @@ def write_library(folder, corner_name, configurations=(cells.FIRST,)):
                  for configuration in configurations]
     path = liberty.library_path(folder, CELL, corner_name)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty.text(CELL, corner, header, cell_arcs, ["Synthetic tables for the tool checks."]))
+    path.write_text(liberty.text(CELL, corner, header, cell_arcs, ["Synthetic tables for the tool checks."],
+                                 pair_tables.pin_capacitances(CORNER_SCALE[corner_name])))
     return path, header, cell_arcs
 
 
