@@ -305,11 +305,11 @@ def write(build, cell, configurations, corners, run_name, folder, scope="sample"
 # three-state arcs
 # ---------------------------------------------------------------------------
 
-def _arc_costs(build):
-    """(runs, time points, core seconds) of the arcs stage by kind, from job_costs.arcs.csv."""
+def _arc_costs(build, stage="arcs"):
+    """(runs, time points, core seconds) of a late stage by kind, from job_costs.STAGE.csv."""
     import csv
 
-    path = Path(build) / "job_costs.arcs.csv"
+    path = Path(build) / f"job_costs.{stage}.csv"
     found = {}
     if not path.exists():
         return found
@@ -343,6 +343,53 @@ def _arc_plot(record, png, title):
     figure.tight_layout()
     figure.savefig(png, dpi=80)
     plt.close(figure)
+
+
+def _input_pin_section(build, cell, corners):
+    """Section 6 of the arcs report: every input's capacitance at each corner beside the kit's,
+    and the RC check."""
+    from . import liberty, pincap
+
+    femto = 1e-15
+    lines = ["", "## 6. Input pin capacitance", "", pincap.method(), "",
+             "The following table gives each input's rise and fall capacitance, what the library writes, and the kit "
+             "library's figures for the same pin and corner. The difference is that of the written capacitance from "
+             "the kit's. Like PAD's, the kit's figures may include wiring that the schematic netlist does not hold.", "",
+             "| Corner | Pin | Rise (fF) | Fall (fF) | Written (fF) | Kit rise (fF) | Kit fall (fF) | Kit (fF) | "
+             "Difference (%) |", "|---|---|---|---|---|---|---|---|---|"]
+    checks = []
+    for corner in corners:
+        kit_path = flow.kit.liberty(cell, corner.name)
+        try:
+            found = flow.read_pin_capacitance(build, cell, corner)
+            checks.append(flow.read_json(flow.pincap_stem(build, cell, corner).with_suffix(".pincap.json"),
+                                         "input pin capacitances").get("check"))
+        except flow.FlowError as error:
+            lines.append(f"| {corner.name} | every | no figures: {error} | | | | | | |")
+            continue
+        for pin, (rise, fall) in found.items():
+            attributes = pincap.written(rise, fall)
+            written = f"{attributes['capacitance'] / femto:.3f}" + (" (rise and fall apart)" if len(attributes) > 1 else "")
+            kit_rise, kit_fall, kit_c = liberty.kit_pin_capacitance(kit_path, cell, pin)
+            lines.append(f"| {corner.name} | {pin} | {rise / femto:.3f} | {fall / femto:.3f} | {written} | "
+                         f"{kit_rise / femto:.3f} | {kit_fall / femto:.3f} | {kit_c / femto:.3f} | "
+                         f"{(attributes['capacitance'] - kit_c) / kit_c * 100:+.1f} |")
+    lines += ["", f"The RC check runs {pincap.CHECK_PIN} at {pincap.CHECK_CORNER} again through a series resistor "
+              f"of {pincap.R_SERIES / 1e3:g} kohm from a {pincap.STEP_TIME * 1e12:g} ps step. The area between the step "
+              "and the pin's voltage, over the resistor, is the charge of each edge, which for a linear capacitance is "
+              "the charging time constant RC times the swing. It reads the pin's voltage and not its source's "
+              f"current, and must agree with the charge over swing within {pincap.CHECK_PCT:g} % on each edge.", "",
+              "| Pin | Corner | R (kohm) | Charge rise (fF) | RC rise (fF) | Charge fall (fF) | RC fall (fF) | "
+              "Difference (%) | Passed |", "|---|---|---|---|---|---|---|---|---|"]
+    checks = [check for check in checks if check]
+    for check in checks:
+        lines.append(f"| {check['pin']} | {check['corner']} | {check['r_series'] / 1e3:g} | "
+                     f"{check['charge'][0] / femto:.4f} | {check['rc'][0] / femto:.4f} | {check['charge'][1] / femto:.4f} | "
+                     f"{check['rc'][1] / femto:.4f} | {', '.join(f'{error:+.3f}' for error in check['err_pct'])} | "
+                     f"{'yes' if check['passed'] else 'no'} |")
+    if not checks:
+        lines.append(f"| {pincap.CHECK_PIN} | {pincap.CHECK_CORNER} | not run | | | | | | |")
+    return lines
 
 
 def write_arcs(build, cell, configurations, corners, run_name, folder, scope="sample"):
@@ -403,9 +450,10 @@ def write_arcs(build, cell, configurations, corners, run_name, folder, scope="sa
                 lines.append(f"| {configuration.name} | {corner.name} | {name} | {slew:g} | {load:g} | "
                              f"{check['delay_err_pct']:.3f} | {check['transition_err_pct']:.3f} | "
                              f"{'yes' if check['passed'] else 'no'} |")
-    costs = _arc_costs(build)
-    lines += ["", "## 4. Runs", "", "Enable and disable runs are counted apart. The figures are those of the runs that "
-              "made the tables; a run taken from the cache counts with the figures of the run that made it.", "",
+    costs = {**_arc_costs(build), **_arc_costs(build, "pincap")}
+    lines += ["", "## 4. Runs", "", "Enable and disable runs are counted apart, and so are the input pin runs of section 6 "
+              "and their RC check. The figures are those of the runs that made the tables; a run taken from the cache "
+              "counts with the figures of the run that made it.", "",
               "| Kind | Runs | Time points | Core time (s) |", "|---|---|---|---|"]
     lines += [f"| {kind} | {runs} | {points} | {seconds:.0f} |" for kind, (runs, points, seconds) in sorted(costs.items())]
     lines += ["", "## 5. PAD capacitance", "", "The PAD capacitance is C of Z_comm of the disabled pad in each receiver state, "
@@ -425,13 +473,14 @@ def write_arcs(build, cell, configurations, corners, run_name, folder, scope="sa
         rise, fall, mean = liberty.pad_capacitance(found)
         lines.append(f"| {corner.name} | {rise * 1e12:.4f} | {fall * 1e12:.4f} | {mean * 1e12:.4f} | "
                      f"{kit_c * 1e12:.4f} | {(mean - kit_c) / kit_c * 100:+.1f} |")
+    lines += _input_pin_section(build, cell, corners)
     if left_out:
-        lines += ["", "## 6. Left out", "", "The cell is left out of the library at the corners below."]
+        lines += ["", "## 7. Left out", "", "The cell is left out of the library at the corners below."]
         lines += [f"- {corner}: {'; '.join(misses)}" for corner, misses in left_out.items()]
     first = next(((configuration, corner) for (configuration, corner) in records if corner.name == "tt"), None)
     if first:
         record = records[first]
-        lines += ["", f"## {7 if left_out else 6}. Tables of {first[0].name} at tt", "",
+        lines += ["", f"## {8 if left_out else 7}. Tables of {first[0].name} at tt", "",
                   "Each table gives delay and transition in ns; rows are input slews and columns total loads in pF."]
         for name, table in record["arcs"].items():
             lines += ["", f"{name}:", "", "| Slew (ns) | " + " | ".join(f"{load:g}" for load in table["loads"]) + " |",

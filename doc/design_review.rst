@@ -836,5 +836,8 @@ each case, its fix and its cover.
      - The written OE_N pin has no capacitance, so the buffer drives nothing in OpenSTA (73 and
        92 ps at tt) while in ngspice it drives the pad's OE_N input (97 to 110 ps).
      - low
-     - None: the buffer is 13 to 24 ps later in ngspice at tt, within the row.
-     - The bench's clock to OE_N figures.
+     - Every input of the library carries its capacitance, the charge over swing with DM = 110
+       and SLOW = 0 (doc/liberty_method.rst, section 7): OE_N 8.88 fF at tt.
+     - tests/test_pincap.py (known capacitances, leakage, settling, the 5 % split in both
+       orders, the pad's OE_N against the RC check); the RC check at OE_N, tt, in the arcs
+       report; signoff's arcs items ``capacitance/PIN``.

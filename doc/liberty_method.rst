@@ -10,7 +10,7 @@ named ``abrix_sky130_fd_io__top_gpiov2_CORNER``. Its header is read by code from
 for the same cell and corner (abrix/liberty.py, ``read_header``): units, thresholds, slew derate,
 voltage_map, operating conditions, the pull resistances and the z-state threshold. The cell holds
 pg_pin groups for every supply, the inputs OE_N, OUT, SLOW and the bus DM, each with its related
-power and ground pins, and PAD.
+power and ground pins and its capacitance (section 7), and PAD.
 
 The following table gives the attributes of PAD.
 
@@ -240,3 +240,132 @@ gets no disable delay. tests/test_paths.py compares the entries with the written
 interpolated at the OE_N slew and the total load, at points off the grid in both axes (within
 1 %), and the bench prints the same comparison for the written libraries (below 0.0001 % at each
 corner of the run above).
+
+7. Input pin capacitance
+========================
+
+Every input that the library declares (OE_N, OUT, DM[2], DM[1], DM[0] and SLOW) carries the
+capacitance that the gate driving it sees, so that STA loads that gate. The figure is the charge
+that the pin's source delivers over the swing, for a rising and a falling edge, with the pad in
+the configuration of the library's first ``when`` group (DM = 110, SLOW = 0). The swing is the
+voltage of the pin's related power pin in the kit header: VCCHIB for OE_N and OUT, VCCD for DM
+and SLOW, both at the corner's VCCD. The stage is ``pincap`` (abrix/pincap.py, decks/pincap.sp),
+and its figures are kept beside the arc tables, so that ``abrix liberty`` writes the libraries
+again without simulating.
+
+One transient is run for each pin and corner. The pin leaves its level by a 0.2 ns ramp at 20 ns,
+holds for 20 ns, comes back by the same ramp and holds again. The other inputs hold their levels.
+The following table gives the levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Input or node
+     - Level
+   * - DM[2:0], SLOW
+     - 110 and 0, the configuration's levels
+   * - OE_N, OUT
+     - low, so that the pad is enabled and drives PAD low
+   * - PAD
+     - pulled through 50 kohm to VDDIO until 10 ns, then to VSSIO
+   * - control pins
+     - as every deck of abrix biases them (abrix/cells.py)
+
+At 10 ns PAD must lie within 10 % of VDDIO of VSSIO against the pull to VDDIO. This confirms
+after the operating point that the pad decodes the configuration and drives. The pull then moves
+to VSSIO, where the driver already holds PAD. An OE_N edge or a mode pin edge therefore moves no
+PAD charge, and the receiver stays at IN low, which PAD's level sets and not the solver's path.
+OUT is measured with the driver enabled, as a gate drives it in use, so PAD follows OUT. That
+swing is drawn from VDDIO and not from OUT's source.
+
+The standing current of the source is the mean over the last quarter of each hold (5 ns). The
+standing current before an edge is taken off up to the middle of its ramp and the one after it
+from there, so leakage does not count as charge. The charge is integrated from the start of the
+edge to the start of that last quarter. It must not move by more than 1 % from the middle of the
+hold to the end of the window, and the standing currents of the two halves of the last quarter,
+taken over the window, must not differ by more than 1 % of the charge either, or the pin fails as
+not settled. A rising edge must deliver charge and a falling edge take it back. A corner at which
+any pin fails, or the RC check below misses, gets no figures, and the library of that corner holds
+the header alone, as for a missing arc table. No default is written.
+
+``capacitance`` is the mean of rise and fall. ``rise_capacitance`` and ``fall_capacitance`` are
+written too where the two differ by more than 5 % of the smaller.
+
+The RC check runs OE_N at tt again through a series resistor of 100 kohm from a 10 ps step. The
+area between the step and the pin's voltage, over the resistor, is the charge of each edge. For a
+linear capacitance it is the charging time constant RC times the swing. The check reads the pin's
+voltage and not the source's current, and must agree with the charge over swing within 5 % on each
+edge, which a factor of 2, a swapped edge or a lost swing would miss by far. The 50 % times of
+the same run give 9.11 fF rising and 7.30 fF falling, because the gate capacitance varies over the
+swing, so the area is used and not the 50 % time.
+
+The following table gives the figures of the sweep of the pincap stage at commit e3199d5 (CI
+sample, 19 runs, libraries written by ``abrix liberty`` from its tables) in fF, beside the kit's
+capacitance for the same pin and corner. Rise and fall differ by less than 0.1 % at every pin and
+corner, so each library writes ``capacitance`` alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Pin
+     - tt
+     - tt kit
+     - ss
+     - ss kit
+     - ff
+     - ff kit
+   * - OE_N
+     - 8.882
+     - 24.898
+     - 8.622
+     - 24.641
+     - 9.096
+     - 25.004
+   * - OUT
+     - 11.232
+     - 36.793
+     - 10.918
+     - 36.538
+     - 11.489
+     - 36.900
+   * - DM[2]
+     - 3.641
+     - 6.439
+     - 3.529
+     - 6.253
+     - 3.733
+     - 6.574
+   * - DM[1]
+     - 3.641
+     - 4.674
+     - 3.529
+     - 4.491
+     - 3.733
+     - 4.802
+   * - DM[0]
+     - 3.641
+     - 6.331
+     - 3.529
+     - 6.148
+     - 3.733
+     - 6.466
+   * - SLOW
+     - 3.641
+     - 14.116
+     - 3.529
+     - 13.926
+     - 3.733
+     - 14.243
+
+The kit's figures are 1.3 to 3.9 times these. The schematic netlist holds the devices alone, and
+the DM and SLOW inputs each drive the same input stage, while the kit's figures differ by pin, as
+wiring from the layout would make them. In the RC check OE_N gave 8.8813 fF rising and 8.8834 fF
+falling by charge over swing, and 8.8833 fF and 8.8832 fF through the resistor, within 0.03 %.
+
+signoff's arcs check (signoff 1.6c, ``--only arcs``) read these libraries and passed all 18
+capacitance items. Its own charge over swing, in other input states, was within 0.1 % of every
+written figure (OE_N at tt 8.878 to 8.882 fF against 8.882 fF, OUT 11.22 to 11.23 fF against
+11.23 fF).
+

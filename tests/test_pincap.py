@@ -553,3 +553,40 @@ def test_pad_oe_n_by_charge_and_by_rc(tmp_path, netlist_path):
 
     assert record["passed"], record
     assert 1 * FF < found[0] < 100 * FF
+
+
+# ---------------------------------------------------------------------------
+# the arcs report
+# ---------------------------------------------------------------------------
+
+def section_six(text):
+    return text.split("## 6. Input pin capacitance")[1].split("\n## 7.")[0]
+
+
+def test_report_sets_every_pin_beside_the_kit(built, tmp_path):
+    from abrix import report
+
+    path = flow.pincap_stem(built, CELL, TT).with_suffix(".pincap.json")
+    record = flow.read_json(path, "figures")
+    record["check"] = pincap.check_record((9 * FF, 8 * FF), (9.1 * FF, 7.9 * FF))
+    flow._write_json(path, record)
+    text = section_six(report.write_arcs(built, CELL, [cells.FIRST], CORNERS, "test run", tmp_path / "reports").read_text())
+    rows = [line.split(" | ") for line in text.split("\n") if line.startswith(("| tt |", "| ss |", "| ff |"))]
+
+    assert len(rows) == 3 * len(pincap.PINS)
+    # OE_N at tt: 9.72 and 9 fF, written apart, beside the kit's 25.205, 24.019 and 24.898 fF
+    assert rows[0] == ["| tt", "OE_N", "9.720", "9.000", "9.360 (rise and fall apart)", "25.205", "24.019", "24.898", "-62.4 |"]
+    # DM[1] at ss: 24 fF (12 fF at scale 2) and 3 % less, written as one
+    dm1 = next(row for row in rows if row[:2] == ["| ss", "DM[1]"])
+    assert dm1[4] == f"{(24 * 0.97 + 24) / 2:.3f}" and dm1[5:8] == ["4.598", "4.384", "4.491"]
+    assert "| OE_N | tt | 100 | 9.0000 | 9.1000 | 8.0000 | 7.9000 | -1.099, +1.266 | yes |" in text
+
+
+def test_report_names_a_corner_without_figures_and_a_check_not_run(built, tmp_path):
+    from abrix import report
+
+    flow.pincap_stem(built, CELL, CORNERS[2]).with_suffix(".pincap.json").unlink()
+    text = section_six(report.write_arcs(built, CELL, [cells.FIRST], CORNERS, "test run", tmp_path / "reports").read_text())
+
+    assert "| ff | every | no figures:" in text
+    assert "| OE_N | tt | not run |" in text
