@@ -721,7 +721,7 @@ def kitref_bench(build="build", scope="sample", reports="reports"):
     results = kitref.corner_results(build, cell, list(kit.CORNERS), lambda corner: kit.liberty(cell, corner))
     medians = {}
     for corner, (comparison, fresh) in results.items():
-        if comparison.kit_absent:
+        if comparison.kit_absent or comparison.cell_absent:
             print(f"abrix: {corner}: not compared, {'; '.join(comparison.unpaired)}", file=sys.stderr)
             continue
         enable, disable = comparison.median("enable"), comparison.median("disable")

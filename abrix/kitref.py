@@ -320,7 +320,8 @@ def record_path(build, cell):
 def corner_results(build, cell, corner_names, kit_path):
     """{corner: (Comparison, read afresh)} for every corner. A written library that holds the
     cell is compared afresh with the kit's; one that holds none takes the comparison that the
-    writer recorded before it left the cell out. kit_path(corner) gives the kit's file or raises."""
+    writer recorded before it left the cell out, or stays cell_absent where the writer left it
+    out before any comparison. kit_path(corner) gives the kit's file or raises."""
     import json
 
     path = record_path(build, cell)
@@ -340,10 +341,11 @@ def corner_results(build, cell, corner_names, kit_path):
         comparison = compare_files(written, kit, cell)
         fresh = not comparison.cell_absent
         if comparison.cell_absent:
-            if corner not in recorded:
-                raise KitrefError(f"{written} holds no {cell}, and {path} records no comparison at {corner}")
-            comparison = Comparison.from_record(recorded[corner], f"{path} at {corner}")
-            if comparison.cell_absent:
-                raise KitrefError(f"{path} records no comparison of {cell} at {corner}")
+            # a corner left out for want of tables was never compared, and says so
+            if corner in recorded:
+                comparison = Comparison.from_record(recorded[corner], f"{path} at {corner}")
+            else:
+                comparison.unpaired.append(f"{written} holds no {cell} and no comparison was made there, because the "
+                                           "writer left the cell out before it")
         found[corner] = (comparison, fresh)
     return found

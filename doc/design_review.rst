@@ -848,8 +848,11 @@ each case, its fix and its cover.
      - The written OE_N pin has no capacitance, so the buffer drives nothing in OpenSTA (73 and
        92 ps at tt) while in ngspice it drives the pad's OE_N input (97 to 110 ps).
      - low
-     - None: the buffer is 13 to 24 ps later in ngspice at tt, within the row.
-     - The bench's clock to OE_N figures.
+     - Every input of the library carries its capacitance, the charge over swing with DM = 110
+       and SLOW = 0 (doc/liberty_method.rst, section 7): OE_N 8.88 fF at tt.
+     - tests/test_pincap.py (known capacitances, leakage, settling, the 5 % split in both
+       orders, the pad's OE_N against the RC check); the RC check at OE_N, tt, in the arcs
+       report; signoff's arcs items ``capacitance/PIN``.
 
 10. Fourth review
 =================
@@ -884,7 +887,7 @@ there.
        library, the interpolation off the grid in both axes and in the last interval, one entry
        worked out by hand from the committed sample and the kit's file). On the sample build at
        da21372 the enable medians were 20.20 % (tt), 27.70 % (ss) and 14.06 % (ff), so ss is
-       left out (doc/liberty_method.rst, section 7).
+       left out (doc/liberty_method.rst, section 8).
    * - R25
      - The pending list said that CI cannot fit 60 minutes, from a logic run timed on a shared
        machine. On a clean clone with nothing else running CI took 37 minutes at da21372.

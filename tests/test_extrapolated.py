@@ -50,6 +50,7 @@ def _synthetic_tables(build, corners, configuration):
         flow._write_json(flow.vin_path(build, corner, CELL, configuration.vtrip), {"vinl": 1.2, "vinh": 1.9 + 0.1 * scale})
         if configuration.mode.output:
             flow._write_json(stem.with_suffix(".arcs.json"), synthetic_arcs(configuration, scale, corner.name))
+            pair_tables.write_pincap(build, corner, scale)
 
 
 def kit_enable(configuration, corner_name, arc, slews, loads):

@@ -252,3 +252,71 @@ def test_writer_fails_on_a_garbled_kit_library(tmp_path, monkeypatch):
     monkeypatch.setattr(kitref, "read", lambda path: read(garbled if "_ff_" in Path(path).name else path))
     with pytest.raises(flow.FlowError, match="kit comparison at ff: .* cannot be read as Liberty"):
         flow.write_liberty(build, CELL, [cells.FIRST], CORNERS, "test run", "sample")
+
+
+# ---------------------------------------------------------------------------
+# the bench and the report
+# ---------------------------------------------------------------------------
+
+def kitref_build(tmp_path, factors):
+    build = tmp_path / "build"
+    synthetic_build(build, CORNERS, [cells.FIRST])
+    for scale, corner in enumerate(CORNERS, 1):
+        stem = flow.tables_folder(build, corner.name, CELL) / cells.FIRST.name
+        flow._write_json(stem.with_suffix(".arcs.json"), synthetic_arcs(cells.FIRST, scale, corner.name,
+                                                                        kit_factor=factors[corner.name]))
+    flow.write_liberty(build, CELL, [cells.FIRST], CORNERS, "test run", "sample")
+    (build / "run_report.md").write_text("# Run report\n\nRun: 'abrix run' of the test build.\n")
+    return build
+
+
+def bench_output(build, tmp_path, capsys):
+    from abrix import bench
+
+    bench.kitref_bench(build, "sample", tmp_path / "reports")
+    output = capsys.readouterr()
+    return float(output.out.split("kit_median_pct =")[1]), output.err
+
+
+@pytest.mark.parametrize("factors, worst", [({"tt": 0.82, "ss": 0.68, "ff": 1.12}, 18.0),
+                                            ({"tt": 1.12, "ss": 0.68, "ff": 0.82}, 18.0),
+                                            ({"tt": 0.91, "ss": 0.97, "ff": 1.24}, 24.0)])
+def test_bench_prints_the_worst_written_corner_and_lists_the_left_out(tmp_path, capsys, factors, worst):
+    build = kitref_build(tmp_path, factors)
+    value, err = bench_output(build, tmp_path, capsys)
+    assert value == pytest.approx(worst, rel=1e-6)
+    left = [corner for corner, factor in factors.items() if abs(factor - 1) > 0.25]
+    for corner in left:
+        assert f"{corner} left out (the writer's comparison): enable median {abs(factors[corner] - 1) * 100:.2f} %" in err
+    text = (tmp_path / "reports" / "gpiov2_arcs.md").read_text()
+    section = text.split("## 7. Kit comparison")[1].split("\n## ")[0]
+    assert section.count("cell left out") == len(left)
+    # every enable entry of a corner lies in the bin of its factor: 4 tables of 3 slews by 6 loads
+    enable = section.split("enable entries, written less kit over kit")[1].split("The following table")[0]
+    rows = {line.split(" | ")[0][2:]: [int(count) for count in line.strip(" |").split(" | ")[1:]]
+            for line in enable.split("\n") if line.startswith("| ") and "Error" not in line}
+    for column, (corner, factor) in enumerate(factors.items()):
+        error = (factor - 1) * 100
+        low = int((error // kitref.BIN_PCT) * kitref.BIN_PCT)
+        label = f"{low:+d} to {low + 5:+d}"
+        assert rows[label][column] == 72, (corner, label)
+        assert sum(counts[column] for counts in rows.values()) == 72
+
+
+def test_bench_fails_when_no_written_library_holds_the_cell(tmp_path, capsys):
+    from abrix import bench
+
+    build = kitref_build(tmp_path, {"tt": 0.7, "ss": 0.7, "ff": 1.3})
+    with pytest.raises(bench.BenchError, match="no written library holds the cell"):
+        bench.kitref_bench(build, "sample", tmp_path / "reports")
+
+
+def test_a_corner_left_out_before_the_comparison_is_named(tmp_path):
+    build = tmp_path / "build"
+    synthetic_build(build, CORNERS, [cells.FIRST])
+    (flow.tables_folder(build, "ff", CELL) / f"{cells.FIRST.name}.arcs.json").unlink()
+    flow.write_liberty(build, CELL, [cells.FIRST], CORNERS, "test run", "sample")
+    found = kitref.corner_results(build, CELL, ["tt", "ss", "ff"], lambda corner: kit.liberty(CELL, corner))
+    comparison, fresh = found["ff"]
+    assert comparison.cell_absent and not fresh and "no comparison was made" in comparison.unpaired[0]
+    assert found["tt"][1] and found["tt"][0].median() is not None
