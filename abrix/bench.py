@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import sys
+import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -737,9 +738,16 @@ def kitref_bench(build="build", scope="sample", reports="reports"):
             medians[corner] = enable
     if not medians:
         raise BenchError("no written library holds the cell, so no kit median is judged")
-    path = report.write_arcs(build, cell, cells.SCOPES[scope], list(kit.CORNERS.values()), flow.sweep_run_name(build),
-                             Path(reports), scope)
-    print(f"abrix: histogram written into {path}", file=sys.stderr)
+    # signoff runs this bench once a corner, side by side, so each run writes the report apart and
+    # moves its files into place whole
+    reports = Path(reports)
+    reports.mkdir(parents=True, exist_ok=True)
+    with tempfile.TemporaryDirectory(dir=reports, prefix=".kitref-") as folder:
+        written = report.write_arcs(build, cell, cells.SCOPES[scope], list(kit.CORNERS.values()),
+                                    flow.sweep_run_name(build), Path(folder), scope)
+        for made in sorted(Path(folder).iterdir()):
+            os.replace(made, reports / made.name)
+    print(f"abrix: histogram written into {reports / written.name}", file=sys.stderr)
     value, where = kitref.worst(medians)
     print(f"abrix: worst kit median at {where} of the written corners {', '.join(medians)}", file=sys.stderr)
     print(f"kit_median_pct = {value:.4f}")

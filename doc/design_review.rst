@@ -885,16 +885,18 @@ there.
      - Spec row ``kitref``; tests/test_kitref.py (a median either side of the bound at the
        writer, the worst corner in both orders, an arc with no twin, a missing and a garbled kit
        library, the interpolation off the grid in both axes and in the last interval, one entry
-       worked out by hand from the committed sample and the kit's file). On the sample build at
-       da21372 the enable medians were 20.20 % (tt), 27.70 % (ss) and 14.06 % (ff), so ss is
-       left out (doc/liberty_method.rst, section 8).
+       worked out by hand from the committed sample and the kit's file). In the clean-clone CI at
+       d7de9d4 the enable medians were 19.40 % (tt), 27.54 % (ss) and 12.82 % (ff), so ss is
+       left out, and ``kit_median_pct`` was 19.40 % (doc/liberty_method.rst, section 8).
    * - R25
      - The pending list said that CI cannot fit 60 minutes, from a logic run timed on a shared
        machine. On a clean clone with nothing else running CI took 37 minutes at da21372.
      - medium
      - ``plan:ci_budget_60`` goes. CI is timed on a clean clone with nothing else running, and
        no corner, vector or configuration is dropped from signoff's run.
-     - The phases that .ci/run prints, given in each closing note.
+     - The phases that .ci/run prints, given in each closing note. The clean-clone CI at d7de9d4
+       on the eight cores of this machine with nothing else running took 43 minutes: tests
+       333 s, the sample's build 722 s, signoff 1,530 s (its logic run 1,470 s).
    * - R26
      - OE_N, OUT, DM and SLOW carry no capacitance, so OpenSTA gives the gate that drives OE_N
        no load (case P6). The float bench judged the z vectors alone, while the pending row that
@@ -903,8 +905,11 @@ there.
      - Every written input pin carries its capacitance by charge over swing (doc/liberty_method.rst).
        The float bench judges every input vector: PAD follows its pull where the written
        three_state says z and holds the written function's level against the pull elsewhere.
-     - signoff's arcs check of the pin capacitances; the second simulation of one pin in the
-       arcs report; tests/test_zstate.py (planted three_state cases that misplace a mode).
+     - signoff's arcs check of the pin capacitances (its 12 items at tt and ff passed in the
+       clean-clone CI at d7de9d4); the second simulation of OE_N at tt in the arcs report
+       (8.8833 and 8.8832 fF against 8.8813 and 8.8834 fF); tests/test_zstate.py (planted
+       three_state cases that misplace a mode); spec row ``float`` (8.73 % at tt and 8.01 % at
+       ff, both in a driven vector of a weak mode).
    * - R28
      - With ss left out, 'tool:' rows over signoff's arcs and logic items that match every
        corner would cover ss's items once ss came back, while no stand-in ran there. The pending

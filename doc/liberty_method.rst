@@ -392,6 +392,12 @@ The differences lie mostly in the flip-flop. With the kit's SPICE of the cells t
 the kit's Liberty. With the extracted cells ngspice is slower than the kit's Liberty at tt and ff
 and faster at ss. The smallest margin to the row of 10 % is at ff.
 
+With the input pin capacitances of section 7, the written OE_N loads the buffer in OpenSTA too.
+In the clean-clone CI at d7de9d4 the paths row read 2.04 % at tt and 6.63 % at ff (both the
+disable fall at 8 pF), with clock to OE_N 0.422 to 0.426 ns in OpenSTA against 0.436 to 0.466 ns
+in ngspice at tt, and 0.272 to 0.277 ns against 0.323 to 0.365 ns at ff. ss is not run, because
+its library does not hold the cell (section 8).
+
 OpenSTA's write_sdf gives the pad one entry, ``IOPATH OE_N PAD`` with the enable rise and fall
 delays. The disable arcs are not written. read_sdf reads the file back with no message, but
 leaves both of the pad's three-state arc sets unannotated (report_annotated_delay), so OpenSTA
@@ -558,32 +564,37 @@ worst enable median of the corners whose library holds the cell as ``kit_median_
 and writes the arcs report again with the histogram of the signed errors of each corner in 5 %
 bins from -50 % to +50 %, enable and disable apart.
 
-The following table gives the medians of the CI sample (DM = 110 at SLOW = 0, 72 enable and 36
-disable entries a corner) of the build at da21372 with the writer of this section.
+The following table gives the medians of the CI sample (DM = 110 at SLOW = 0, 84 enable and 42
+disable entries a corner on the grid of section 4) in the clean-clone CI at d7de9d4, with the bins
+that hold most enable entries.
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 20 20 45
+   :widths: 12 16 16 16 40
 
    * - Corner
      - Enable median
      - Disable median
      - Library
+     - Fullest enable bins
    * - tt
-     - 20.20 %
+     - 19.40 %
      - 38.03 %
      - holds the cell
+     - -20 % to -15 % (20 entries), -30 % to -25 % (18)
    * - ss
-     - 27.70 %
+     - 27.54 %
      - 46.36 %
      - cell left out
+     - -30 % to -25 % (18), -35 % to -30 % (17)
    * - ff
-     - 14.06 %
-     - 27.12 %
+     - 12.82 %
+     - 26.56 %
      - holds the cell
+     - -5 % to 0 % (18), -15 % to -10 % (15)
 
-Every enable entry at tt and ss is faster than the kit's. At ff the entries spread from 25 % under
-to 30 % over the kit's. The schematic netlist has no wiring and no pad metal, and its PAD
+Every enable entry at tt and ss is faster than the kit's (-35.8 % to -0.8 % at tt, -43.3 % to -5.2 % at
+ss). At ff the entries spread from 29.2 % under to 25.9 % over the kit's. The schematic netlist has no wiring and no pad metal, and its PAD
 capacitance is about half the kit's, which points the same way. The extracted netlist of the plan
 is the way back for ss.
 
