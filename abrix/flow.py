@@ -1185,12 +1185,8 @@ def write_liberty(build, cell, configurations, corners, run_name, scope):
         # the kit comparison, which leaves out the cell at a corner whose median misses
         if found:
             try:
-                kit_file = kit.liberty(cell, corner.name)
-            except kit.KitError:
-                kit_file = None
-            try:
-                kit_library = kitref.read(kit_file) if kit_file else None
-                comparison = kitref.compare(kitref.parse(text, path), kit_library, cell, str(path), str(kit_file))
+                comparison = kitref.compare(kitref.parse(text, path), kitref.read(header.path), cell, str(path),
+                                            str(header.path))
             except kitref.KitrefError as error:
                 raise FlowError(f"kit comparison at {corner.name}: {error}") from None
             compared[corner.name] = comparison.record()

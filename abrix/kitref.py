@@ -18,6 +18,7 @@ from pathlib import Path
 import numpy
 
 from . import liberty, tristate
+from .kit import KitError
 
 BOUND_PCT = {"schematic": 25.0, "extracted": 10.0}
 NETLIST = "schematic"
@@ -336,7 +337,7 @@ def corner_results(build, cell, corner_names, kit_path):
         written = liberty.library_path(build, cell, corner)
         try:
             kit = kit_path(corner)
-        except Exception:
+        except KitError:
             kit = None
         comparison = compare_files(written, kit, cell)
         fresh = not comparison.cell_absent
