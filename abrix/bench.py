@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy
 
-from . import cells, flow, ibis, iv, jobs, kit, liberty, paths, tristate, zfit, zstate
+from . import cells, flow, ibis, iv, jobs, kit, liberty, paths, tristate, vt, zfit, zstate
 from .jobs import SPICEINIT
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -579,6 +579,87 @@ def arc_bench(kind, points, build="build", scope="sample"):
     print(f"worst_error_ratio = {worst:.4f}")
 
 
+def direct_edges(folder, spice_header, netlist_path, corner, written, step):
+    """Direct edges of every configuration's 50 ohm fixtures at one maximum step, each run stretched
+    while it has not passed its 80 % level. written maps a configuration to its written edges."""
+    runs = {}
+    for configuration, edges in written.items():
+        for fixture, edge in edges.items():
+            runs[(configuration, corner, fixture)] = \
+                lambda stretch, expected=None, scale=1.0, c=configuration, f=fixture, e=edge: tristate.spice_job(
+                    vt.direct_job(c, corner, netlist_path, f, e, step * scale, stretch), spice_header)
+    keys = list(runs)
+    first = jobs.run([runs[key](1) for key in keys], folder, BENCH_WORKERS, False)
+    failed = [(key, result) for key, result in zip(keys, first) if not result.ok]
+    if failed:
+        (configuration, _, fixture), result = failed[0]
+        raise BenchError(f"{len(failed)} of {len(keys)} direct runs at {step * 1e12:g} ps failed, first "
+                         f"{configuration.name} {fixture.name}: {result.error}")
+    levels = {}
+    for configuration, edges in written.items():
+        found = vt.levels({fixture: result for (cfg, _, fixture), result in zip(keys, first) if cfg == configuration})
+        levels.update({(configuration, corner, fixture): found[fixture] for fixture in edges})
+    failures = []
+    measured = flow.stretched(folder, {key: (runs[key], result) for key, result in zip(keys, first)}, levels,
+                              lambda key, edge, wave: None, BENCH_WORKERS, False, failures, f"ramp direct {step * 1e12:g} ps", [])
+    if failures:
+        raise BenchError(f"{len(failures)} of {len(keys)} direct runs at {step * 1e12:g} ps missed, first {failures[0][0]}: "
+                         f"{failures[0][1]}")
+    return {configuration: {fixture: measured[(configuration, corner, fixture)][0] for fixture in edges}
+            for configuration, edges in written.items()}
+
+
+def ramp_bench(build="build", scope="sample"):
+    """[Ramp] dt and the 20, 50 and 80 % times of every 50 ohm waveform table of the written IBIS at
+    signoff's corner, against direct runs of the same edge into the same fixture on signoff's
+    netlist, at the first of vt.DIRECT_STEPS that the next finer step no longer moves; error over
+    max(5 %, 2 ps)."""
+    corner, spice_header, netlist_path, folder = _signoff_corner()
+    column = corner.column
+    models = [(configuration, model) for configuration, model in _models(build, scope) if configuration.mode.output]
+    if not models:
+        raise BenchError(f"the written IBIS holds no output model of the {scope} scope")
+    written = {configuration: {fixture: vt.written_edge(model, column, fixture, corner.vddio)
+                               for fixture in vt.ramp_bench_fixtures(configuration.mode)}
+               for configuration, model in models}
+
+    # direct runs, finer until two steps agree
+    open_ones, ladder, chosen = dict(written), {}, {}
+    for index, step in enumerate(vt.DIRECT_STEPS):
+        if not open_ones:
+            break
+        for configuration, edges in direct_edges(folder / "ramp", spice_header, netlist_path, corner, open_ones, step).items():
+            ladder.setdefault(configuration, []).append((step, edges))
+        for configuration in list(open_ones):
+            if len(ladder[configuration]) < 2:
+                continue
+            (coarse_step, coarse), (fine_step, fine) = ladder[configuration][-2:]
+            moved, where = vt.step_moved(coarse, fine)
+            print(f"abrix: {configuration.name} at {corner.name}: {fine_step * 1e12:g} ps moves {where} by {moved:.3f} of "
+                  f"max(5 %, 2 ps) from {coarse_step * 1e12:g} ps", file=sys.stderr)
+            if moved <= vt.DIRECT_CONVERGED:
+                chosen[configuration] = (fine_step, fine)
+                del open_ones[configuration]
+    if open_ones:
+        raise BenchError(f"the direct runs of {', '.join(item.name for item in open_ones)} still move by more than "
+                         f"{vt.DIRECT_CONVERGED:g} of the bound at {vt.DIRECT_STEPS[-1] * 1e12:g} ps")
+
+    # figures
+    worst, where = -1.0, ""
+    for configuration, model in models:
+        step, direct = chosen[configuration]
+        for figure, value, reference in vt.ramp_figures(model, column, configuration.mode, corner.vddio, direct):
+            if not numpy.isfinite(value):
+                raise BenchError(f"{configuration.name} {figure}: the written value is not a number")
+            ratio = tristate.error_ratio(value, reference)
+            print(f"abrix: {configuration.name} {figure}: written {value * 1e9:.4f} ns, direct {reference * 1e9:.4f} ns "
+                  f"at {step * 1e12:g} ps, ratio {ratio:.3f}", file=sys.stderr)
+            if ratio > worst:
+                worst, where = ratio, f"{configuration.name} {figure}"
+    print(f"abrix: worst in {where}", file=sys.stderr)
+    print(f"worst_error_ratio = {worst:.4f}")
+
+
 def float_bench(build="build", scope="sample"):
     """The float check of abrix/zstate.py at signoff's corner, over every input vector at the SLOW
     levels of the scope's driving configurations: where the written library's three_state calls
@@ -797,6 +878,8 @@ def main(args):
             arc_bench(tristate.ENABLE, tristate.check_points, args.build, args.scope)
         elif args.name == "paths":
             paths_bench(args.build, args.scope)
+        elif args.name == "ramp":
+            ramp_bench(args.build, args.scope)
         elif args.name == "kitref":
             kitref_bench(args.build, args.scope, args.reports)
         else:

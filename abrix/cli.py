@@ -148,7 +148,7 @@ def main(argv=None):
                                  help=f"comma-separated stages to sweep again, of {', '.join(flow.STAGES)} (default: all)")
     bench_parser = commands.add_parser("bench", help="a specification bench that signoff runs")
     bench_parser.add_argument("name", choices=("iv", "ivref", "between", "zfit", "pair", "enable", "disable", "float", "paths",
-                                              "kitref", "record-ref"))
+                                              "kitref", "ramp", "record-ref"))
     bench_parser.set_defaults(function=command_bench)
     args = parser.parse_args(argv)
     jobs.set_scheduler(args.scheduler)

@@ -195,7 +195,7 @@ def sweep(build, configurations, corners, workers=None, progress=True, stages=ST
                 failures += [(f"vt pilot {configuration.name} {corner.name} {fixture.name}", result.error) for fixture, result in bad]
                 continue
             levels.update({(configuration, corner, fixture): found for fixture, found in vt.levels(chosen).items()})
-    settled = _stretched(build, {key: (pilots[key], pilot_results[key]) for key in levels}, levels,
+    settled = stretched(build, {key: (pilots[key], pilot_results[key]) for key in levels}, levels,
                          lambda key, edge, wave: vt.check_settled(*wave, edge), workers, progress, failures, "vt pilot", costs)
 
     # final runs: each edge at the fine step until PAD settles, as long as its pilot took
@@ -252,7 +252,7 @@ def sweep(build, configurations, corners, workers=None, progress=True, stages=ST
         vt.check_step(wave[0], edge)
         vt.check_settled(*wave, edge)
 
-    final_runs = _stretched(build, {key: (make, first_finals[key]) for key, make in finals.items()}, levels,
+    final_runs = stretched(build, {key: (make, first_finals[key]) for key, make in finals.items()}, levels,
                             final_check, workers, progress, failures, "vt", costs)
     steps = _step_checked(build, final_runs, levels, workers, progress, failures, costs)
     _write_job_costs(build, costs)
@@ -634,7 +634,7 @@ def _select(plan, results, kind, configuration, corner):
             if item[0] == kind and item[1] == configuration and item[2] == corner]
 
 
-def _stretched(build, runs, levels, check, workers, progress, failures, what, costs):
+def stretched(build, runs, levels, check, workers, progress, failures, what, costs):
     """Measured edges and waveforms of V-t runs, each run again at the next stretch of its stop
     time while it makes no crossing or its check asks for more, and failed after the last.
 

@@ -279,3 +279,87 @@ def waveform_table(columns, limit=WAVEFORM_POINTS, share=WAVEFORM_SHARE, tries=6
         share *= 2
     raise ValueError(f"a waveform needs {len(chosen)} points at {share / 2 * 100:g} % of its swing, "
                      f"more than the {limit} IBIS allows")
+
+
+# ---------------------------------------------------------------------------
+# written edges against direct runs
+# ---------------------------------------------------------------------------
+
+# The ramp bench runs each 50 ohm edge at these maximum steps in turn, independent of the stage's
+# step, until the finer of two runs moves no figure by more than DIRECT_CONVERGED of its bound.
+DIRECT_STEPS = (20e-12, 10e-12, 5e-12)
+DIRECT_CONVERGED = 0.2
+DIRECT_STOP_MARGIN = 1.5     # on the written table's 80 % time
+FIGURES = (("t20", 0.2), ("t50", 0.5), ("t80", 0.8))
+
+
+def ramp_bench_fixtures(mode):
+    """The 50 ohm fixtures of a mode: those of [Ramp] and of its 50 ohm waveform tables."""
+    return tuple(fixture for fixture in fixtures(mode) if fixture.load == "50ohm")
+
+
+def written_table(model, column, fixture, vddio):
+    """(time from the OUT edge, volts) of a written waveform table of fixture in one column."""
+    terminal = 0.0 if fixture.terminal == "vssio" else vddio
+    found = [wave for wave in model["waveforms"]
+             if wave["edge"] == fixture.edge and wave["r_fixture"] == fixture.r_load and wave["c_fixture"] == fixture.c_load
+             and abs(wave["v_fixture"][column] - terminal) < 1e-6]
+    if len(found) != 1:
+        raise ValueError(f"the written model has {len(found)} waveform tables of {fixture.name} in its {column} column, not one")
+    time, volts = numpy.asarray(found[0]["time"], float), numpy.asarray(found[0]["voltage"][column], float)
+    if len(time) < 3 or len(time) != len(volts) or time[0] != 0 or numpy.any(numpy.diff(time) <= 0) \
+            or not numpy.all(numpy.isfinite(volts)):
+        raise ValueError(f"the written {fixture.name} table of the {column} column is not a waveform from the OUT edge")
+    return time, volts
+
+
+def written_edge(model, column, fixture, vddio):
+    """The edge of a written table between the first values of its own table and of the other edge's."""
+    time, volts = written_table(model, column, fixture, vddio)
+    end = written_table(model, column, fixture.other(), vddio)[1][0]
+    return measure(time + EDGE_AT, volts, fixture.edge, volts[0], end)
+
+
+def direct_job(configuration, corner, netlist, fixture, written, max_step, stretch=1):
+    """A direct run of one edge for the ramp bench, long enough to pass the written 80 % time."""
+    stop = EDGE_AT + (written.t80 - EDGE_AT) * DIRECT_STOP_MARGIN * stretch
+    return job(configuration, corner, netlist, fixture, stop, max_step, f"_direct_{max_step * 1e12:g}ps")
+
+
+def edge_times(edge):
+    """The 20, 50 and 80 % times of an edge, from the OUT edge."""
+    return {name: getattr(edge, name) - EDGE_AT for name, _ in FIGURES}
+
+
+def ramp_figures(model, column, mode, vddio, direct):
+    """(figure, written, direct) of [Ramp] dt_r and dt_f and of the 20, 50 and 80 % times of every
+    50 ohm waveform table, against the direct edges of each fixture."""
+    found = []
+    for fixture, name in zip(ramp_fixtures(mode), ("dt_r", "dt_f")):
+        written = model["ramp"][f"dt_{fixture.edge}"][column] if model.get("ramp") else None
+        if written is None or not numpy.isfinite(written):
+            raise ValueError(f"the written model has no [Ramp] {name} in its {column} column")
+        found.append((f"[Ramp] {name} ({fixture.name})", float(written), direct[fixture].dt))
+    for fixture in ramp_bench_fixtures(mode):
+        written = edge_times(written_edge(model, column, fixture, vddio))
+        for name, share in FIGURES:
+            found.append((f"{fixture.name} time to {share * 100:g} %", written[name], edge_times(direct[fixture])[name]))
+    return found
+
+
+def step_moved(coarse, fine):
+    """Largest move of dt or of the 20, 50 and 80 % times between direct edges at two steps, over
+    max(5 %, 2 ps) of the finer run's value, and the figure where it lies."""
+    from .tristate import error_ratio
+
+    if set(coarse) != set(fine) or not fine:
+        raise ValueError("the direct runs at two steps hold different edges")
+    worst, where = -1.0, ""
+    for fixture in sorted(fine, key=lambda item: item.name):
+        pairs = {"dt": (coarse[fixture].dt, fine[fixture].dt),
+                 **{name: (edge_times(coarse[fixture])[name], edge_times(fine[fixture])[name]) for name, _ in FIGURES}}
+        for name, (one, other) in pairs.items():
+            ratio = error_ratio(one, other)
+            if ratio > worst:
+                worst, where = ratio, f"{fixture.name} {name}"
+    return worst, where

@@ -37,7 +37,7 @@ def stretched(monkeypatch, answers, first=None, check=None):
                             stretch=stretch)
 
     check = check or (lambda key, edge, wave: vt.check_settled(*wave, edge))
-    found = flow._stretched("build", {KEY: (make, first)}, {KEY: (PILOT.start, PILOT.end)}, check,
+    found = flow.stretched("build", {KEY: (make, first)}, {KEY: (PILOT.start, PILOT.end)}, check,
                             None, False, failures, "vt", costs)
     return found[KEY][0] if KEY in found else None, failures, seen, costs
 
@@ -99,7 +99,7 @@ def seen_steps(monkeypatch, answers):
         return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, expected or PILOT, vt.STEP_FRACTION * scale,
                             stretch=stretch)
 
-    found = flow._stretched("build", {KEY: (make, None)}, {KEY: (PILOT.start, PILOT.end)},
+    found = flow.stretched("build", {KEY: (make, None)}, {KEY: (PILOT.start, PILOT.end)},
                             lambda key, edge, wave: vt.check_settled(*wave, edge), None, False, failures, "vt", costs)
     return found, failures, steps
 
