@@ -10,8 +10,9 @@ import numpy
 from . import cells, flow, ibis, jobs, vin, vt, zfit
 
 TOLERANCE_PCT = 2.0
-CHECK_CORNER = vt.STEP_CHECK_CORNER
-SECOND_RUNS = vt.STEP_CHECKED
+CHECK_CORNER = "tt"
+# one configuration of each kind: push-pull, and the open-drain release edge
+SECOND_RUNS = (cells.FIRST, cells.Configuration(cells.GPIOV2, "100", 0))
 
 
 @dataclasses.dataclass
@@ -171,7 +172,7 @@ def run(build, cell, configurations, corners, reports, scope="sample"):
                                 model["ramp"][f"dt_{fixture.edge}"][column], again["second"]["dt"], method))
             table = model["waveforms"][vt.fixtures(configuration.mode).index(fixture)]
             checks.append(Check(f"{configuration.name} waveform {fixture.name}, time to 50 %",
-                                waveform_t50(table["time"], table["voltage"][column]), again["second"]["delay"], method))
+                                waveform_t50(table["time"], table["voltage"][column]), again["second"]["t50"], method))
         record = flow.read_c_comp(stem.with_suffix(".zfit.json"))
         for state in record["measured_states"]:
             ramps.append((configuration, state, record["states"][state]["c"], *c_comp_ramp_job(configuration, corner, netlist, state)))

@@ -203,7 +203,7 @@ def sweep(build, configurations, corners, workers=None, progress=True, stages=ST
     for key, (edge, wave, _) in settled.items():
         configuration, corner, fixture = key
         finals[key] = lambda stretch, expected=None, scale=1.0, c=configuration, k=corner, p=netlist_path(build, configuration.cell), \
-            f=fixture, e=edge, s=vt.settle_time(*wave, edge): vt.final_job(c, k, p, f, expected or e, vt.STEP_FRACTION * scale,
+            f=fixture, e=edge, s=vt.settle_time(*wave, edge): vt.final_job(c, k, p, f, expected or e, scale,
                                                                              stretch=stretch, settle=s)
 
     # input thresholds again, slowly across each coarse one, beside the first final runs
@@ -594,12 +594,12 @@ def run_arcs(build, runs, headers, workers, progress, failures, costs, what):
 
 
 def _step_checked(build, final_runs, levels, workers, progress, failures, costs):
-    """The step check: each final run that vt.step_checked names against a run at half its step.
-    Where the two differ by more than vt.STEP_CHECK_PCT, the finer run becomes the final and is
-    checked in turn, at most vt.STEP_REFINEMENTS times. final_runs takes the finer runs, and the
-    record of each checked run is returned."""
+    """The step check: every final run against a run at half its step. Where the two differ by
+    more than vt.STEP_CHECK_PCT, the finer run becomes the final and is checked in turn, at most
+    vt.STEP_REFINEMENTS times. final_runs takes the finer runs, and the record of each checked run
+    is returned."""
     records = {}
-    todo = {key: run for key, run in final_runs.items() if vt.step_checked(*key)}
+    todo = dict(final_runs)
     refinements = 0
     while todo:
         batch = {key: attempt.make(vt.STRETCHES[attempt.tried], attempt.expected, attempt.scale / 2)
@@ -923,22 +923,25 @@ def describe(configuration):
     return f"DM {configuration.dm} SLOW {configuration.slow}: {drivers}"
 
 
-def step_misses(build, cell, configuration):
-    """What the step check found missing in a configuration's final runs, as sentences; none
-    where the configuration was not checked or passed."""
-    path = tables_folder(build, vt.STEP_CHECK_CORNER, cell) / f"{configuration.name}.steps.json"
-    if not path.exists():
-        return []
-    found = read_json(path, "step check")
+def step_misses(build, cell, configuration, corners):
+    """What the step check found missing in a configuration's final runs at the given corners, as
+    sentences: an edge that moved too far, or one that has no record of the check."""
     misses = []
-    for fixture, record in sorted(found.items()):
-        try:
-            if not record["passed"]:
-                misses.append(f"{fixture} at {vt.STEP_CHECK_CORNER}: dt {record['dt_err_pct']:.2f} % and time to 50 % "
-                              f"{record['t50_err_pct']:.2f} % from a run at half the step, after "
-                              f"{record['refinements']} finer runs (bound {vt.STEP_CHECK_PCT:g} %)")
-        except (KeyError, TypeError):
-            raise FlowError(f"{path}: unreadable record of {fixture}") from None
+    for corner in corners if configuration.mode.output else ():
+        path = tables_folder(build, corner.name, cell) / f"{configuration.name}.steps.json"
+        found = read_json(path, "step check") if path.exists() else {}
+        for fixture in vt.fixtures(configuration.mode):
+            record = found.get(fixture.name)
+            if record is None:
+                misses.append(f"{fixture.name} at {corner.name}: no step check")
+                continue
+            try:
+                if not record["passed"]:
+                    moved = ", ".join(f"{name} {record[f'{name}_err_pct']:.2f} %" for name in ("dt", "t20", "t50", "t80"))
+                    misses.append(f"{fixture.name} at {corner.name}: {moved} from a run at half the step, after "
+                                  f"{record['refinements']} finer runs (bound {vt.STEP_CHECK_PCT:g} %)")
+            except (KeyError, TypeError):
+                raise FlowError(f"{path}: unreadable record of {fixture.name}") from None
     return misses
 
 
@@ -962,7 +965,7 @@ def write_ibis(build, cell, configurations, corners, run_name):
     ibis_path(build, cell).parent.mkdir(parents=True, exist_ok=True)
     check_stages(build, cell, configurations, corners, IBIS_STAGES)
     left_out = {configuration.name: misses for configuration in configurations
-                if (misses := step_misses(build, cell, configuration))}
+                if (misses := step_misses(build, cell, configuration, corners))}
     kept = [configuration for configuration in configurations if configuration.name not in left_out]
     if not kept:
         raise FlowError(f"every model misses a check, so no IBIS file is written: {json.dumps(left_out)}")

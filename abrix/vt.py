@@ -6,20 +6,23 @@ import dataclasses
 
 import numpy
 
-from . import cells, rows
+from . import rows
 from .jobs import Job, edge_window
 
 EDGE_AT = 1e-9           # OUT edge, after the operating point settles
 OUT_SLEW = 10e-12        # OUT 0 to 100 %
 PILOT_STOP = 80e-9
 PILOT_STEP = 400e-12
-STEP_SLACK = 1.5         # a final run's step may exceed 1/100 of its own transition by this before it runs again
+STEP_SLACK = 1.5         # a final run's step may exceed its own edge's step by this before it runs again
 # A few final runs of DM = 011 stop with "timestep too small" on nets of the analog mux logic
 # just after the OUT edge, while the pilot passes. Such a run is tried once more at a finer step.
 RETRY_STEP_SCALE = 0.7
-# 1/100 of the transition: in the step study at tt (reports/review_runs.md) the rising dt
-# moved by 0.4 % from its value at 1/500, at a fifth of the time points
+# A final run's maximum step is 1/100 of its transition, and never more than MAX_STEP. The strong
+# driver's gate is pulled by the predriver's bias pulse in the first few ns after the OUT edge,
+# and a coarser step misplaces the end of that pulse, which sets the level of the slow tail on
+# which some 80 % points lie (step ladder study in reports/review_runs.md).
 STEP_FRACTION = 0.01
+MAX_STEP = 25e-12
 
 
 # Load fixtures: R to the terminal, C from PAD to VSSIO
@@ -31,11 +34,9 @@ SETTLED_SHARE = 0.01     # of the swing, from the level the edge ends at
 SETTLE_MARGIN = 1.1      # on the time the pilot took to come within half of SETTLED_SHARE
 STRETCHES = (1, 2, 4, 8)  # stop times tried in turn while PAD has not settled
 
-# Step check: the [Ramp] edges of one configuration of each kind at one corner are run again at
-# half the step. Where dt or the time to 50 % moves by more than STEP_CHECK_PCT, the finer run is
-# kept and checked in turn, at most STEP_REFINEMENTS times, and a model still missing is left out.
-STEP_CHECKED = (cells.FIRST, cells.Configuration(cells.GPIOV2, "100", 0))
-STEP_CHECK_CORNER = "tt"
+# Step check: every final run is run again at half its step. Where dt or the 20, 50 or 80 % time
+# moves by more than STEP_CHECK_PCT, the finer run is kept and checked in turn, at most
+# STEP_REFINEMENTS times, and a model still missing is left out.
 STEP_CHECK_PCT = 2.0
 STEP_REFINEMENTS = 2
 
@@ -143,12 +144,18 @@ def pilot_jobs(configuration, corner, netlist):
     return [pilot_job(configuration, corner, netlist, fixture) for fixture in fixtures(configuration.mode)]
 
 
-def final_job(configuration, corner, netlist, fixture, pilot_edge, step_fraction=STEP_FRACTION, stretch=1, settle=0.0):
+def final_step(transition):
+    """Maximum step of a final run for an edge of the given transition (20 % to 80 % time / 0.6)."""
+    return min(STEP_FRACTION * transition, MAX_STEP)
+
+
+def final_job(configuration, corner, netlist, fixture, pilot_edge, scale=1.0, stretch=1, settle=0.0):
     """The run kept for the tables: it stops three transitions after the pilot's 50 % point, or
-    later where the pilot settled later, at a hundredth of the transition a step."""
-    stop, max_step = edge_window(pilot_edge.t50, pilot_edge.dt / 0.6, step_fraction)
+    later where the pilot settled later, at final_step of the transition times scale a step."""
+    transition = pilot_edge.dt / 0.6
+    stop, _ = edge_window(pilot_edge.t50, transition, STEP_FRACTION)
     stop = max(stop, settle * SETTLE_MARGIN)
-    return job(configuration, corner, netlist, fixture, stop * stretch, max_step,
+    return job(configuration, corner, netlist, fixture, stop * stretch, final_step(transition) * scale,
                f"_final{'_x' + str(stretch) if stretch > 1 else ''}")
 
 
@@ -160,12 +167,12 @@ def check_settled(time, wave, edge):
 
 
 def check_step(time, edge):
-    """The longest step of a final run must stay within STEP_SLACK of its own transition's share."""
-    allowed = STEP_FRACTION * edge.dt / 0.6 * STEP_SLACK
+    """The longest step of a final run must stay within STEP_SLACK of the step its own edge gives."""
+    own = final_step(edge.dt / 0.6)
     longest = float(numpy.max(numpy.diff(time)))
-    if longest > allowed:
-        raise StepTooCoarse(f"its longest step {longest * 1e12:.3g} ps is over {STEP_SLACK:g} times 1/100 of its own "
-                            f"transition ({allowed / STEP_SLACK * 1e12:.3g} ps)", edge)
+    if longest > own * STEP_SLACK:
+        raise StepTooCoarse(f"its longest step {longest * 1e12:.3g} ps is over {STEP_SLACK:g} times the step of its own "
+                            f"edge ({own * 1e12:.3g} ps)", edge)
 
 
 def settle_time(time, wave, edge, share=SETTLED_SHARE / 2):
@@ -219,22 +226,17 @@ def unsettled(time, wave, edge):
     return abs(wave[-1] - edge.end) / abs(edge.swing)
 
 
-def step_checked(configuration, corner, fixture):
-    """Whether a final run is one that the step check runs again at half its step."""
-    return (configuration in STEP_CHECKED and corner.name == STEP_CHECK_CORNER
-            and fixture in ramp_fixtures(configuration.mode))
-
-
 def step_record(final, second, scale, refinements):
-    """A final run's edge against a run at half its step: dt and time to 50 % errors in percent,
-    the step scale of the final run kept and whether both lie within STEP_CHECK_PCT."""
-    if not second.dt > 0 or not second.delay > 0:
-        raise ValueError(f"the run at half the step has no transition or delay ({second.dt:g} s, {second.delay:g} s)")
-    dt_err = abs(final.dt - second.dt) / second.dt * 100
-    t50_err = abs(final.delay - second.delay) / second.delay * 100
-    return {"step_scale": scale, "refinements": refinements, "dt_err_pct": dt_err, "t50_err_pct": t50_err,
-            "second": {"dt": second.dt, "delay": second.delay},
-            "passed": bool(dt_err <= STEP_CHECK_PCT and t50_err <= STEP_CHECK_PCT)}
+    """A final run's edge against a run at half its step: dt and the 20, 50 and 80 % times (from the
+    OUT edge) in percent, the step scale of the final run kept and whether all lie within
+    STEP_CHECK_PCT."""
+    finals, seconds = {"dt": final.dt, **edge_times(final)}, {"dt": second.dt, **edge_times(second)}
+    if not all(value > 0 for value in seconds.values()):
+        raise ValueError("the run at half the step has no transition or no time after the OUT edge ("
+                         + ", ".join(f"{name} {value:g} s" for name, value in seconds.items()) + ")")
+    errors = {f"{name}_err_pct": abs(finals[name] - seconds[name]) / seconds[name] * 100 for name in seconds}
+    return {"step_scale": scale, "refinements": refinements, **errors, "second": seconds,
+            "passed": bool(max(errors.values()) <= STEP_CHECK_PCT)}
 
 
 def ramp(edges, mode):

@@ -519,10 +519,12 @@ def test_models_judged_are_the_written_ones_less_those_left_out(tmp_path, monkey
     configurations = [cells.Configuration(cells.GPIOV2, "110", 0), cells.Configuration(cells.GPIOV2, "110", 1)]
     monkeypatch.setitem(cells.SCOPES, "full", configurations)
     synthetic_build(tmp_path, corners, configurations)
+    from test_extrapolated import step_check_record
+
     stem = flow.tables_folder(tmp_path, "tt", cells.GPIOV2) / configurations[0].name
-    flow._write_json(stem.with_suffix(".steps.json"), {"50ohm_vddio_fall": {
-        "step_scale": 1.0, "refinements": 2, "dt_err_pct": 2.32, "t50_err_pct": 3.85,
-        "second": {"dt": 1e-9, "delay": 2e-9}, "passed": False}})
+    records = flow.read_json(stem.with_suffix(".steps.json"), "step check")
+    records["50ohm_vddio_fall"] = step_check_record(False, (2.32, 0.5, 3.85, 0.7))
+    flow._write_json(stem.with_suffix(".steps.json"), records)
     flow.write_ibis(tmp_path, cells.GPIOV2, configurations, corners, "test run")
     names = [configuration.name for configuration, _ in bench._models(tmp_path, "full")]
     assert names == [configurations[1].name]

@@ -47,10 +47,20 @@ def _synthetic_tables(build, corners, configuration):
             start, end = (level["enabled_low"], level["enabled_high"])[::1 if fixture.edge == "rise" else -1]
             waves[fixture] = (numpy.linspace(0, 4e-9, 9), numpy.linspace(start, end, 9))
         flow._write_waveforms(stem.with_suffix(".waveforms.csv"), waves)
+        if configuration.mode.output:
+            flow._write_json(stem.with_suffix(".steps.json"),
+                             {fixture.name: step_check_record() for fixture in vt.fixtures(configuration.mode)})
         flow._write_json(flow.vin_path(build, corner, CELL, configuration.vtrip), {"vinl": 1.2, "vinh": 1.9 + 0.1 * scale})
         if configuration.mode.output:
             flow._write_json(stem.with_suffix(".arcs.json"), synthetic_arcs(configuration, scale, corner.name))
             pair_tables.write_pincap(build, corner, scale)
+
+
+def step_check_record(passed=True, moved=(0.5, 0.4, 0.3, 0.2)):
+    """A step check record of one final run: dt and the 20, 50 and 80 % times moved by moved (%)."""
+    errors = dict(zip(("dt_err_pct", "t20_err_pct", "t50_err_pct", "t80_err_pct"), moved))
+    return {"step_scale": 1.0, "refinements": 0 if passed else vt.STEP_REFINEMENTS, **errors,
+            "second": {"dt": 1e-9, "t20": 1e-9, "t50": 1.5e-9, "t80": 2e-9}, "passed": passed}
 
 
 def kit_enable(configuration, corner_name, arc, slews, loads):

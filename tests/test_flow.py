@@ -9,6 +9,7 @@ import pair_tables
 
 from abrix import flow
 from abrix.flow import FlowError
+from test_extrapolated import step_check_record
 
 IV_HEADER = "voltage,pulldown,pullup,gnd_clamp,power_clamp\n"
 EDGE_HEADER = "fixture,start,end,t20,t50,t80\n"
@@ -148,6 +149,7 @@ def stored_corners(build, edges):
         stem.with_suffix(".sweeps.csv").write_text(SWEEP_HEADER + SWEEP_ROWS)
         stem.with_suffix(".vt.csv").write_text(EDGE_HEADER + "".join(f"{name},0,3.3,1.1e-9,1.2e-9,1.4e-9\n" for name in edges))
         stem.with_suffix(".zfit.json").write_text('{"c_comp": 6e-13}\n')
+        flow._write_json(stem.with_suffix(".steps.json"), {fixture.name: step_check_record() for fixture in flow.vt.FIXTURES})
         flow.vin_path(build, corner, configuration.cell, configuration.vtrip).write_text('{"vinl": 1.2, "vinh": 1.9}\n')
     pair_tables.stamp(build, [configuration], kit.CORNERS.values())
     return configuration, list(kit.CORNERS.values())

@@ -10,17 +10,19 @@ from abrix import cells, flow, ibis, kit, vt
 from abrix.flow import FlowError
 from abrix.session import Result
 
-from test_extrapolated import CELL, synthetic_build
+from test_extrapolated import CELL, step_check_record, synthetic_build
 
 CORNERS = [kit.corner("tt"), kit.corner("ss"), kit.corner("ff")]
 THREE = [cells.Configuration(CELL, "110", 0), cells.Configuration(CELL, "110", 1), cells.Configuration(CELL, "111", 0)]
 
 
-def plant_miss(build, configuration, passed=False):
-    stem = flow.tables_folder(build, vt.STEP_CHECK_CORNER, CELL) / configuration.name
-    record = {"step_scale": 1.0, "refinements": vt.STEP_REFINEMENTS, "dt_err_pct": 2.32, "t50_err_pct": 3.85,
-              "second": {"dt": 1e-9, "delay": 2e-9}, "passed": passed}
-    flow._write_json(stem.with_suffix(".steps.json"), {"50ohm_vddio_fall": record})
+def plant_miss(build, configuration, passed=False, corner="tt", fixture="50ohm_vddio_fall"):
+    """The step check record of one final run replaced by a miss (or a pass) with dt moved 2.32 %
+    and the 80 % time 3.85 %."""
+    path = (flow.tables_folder(build, corner, CELL) / configuration.name).with_suffix(".steps.json")
+    records = flow.read_json(path, "step check")
+    records[fixture] = step_check_record(passed, (2.32, 0.5, 0.7, 3.85))
+    flow._write_json(path, records)
 
 
 @pytest.fixture()
@@ -61,7 +63,7 @@ def test_a_miss_at_the_first_model_leaves_it_out_and_keeps_every_description(thr
     assert pin_model(path) == "gpiov2"
     notes = " ".join(path.read_text().split())
     assert f"{THREE[0].name} is left out" in notes and "2.32 %" in notes and "3.85 %" in notes
-    assert flow.read_json(flow.left_out_path(three, CELL), "left out") == {THREE[0].name: flow.step_misses(three, CELL, THREE[0])}
+    assert flow.read_json(flow.left_out_path(three, CELL), "left out") == {THREE[0].name: flow.step_misses(three, CELL, THREE[0], CORNERS)}
     # the pair file takes its pads and Series models from a written model, SLOW = 1 at 10 MHz
     pair = flow.pair_ibis_path(three, CELL)
     assert THREE[0].name not in ibis.read(pair) and pin_model(pair) == "gpiov2"
@@ -93,10 +95,38 @@ def test_no_model_left_stops_the_writer_and_leaves_no_file(three):
 
 
 def test_a_garbled_step_record_fails(three):
-    stem = flow.tables_folder(three, vt.STEP_CHECK_CORNER, CELL) / THREE[0].name
-    flow._write_json(stem.with_suffix(".steps.json"), {"50ohm_vddio_fall": {"passed": False}})
+    stem = flow.tables_folder(three, "ss", CELL) / THREE[0].name
+    records = flow.read_json(stem.with_suffix(".steps.json"), "step check")
+    records["50ohm_vddio_fall"] = {"passed": False}
+    flow._write_json(stem.with_suffix(".steps.json"), records)
     with pytest.raises(FlowError, match="unreadable record"):
         flow.write_ibis(three, CELL, THREE, CORNERS, "test run")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_a_miss_at_any_corner_leaves_the_model_out(three, corner):
+    plant_miss(three, THREE[1], corner=corner, fixture="1k10pf_vssio_rise")
+    models = ibis.read(flow.write_ibis(three, CELL, THREE, CORNERS, "test run"))
+    assert THREE[1].name not in models and {THREE[0].name, THREE[2].name} <= set(models)
+    assert flow.step_misses(three, CELL, THREE[1], CORNERS) == [
+        f"1k10pf_vssio_rise at {corner}: dt 2.32 %, t20 0.50 %, t50 0.70 %, t80 3.85 % from a run at half the step, "
+        f"after {vt.STEP_REFINEMENTS} finer runs (bound {vt.STEP_CHECK_PCT:g} %)"]
+
+
+@pytest.mark.parametrize("how", ["record", "file"])
+def test_an_edge_with_no_step_check_leaves_the_model_out(three, how):
+    path = (flow.tables_folder(three, "ff", CELL) / THREE[2].name).with_suffix(".steps.json")
+    if how == "file":
+        path.unlink()
+    else:
+        records = flow.read_json(path, "step check")
+        del records["50ohm_vssio_fall"]
+        flow._write_json(path, records)
+    models = ibis.read(flow.write_ibis(three, CELL, THREE, CORNERS, "test run"))
+    assert THREE[2].name not in models
+    misses = flow.step_misses(three, CELL, THREE[2], CORNERS)
+    assert "50ohm_vssio_fall at ff: no step check" in misses
+    assert len(misses) == (len(vt.fixtures(THREE[2].mode)) if how == "file" else 1)
 
 
 # ---------------------------------------------------------------------------
@@ -158,7 +188,8 @@ def edge(dt, delay):
 
 @pytest.mark.parametrize("final, passed", [
     (edge(1.0199e-9, 2e-9), True), (edge(1.0201e-9, 2e-9), False), (edge(0.9801e-9, 2e-9), True), (edge(0.9799e-9, 2e-9), False),
-    (edge(1e-9, 2.0399e-9), True), (edge(1e-9, 2.0401e-9), False), (edge(1e-9, 1.9601e-9), True), (edge(1e-9, 1.9599e-9), False),
+    # a 2 % move of the whole edge moves its 20 % time by 2.7 %, which the check also bounds
+    (edge(1e-9, 2.0399e-9), False), (edge(1e-9, 2.0401e-9), False), (edge(1e-9, 1.9601e-9), False), (edge(1e-9, 1.9599e-9), False),
 ])
 def test_step_record_just_either_side_of_two_percent(final, passed):
     record = vt.step_record(final, edge(1e-9, 2e-9), 1.0, 0)
@@ -170,12 +201,38 @@ def test_step_record_of_a_run_with_no_edge_fails():
         vt.step_record(edge(1e-9, 2e-9), edge(0.0, 2e-9), 1.0, 0)
 
 
-def test_step_checked_names_one_configuration_of_each_kind_at_one_corner():
-    rise, fall = vt.ramp_fixtures(cells.FIRST.mode)
-    assert vt.step_checked(cells.FIRST, kit.corner("tt"), rise) and vt.step_checked(cells.FIRST, kit.corner("tt"), fall)
-    assert not vt.step_checked(cells.FIRST, kit.corner("ss"), rise)
-    assert not vt.step_checked(cells.Configuration(CELL, "110", 1), kit.corner("tt"), rise)
-    assert not vt.step_checked(cells.FIRST, kit.corner("tt"), next(fixture for fixture in vt.FIXTURES if fixture.r_load > 50))
+# 20 % at 10 ps after the OUT edge, 80 % at 10.01 ns: a move of the 20 or 80 % time hardly moves
+# dt beyond its own share, so each figure can be taken to its bound alone
+BASE = vt.Edge(0.0, 1.0, vt.EDGE_AT + 10e-12, vt.EDGE_AT + 5e-9, vt.EDGE_AT + 10.01e-9)
+
+
+def moved_edge(name, share):
+    """BASE with one time from the OUT edge, or dt (by its 80 % time), moved by share."""
+    times = {key: getattr(BASE, key) for key in ("t20", "t50", "t80")}
+    if name == "dt":
+        times["t80"] += BASE.dt * share
+    else:
+        times[name] = vt.EDGE_AT + (times[name] - vt.EDGE_AT) * (1 + share)
+    return vt.Edge(BASE.start, BASE.end, times["t20"], times["t50"], times["t80"])
+
+
+@pytest.mark.parametrize("name", ["t20", "t50", "t80", "dt"])
+@pytest.mark.parametrize("share, passed", [(0.0199, True), (0.0201, False), (-0.0199, True), (-0.0201, False)])
+def test_each_figure_of_the_step_check_just_either_side_of_two_percent(name, share, passed):
+    record = vt.step_record(moved_edge(name, share), BASE, 1.0, 0)
+    assert record["passed"] == passed
+    assert record[f"{name}_err_pct"] == pytest.approx(abs(share) * 100, rel=1e-6)
+
+
+def test_step_checked_runs_every_final_run(monkeypatch):
+    keys = [(configuration, corner, fixture) for configuration in (cells.FIRST, cells.Configuration(CELL, "100", 1))
+            for corner in CORNERS for fixture in vt.fixtures(configuration.mode) if fixture.edge == "rise"]
+    first = vt.measure(*fake_wave(1e-9, 2e-9).vectors.values(), "rise", 0.0, 1.0)
+    final_runs = {key: (first, None, flow._Attempt(lambda stretch, expected, scale: FakeJob(scale))) for key in keys}
+    monkeypatch.setattr(flow.jobs, "run", lambda batch, *args: [fake_wave(1e-9, 2e-9) for _ in batch])
+    failures = []
+    records = flow._step_checked("build", final_runs, {key: (0.0, 1.0) for key in keys}, 1, False, failures, [])
+    assert not failures and set(records) == set(keys) and all(record["passed"] for record in records.values())
 
 
 class FakeJob:

@@ -83,6 +83,21 @@ def test_written_edge_by_hand(fixture, column):
         assert getattr(found, name) == pytest.approx(getattr(expected, name), rel=1e-9)
 
 
+def test_written_edge_in_the_last_interval_of_a_short_table():
+    # 10 % of the swing by 1 ns, all of it at 3 ns: every crossing lies in the last interval
+    short = model()
+    for index in (0, 1):
+        wave = short["waveforms"][index]
+        low, high = LEVELS[("vssio", "typ")]
+        shape = numpy.array([0.0, 0.1, 1.0])
+        wave["time"] = numpy.array([0.0, 1.0, 3.0]) * NS
+        wave["voltage"] = {column: (low + (high - low) * shape if wave["edge"] == "rise" else high - (high - low) * shape)
+                           for column in ("typ", "min", "max")}
+    found = vt.written_edge(short, "typ", RISE_VSSIO, 3.3)
+    for name, share in vt.FIGURES:
+        assert getattr(found, name) - vt.EDGE_AT == pytest.approx((1 + (share - 0.1) / 0.45) * NS, rel=1e-9)
+
+
 def test_written_edge_takes_the_50_ohm_table_not_the_1k_one():
     garbled = model()
     garbled["waveforms"][4]["voltage"]["typ"] = garbled["waveforms"][4]["voltage"]["typ"] * 0.5

@@ -33,7 +33,7 @@ def stretched(monkeypatch, answers, first=None, check=None):
     monkeypatch.setattr(jobs, "run", fake_run)
 
     def make(stretch, expected=None, scale=1.0):
-        return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, expected or PILOT, vt.STEP_FRACTION * scale,
+        return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, expected or PILOT, scale,
                             stretch=stretch)
 
     check = check or (lambda key, edge, wave: vt.check_settled(*wave, edge))
@@ -96,7 +96,7 @@ def seen_steps(monkeypatch, answers):
     monkeypatch.setattr(jobs, "run", fake_run)
 
     def make(stretch, expected=None, scale=1.0):
-        return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, expected or PILOT, vt.STEP_FRACTION * scale,
+        return vt.final_job(CONFIGURATION, CORNER, Path("netlist.sp"), FIXTURE, expected or PILOT, scale,
                             stretch=stretch)
 
     found = flow.stretched("build", {KEY: (make, None)}, {KEY: (PILOT.start, PILOT.end)},

@@ -316,3 +316,27 @@ def test_final_step_just_within_its_slack():
     with pytest.raises(vt.StepTooCoarse) as raised:
         vt.check_step(numpy.array([0.0, 15.1e-12, 20e-12]), edge)
     assert raised.value.edge == edge
+
+
+@pytest.mark.parametrize("transition, step", [(2.49e-9, 24.9e-12), (2.51e-9, 25e-12), (20.8e-9, 25e-12), (0.3e-9, 3e-12)])
+def test_final_step_is_a_hundredth_of_the_transition_up_to_its_ceiling(transition, step):
+    assert vt.final_step(transition) == pytest.approx(step, rel=1e-12)
+
+
+def test_a_slow_pilot_gets_the_ceiling_and_its_own_stop():
+    # 12.47 ns from 20 % to 80 %, the ss fall into 50 ohm to VDDIO: 208 ps from the fraction alone
+    pilot = Edge(3.0, 0.951, 4.66e-9, 9.4e-9, 17.13e-9)
+    job = vt.final_job(cells.FIRST, kit.corner("ss"), "unused.sp", Fixture("vddio", "fall"), pilot)
+    assert job.values["max_step"] == pytest.approx(vt.MAX_STEP, rel=1e-12)
+    assert job.values["stop"] == pytest.approx(9.4e-9 + 3 * 12.47e-9 / 0.6, rel=1e-12)
+    halved = vt.final_job(cells.FIRST, kit.corner("ss"), "unused.sp", Fixture("vddio", "fall"), pilot, scale=0.5)
+    assert halved.values["max_step"] == pytest.approx(vt.MAX_STEP / 2, rel=1e-12)
+    assert halved.values["stop"] == job.values["stop"]
+
+
+def test_a_slow_edge_is_held_to_the_ceiling_with_its_slack():
+    # 12 ns from 20 % to 80 %: 200 ps from the fraction, 25 ps from the ceiling, 37.5 ps with the slack
+    edge = Edge(3.0, 1.0, 2e-9, 5e-9, 14e-9)
+    vt.check_step(numpy.array([0.0, 37.4e-12, 50e-12]), edge)
+    with pytest.raises(vt.StepTooCoarse, match="25 ps"):
+        vt.check_step(numpy.array([0.0, 37.6e-12, 50e-12]), edge)
