@@ -142,9 +142,11 @@ def enable_vswitch(build):
     """I-V sweeps, 50 ohm edges and C_comp with ENABLE_VSWITCH_H at 0 V and at VDDIO, at every corner."""
     configuration = cells.FIRST
     path = flow.netlist_path(build, CELL)
-    voltages = numpy.round(numpy.arange(-5.5, 11.0001, 0.25), 6)
     rows = []
     for corner in kit.CORNERS.values():
+        # the I-V stage's own samples, whose ramp has few PWL corners; an even 0.25 V grid crosses
+        # its VDDIO-referenced twin at every sample and its ramp overruns ngspice's command length
+        voltages = iv.table_voltages(corner)
         plan = [*iv.jobs(configuration, corner, path, voltages), *vt.pilot_jobs(configuration, corner, path),
                 zfit.c_comp_job(configuration, corner, path)]
         runs = {level: jobs.run([_rebiased(job, level) for job in plan], build) for level in (0.0, corner.vddio)}
@@ -161,8 +163,8 @@ def enable_vswitch(build):
             time = before.vectors["time"]
             pad = max(pad, float(numpy.max(abs(numpy.interp(time, after.vectors["time"], after.vectors["v(pad)"]) -
                                                before.vectors["v(pad)"]))))
-        c_comp = [zfit.c_comp(results[7])[0] for results in (low, high)]
-        rows.append((f"{corner.name}: ENABLE_VSWITCH_H at VDDIO against 0 V: I-V current every 0.25 V, largest change "
+        c_comp = [zfit.c_comp(results[-1])[0] for results in (low, high)]
+        rows.append((f"{corner.name}: ENABLE_VSWITCH_H at VDDIO against 0 V: I-V current at the I-V stage's samples, largest change "
                      f"over max(I, 1 mA) (%); PAD of the four 50 ohm edges, largest change (mV); C_comp change (%)",
                      f"{current * 100:.2e}, {pad * 1e3:.3f}, {(c_comp[1] / c_comp[0] - 1) * 100:+.2e}"))
     return rows
