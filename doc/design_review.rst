@@ -226,8 +226,8 @@ The following table gives each case and its outcome.
      - A step of 1/500 of the transition makes every transient at least 1,500 points, so the
        CI sample would need about 130 minutes on two cores.
      - Fixed for the V-t runs: the maximum step is 1/100 of the transition, chosen by a step
-       study. The arcs line is measured when the arcs exist.
-     - The step study in reports/review_runs.md: the rising [Ramp] edge at tt took 2,098
+       study, and at most 25 ps (R33). The arcs line is measured when the arcs exist.
+     - The step study in reports/review_runs.md: the rising [Ramp] edge at tt took 2,102
        time points at 1/500 and 434 at 1/100, and its 20 % to 80 % time moved by 0.43 %
        (1.20 % at 1/50). The arcs line is measured in reports/gpiov2_arcs.md, section 4, and
        under V6.
@@ -417,8 +417,8 @@ and its cover.
 
 The gpiov2 IBIS models were checked against own runs that the package did not make, after the
 first configuration and again after the impedance step, and the changes to the plan that came of
-them went to two more reviewers. The following table gives each of the findings R14 to R23, its
-fix and the test or run that covers it. Figures of the sample run are those of the run at commit
+them went to two more reviewers. The following table gives each of the findings R14 to R23 and
+R33, its fix and the test or run that covers it. Figures of the sample run are those of the run at commit
 1e3ddd0 (reports/gpiov2_iv.md, section 5, and reports/gpiov2_checks.md).
 
 .. list-table::
@@ -538,6 +538,12 @@ fix and the test or run that covers it. Figures of the sample run are those of t
        their own descriptions, the pin names the selector, the pair file's pads and Series models
        come from the second model at SLOW = 1 and 10 MHz; one model left keeps the selector;
        none left stops the writer).
+   * - R33
+     - ss [Ramp] dt_f written 12.47 ns, direct 11.37 ns: the 208 ps final step misplaced the
+       predriver pulse's end.
+     - high
+     - Final step at most 25 ps; every final run step-checked.
+     - Spec row ``ramp``; tests/test_ramp_bench.py.
 
 6. Review of the impedance repair
 =================================

@@ -236,22 +236,54 @@ Each edge is first run as a pilot with a 400 ps maximum step for 80 ns (800 ps a
 SLOW = 1), and the pilot is run again at twice, four and eight times its length until PAD ends
 within 1 % of the swing of its level. The levels are the operating points before the two edges
 into the same fixture. The final run has a maximum step of 1/100 of the transition, the
-transition being the pilot's 20 % to 80 % time divided by 0.6, and it stops at the pilot's 50 %
-point plus three transitions, or at 1.1 times the time the pilot took to come within 0.5 % of
-the swing, whichever is later. A final run that finds no crossing or ends more than 1 % of the
-swing from its level is run again at twice, four and eight times its stop time before it fails.
-A final run whose longest step is more than 1.5 times 1/100 of its own transition, because the
-coarse pilot overstated the transition, is run once more with the step that its own edge gives.
-OUT switches 1 ns after the start. A few final runs of DM = 011 stop with "timestep too small"
-on nets of the analog mux logic just after the edge, while their pilots pass, and such a run is
-tried once more at 0.7 of its maximum step.
+transition being the pilot's 20 % to 80 % time divided by 0.6, and never more than 25 ps. It
+stops at the pilot's 50 % point plus three transitions, or at 1.1 times the time the pilot took
+to come within 0.5 % of the swing, whichever is later. A final run that finds no crossing or
+ends more than 1 % of the swing from its level is run again at twice, four and eight times its
+stop time before it fails. A final run whose longest step is more than 1.5 times the step of its
+own edge, because the coarse pilot overstated the transition, is run once more with the step
+that its own edge gives. OUT switches 1 ns after the start. A few final runs of DM = 011 stop
+with "timestep too small" on nets of the analog mux logic just after the edge, while their
+pilots pass, and such a run is tried once more at 0.7 of its maximum step.
 
-The step is checked at one point of each kind: the two [Ramp] edges of DM = 110 at SLOW = 0 and
-of the open-drain DM = 100 at SLOW = 0, at tt. Each final run there is run again at half its
-maximum step, with its stop time unchanged. Where its dt or its time to 50 % moves by more than
-2 %, the finer run becomes the final run and is itself checked against a run at half its step,
-at most twice. A configuration whose edge still moves by more than 2 % after that is left out of
-the IBIS file, which names it and its figures in [Notes], and it stands in signoff/pending.
+The 25 ps ceiling is set by the predriver and not by PAD. The bias pulse of the predriver (the
+slow part below) lasts a few nanoseconds after the OUT edge whatever the PAD transition, and a
+coarser step misplaces its end. That moves the level of the slow tail, on which the 80 % point
+of some edges lies, by more than the step check allows. The following table gives the [Ramp]
+edges whose 80 % point lies in that tail at the maximum steps of the step ladder study
+(``python -m abrix.review``, study step_ladder, in reports/review_runs.md), each as its dt and
+its largest move of dt or the 20, 50 and 80 % times from the run at 6.25 ps, over
+max(5 %, 2 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and edge
+     - dt at 200, 100, 50, 25, 12.5, 6.25 ps (ps)
+     - Move at 200, 100, 50, 25, 12.5 ps
+   * - tt, 50 ohm to VSSIO, rising
+     - 1640.1, 1922.9, 1898.5, 1910.7, 1916.0, 1917.2
+     - 2.891, 0.179, 0.195, 0.068, 0.013
+   * - ss, 50 ohm to VDDIO, falling
+     - 12477.8, 12316.5, 11436.9, 11389.8, 11371.1, 11366.5
+     - 1.956, 1.672, 0.124, 0.041, 0.008
+   * - ff, 50 ohm to VSSIO, rising
+     - 8572.2, 8619.6, 8638.3, 8641.1, 8642.6, 8643.3
+     - 0.623, 0.241, 0.152, 0.051, 0.005
+
+At 25 ps every edge of the study moves by at most 0.105 of the bound, but for the two fastest,
+the ff edges into 50 ohm (dt near 110 ps) at 0.226, whose own step of 1/100 of the transition is
+about 2 ps. The convergence is not monotonic: the ff fall into 50 ohm to VDDIO moves
+more at 50 ps than at 100 ps, so a coarse pair that agrees proves little on its own.
+
+Every final run is then run again at half its maximum step, with its stop time unchanged. Where
+its dt or its time from the OUT edge to 20 %, 50 % or 80 % moves by more than 2 %, the finer run
+becomes the final run and is itself checked against a run at half its step, at most twice. A
+configuration whose edge at any corner still moves by more than 2 % after that, or has no record
+of the check, is left out of the IBIS file, which names it and its figures in [Notes], and it
+stands in signoff/pending. In the CI sample's run ('abrix run' at commit c31aa43) every final
+run passed at its first check, and the largest move was 0.45 % (dt of the ff fall into 50 ohm to
+VDDIO).
 
 [Ramp] dV is 60 % of the swing between the two levels and dt is the 20 % to 80 % time of the final
 run. The rising ramp is measured into 50 ohm to VSSIO and the falling ramp into 50 ohm to VDDIO.
@@ -340,6 +372,13 @@ calculation or a second run by ``abrix compare``, which writes reports/gpiov2_ch
    * - [Ramp] dt_r, dt_f, and the time to 50 % of the same edges' waveform tables
      - the step check's run at half the maximum step of the final run kept (section 3)
      - 2
+   * - [Ramp] dt_r, dt_f, and the times from the OUT edge to 20 %, 50 % and 80 % of every
+       50 ohm waveform table, in each column
+     - the ramp bench of signoff at every corner: each 50 ohm edge run again on signoff's
+       netlist at maximum steps of 20, 10 and 5 ps in turn, until the finer of two runs moves
+       no figure by more than a fifth of the bound; the levels are the operating points before
+       the two edges into the fixture
+     - 5, or 2 ps where larger
    * - C_comp of each receiver state, and their mean
      - a second run in each state: current over dV/dt of a slow ramp through mid-rail, reached
        from that state's own rail, with IN and IN_H confirmed at the measuring time

@@ -25,7 +25,7 @@ The following tools must be on the machine. The Python packages (numpy, scipy, p
 | signoff | the project's sign-off |
 | OpenSTA (sta) and Yosys | the tests that read every written Liberty and map a design with a bidirectional port, the paths bench and its SDF (sta/) |
 
-The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. Its benches are the project's commands `abrix bench iv`, `between`, `pair`, `enable`, `disable` and `float`, which simulate signoff's netlist again at every corner, `zfit`, which simulates the synthetic networks once, and `ivref`, which compares the pulldown table of the I-V stage, from which the [Pulldown] rows are copied, with the recorded one, and `kitref`, which reads every written library and the kit's again, prints the worst kit median of the corners that hold the cell and writes the histogram into reports/gpiov2_arcs.md; each prints the figures of its specification rows. The benches that stand in for signoff's items of the cell (`enable`, `disable`, `float`, `paths`) run at the corners whose library holds it. `abrix bench paths` times a flip-flop to PAD path (sta/pad_path.v) in OpenSTA and in ngspice with the standard cells that `abrix netlist` extracts with Magic from the kit's layout, and prints `path_worst_err_pct` (doc/liberty_method.rst, section 6). It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Each planted fault builds only the stages that its check reads: the IBIS writer's faults write the IBIS file again from the copied tables, the Liberty writer's fault writes the libraries again from the copied arc tables and input capacitances, and the netlist fault prepares the netlist and sweeps the I-V stage of the first configuration, whose tables the `ivref` bench reads. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
+The project's sign-off is the machine's `signoff` command, configured in signoff/gpiov2.toml. Its benches are the project's commands `abrix bench iv`, `between`, `pair`, `enable`, `disable`, `float` and `ramp`, which simulate signoff's netlist again at every corner (`ramp` runs each 50 ohm edge of the written IBIS again and compares its [Ramp] dt and the 20, 50 and 80 % times of its waveform tables, doc/ibis_method.rst, section 5), `zfit`, which simulates the synthetic networks once, and `ivref`, which compares the pulldown table of the I-V stage, from which the [Pulldown] rows are copied, with the recorded one, and `kitref`, which reads every written library and the kit's again, prints the worst kit median of the corners that hold the cell and writes the histogram into reports/gpiov2_arcs.md; each prints the figures of its specification rows. The benches that stand in for signoff's items of the cell (`enable`, `disable`, `float`, `paths`) run at the corners whose library holds it. `abrix bench paths` times a flip-flop to PAD path (sta/pad_path.v) in OpenSTA and in ngspice with the standard cells that `abrix netlist` extracts with Magic from the kit's layout, and prints `path_worst_err_pct` (doc/liberty_method.rst, section 6). It is run as `signoff run signoff/gpiov2.toml` from the repository root after `make run`. Each planted fault builds only the stages that its check reads: the IBIS writer's faults write the IBIS file again from the copied tables, the Liberty writer's fault writes the libraries again from the copied arc tables and input capacitances, and the netlist fault prepares the netlist and sweeps the I-V stage of the first configuration, whose tables the `ivref` bench reads. Only a last line of SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## 3. Continuous integration
 
