@@ -625,7 +625,7 @@ def ramp_bench(build="build", scope="sample"):
 
     # direct runs, finer until two steps agree
     open_ones, ladder, chosen = dict(written), {}, {}
-    for index, step in enumerate(vt.DIRECT_STEPS):
+    for step in vt.DIRECT_STEPS:
         if not open_ones:
             break
         for configuration, edges in direct_edges(folder / "ramp", spice_header, netlist_path, corner, open_ones, step).items():
